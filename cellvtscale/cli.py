@@ -1,0 +1,156 @@
+import argparse
+import os
+import sys
+
+from . import fit, fo4, kits, pending, points, spice, sweep
+
+DEFAULT_KIT = "sky130"
+
+
+def _process(arguments):
+    entry = kits.kit(arguments.kit)
+    return entry.check_process(arguments.process or os.environ.get("SIGNOFF_PROCESS") or entry.default_process)
+
+
+def _flavours(arguments):
+    entry = kits.kit(arguments.kit)
+    chosen = arguments.flavour or list(entry.flavours)
+    for flavour in chosen:
+        entry.flavour(flavour)
+    return chosen
+
+
+def _figures(values):
+    for figure in fo4.FIGURES:
+        print(f"{figure} = {values[figure]:.6e}")
+
+
+# COMMANDS
+def sweep_command(arguments):
+    frames = sweep.sweep(arguments.kit, _process(arguments), _flavours(arguments))
+    for flavour, frame in frames.items():
+        print(f"{flavour}: {len(frame)} sweep points from {frame.run.iloc[0]}")
+
+
+def fit_command(arguments):
+    process = _process(arguments)
+    _, tables, failures = fo4.sweeps_and_fits(arguments.kit, process, _flavours(arguments))
+    for flavour in tables:
+        print(f"{flavour}: {fit.table_path(arguments.kit, process, flavour)}")
+    for flavour, reason in failures.items():
+        print(f"{flavour}: no fit, {reason}")
+
+
+def _devices(kit, process, flavours):
+    result = fo4.devices(kit, process, flavours)
+    for flavour in flavours:
+        state = "published" if flavour in result.published else "not published"
+        if flavour in result.failures:
+            print(f"{flavour}: no fit ({state}), {result.failures[flavour]}")
+        else:
+            print(f"{flavour}: worst held-out ratio {result.ratios[flavour]:.3f} ({state})")
+    flavour, ratio = result.worst
+    print(f"worst over the published flavours: {ratio:.3f} ({flavour})")
+
+
+def fo4_command(arguments):
+    _devices(arguments.kit, _process(arguments), _flavours(arguments))
+
+
+def run_command(arguments):
+    """The whole flow for the embedded default: sky130, every flavour, at the kit's default process."""
+    entry = kits.kit(DEFAULT_KIT)
+    _devices(DEFAULT_KIT, entry.default_process, list(entry.flavours))
+
+
+def predict_command(arguments):
+    model = fit.load_model(arguments.kit, _process(arguments), arguments.flavour[0])
+    _figures(model.predict(arguments.vdd, arguments.temp))
+
+
+def fo4_point_command(arguments):
+    kit, process, flavour = arguments.kit, _process(arguments), arguments.flavour[0]
+    spec = points.load(kit)
+    sweeps = sweep.sweep(kit, process, [flavour])
+    # A companion point at the far training temperature lets the study check that delays move with temperature.
+    far = max(spec.training_temperatures, key=lambda temp: abs(temp - arguments.temp))
+    chosen = sorted([points.Point(arguments.temp, arguments.vdd), points.Point(far, arguments.vdd)])
+    frame = fo4.direct(kit, process, [flavour], f"fo4_point/{arguments.vdd:g}V_{arguments.temp:g}C", chosen, sweeps)[flavour]
+    summary = fo4.summarize(frame)
+    asked = summary[summary.temp_C == arguments.temp].iloc[0]
+    _figures({figure: asked[f"{figure}_s"] for figure in fo4.FIGURES})
+
+
+def bench_command(arguments):
+    """The sign-off bench: one figure a line, as name = number."""
+    kit, process = arguments.kit, _process(arguments)
+    flavours = list(kits.kit(kit).flavours)
+    result = fo4.devices(kit, process, flavours)
+    for flavour in flavours:
+        if flavour in result.failures:
+            print(f"{flavour}: no fit, {result.failures[flavour]}")
+        else:
+            print(f"{flavour}_ratio = {result.ratios[flavour]:.4f}")
+    held = [flavour for flavour in flavours if flavour not in result.published]
+    if held:
+        print(f"not published, by the pending list: {' '.join(held)}")
+    flavour, ratio = result.worst
+    print(f"worst_error_ratio = {ratio:.4f}")
+    print(f"cache_misses = {spice.counts['misses']}")
+
+
+def pending_command(arguments):
+    """Print the list of open items, and fail where a row names an accuracy gate."""
+    found = pending.rows()
+    print(pending.PENDING.read_text(), end="")
+    gates = pending.accuracy_rows(found)
+    print(f"{len(found)} open items")
+    if gates:
+        raise ValueError(f"an accuracy gate stands on the pending list: {', '.join(gates)}")
+
+
+# PARSER
+def parser():
+    top = argparse.ArgumentParser(prog="cellvtscale", description="Alpha-power delay fits per threshold flavour, from ngspice runs")
+    commands = top.add_subparsers(dest="command", required=True)
+
+    def command(name, function, text, point=False, one_flavour=False):
+        entry = commands.add_parser(name, help=text, description=text)
+        entry.set_defaults(function=function)
+        if name in ("run", "pending"):
+            return entry
+        entry.add_argument("--kit", required=True)
+        entry.add_argument("--process", help="default: SIGNOFF_PROCESS, else the kit's typical process")
+        if name != "bench":
+            entry.add_argument("--flavour", action="append", required=one_flavour,
+                               help="one flavour" if one_flavour else "repeat for several; default: every flavour")
+        if point:
+            entry.add_argument("--vdd", type=float, required=True, help="supply in volts")
+            entry.add_argument("--temp", type=float, required=True, help="temperature in Celsius")
+        return entry
+
+    command("sweep", sweep_command, "I-V sweeps of each flavour's devices")
+    command("fit", fit_command, "sweeps, FO4 training runs and the alpha-power look-up tables")
+    command("fo4", fo4_command, "fits and FO4 playback at the held-out points")
+    command("run", run_command, "the whole flow on the embedded default, sky130")
+    command("predict", predict_command, "chain and per-edge sums from the look-up tables", point=True, one_flavour=True)
+    command("fo4-point", fo4_point_command, "chain and per-edge sums from a direct ngspice run", point=True, one_flavour=True)
+    command("bench", bench_command, "the sign-off bench of a kit's device configuration")
+    command("pending", pending_command, "print the open items; fail where one names an accuracy gate")
+    return top
+
+
+ERRORS = (spice.RunError, fit.FitError, fit.TableError, kits.UnknownName, points.SpecificationError,
+          pending.PendingError, ValueError)
+
+
+def main(argv=None):
+    arguments = parser().parse_args(argv)
+    if getattr(arguments, "flavour", None) and len(arguments.flavour) > 1 and arguments.command in ("predict", "fo4-point"):
+        parser().error(f"{arguments.command} takes one flavour")
+    try:
+        arguments.function(arguments)
+    except ERRORS as error:
+        print(f"cellvtscale: {error}", file=sys.stderr)
+        return 1
+    return 0

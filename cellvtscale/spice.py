@@ -1,0 +1,269 @@
+import concurrent.futures
+import dataclasses
+import functools
+import hashlib
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+import threading
+from pathlib import Path
+
+import numpy as np
+
+from . import paths
+
+
+class RunError(RuntimeError):
+    pass
+
+
+class SimulationError(RunError):
+    pass
+
+
+class MeasurementError(RunError):
+    pass
+
+
+class EdgeNotArrived(MeasurementError):
+    """Some points of a transient deck ended before their last edge. points holds their indices."""
+
+    def __init__(self, message, points):
+        super().__init__(message)
+        self.points = tuple(points)
+
+
+@dataclasses.dataclass(frozen=True)
+class Deck:
+    study: str
+    name: str
+    text: str
+    outputs: dict
+    temperatures: tuple
+    spiceinit: tuple
+
+    @property
+    def folder(self):
+        return paths.build_root() / "runs" / self.study / self.name
+
+    @property
+    def path(self):
+        return self.folder / "deck.sp"
+
+
+@dataclasses.dataclass(frozen=True)
+class Table:
+    columns: tuple
+    data: np.ndarray
+
+    def column(self, name):
+        return self.data[:, self.columns.index(name)]
+
+
+# COUNTERS
+_lock = threading.Lock()
+counts = {"hits": 0, "misses": 0}
+
+
+def _count(key):
+    with _lock:
+        counts[key] += 1
+
+
+# CANONICAL INPUT
+_INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+(['"]?)([^'"\s]+)\2(?:\s+(\S+))?\s*$""", re.I)
+_OSDI = re.compile(r"""^\s*osdi\s+(['"]?)([^'"\s]+)\1\s*$""", re.I)
+
+
+@functools.lru_cache(maxsize=None)
+def ngspice_version():
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    except FileNotFoundError:
+        raise SimulationError("ngspice is not on PATH") from None
+    found = re.search(r"ngspice-\S+", done.stdout)
+    if not found:
+        raise SimulationError(f"ngspice -v printed no version: {done.stdout.strip()[:200]}")
+    return found[0]
+
+
+def _file_digest(path, section):
+    text = Path(path).read_text(errors="replace")
+    if section is not None:
+        found = re.search(rf"(?ims)^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\b", text)
+        if not found:
+            raise SimulationError(f"{path} has no section {section}")
+        text = found[1]
+    body = expand(text, Path(path).parent)
+    return hashlib.sha256(f"{section}\n{body}".encode()).hexdigest()
+
+
+def _digest(name, base, section=None):
+    path = Path(os.path.expandvars(name))
+    if not path.is_absolute():
+        path = base / path
+    if not path.is_file():
+        raise SimulationError(f"the include {name} is not a file")
+    return _file_digest(path.resolve(), section)
+
+
+def expand(text, base):
+    """The text with each include, .lib section and OSDI file replaced by the digest of its content."""
+    lines = []
+    for line in text.split("\n"):
+        if found := _INCLUDE.match(line):
+            kind = found[1].lower()
+            section = found[4] if kind == "lib" else None
+            lines.append(f".{kind} sha256:{_digest(found[3], base, section)}")
+        elif found := _OSDI.match(line):
+            path = Path(os.path.expandvars(found[2]))
+            if not path.is_file():
+                raise SimulationError(f"the OSDI file {path} is missing")
+            lines.append(f"osdi sha256:{hashlib.sha256(path.read_bytes()).hexdigest()}")
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
+def spiceinit_text(deck):
+    return "\n".join(["set num_threads=1", *deck.spiceinit]) + "\n"
+
+
+def cache_key(deck):
+    folder = str(deck.folder)
+    parts = [ngspice_version(), expand(spiceinit_text(deck), deck.folder), expand(deck.text.replace(folder, "."), deck.folder)]
+    return hashlib.sha256("\n\0\n".join(parts).encode()).hexdigest()
+
+
+# RUN CACHE
+def _cache_file(key):
+    return paths.cache_root() / key[:2] / f"{key}.npz"
+
+
+def _load(key):
+    file = _cache_file(key)
+    if not file.exists():
+        return None
+    try:
+        with np.load(file, allow_pickle=False) as stored:
+            names = [str(name) for name in stored["names"]]
+            return {name: Table(tuple(str(column) for column in stored[f"columns{index}"]), stored[f"data{index}"])
+                    for index, name in enumerate(names)}
+    except (OSError, ValueError, KeyError) as error:
+        raise SimulationError(f"the run cache entry {file} can't be read ({error}); remove it") from None
+
+
+def _store(key, vectors):
+    file = _cache_file(key)
+    file.parent.mkdir(parents=True, exist_ok=True)
+    arrays = {"names": np.array(list(vectors))}
+    for index, table in enumerate(vectors.values()):
+        arrays[f"columns{index}"] = np.array(table.columns)
+        arrays[f"data{index}"] = table.data
+    handle, temporary = tempfile.mkstemp(dir=file.parent, suffix=".tmp")
+    with os.fdopen(handle, "wb") as stream:
+        np.savez_compressed(stream, **arrays)
+    os.replace(temporary, file)
+
+
+# NGSPICE
+_ERROR = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|could not find a valid modelname|"
+                    r"no such vector|unable to open|undefined parameter|too (few|many) parameters|unknown (subckt|model)", re.I)
+_TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+
+
+def read_wrdata(path, columns, deck_path):
+    """A wrdata file written with wr_singlescale and wr_vecnames, checked against the columns that the deck asked for."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise SimulationError(f"ngspice wrote no {Path(path).name}; see {deck_path}") from None
+    lines = text.strip().split("\n")
+    header = tuple(word.lower() for word in lines[0].split())
+    if header != tuple(columns):
+        raise MeasurementError(f"{Path(path).name} has the columns {' '.join(header)}, not {' '.join(columns)}; see {deck_path}")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise MeasurementError(f"{Path(path).name} has a line that is not numbers ({error}); see {deck_path}") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(columns) or not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{Path(path).name} holds no complete table of {len(columns)} columns; see {deck_path}")
+    return Table(tuple(columns), data)
+
+
+def _simulate(deck):
+    folder = deck.folder
+    log = folder / "ngspice.log"
+    environment = os.environ | {"OMP_NUM_THREADS": "1", "SPICE_USERINIT_DIR": str(folder)}
+    with open(log, "w") as stream:
+        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
+                              stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    errors = [line.strip() for line in text.split("\n") if _ERROR.search(line)]
+    if done.returncode or errors:
+        first = errors[0] if errors else f"exit code {done.returncode}"
+        raise SimulationError(f"ngspice failed: {first[:200]}; see {deck.path}")
+    ran = [float(value) for value in _TEMPERATURE.findall(text)]
+    if len(ran) != len(deck.temperatures) or any(abs(one - other) > 1e-6 for one, other in zip(ran, deck.temperatures)):
+        raise SimulationError(f"the deck ran {len(ran)} analyses at {sorted(set(ran))} C, not {len(deck.temperatures)} "
+                              f"at {sorted(set(deck.temperatures))} C; see {deck.path}")
+    return {name: read_wrdata(folder / name, columns, deck.path) for name, columns in deck.outputs.items()}
+
+
+def run(deck, measure):
+    """Run a deck, or take its vectors from the run cache, and measure them. Only a measured run is stored."""
+    folder = deck.folder
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    deck.path.write_text(deck.text)
+    (folder / ".spiceinit").write_text(spiceinit_text(deck))
+    key = cache_key(deck)
+    vectors = _load(key)
+    hit = vectors is not None
+    if hit:
+        (folder / "cache.txt").write_text(f"vectors from the run cache, entry {key}\n")
+    else:
+        vectors = _simulate(deck)
+    _count("hits" if hit else "misses")
+    result = measure(vectors, deck.path)
+    if not hit:
+        _store(key, vectors)
+    result.to_csv(folder / "measured.csv", index=False)
+    return result
+
+
+# POOL
+def run_all(tasks, label):
+    """Run the tasks (functions of no argument) on a pool of os.cpu_count() workers, in order of the results."""
+    results = [None] * len(tasks)
+    if not tasks:
+        return results
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(os.cpu_count() or 1, len(tasks))) as pool:
+        futures = {pool.submit(task): index for index, task in enumerate(tasks)}
+        done = 0
+        try:
+            for future in concurrent.futures.as_completed(futures):
+                results[futures[future]] = future.result()
+                done += 1
+                print(f"{label}: {done} of {len(tasks)} runs done", file=sys.stderr, flush=True)
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return results
+
+
+# TEMPLATES
+@functools.lru_cache(maxsize=None)
+def _templates():
+    import jinja2
+
+    return jinja2.Environment(loader=jinja2.FileSystemLoader(Path(__file__).parent / "templates"), trim_blocks=True,
+                              lstrip_blocks=True, keep_trailing_newline=True, undefined=jinja2.StrictUndefined)
+
+
+def render(template, **values):
+    return _templates().get_template(template).render(**values)

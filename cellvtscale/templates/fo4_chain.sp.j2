@@ -1,0 +1,40 @@
+* FO4 chain, {{ kit }} {{ process }} {{ flavour }}
+{% for line in models %}
+{{ line }}
+{% endfor %}
+
+.subckt inverter in out vdd vss
+{{ n.instance("n", "out", "in", "vss", "vss") }}
+{{ p.instance("p", "out", "in", "vdd", "vdd") }}
+.ends inverter
+
+vdd vdd 0 {{ points[0].vdd }}
+vin in 0 pwl(0 0 {{ points[0].start }} 0 {{ points[0].end }} {{ points[0].vdd }})
+
+* CHAIN
+* Each inverter drives the next one and three more copies of itself, all real instances.
+{% for stage in stages %}
+x{{ stage.name }} {{ stage.input }} {{ stage.output }} vdd 0 inverter
+{% for copy in range(1, fanout) %}
+x{{ stage.name }}_load{{ copy }} {{ stage.output }} {{ stage.name }}_load{{ copy }} vdd 0 inverter
+{% endfor %}
+{% endfor %}
+
+.control
+set wr_singlescale
+set wr_vecnames
+{% for point in points %}
+* point {{ loop.index0 }}, {{ point.vdd }} V, {{ point.temp }} C
+{% if loop.first or point.temp != loop.previtem.temp %}
+reset
+option temp={{ point.temp }}
+save {{ taps | join(" ") }}
+{% endif %}
+alter vdd dc={{ point.vdd }}
+alter vin pwl = [ 0 0 {{ point.start }} 0 {{ point.end }} {{ point.vdd }} ]
+tran {{ point.step }} {{ point.stop }}
+wrdata {{ point.file }} {{ taps | join(" ") }}
+{% endfor %}
+quit
+.endc
+.end

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. We entered every case that held for the plan. Rows F1 to F3 are faults that the unit tests of the first part found in our own code. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 30 20
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run that covers it
+   * - R1
+     - The FO4 figure was the worst over the flavours that passed in the same run, so a flavour that the kVT fault broke simply dropped out, and an empty set passed.
+     - serious
+     - A flavour is held back only by a committed row ``fit:KIT:FLAVOUR``. The bench prints every flavour's ratio and judges the published ones, and an empty set is an error.
+     - faults kvt_sign and alpha_against_vdd of ``signoff/sky130_devices.toml`` (caught at 2.29 and 1.53); ``test_worst_leaves_out_an_unpublished_flavour``, ``test_worst_of_nothing_published_fails``
+   * - R2
+     - Leakage is 1e-4 of dynamic power at the paper's setting, so Equation 8 refused every mixed-finger target.
+     - serious
+     - Realizability from both width fractions of Equation 7, power at two settings.
+     - not built yet (``mixvt:sky130``)
+   * - R3
+     - Swapping VTL and VTH in Equation 7 barely moves a midpoint target.
+     - serious
+     - Off-centre targets, where the fault is judged.
+     - not built yet (``fault:mixvt_swap``)
+   * - R4
+     - A split finger falls under the smallest nfet_01v8 bin, ``reset`` drops the delvto ``alter``, and a positive delvto lowers the pfet's VT.
+     - serious
+     - Unit devices, shift on abs(VT) with its sign in one place, ``alter`` after every ``reset``.
+     - not built yet (``mixvt:sky130``)
+   * - R5
+     - ASAP7 L and SL invert below 0.50 V, so the scan saw no sign change.
+     - serious
+     - ASAP7 supplies start at 0.45 V in the specification, and the scan is bracketed from VT(-40 C).
+     - not built yet (``inversion:asap7:*``)
+   * - R6
+     - On ASAP7 the 2 ps floor dominates one stage, so a kVT fault passed.
+     - moderate
+     - The chain and the two five-stage sums are judged apart. Built for sky130, where ``build/sky130/tt/fo4/report.csv`` lists the three figures per point.
+     - ASAP7 not built yet (``fit:asap7:*``)
+   * - R7
+     - Fit tables had no process, so TT, FF and SS runs overwrote each other.
+     - moderate
+     - Build paths keyed by kit and process, ``--process`` on ``predict``, and a table of another process refused.
+     - ``test_table_of_another_configuration_is_refused``, ``test_table_mixing_two_processes_is_refused``
+   * - R8
+     - Yosys can't map a general design with an XNOR2-only library.
+     - serious
+     - Each library maps a small design of its own cells.
+     - not built yet (``liberty:*:own_checks``)
+   * - R9
+     - VT from five points came out 0.17 V high and moved with ripple.
+     - moderate
+     - 10 mV sweeps, VT from the saturation fit over the upper half, compared with a constant-current VT at one point.
+     - ``test_saturation_vt_recovers_a_synthetic_law``, ``test_two_vt_methods_agree_on_the_sky130_sweep``
+   * - R10
+     - The full Liberty build exceeds the CI budget.
+     - serious
+     - Committed Liberty with a rebuilt sample.
+     - not built yet (``sky130hd_cells``, ``asap7_cells``)
+   * - R11
+     - A 5 % energy bound on clkbuf_8 can't see a 13 % internal error.
+     - moderate
+     - Load energy in the same run, reltol 1e-4, an independent method at a small load.
+     - not built yet (``liberty:*:own_checks``)
+   * - R12
+     - A one-cell rebuild compared with a five-cell library fails on every landing.
+     - serious
+     - One library a cell and corner.
+     - not built yet
+   * - R13
+     - The device benches were over budget, and each bisection step reloaded the models.
+     - serious
+     - Many points a process, two-node probes timed on one thread.
+     - measured on this machine (doc/method.md, Run times); CI time in each closing note
+   * - R14
+     - A path-keyed cache missed in every fault copy and missed no changed option.
+     - serious
+     - Key on the deck with every include expanded by content, saved taps only, ``build/cache`` in each fault's ``needs``.
+     - ``test_changed_include_content_misses_the_cache``, ``test_changed_option_line_misses_the_cache``, ``test_moved_run_folder_hits_the_cache``, ``test_failed_run_is_never_stored``; both fault runs print ``cache_misses = 0``
+   * - R15
+     - An inversion scan from VT(125 C) + 50 mV left the cold chain below threshold.
+     - serious
+     - Scan from VT(-40 C) + 0.1 V, windows from the predicted delay with two doublings at most.
+     - doubling built and tested (``test_direct_doubles_a_late_window_twice_then_fails``); inversion not built yet
+   * - R16
+     - nfet_01v8 is binned by width, so split fingers are not the target with a shifted VT.
+     - serious
+     - Parallel 0.5 um unit devices.
+     - not built yet (``mixvt:sky130``)
+   * - S1
+     - fa_2 switches SUM and COUT in one event, so writing the whole event's energy on both arcs counts it twice, and a second method of the whole event agrees with each.
+     - serious
+     - The rule stands on the pending list: write the event once, on SUM, with both loads' shares out, and compare OpenSTA's power for that event with the supply energy.
+     - not built yet (``review:fa2_energy_once``)
+   * - S2
+     - CI rebuilds two of 16 libraries, so a writer broken for two-output cells stays green.
+     - serious
+     - The rule stands on the pending list: CI builds every library that it signs off, planned to fit the budget.
+     - not built yet (``review:ci_builds_every_library``)
+   * - S3
+     - The off-grid gate judges the midpoints that refinement already drove under a quarter of the allowance.
+     - serious
+     - The rule stands on the pending list: midpoints for refinement only, the gate at 30 % and 70 % of every interval.
+     - not built yet (``review:unseen_grid_points``)
+   * - F1
+     - The saturation window (0.975 to 1.95 V) holds the threshold of the sky130 hvt p device at -40 C. The fit stopped at its bound and reported 0.965 V as VT.
+     - serious
+     - A VT or alpha at its bound is refused. hvt has no fit and is held back by ``fit:sky130:hvt``. A window above each device's threshold needs a change of the plan.
+     - ``test_saturation_vt_does_not_report_a_threshold_pinned_at_its_bound``; the bench log of ``signoff run signoff/sky130_devices.toml``
+   * - F2
+     - A pending row split by a tab gave the flavour ``hvt<tab>...``, so hvt was published.
+     - serious
+     - Rows split on any white space.
+     - ``test_row_split_by_a_tab_holds_its_flavour_back``
+   * - F3
+     - The include digest was kept for the life of a process by time stamp and size, so a changed model of the same size could hit a stale entry.
+     - moderate
+     - Every key reads its includes again.
+     - ``test_changed_include_content_misses_the_cache``

@@ -1,0 +1,60 @@
+import pytest
+
+from cellvtscale import cli, paths
+
+PREDICT = ["predict", "--kit", "sky130", "--process", "tt", "--flavour", "svt", "--vdd", "1.47", "--temp", "105"]
+
+
+@pytest.fixture
+def written(table):
+    path = paths.build_root() / "sky130" / "tt" / "fit" / "svt.csv"
+    path.parent.mkdir(parents=True)
+    table.to_csv(path, index=False)
+    return path
+
+
+# PREDICT
+def test_predict_prints_three_figures(written, capsys):
+    assert cli.main(PREDICT) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["chain", "tphl_sum", "tplh_sum"]
+    figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
+    # The law by hand at 1.47 V and 105 C, as in test_fit
+    tphl = 5 * 4.15e-11 * 1.47 / 0.71 ** 1.5
+    tplh = 5 * 4.9e-11 * 1.47 / 0.89 ** 1.3
+    assert figures["tphl_sum"] == pytest.approx(tphl, rel=1e-6)
+    assert figures["tplh_sum"] == pytest.approx(tplh, rel=1e-6)
+    assert figures["chain"] == pytest.approx(tphl + tplh, rel=1e-6)
+
+
+def test_predict_takes_the_process_from_signoff(written, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    arguments = PREDICT[:3] + PREDICT[5:]
+    assert cli.main(arguments) == 0
+    assert len(capsys.readouterr().out.splitlines()) == 3
+
+
+# FAILURES
+def test_predict_with_nokit_fails(capsys):
+    assert cli.main(["predict", "--kit", "nokit", "--flavour", "svt", "--vdd", "1.47", "--temp", "105"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "unknown kit 'nokit'" in printed.err
+
+
+def test_predict_without_a_table_fails(capsys):
+    assert cli.main(PREDICT) == 1
+    assert "no look-up table" in capsys.readouterr().err
+
+
+def test_predict_outside_the_table_fails(written, capsys):
+    assert cli.main(PREDICT[:-1] + ["150"]) == 1
+    printed = capsys.readouterr()
+    assert printed.out == ""
+    assert "not extrapolated" in printed.err
+
+
+def test_predict_takes_one_flavour(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(PREDICT + ["--flavour", "lvt"])
+    assert "one flavour" in capsys.readouterr().err

@@ -1,0 +1,65 @@
+import pytest
+
+from cellvtscale import pending
+
+LIST = """# Open items
+
+# FLAVOURS HELD BACK
+fit:sky130:hvt  worst held-out ratio 1.32 at 1.40 V, -20 C
+fit:sky130:lvt:tt  p stage off by 7 % at 125 C
+fit:sky130:svt:ss  held back at ss only
+fit:nokit:svt  another kit
+
+# NOT BUILT YET
+inversion:sky130:svt  not built yet
+release:corners  not built yet
+"""
+
+
+@pytest.fixture
+def listing(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(LIST)
+    return path
+
+
+# ROWS
+def test_rows_leave_out_comments_and_blank_lines(listing):
+    found = pending.rows(listing)
+    assert len(found) == 6
+    assert found["fit:sky130:svt:ss"] == "held back at ss only"
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(pending.PendingError, match="missing"):
+        pending.rows(tmp_path / "pending")
+
+
+def test_row_without_a_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("# Open items\nfit:sky130:hvt  \n")
+    with pytest.raises(pending.PendingError, match=r"pending:2: fit:sky130:hvt has no reason"):
+        pending.rows(path)
+
+
+# UNPUBLISHED FLAVOURS
+def test_unpublished_takes_kit_rows_and_rows_of_this_process(listing):
+    assert pending.unpublished("sky130", "tt", listing) == {"hvt", "lvt"}
+    assert pending.unpublished("sky130", "ss", listing) == {"hvt", "svt"}
+
+
+def test_unpublished_leaves_out_another_kit(listing):
+    assert pending.unpublished("nokit", "tt", listing) == {"svt"}
+
+
+def test_row_split_by_a_tab_holds_its_flavour_back(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("fit:sky130:hvt\tworst held-out ratio 1.32\n")
+    assert pending.unpublished("sky130", "tt", path) == {"hvt"}
+
+
+# ACCURACY GATES
+def test_accuracy_rows_flag_a_gate_and_pass_the_others(listing):
+    found = pending.rows(listing)
+    found["sky130_devices:spec:fo4_heldout"] = "worst ratio 1.32"
+    assert pending.accuracy_rows(found) == ["sky130_devices:spec:fo4_heldout"]

@@ -1,0 +1,132 @@
+import numpy as np
+import pandas as pd
+import pytest
+
+from cellvtscale import paths, spice
+
+COLUMNS = ("time", "v(a)")
+
+
+# READ WRDATA
+def test_read_wrdata_reads_the_columns_asked_for(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" time v(a)\n 0.0 0.0\n 1e-12 0.9\n 2e-12 1.8\n")
+    table = spice.read_wrdata(path, COLUMNS, tmp_path / "deck.sp")
+    assert table.column("v(a)") == pytest.approx([0.0, 0.9, 1.8])
+
+
+def test_read_wrdata_on_a_missing_file(tmp_path):
+    with pytest.raises(spice.SimulationError, match="wrote no out.txt"):
+        spice.read_wrdata(tmp_path / "out.txt", COLUMNS, tmp_path / "deck.sp")
+
+
+def test_read_wrdata_on_a_garbled_number(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" time v(a)\n 0.0 0.0\n 1e-12 0.9x\n")
+    with pytest.raises(spice.MeasurementError, match="not numbers"):
+        spice.read_wrdata(path, COLUMNS, tmp_path / "deck.sp")
+
+
+def test_read_wrdata_on_wrong_column_names(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text(" time v(b)\n 0.0 0.0\n 1e-12 0.9\n")
+    with pytest.raises(spice.MeasurementError, match="columns"):
+        spice.read_wrdata(path, COLUMNS, tmp_path / "deck.sp")
+
+
+# RUN CACHE
+class Simulator:
+    """Stands in for ngspice and counts its runs."""
+
+    def __init__(self):
+        self.runs = 0
+
+    def __call__(self, deck):
+        self.runs += 1
+        return {"out.txt": spice.Table(COLUMNS, np.array([[0.0, 0.0], [1e-12, 0.9], [2e-12, 1.8]]))}
+
+
+def measured(vectors, deck_path):
+    return pd.DataFrame({"last_V": [vectors["out.txt"].column("v(a)")[-1]]})
+
+
+def failed(vectors, deck_path):
+    raise spice.MeasurementError(f"v(a) never settles; see {deck_path}")
+
+
+def make_deck(include, option="reltol=1e-4", extra=""):
+    text = (f"* cache unit deck\n.include {include}\nvdd a 0 1.8\n.option {option}\n"
+            f".control\ntran 1e-12 2e-12\nwrdata {extra}out.txt v(a)\nquit\n.endc\n.end\n")
+    return spice.Deck("cache_unit", "sky130-tt-svt", text, {"out.txt": COLUMNS}, (25.0,), ("set ngbehavior=hsa",))
+
+
+@pytest.fixture
+def simulator(monkeypatch):
+    found = Simulator()
+    monkeypatch.setattr(spice, "_simulate", found)
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-unit")
+    return found
+
+
+@pytest.fixture
+def include(tmp_path):
+    path = tmp_path / "models" / "corner.spice"
+    path.parent.mkdir()
+    path.write_text(".param vth_shift=0.010\n")
+    return path
+
+
+def stored_entries():
+    return sorted(paths.cache_root().rglob("*.npz"))
+
+
+def test_same_deck_hits_the_cache(simulator, include):
+    first = spice.run(make_deck(include), measured)
+    second = spice.run(make_deck(include), measured)
+    assert simulator.runs == 1
+    assert len(stored_entries()) == 1
+    assert (make_deck(include).folder / "cache.txt").is_file()
+    assert second.last_V.tolist() == first.last_V.tolist() == [1.8]
+
+
+def test_changed_include_content_misses_the_cache(simulator, include):
+    before = spice.cache_key(make_deck(include))
+    spice.run(make_deck(include), measured)
+    include.write_text(".param vth_shift=0.020\n")
+    assert spice.cache_key(make_deck(include)) != before
+    spice.run(make_deck(include), measured)
+    assert simulator.runs == 2
+
+
+def test_changed_option_line_misses_the_cache(simulator, include):
+    assert spice.cache_key(make_deck(include, "reltol=1e-5")) != spice.cache_key(make_deck(include))
+    spice.run(make_deck(include), measured)
+    spice.run(make_deck(include, "reltol=1e-5"), measured)
+    assert simulator.runs == 2
+
+
+def test_moved_run_folder_hits_the_cache(simulator, include, tmp_path, monkeypatch):
+    spice.run(make_deck(include), measured)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "moved"))
+    assert make_deck(include).folder.is_relative_to(tmp_path / "moved")
+    result = spice.run(make_deck(include), measured)
+    assert simulator.runs == 1
+    assert result.last_V.tolist() == [1.8]
+
+
+def test_deck_that_names_its_own_folder_hits_the_cache_when_moved(simulator, include, tmp_path, monkeypatch):
+    keys = []
+    for root in ("build", "moved"):
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / root))
+        folder = make_deck(include).folder
+        keys.append(spice.cache_key(make_deck(include, extra=f"{folder}/")))
+    assert keys[0] == keys[1]
+
+
+def test_failed_run_is_never_stored(simulator, include):
+    with pytest.raises(spice.MeasurementError, match="never settles"):
+        spice.run(make_deck(include), failed)
+    assert stored_entries() == []
+    spice.run(make_deck(include), measured)
+    assert simulator.runs == 2
+    assert len(stored_entries()) == 1

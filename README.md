@@ -1,0 +1,44 @@
+# cellvtscale
+
+cellvtscale traces corner tables back to the devices. It runs ngspice 45 in batch mode on decks generated from templates, fits the alpha-power delay law to each threshold flavour, and judges the fit against direct runs of an FO4 chain at points that never entered the fit. Every number it publishes comes from its own ngspice runs.
+
+## Design
+
+For each flavour we sweep the n and p devices, fit one law per edge and check it on the chain.
+
+- **Device sweep.** One deck per flavour sweeps Id against VGS in 10 mV steps at VDS = 50 mV, diode-connected and at each training supply, at every training temperature.
+- **Fit.** VT(T) comes from saturation-current extrapolation on the diode sweep, as a straight line in temperature. One alpha per edge and K at each training temperature are fitted with lmfit to the FO4 training stage delays, with VT held fixed:
+
+      delay = K(T) * VDD / (VDD - VT(T))^alpha
+
+- **FO4 playback.** At the 47 held-out points of each flavour we compare the predicted chain delay and the sums of the five tpHL and five tpLH stages with a direct run. Each must lie within 5 % or 2 ps, whichever is larger.
+- **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The measured vectors of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
+
+The operating points are the specification's and live in `spec/operating_points.toml`. The method and its measured figures are in `doc/method.md`, and the design review in `doc/design_review.rst`.
+
+## Set-up and use
+
+Both commands do all set-up on a fresh machine with ngspice and the kits under `$PDK_ROOT`. They build a virtual environment in `.venv` and install the package there.
+
+    make run     # the whole flow on the embedded default, sky130 svt, lvt and hvt at tt
+    make test    # the unit tests
+
+The command line covers each step:
+
+    cellvtscale sweep --kit sky130
+    cellvtscale fit --kit sky130
+    cellvtscale fo4 --kit sky130
+    cellvtscale predict --kit sky130 --process tt --flavour svt --vdd 1.5 --temp 25
+    cellvtscale fo4-point --kit sky130 --process tt --flavour svt --vdd 1.5 --temp 25
+
+`predict` answers from the look-up tables in `build/sky130/tt/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused.
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`, and `.ci/run` does so after the tests. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
+
+A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR` with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does.
+
+## Packages
+
+Every package of the plan is served by PyPI: numpy, scipy, lmfit, pandas, matplotlib, liberty-parser, jinja2 and pytest.
