@@ -42,7 +42,7 @@ One alpha per edge and one K per training temperature are fitted to the mean tra
 
 ## Results on sky130 at tt
 
-The tables come from `cellvtscale run` (`build/sky130/tt/fit/`), and the held-out figures from its `build/sky130/tt/fo4/report.csv`. The bench of `signoff run signoff/sky130_devices.toml` makes the same decks and printed the same ratios (`build/signoff/sky130_devices/spec/fo4/tt/command.log`). Samples of the tables are in `samples/sky130/tt/`.
+The tables come from `cellvtscale run` (`build/sky130/tt/fit/`), and the held-out figures from its `build/sky130/tt/fo4/report.csv`. The bench of `signoff run signoff/sky130_devices.toml`, run by `.ci/run` on a clean clone, makes the same decks and printed the same ratios in `build/signoff/sky130_devices/spec/fo4/tt/command.log`. Samples of the tables are in `samples/sky130/tt/`.
 
 | flavour | device | VT0 (V) | kVT (mV/K) | alpha | alpha of the sweep | K at 25 C (s) | training rms |
 | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -67,15 +67,23 @@ The hvt p device (pfet_01v8_hvt) has a constant-current VT of 1.03 V at -40 C, a
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/`, planted by `signoff run signoff/sky130_devices.toml` in a copy of the project. The copy refits from the run cache, and both runs printed `cache_misses = 0`.
+Each fault is a patch in `tests/faults/`, planted by `signoff run signoff/sky130_devices.toml` in a copy of the project. The figures below are from the run of `.ci/run` on a clean clone. The copy refits from the run cache, and both fault runs printed `cache_misses = 0`.
 
 | patch | svt ratio | lvt ratio | caught by spec fo4_heldout |
 | --- | --- | --- | --- |
 | kvt_sign (kVT sign flipped) | 2.294 | 0.957 | yes, at 2.294 |
 | alpha_against_vdd (alpha against VDD) | 1.529 | 0.452 | yes, at 1.529 |
 
-Only svt catches either fault. lvt alone would pass both, because its fit leaves more room than svt's.
+Only svt catches either fault. lvt alone would pass both (0.957 and 0.452), so a fault that broke lvt's fit alone could pass this row.
 
 ## Run times
 
-On one thread a sky130 chain deck took 35 s for the 25 training points and 60 s for the 47 held-out points (svt run folders of `cellvtscale run`). That is about 1.1 s a point after a model load of about 6.6 s. The CI time is recorded with each closing note.
+We timed one flavour on one core with an empty run cache, by `cellvtscale fo4 --kit sky130 --flavour svt` on a clean clone.
+
+| deck | points | time |
+| --- | --- | --- |
+| I-V sweep | 25 sweeps of 196 points | 8.2 s |
+| FO4 training | 25 | 40.3 s |
+| FO4 held-out | 47 | 60.6 s |
+
+That is about 1.8 core-minutes a flavour, close to the plan's 1.5 s a chain point. `.ci/run` on a clean clone, held to 2 cores, took 238 s in all. The bench took 142 s of that and the two faults 22 s.
