@@ -115,12 +115,11 @@ def fit_delays(vdd, temp, delay, vt, temperatures):
 
 
 # FLAVOUR FIT
-def fit_flavour(kit, process, flavour, iv, training, runs):
-    """The look-up table of one flavour, from its sweep and its FO4 training stage delays."""
-    temperatures = sorted(training.temp_C.unique())
+def thresholds(kit, process, flavour, iv, temperatures):
+    """Per device: the (VT, alpha, B) extracted at each temperature, VT0 and kVT. Reads only the sweep."""
     top = iv.vgs_V.max()
-    rows = []
-    for polarity, edge in EDGES.items():
+    found = {}
+    for polarity in EDGES:
         diode = iv[(iv.polarity == polarity) & (iv.bias == "diode")]
         extracted = []
         for temp in temperatures:
@@ -132,6 +131,18 @@ def fit_flavour(kit, process, flavour, iv, training, runs):
             except FitError as error:
                 raise FitError(f"{kit} {process} {flavour}, {polarity} device at {temp:g} C: {error}") from None
         vt0, kvt = vt_line(temperatures, [vt for vt, _, _ in extracted])
+        found[polarity] = (extracted, vt0, kvt)
+    return found
+
+
+def fit_flavour(kit, process, flavour, extracted, training, runs):
+    """The look-up table of one flavour, from its thresholds and its FO4 training stage delays."""
+    temperatures = sorted(training.temp_C.unique())
+    rows = []
+    for polarity, edge in EDGES.items():
+        values, vt0, kvt = extracted[polarity]
+        if len(values) != len(temperatures):
+            raise FitError(f"{kit} {flavour}: {len(values)} thresholds for {len(temperatures)} training temperatures")
         vt = vt0 + kvt * (np.array(temperatures) - REFERENCE_TEMP)
         points = training.sort_values(["temp_C", "vdd_V"])
         stage = points[f"{edge}_sum_s"].to_numpy() / STAGES_PER_EDGE
@@ -139,8 +150,8 @@ def fit_flavour(kit, process, flavour, iv, training, runs):
         alpha, k, rms = fit_delays(points.vdd_V, points.temp_C, stage, line, temperatures)
         for index, temp in enumerate(temperatures):
             rows.append({"kit": kit, "process": process, "flavour": flavour, "polarity": polarity, "temp_C": temp,
-                         "vt_V": vt[index], "vt_sweep_V": extracted[index][0], "alpha": alpha,
-                         "alpha_sweep": extracted[index][1], "k_s": k[index], "kvt_V_per_K": kvt,
+                         "vt_V": vt[index], "vt_sweep_V": values[index][0], "alpha": alpha,
+                         "alpha_sweep": values[index][1], "k_s": k[index], "kvt_V_per_K": kvt,
                          "fit_rms_pct": 100 * rms, "run": runs})
     return pd.DataFrame(rows, columns=COLUMNS)
 

@@ -231,19 +231,31 @@ def sweeps_and_fits(kit, process, flavours):
 
     spec = points.load(kit)
     held = pending.unpublished(kit, process)
+    failures = {}
+
+    def refused(flavour, error):
+        if flavour not in held:
+            raise error
+        failures[flavour] = str(error)
+        fit.table_path(kit, process, flavour).unlink(missing_ok=True)
+
+    # Thresholds come from the sweep alone, so a flavour that has none runs no training chain.
     sweeps = sweep.sweep(kit, process, flavours)
-    training = direct(kit, process, flavours, "fo4_training", spec.training, sweeps)
-    tables, failures = {}, {}
+    extracted = {}
     for flavour in flavours:
+        try:
+            extracted[flavour] = fit.thresholds(kit, process, flavour, sweeps[flavour], sorted(spec.training_temperatures))
+        except fit.FitError as error:
+            refused(flavour, error)
+    training = direct(kit, process, list(extracted), "fo4_training", spec.training, sweeps)
+    tables = {}
+    for flavour in extracted:
         summary = direct_summary(training[flavour])
         runs = f"{sweeps[flavour].run.iloc[0]}; {summary.run.iloc[0]}"
         try:
-            tables[flavour] = fit.fit_flavour(kit, process, flavour, sweeps[flavour], summary, runs)
+            tables[flavour] = fit.fit_flavour(kit, process, flavour, extracted[flavour], summary, runs)
         except fit.FitError as error:
-            if flavour not in held:
-                raise
-            failures[flavour] = str(error)
-            fit.table_path(kit, process, flavour).unlink(missing_ok=True)
+            refused(flavour, error)
             continue
         fit.write_table(tables[flavour])
     return sweeps, tables, failures

@@ -197,33 +197,42 @@ def test_drive_current_refuses_a_temperature_outside_the_sweep(iv):
 def failing_hvt(tmp_path, monkeypatch):
     from cellvtscale import fit, pending, sweep
 
-    def fitted(kit, process, flavour, iv, training, runs):
+    def extracted(kit, process, flavour, iv, temperatures):
         if flavour == "hvt":
             raise fit.FitError("VT stops at the window's lower edge")
-        return pd.DataFrame([{"kit": kit, "process": process, "flavour": flavour}])
+        return {}
+
+    trained = []
+
+    def direct(kit, process, flavours, study, chosen, sweeps):
+        trained.extend(flavours)
+        return {name: None for name in flavours}
 
     summary = pd.DataFrame({"vdd_V": [1.4], "temp_C": [25.0], "chain_s": [2e-10], "tphl_sum_s": [1e-10],
                             "tplh_sum_s": [1e-10], "run": ["runs/unit"]})
     monkeypatch.setattr(sweep, "sweep", lambda kit, process, flavours: {name: pd.DataFrame({"run": ["runs/unit"]}) for name in flavours})
-    monkeypatch.setattr(fo4, "direct", lambda *arguments: {name: None for name in arguments[2]})
+    monkeypatch.setattr(fo4, "direct", direct)
     monkeypatch.setattr(fo4, "direct_summary", lambda frame: summary)
-    monkeypatch.setattr(fit, "fit_flavour", fitted)
+    monkeypatch.setattr(fit, "thresholds", extracted)
+    monkeypatch.setattr(fit, "fit_flavour", lambda kit, process, flavour, *rest: pd.DataFrame([{"flavour": flavour}]))
     monkeypatch.setattr(fit, "write_table", lambda table: None)
     listing = tmp_path / "pending"
     monkeypatch.setattr(pending, "PENDING", listing)
-    return listing
+    return listing, trained
 
 
 def test_held_back_flavour_may_fail_its_fit(failing_hvt):
-    failing_hvt.write_text("fit:sky130:hvt  no fit, the window holds VT at -40 C\n")
+    listing, trained = failing_hvt
+    listing.write_text("fit:sky130:hvt  no fit, the window holds VT at -40 C\n")
     _, tables, failures = fo4.sweeps_and_fits("sky130", "tt", ["svt", "hvt"])
     assert list(tables) == ["svt"]
     assert "lower edge" in failures["hvt"]
+    assert trained == ["svt"]
 
 
 def test_published_flavour_that_fails_its_fit_stops_the_flow(failing_hvt):
     from cellvtscale import fit
 
-    failing_hvt.write_text("fit:sky130:lvt  held back for another reason\n")
+    failing_hvt[0].write_text("fit:sky130:lvt  held back for another reason\n")
     with pytest.raises(fit.FitError, match="lower edge"):
         fo4.sweeps_and_fits("sky130", "tt", ["svt", "hvt"])

@@ -25,7 +25,7 @@ A study checks two things before it trusts its delays. The runner checks that ng
 
 ## Threshold voltage
 
-VT at each training temperature comes from `Idsat = B (VGS - VT)^alpha`, fitted with lmfit to the diode-connected sweep from half the top training supply to the top supply (0.975 to 1.95 V on sky130). VT0 and kVT come from a straight line through the five values, and every prediction uses the line. A VT that ends at its bound (10 mV under the window) is refused, because it is where the fit stopped and not what the curve holds.
+VT at each training temperature comes from `Idsat = B (VGS - VT)^alpha`, fitted with lmfit to the diode-connected sweep from half the top training supply to the top supply (0.975 to 1.95 V on sky130). VT0 and kVT come from a straight line through the five values, and every prediction uses the line. The thresholds need only the sweep, so they are extracted before any chain runs, and a flavour without them runs no training chain. A VT that ends at its bound (10 mV under the window) is refused, because it is where the fit stopped and not what the curve holds.
 
 At 25 C on the svt devices we compared the extraction with a constant-current VT (VDS = 50 mV, 100 nA times W/L). The sweep is `tests/cases/sky130_tt_svt_iv_25C.csv`, written by `cellvtscale sweep`.
 
@@ -86,4 +86,4 @@ We timed one flavour on one core with an empty run cache, by `cellvtscale fo4 --
 | FO4 training | 25 | 40.3 s |
 | FO4 held-out | 47 | 60.6 s |
 
-That is about 1.8 core-minutes a flavour, close to the plan's 1.5 s a chain point. `.ci/run` on a clean clone, held to 2 cores, took 238 s in all. The bench took 142 s of that and the two faults 22 s.
+That is about 1.8 core-minutes a flavour, close to the plan's 1.5 s a chain point. The CI time of each landing is recorded in its closing note.
