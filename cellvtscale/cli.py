@@ -2,7 +2,7 @@ import argparse
 import os
 import sys
 
-from . import fit, fo4, kits, pending, points, spice, sweep
+from . import fit, fo4, kits, pending, points, spice, sweep, workers
 
 DEFAULT_KIT = "sky130"
 
@@ -32,23 +32,39 @@ def sweep_command(arguments):
         print(f"{flavour}: {len(frame)} sweep points from {frame.run.iloc[0]}")
 
 
+def _beta(found):
+    print(f"beta = {found.beta:.4f} over the base flavours {' '.join(kits.kit(found.kit).base_flavours)}")
+    for row in found.spread.itertuples():
+        print(f"  {row.flavour} {row.input} inputs: mean {row.mean:.3f}, {row.min:.3f} to {row.max:.3f}, {row.count} stages")
+
+
 def fit_command(arguments):
     process = _process(arguments)
-    _, tables, failures = fo4.sweeps_and_fits(arguments.kit, process, _flavours(arguments))
-    for flavour in tables:
+    found = fo4.fits(arguments.kit, process, _flavours(arguments))
+    _beta(found)
+    for flavour in found.tables:
         print(f"{flavour}: {fit.table_path(arguments.kit, process, flavour)}")
-    for flavour, reason in failures.items():
+    for flavour, reason in found.failures.items():
         print(f"{flavour}: no fit, {reason}")
+
+
+def _left_out(result):
+    for flavour, rows in result.left_out.groupby("flavour", sort=False):
+        values = ", ".join(f"{row.temp_C:g} C {row.worst_ratio:.3f}{' (K extended)' if row.extrapolated else ''}"
+                           for row in rows.itertuples())
+        print(f"{flavour} training error with one temperature left out, worst ratio: {values}")
 
 
 def _devices(kit, process, flavours):
     result = fo4.devices(kit, process, flavours)
+    _beta(result.fits)
     for flavour in flavours:
         state = "published" if flavour in result.published else "not published"
-        if flavour in result.failures:
-            print(f"{flavour}: no fit ({state}), {result.failures[flavour]}")
+        if flavour in result.fits.failures:
+            print(f"{flavour}: no fit ({state}), {result.fits.failures[flavour]}")
         else:
             print(f"{flavour}: worst held-out ratio {result.ratios[flavour]:.3f} ({state})")
+    _left_out(result)
     flavour, ratio = result.worst
     print(f"worst over the published flavours: {ratio:.3f} ({flavour})")
 
@@ -69,13 +85,16 @@ def predict_command(arguments):
 
 
 def fo4_point_command(arguments):
+    """A direct run of one point. It keeps the saved taps, and checks the deck's measurements against their crossings."""
     kit, process, flavour = arguments.kit, _process(arguments), arguments.flavour[0]
     spec = points.load(kit)
-    sweeps = sweep.sweep(kit, process, [flavour])
+    iv = sweep.sweep(kit, process, [flavour])[flavour]
     # A companion point at the far training temperature lets the study check that delays move with temperature.
     far = max(spec.training_temperatures, key=lambda temp: abs(temp - arguments.temp))
     chosen = sorted([points.Point(arguments.temp, arguments.vdd), points.Point(far, arguments.vdd)])
-    frame = fo4.direct(kit, process, [flavour], f"fo4_point/{arguments.vdd:g}V_{arguments.temp:g}C", chosen, sweeps)[flavour]
+    study = f"fo4_point/{arguments.vdd:g}V_{arguments.temp:g}C"
+    frame = fo4.direct_with_taps(kit, process, flavour, study, chosen, iv)
+    fo4.check_temperature_moves(fo4.summarize(frame), f"{study} {kit} {process} {flavour}")
     summary = fo4.summarize(frame)
     asked = summary[summary.temp_C == arguments.temp].iloc[0]
     _figures({figure: asked[f"{figure}_s"] for figure in fo4.FIGURES})
@@ -86,16 +105,20 @@ def bench_command(arguments):
     kit, process = arguments.kit, _process(arguments)
     flavours = list(kits.kit(kit).flavours)
     result = fo4.devices(kit, process, flavours)
+    _beta(result.fits)
     for flavour in flavours:
-        if flavour in result.failures:
-            print(f"{flavour}: no fit, {result.failures[flavour]}")
+        if flavour in result.fits.failures:
+            print(f"{flavour}: no fit, {result.fits.failures[flavour]}")
         else:
             print(f"{flavour}_ratio = {result.ratios[flavour]:.4f}")
+    _left_out(result)
     held = [flavour for flavour in flavours if flavour not in result.published]
     if held:
         print(f"not published, by the pending list: {' '.join(held)}")
     flavour, ratio = result.worst
     print(f"worst_error_ratio = {ratio:.4f}")
+    print(f"beta = {result.fits.beta:.4f}")
+    print(f"workers = {workers.count()}")
     print(f"cache_misses = {spice.counts['misses']}")
 
 

@@ -4,15 +4,16 @@ import lmfit
 import numpy as np
 import pandas as pd
 
-from . import paths
+from . import kits, paths
 
 COLUMNS = ["kit", "process", "flavour", "polarity", "temp_C", "vt_V", "vt_sweep_V", "alpha", "alpha_sweep", "k_s",
-           "kvt_V_per_K", "fit_rms_pct", "run"]
+           "kvt_V_per_K", "beta", "fit_rms_pct", "run"]
 EDGES = {"n": "tphl", "p": "tplh"}
 STAGES_PER_EDGE = 5
 REFERENCE_TEMP = 25.0
 CONSTANT_CURRENT_PER_SQUARE = 1e-7
 VT_MARGIN = 0.01
+WINDOW_ABOVE_VT = 0.2
 ALPHA_RANGE = (0.5, 3.0)
 
 
@@ -65,6 +66,11 @@ def constant_current_vt(vgs, current, width, length, per_square=CONSTANT_CURRENT
     return vgs[k - 1] + (np.log(target) - low) * (vgs[k] - vgs[k - 1]) / (high - low)
 
 
+def window_lower(vgs, linear_current, width, length, top):
+    """The saturation fit's lower edge: half the top supply, or the constant-current VT plus 0.2 V where that is higher."""
+    return max(top / 2, constant_current_vt(vgs, linear_current, width, length) + WINDOW_ABOVE_VT)
+
+
 def vt_line(temperatures, thresholds):
     """VT0 at 25 C and kVT in V/K of a straight line through the per-temperature values."""
     temperatures, thresholds = np.asarray(temperatures, float), np.asarray(thresholds, float)
@@ -82,9 +88,30 @@ def stage_delay(vdd, vt, alpha, k):
     return k * vdd / overdrive ** alpha
 
 
-def fit_delays(vdd, temp, delay, vt, temperatures):
-    """One alpha and K at each training temperature, with VT fixed. Returns (alpha, k, rms of relative error)."""
-    vdd, temp, delay, vt = (np.asarray(values, float) for values in (vdd, temp, delay, vt))
+def slope_coefficient(vdd, vt, alpha, beta):
+    """The share of the driving stage's delay that a stage adds through its input ramp (Sakurai and Newton)."""
+    return beta * (0.5 - (1 - vt / np.asarray(vdd, float)) / (1 + alpha))
+
+
+def coupled_delays(step_n, step_p, coefficient_n, coefficient_p):
+    """tpHL and tpLH of a chain stage, each the step delay plus its slope term on the other edge."""
+    product = np.asarray(coefficient_n, float) * coefficient_p
+    if np.any(product >= 1):
+        raise FitError(f"the product of the two slope coefficients is {np.max(product):.3f}, and the chain has no "
+                       f"solution where it reaches 1")
+    tphl = (step_n + coefficient_n * step_p) / (1 - product)
+    tplh = (step_p + coefficient_p * step_n) / (1 - product)
+    return tphl, tplh
+
+
+def fit_delays(vdd, temp, tphl, tplh, vt, beta, temperatures):
+    """alpha and the K table of each edge, fitted to both edges' stage delays with VT and beta held.
+
+    vt is {"n": ..., "p": ...} on the points. Returns ({polarity: (alpha, k)}, {polarity: rms of relative error}).
+    """
+    vdd, temp = np.asarray(vdd, float), np.asarray(temp, float)
+    measured = {"n": np.asarray(tphl, float), "p": np.asarray(tplh, float)}
+    vt = {polarity: np.asarray(values, float) for polarity, values in vt.items()}
     temperatures = list(temperatures)
     try:
         slot = np.array([temperatures.index(value) for value in temp])
@@ -92,67 +119,136 @@ def fit_delays(vdd, temp, delay, vt, temperatures):
         raise FitError("a training delay lies at a temperature outside the K table") from None
     if np.any(np.bincount(slot, minlength=len(temperatures)) < 2):
         raise FitError("each training temperature needs two delays or more")
-    if np.any(delay <= 0) or not np.all(np.isfinite(delay)):
-        raise FitError("a training delay is not a positive number")
+    for values in measured.values():
+        if np.any(values <= 0) or not np.all(np.isfinite(values)):
+            raise FitError("a training delay is not a positive number")
+    if not np.isfinite(beta) or beta <= 0:
+        raise FitError(f"beta is {beta}, not a positive number")
+    # Fit each K as a factor on a scale of the edge's delays. K in seconds (1e-11) beside alpha (about 1) left
+    # leastsq stopping at different points from different starts.
+    scale = {polarity: float(np.mean(measured[polarity] * np.clip(vdd - vt[polarity], 1e-3, None) ** 1.3 / vdd))
+             for polarity in EDGES}
     params = lmfit.Parameters()
-    params.add("alpha", value=1.3, min=ALPHA_RANGE[0], max=ALPHA_RANGE[1])
-    for index in range(len(temperatures)):
-        mine = slot == index
-        guess = np.mean(delay[mine] * np.clip(vdd[mine] - vt[mine], 1e-3, None) ** 1.3 / vdd[mine])
-        params.add(f"k{index}", value=guess, min=0)
+    for polarity in EDGES:
+        params.add(f"alpha_{polarity}", value=1.3, min=ALPHA_RANGE[0], max=ALPHA_RANGE[1])
+        for index in range(len(temperatures)):
+            params.add(f"k_{polarity}{index}", value=0.7, min=0)
+
+    def k_table(params, polarity):
+        return scale[polarity] * np.array([params[f"k_{polarity}{index}"].value for index in range(len(temperatures))])
+
+    def predicted(params):
+        steps, coefficients = {}, {}
+        for polarity in EDGES:
+            alpha = params[f"alpha_{polarity}"].value
+            k = k_table(params, polarity)[slot]
+            steps[polarity] = stage_delay(vdd, vt[polarity], alpha, k)
+            coefficients[polarity] = slope_coefficient(vdd, vt[polarity], alpha, beta)
+        return steps, coefficients
 
     def residual(params):
-        k = np.array([params[f"k{index}"].value for index in range(len(temperatures))])[slot]
-        return stage_delay(vdd, vt, params["alpha"].value, k) / delay - 1
+        steps, coefficients = predicted(params)
+        # Keep the search out of the region with no solution by a large residual there.
+        if np.any(coefficients["n"] * coefficients["p"] >= 1):
+            return np.full(2 * len(vdd), 1e3)
+        tphl, tplh = coupled_delays(steps["n"], steps["p"], coefficients["n"], coefficients["p"])
+        return np.concatenate([tphl / measured["n"] - 1, tplh / measured["p"] - 1])
 
     result = lmfit.minimize(residual, params)
     if not result.success:
         raise FitError(f"the delay fit did not converge: {result.message}")
-    alpha = result.params["alpha"].value
-    k = np.array([result.params[f"k{index}"].value for index in range(len(temperatures))])
-    rms = float(np.sqrt(np.mean(residual(result.params) ** 2)))
-    return alpha, k, rms
+    errors = residual(result.params).reshape(2, -1)
+    fitted, rms = {}, {}
+    for row, polarity in enumerate(EDGES):
+        fitted[polarity] = (result.params[f"alpha_{polarity}"].value, k_table(result.params, polarity))
+        rms[polarity] = float(np.sqrt(np.mean(errors[row] ** 2)))
+    return fitted, rms
+
+
+# BETA
+def beta_ratios(stages):
+    """Each stage input's full-swing ramp over the delay of the measured stage that drives it.
+
+    The first stage's driver is not measured, so its input is left out. "input" is the sense of the ramp.
+    """
+    rows = []
+    for (vdd, temp), point in stages.groupby(["vdd_V", "temp_C"]):
+        point = point.set_index("stage").sort_index()
+        for stage in point.index[1:]:
+            if stage - 1 not in point.index:
+                raise FitError(f"stage {stage - 1} is missing at {vdd:g} V and {temp:g} C")
+            rows.append({"vdd_V": vdd, "temp_C": temp, "stage": stage,
+                         "input": "rising" if point.edge[stage] == "tphl" else "falling",
+                         "ratio": point.input_ramp_s[stage] / point.delay_s[stage - 1]})
+    if not rows:
+        raise FitError("no stage input has a measured driving stage")
+    return pd.DataFrame(rows)
+
+
+def measured_beta(frames):
+    """beta of a kit and process from the training chains {flavour: stage delays} of its base flavours.
+
+    Each flavour and input sense weighs the same, although a chain has five falling measured inputs and four rising.
+    Returns (beta, spread per flavour and input sense).
+    """
+    if not frames:
+        raise FitError("beta needs the training chains of the base flavours")
+    ratios = pd.concat([beta_ratios(frame).assign(flavour=flavour) for flavour, frame in frames.items()], ignore_index=True)
+    if not np.all(np.isfinite(ratios.ratio)) or np.any(ratios.ratio <= 0):
+        raise FitError("a ramp ratio is not a positive number")
+    spread = ratios.groupby(["flavour", "input"], sort=False).ratio.agg(["mean", "std", "min", "max", "count"]).reset_index()
+    return float(spread["mean"].mean()), spread
 
 
 # FLAVOUR FIT
 def thresholds(kit, process, flavour, iv, temperatures):
-    """Per device: the (VT, alpha, B) extracted at each temperature, VT0 and kVT. Reads only the sweep."""
+    """Per device: the (VT, alpha, B, window lower edge) extracted at each temperature, VT0 and kVT. Reads only the sweep."""
     top = iv.vgs_V.max()
     found = {}
     for polarity in EDGES:
-        diode = iv[(iv.polarity == polarity) & (iv.bias == "diode")]
+        device = kits.kit(kit).flavour(flavour).device(polarity)
         extracted = []
         for temp in temperatures:
-            curve = diode[diode.temp_C == temp]
-            if curve.empty:
+            rows = iv[(iv.polarity == polarity) & (iv.temp_C == temp)]
+            diode, linear = rows[rows.bias == "diode"], rows[rows.bias == "linear"]
+            if diode.empty or linear.empty:
                 raise FitError(f"{kit} {flavour}: no {polarity} sweep at {temp:g} C")
             try:
-                extracted.append(saturation_vt(curve.vgs_V, curve.id_A, top / 2, top))
+                lower = window_lower(linear.vgs_V, linear.id_A, device.width, device.length, top)
+                extracted.append((*saturation_vt(diode.vgs_V, diode.id_A, lower, top), lower))
             except FitError as error:
                 raise FitError(f"{kit} {process} {flavour}, {polarity} device at {temp:g} C: {error}") from None
-        vt0, kvt = vt_line(temperatures, [vt for vt, _, _ in extracted])
+        vt0, kvt = vt_line(temperatures, [values[0] for values in extracted])
         found[polarity] = (extracted, vt0, kvt)
     return found
 
 
-def fit_flavour(kit, process, flavour, extracted, training, runs):
-    """The look-up table of one flavour, from its thresholds and its FO4 training stage delays."""
+def _training_arrays(extracted, training):
+    points = training.sort_values(["temp_C", "vdd_V"])
+    vt = {polarity: extracted[polarity][1] + extracted[polarity][2] * (points.temp_C.to_numpy() - REFERENCE_TEMP)
+          for polarity in EDGES}
+    return points, vt
+
+
+def fit_flavour(kit, process, flavour, extracted, training, beta, runs):
+    """The look-up table of one flavour, from its thresholds, its FO4 training stage delays and the kit's beta."""
     temperatures = sorted(training.temp_C.unique())
+    for polarity in EDGES:
+        if len(extracted[polarity][0]) != len(temperatures):
+            raise FitError(f"{kit} {flavour}: {len(extracted[polarity][0])} thresholds for {len(temperatures)} "
+                           f"training temperatures")
+    points, vt = _training_arrays(extracted, training)
+    fitted, rms = fit_delays(points.vdd_V, points.temp_C, points.tphl_sum_s / STAGES_PER_EDGE,
+                             points.tplh_sum_s / STAGES_PER_EDGE, vt, beta, temperatures)
     rows = []
-    for polarity, edge in EDGES.items():
+    for polarity in EDGES:
         values, vt0, kvt = extracted[polarity]
-        if len(values) != len(temperatures):
-            raise FitError(f"{kit} {flavour}: {len(values)} thresholds for {len(temperatures)} training temperatures")
-        vt = vt0 + kvt * (np.array(temperatures) - REFERENCE_TEMP)
-        points = training.sort_values(["temp_C", "vdd_V"])
-        stage = points[f"{edge}_sum_s"].to_numpy() / STAGES_PER_EDGE
-        line = vt0 + kvt * (points.temp_C.to_numpy() - REFERENCE_TEMP)
-        alpha, k, rms = fit_delays(points.vdd_V, points.temp_C, stage, line, temperatures)
+        alpha, k = fitted[polarity]
         for index, temp in enumerate(temperatures):
             rows.append({"kit": kit, "process": process, "flavour": flavour, "polarity": polarity, "temp_C": temp,
-                         "vt_V": vt[index], "vt_sweep_V": values[index][0], "alpha": alpha,
-                         "alpha_sweep": values[index][1], "k_s": k[index], "kvt_V_per_K": kvt,
-                         "fit_rms_pct": 100 * rms, "run": runs})
+                         "vt_V": vt0 + kvt * (temp - REFERENCE_TEMP), "vt_sweep_V": values[index][0], "alpha": alpha,
+                         "alpha_sweep": values[index][1], "k_s": k[index], "kvt_V_per_K": kvt, "beta": beta,
+                         "fit_rms_pct": 100 * rms[polarity], "run": runs})
     return pd.DataFrame(rows, columns=COLUMNS)
 
 
@@ -197,10 +293,21 @@ class Model:
     flavour: str
     n: Polarity
     p: Polarity
+    beta: float
+
+    def stages(self, vdd, temp):
+        """The tpHL and tpLH of one chain stage."""
+        steps = {name: getattr(self, name).stage(vdd, temp) for name in EDGES}
+        coefficients = {name: float(slope_coefficient(vdd, getattr(self, name).vt(temp), getattr(self, name).alpha, self.beta))
+                        for name in EDGES}
+        try:
+            return coupled_delays(steps["n"], steps["p"], coefficients["n"], coefficients["p"])
+        except FitError as error:
+            raise FitError(f"{self.kit} {self.process} {self.flavour} at {vdd:g} V and {temp:g} C: {error}") from None
 
     def predict(self, vdd, temp):
-        tphl = STAGES_PER_EDGE * self.n.stage(vdd, temp)
-        tplh = STAGES_PER_EDGE * self.p.stage(vdd, temp)
+        tphl, tplh = self.stages(vdd, temp)
+        tphl, tplh = STAGES_PER_EDGE * float(tphl), STAGES_PER_EDGE * float(tplh)
         return {"chain": tphl + tplh, "tphl_sum": tphl, "tplh_sum": tplh}
 
 
@@ -225,20 +332,22 @@ def model_from_table(table, kit, process, flavour, where="table"):
     missing = [column for column in COLUMNS if column not in table.columns]
     if missing:
         raise TableError(f"{where}: no column {', '.join(missing)}")
-    numeric = ["temp_C", "vt_V", "alpha", "k_s", "kvt_V_per_K"]
+    numeric = ["temp_C", "vt_V", "alpha", "k_s", "kvt_V_per_K", "beta"]
     if table[numeric].isna().any().any() or not all(pd.api.types.is_numeric_dtype(table[column]) for column in numeric):
         raise TableError(f"{where}: a number is missing or garbled")
     for column, wanted in (("kit", kit), ("process", process), ("flavour", flavour)):
         found = set(table[column].astype(str))
         if found != {wanted}:
             raise TableError(f"{where} is for {column} {', '.join(sorted(found))}, not {wanted}; it is refused")
+    if table.beta.nunique() != 1 or not table.beta.iloc[0] > 0:
+        raise TableError(f"{where}: beta must be one positive value")
     polarities = {}
     for polarity in EDGES:
         rows = table[table.polarity == polarity]
         if rows.empty:
             raise TableError(f"{where}: no rows for the {polarity} device")
         polarities[polarity] = _polarity(rows, f"{where} ({polarity})")
-    return Model(kit, process, flavour, polarities["n"], polarities["p"])
+    return Model(kit, process, flavour, polarities["n"], polarities["p"], float(table.beta.iloc[0]))
 
 
 def load_model(kit, process, flavour, path=None):

@@ -1,4 +1,5 @@
 import dataclasses
+import sys
 
 import numpy as np
 import pandas as pd
@@ -13,6 +14,7 @@ FLOOR_S = 2e-12
 FIGURES = ("chain", "tphl_sum", "tplh_sum")
 DOUBLINGS = 2
 STEPS_PER_STAGE = 40
+AGREEMENT = 1e-3
 
 
 # CHAIN
@@ -73,23 +75,97 @@ def window(kit, iv, point):
     return Window(_significant(kits.kit(kit).window_capacitance * point.vdd / mean))
 
 
+LEVELS = {"30": 0.3, "50": 0.5, "70": 0.7}
+MIDDLE = "50"
+NODES = tuple(tap[2:-1] for tap in TAPS)
+MEASURES = "chain.meas"
+
+
 def _file(index):
     return f"chain_p{index}.txt"
 
 
-def chain_deck(kit, process, flavour, study, chosen, windows):
+def chain_deck(kit, process, flavour, study, chosen, windows, waveforms=False):
+    """One deck for all chosen points. With waveforms it also writes the saved taps of each point."""
     entry = kits.kit(kit)
     device = entry.flavour(flavour)
-    rows = [{"vdd": f"{point.vdd:g}", "temp": f"{point.temp:g}", "start": f"{windows[index].start:.4g}",
-             "end": f"{windows[index].end:.4g}", "stop": f"{windows[index].stop:.4g}", "step": f"{windows[index].step:.4g}",
-             "file": _file(index)} for index, point in enumerate(chosen)]
+    rows = []
+    for index, point in enumerate(chosen):
+        row = {"vdd": f"{point.vdd:g}", "temp": f"{point.temp:g}", "start": f"{windows[index].start:.4g}",
+               "end": f"{windows[index].end:.4g}", "stop": f"{windows[index].stop:.4g}",
+               "step": f"{windows[index].step:.4g}", "file": _file(index)}
+        row |= {name: f"{share * point.vdd:.6g}" for name, share in LEVELS.items()}
+        rows.append(row)
     text = spice.render("fo4_chain.sp.j2", kit=kit, process=process, flavour=flavour, models=entry.model_lines(process),
-                        n=device.n, p=device.p, stages=_stages(), fanout=FANOUT, taps=TAPS, points=rows)
-    outputs = {_file(index): ("time", *TAPS) for index in range(len(chosen))}
+                        n=device.n, p=device.p, stages=_stages(), fanout=FANOUT, taps=TAPS, points=rows, nodes=NODES,
+                        levels=[{"name": name} for name in LEVELS], middle=MIDDLE, measures=MEASURES, waveforms=waveforms)
+    outputs = {MEASURES: spice.MEASURES}
+    if waveforms:
+        outputs |= {_file(index): ("time", *TAPS) for index in range(len(chosen))}
     return spice.Deck(study, f"{kit}-{process}-{flavour}", text, outputs, tuple(point.temp for point in chosen), entry.spiceinit)
 
 
 # MEASUREMENT
+def _name(index, quantity, node):
+    return f"p{index}_{quantity}_{node}"
+
+
+def _point_times(measured, index):
+    """{node: {quantity: time}} of one point, or the first measurement that ngspice could not make."""
+    names = set(measured.columns)
+    times = {}
+    for node in NODES:
+        times[node] = {}
+        for quantity in [f"t{level}" for level in LEVELS] + [f"last{MIDDLE}"]:
+            name = _name(index, quantity, node)
+            if name not in names:
+                return None, name
+            times[node][quantity] = float(measured.column(name)[0])
+    return times, None
+
+
+def stage_rows(point, times, where):
+    """Stage delays and input ramps of one point from its node crossing times, with the checks on each node."""
+    arrivals, ramps = [], []
+    for number, node in enumerate(NODES):
+        found = times[node]
+        if abs(found[f"last{MIDDLE}"] - found[f"t{MIDDLE}"]) > 1e-6 * abs(found[f"t{MIDDLE}"]):
+            raise spice.MeasurementError(f"v({node}) crosses VDD/2 more than once at {point}; see {where}")
+        rising = number % 2 == 0
+        order = (found["t30"], found["t50"], found["t70"])
+        if not (order[0] < order[1] < order[2] if rising else order[0] > order[1] > order[2]):
+            raise spice.MeasurementError(f"v({node}) moves the wrong way at {point}; see {where}")
+        arrivals.append(found[f"t{MIDDLE}"])
+        # The 30 to 70 % time stretched to a full swing.
+        ramps.append(abs(found["t70"] - found["t30"]) / (LEVELS["70"] - LEVELS["30"]))
+    delays = np.diff(arrivals)
+    if np.any(delays <= 0):
+        raise spice.MeasurementError(f"a stage output crosses before its input at {point}; see {where}")
+    return [{"vdd_V": point.vdd, "temp_C": point.temp, "stage": stage, "edge": "tphl" if stage % 2 else "tplh",
+             "delay_s": delay, "input_ramp_s": ramps[stage - 1]} for stage, delay in enumerate(delays, 1)]
+
+
+def measure_chain(chosen):
+    """Stage delays from the deck's own measurements. A point with a measurement missing has ended too early."""
+    def measured(vectors, deck_path):
+        table = vectors[MEASURES]
+        rows, late, first = [], [], None
+        for index, point in enumerate(chosen):
+            times, missing = _point_times(table, index)
+            if missing:
+                late.append(index)
+                first = first or f"{missing} at {point}"
+                continue
+            rows.extend(stage_rows(point, times, deck_path))
+        if late:
+            raise spice.EdgeNotArrived(f"{len(late)} points ended before a measurement could be made, first {first}; "
+                                       f"see {deck_path}", late)
+        return pd.DataFrame(rows)
+
+    return measured
+
+
+# SECOND METHOD
 def crossings(time, values, level):
     """Times where values cross level, linear between samples, and the sense of each (+1 rising)."""
     above = values > level
@@ -98,37 +174,48 @@ def crossings(time, values, level):
     return time[index] + share * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
 
 
-def measure_chain(chosen):
+def tap_times(table, point, where):
+    """The crossing times of every node from the saved taps, as the deck's measurements give them."""
+    time = table.column("time")
+    times = {}
+    for node, tap in zip(NODES, TAPS):
+        found = {}
+        for name, share in LEVELS.items():
+            at, _ = crossings(time, table.column(tap), share * point.vdd)
+            if not len(at):
+                raise spice.MeasurementError(f"{tap} never crosses {share:.0%} of VDD at {point}; see {where}")
+            found[f"t{name}"] = at[0]
+            if name == MIDDLE:
+                found[f"last{MIDDLE}"] = at[-1]
+        times[node] = found
+    return times
+
+
+def measure_both(chosen):
+    """The deck's measurements, checked against the crossings of its saved taps."""
+    by_deck = measure_chain(chosen)
+
     def measured(vectors, deck_path):
-        rows, late = [], []
-        for index, point in enumerate(chosen):
-            table = vectors[_file(index)]
-            time = table.column("time")
-            arrivals = []
-            for node, tap in enumerate(TAPS):
-                times, senses = crossings(time, table.column(tap), point.vdd / 2)
-                if len(times) > 1:
-                    raise spice.MeasurementError(f"{tap} crosses VDD/2 {len(times)} times at {point}; see {deck_path}")
-                if not len(times):
-                    break
-                expected = 1 if node % 2 == 0 else -1
-                if senses[0] != expected:
-                    raise spice.MeasurementError(f"{tap} moves the wrong way at {point}; see {deck_path}")
-                arrivals.append(times[0])
-            if len(arrivals) < len(TAPS):
-                late.append(index)
-                continue
-            delays = np.diff(arrivals)
-            if np.any(delays <= 0):
-                raise spice.MeasurementError(f"a stage output crosses before its input at {point}; see {deck_path}")
-            for stage, delay in enumerate(delays, 1):
-                rows.append({"vdd_V": point.vdd, "temp_C": point.temp, "stage": stage,
-                             "edge": "tphl" if stage % 2 else "tplh", "delay_s": delay})
-        if late:
-            raise spice.EdgeNotArrived(f"{len(late)} points ended before the last edge; see {deck_path}", late)
-        return pd.DataFrame(rows)
+        stages = by_deck(vectors, deck_path)
+        second = pd.DataFrame([row for index, point in enumerate(chosen)
+                               for row in stage_rows(point, tap_times(vectors[_file(index)], point, deck_path), deck_path)])
+        difference = agreement(stages, second)
+        if difference > AGREEMENT:
+            raise spice.MeasurementError(f"the deck's measurements and the crossings of its saved taps differ by "
+                                         f"{difference:.3%}; see {deck_path}")
+        return stages
 
     return measured
+
+
+def agreement(stages, second):
+    """The largest relative difference of the stage delays and input ramps of two methods."""
+    if len(stages) != len(second):
+        raise spice.MeasurementError(f"the two methods give {len(stages)} and {len(second)} stages")
+    worst = 0.0
+    for column in ("delay_s", "input_ramp_s"):
+        worst = max(worst, float(np.max(np.abs(second[column].to_numpy() / stages[column].to_numpy() - 1))))
+    return worst
 
 
 def summarize(stages):
@@ -151,12 +238,13 @@ def check_temperature_moves(summary, where):
 
 
 # DIRECT RUNS
-def _direct(kit, process, flavour, study, chosen, iv):
+def _direct(kit, process, flavour, study, chosen, iv, waveforms=False):
     windows = [window(kit, iv, point) for point in chosen]
+    measure = measure_both if waveforms else measure_chain
     for attempt in range(DOUBLINGS + 1):
-        deck = chain_deck(kit, process, flavour, study, chosen, windows)
+        deck = chain_deck(kit, process, flavour, study, chosen, windows, waveforms)
         try:
-            return spice.run(deck, measure_chain(chosen)).assign(run=paths.shown(deck.folder))
+            return spice.run(deck, measure(chosen)).assign(run=paths.shown(deck.folder))
         except spice.EdgeNotArrived as error:
             if attempt == DOUBLINGS:
                 raise spice.MeasurementError(f"{error} (after {DOUBLINGS} doublings of the window)") from None
@@ -164,11 +252,20 @@ def _direct(kit, process, flavour, study, chosen, iv):
                 windows[index] = dataclasses.replace(windows[index], factor=2 * windows[index].factor)
 
 
-def direct(kit, process, flavours, study, chosen, sweeps):
-    """Stage delays of every flavour at the chosen points, one deck per flavour."""
-    tasks = [lambda flavour=flavour: _direct(kit, process, flavour, study, chosen, sweeps[flavour]) for flavour in flavours]
-    frames = dict(zip(flavours, spice.run_all(tasks, f"{study} {kit}/{process}")))
-    for flavour, frame in frames.items():
+def direct_with_taps(kit, process, flavour, study, chosen, iv):
+    """Stage delays of a few points from a deck that also writes their saved taps."""
+    print(f"{study} {kit}/{process}: 1 run on 1 worker", file=sys.stderr, flush=True)
+    return _direct(kit, process, flavour, study, chosen, iv, waveforms=True)
+
+
+def direct(kit, process, studies, sweeps):
+    """Stage delays of each (study, flavour, points), one deck each, all on one pool. Keyed by (study, flavour)."""
+    # Longest decks first, so the pool ends together.
+    studies = sorted(studies, key=lambda study: -len(study[2]))
+    tasks = [lambda study=study, flavour=flavour, chosen=chosen: _direct(kit, process, flavour, study, chosen, sweeps[flavour])
+             for study, flavour, chosen in studies]
+    frames = dict(zip([(study, flavour) for study, flavour, _ in studies], spice.run_all(tasks, f"FO4 chains {kit}/{process}")))
+    for (study, flavour), frame in frames.items():
         check_temperature_moves(summarize(frame), f"{study} {kit} {process} {flavour}")
     return frames
 
@@ -209,27 +306,79 @@ def worst(ratios, published):
     return flavour, chosen[flavour]
 
 
+# LEAVE ONE TEMPERATURE OUT
+def _k_line(temperatures, k, temp):
+    """K at temp, linear between the two nearest temperatures of the table, and extended along them past its ends."""
+    temperatures, k = np.asarray(temperatures, float), np.asarray(k, float)
+    upper = int(np.clip(np.searchsorted(temperatures, temp), 1, len(temperatures) - 1))
+    share = (temp - temperatures[upper - 1]) / (temperatures[upper] - temperatures[upper - 1])
+    return float(k[upper - 1] + share * (k[upper] - k[upper - 1]))
+
+
+def leave_one_out(kit, process, flavour, extracted, training, beta):
+    """A diagnostic that chooses nothing: the error at each training temperature of a fit made without it.
+
+    The VT line keeps every swept temperature, since only the delay fit is trained on the chains.
+    """
+    chosen, vt = fit._training_arrays(extracted, training)
+    temperatures = sorted(chosen.temp_C.unique())
+    rows = []
+    for left in temperatures:
+        kept = [temp for temp in temperatures if temp != left]
+        inside = (chosen.temp_C != left).to_numpy()
+        fitted, _ = fit.fit_delays(chosen.vdd_V[inside], chosen.temp_C[inside],
+                                   chosen.tphl_sum_s[inside] / fit.STAGES_PER_EDGE,
+                                   chosen.tplh_sum_s[inside] / fit.STAGES_PER_EDGE,
+                                   {polarity: values[inside] for polarity, values in vt.items()}, beta, kept)
+        polarities = {polarity: fit.Polarity(extracted[polarity][1], extracted[polarity][2], alpha, (left,),
+                                             (_k_line(kept, k, left),))
+                      for polarity, (alpha, k) in fitted.items()}
+        model = fit.Model(kit, process, flavour, polarities["n"], polarities["p"], beta)
+        report = playback(model, chosen[~inside].assign(run=""))
+        worst_row = report.loc[report.ratio.idxmax()]
+        rows.append({"flavour": flavour, "temp_C": left, "extrapolated": not kept[0] < left < kept[-1],
+                     "worst_ratio": float(worst_row.ratio), "figure": worst_row.figure, "vdd_V": float(worst_row.vdd_V),
+                     "error_pct": float(worst_row.error_pct)})
+    return pd.DataFrame(rows)
+
+
 # FLOW
 @dataclasses.dataclass
-class Devices:
+class Fits:
     kit: str
     process: str
+    sweeps: dict
+    extracted: dict
+    training: dict
     tables: dict
     failures: dict
+    beta: float
+    spread: pd.DataFrame
+    held_out: dict
+
+
+@dataclasses.dataclass
+class Devices:
+    fits: Fits
     report: pd.DataFrame
     ratios: dict
     published: list
+    left_out: pd.DataFrame
 
     @property
     def worst(self):
         return worst(self.ratios, self.published)
 
 
-def sweeps_and_fits(kit, process, flavours):
-    """Sweeps, training runs and look-up tables. A flavour held back by the pending list may fail its fit."""
+def fits(kit, process, flavours, held_out=False):
+    """Sweeps, training chains, beta and look-up tables, and the held-out chains where asked.
+
+    A flavour held back by the pending list may fail its fit. beta needs the training chains of every base flavour,
+    so those run whichever flavours are asked for.
+    """
     from . import sweep
 
-    spec = points.load(kit)
+    entry, spec = kits.kit(kit), points.load(kit)
     held = pending.unpublished(kit, process)
     failures = {}
 
@@ -239,43 +388,53 @@ def sweeps_and_fits(kit, process, flavours):
         failures[flavour] = str(error)
         fit.table_path(kit, process, flavour).unlink(missing_ok=True)
 
-    # Thresholds come from the sweep alone, so a flavour that has none runs no training chain.
-    sweeps = sweep.sweep(kit, process, flavours)
+    # Thresholds come from the sweep alone, so a flavour that has none runs no chain beyond beta's.
+    needed = list(dict.fromkeys([*flavours, *entry.base_flavours]))
+    sweeps = sweep.sweep(kit, process, needed)
     extracted = {}
     for flavour in flavours:
         try:
             extracted[flavour] = fit.thresholds(kit, process, flavour, sweeps[flavour], sorted(spec.training_temperatures))
         except fit.FitError as error:
             refused(flavour, error)
-    training = direct(kit, process, list(extracted), "fo4_training", spec.training, sweeps)
-    tables = {}
+    studies = [("fo4_training", flavour, spec.training) for flavour in needed
+               if flavour in extracted or flavour in entry.base_flavours]
+    if held_out:
+        studies += [("fo4_held_out", flavour, spec.held_out) for flavour in extracted]
+    frames = direct(kit, process, studies, sweeps)
+    beta, spread = fit.measured_beta({flavour: frames["fo4_training", flavour] for flavour in entry.base_flavours})
+    folder = paths.kit_folder(kit, process) / "fit"
+    folder.mkdir(parents=True, exist_ok=True)
+    spread.assign(kit=kit, process=process, beta=beta).to_csv(folder / "beta.csv", index=False, float_format="%.6g")
+    training, tables = {}, {}
     for flavour in extracted:
-        summary = direct_summary(training[flavour])
-        runs = f"{sweeps[flavour].run.iloc[0]}; {summary.run.iloc[0]}"
+        training[flavour] = direct_summary(frames["fo4_training", flavour])
+        runs = f"{sweeps[flavour].run.iloc[0]}; {training[flavour].run.iloc[0]}"
         try:
-            tables[flavour] = fit.fit_flavour(kit, process, flavour, extracted[flavour], summary, runs)
+            tables[flavour] = fit.fit_flavour(kit, process, flavour, extracted[flavour], training[flavour], beta, runs)
         except fit.FitError as error:
             refused(flavour, error)
             continue
         fit.write_table(tables[flavour])
-    return sweeps, tables, failures
+    chains = {flavour: frames["fo4_held_out", flavour] for flavour in tables if held_out}
+    return Fits(kit, process, sweeps, extracted, training, tables, failures, beta, spread, chains)
 
 
 def devices(kit, process, flavours):
     """Sweeps, fits and FO4 playback of a kit's flavours at one process."""
-    spec = points.load(kit)
-    sweeps, tables, failures = sweeps_and_fits(kit, process, flavours)
-    fitted = [flavour for flavour in flavours if flavour in tables]
-    held_out = direct(kit, process, fitted, "fo4_held_out", spec.held_out, sweeps)
-    reports = []
-    for flavour in fitted:
-        model = fit.model_from_table(tables[flavour], kit, process, flavour)
-        reports.append(playback(model, direct_summary(held_out[flavour])))
+    found = fits(kit, process, flavours, held_out=True)
+    reports, left_out = [], []
+    for flavour, table in found.tables.items():
+        model = fit.model_from_table(table, kit, process, flavour)
+        reports.append(playback(model, direct_summary(found.held_out[flavour])))
+        left_out.append(leave_one_out(kit, process, flavour, found.extracted[flavour], found.training[flavour], found.beta))
     report = pd.concat(reports, ignore_index=True) if reports else pd.DataFrame(columns=["flavour", "ratio"])
-    folder = paths.kit_folder(kit, process) / "fo4"
-    folder.mkdir(parents=True, exist_ok=True)
-    report.to_csv(folder / "report.csv", index=False, float_format="%.6g")
+    left_out = pd.concat(left_out, ignore_index=True) if left_out else pd.DataFrame(columns=["flavour", "worst_ratio"])
+    folder = paths.kit_folder(kit, process)
+    (folder / "fo4").mkdir(parents=True, exist_ok=True)
+    report.to_csv(folder / "fo4" / "report.csv", index=False, float_format="%.6g")
+    left_out.to_csv(folder / "fit" / "leave_one_out.csv", index=False, float_format="%.6g")
     ratios = {flavour: float(rows.ratio.max()) for flavour, rows in report.groupby("flavour", sort=False)}
     unpublished = pending.unpublished(kit, process)
     published = [flavour for flavour in flavours if flavour not in unpublished]
-    return Devices(kit, process, tables, failures, report, ratios, published)
+    return Devices(found, report, ratios, published, left_out)

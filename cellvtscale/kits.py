@@ -34,6 +34,8 @@ class Kit:
     processes: tuple
     default_process: str
     flavours: dict
+    # The flavours whose chains set beta. Flavours added later, such as hv devices, leave it where it is.
+    base_flavours: tuple
     model_library: str
     spiceinit: tuple
     # Effective FO4 stage capacitance. It only sizes transient windows from the
@@ -84,6 +86,7 @@ KITS = {
             # The kit has no n-channel hvt device, so the n side repeats svt as the hd cells do.
             "hvt": Flavour("hvt", Device(_SKY130_N, 0.65, 0.15), Device(_SKY130_P + "_hvt", 1.0, 0.15)),
         },
+        base_flavours=("svt", "lvt", "hvt"),
         model_library="sky130A/libs.tech/combined/sky130.lib.spice",
         spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck"),
         window_capacitance=10e-15,

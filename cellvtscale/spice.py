@@ -2,6 +2,7 @@ import concurrent.futures
 import dataclasses
 import functools
 import hashlib
+import math
 import os
 import re
 import shutil
@@ -13,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import paths
+from . import paths, workers
 
 
 class RunError(RuntimeError):
@@ -34,6 +35,10 @@ class EdgeNotArrived(MeasurementError):
     def __init__(self, message, points):
         super().__init__(message)
         self.points = tuple(points)
+
+
+# An output file of `print NAME >> FILE` lines, one a measurement, in place of wrdata columns.
+MEASURES = "measures"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -173,6 +178,10 @@ def _store(key, vectors):
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|could not find a valid modelname|"
                     r"no such vector|unable to open|undefined parameter|too (few|many) parameters|unknown (subckt|model)", re.I)
 _TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
+# A `when` that finds no crossing inside the window. Its print line is then missing, which the study's
+# measurement sees, so the log line itself is not a simulation error.
+_MEASURE_MISSED = re.compile(r"^\s*error: measure\s+\S+\s+when\(when\)\s*:\s*out of interval\s*$", re.I)
+_MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
 def read_wrdata(path, columns, deck_path):
@@ -194,6 +203,36 @@ def read_wrdata(path, columns, deck_path):
     return Table(tuple(columns), data)
 
 
+def log_errors(text):
+    """The lines of an ngspice log that void the run. A measurement without a crossing is left to the study."""
+    return [line.strip() for line in text.split("\n") if _ERROR.search(line) and not _MEASURE_MISSED.match(line)]
+
+
+def read_measures(path, deck_path):
+    """The measurements that ngspice printed as NAME = VALUE lines, as a table of one row."""
+    try:
+        text = Path(path).read_text()
+    except FileNotFoundError:
+        raise SimulationError(f"ngspice wrote no {Path(path).name}; see {deck_path}") from None
+    found = {}
+    for number, line in enumerate(text.split("\n"), 1):
+        if not line.strip():
+            continue
+        parsed = _MEASURE_LINE.match(line)
+        try:
+            value = float(parsed[2]) if parsed else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasurementError(f"{Path(path).name}:{number} is not a measurement: {line.strip()[:80]!r}; see {deck_path}")
+        if parsed[1].lower() in found:
+            raise MeasurementError(f"{Path(path).name}:{number} repeats {parsed[1]}; see {deck_path}")
+        found[parsed[1].lower()] = value
+    if not found:
+        raise MeasurementError(f"{Path(path).name} holds no measurement; see {deck_path}")
+    return Table(tuple(found), np.array([list(found.values())]))
+
+
 def _simulate(deck):
     folder = deck.folder
     log = folder / "ngspice.log"
@@ -202,7 +241,7 @@ def _simulate(deck):
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, stdin=subprocess.DEVNULL,
                               stdout=stream, stderr=subprocess.STDOUT)
     text = log.read_text(errors="replace")
-    errors = [line.strip() for line in text.split("\n") if _ERROR.search(line)]
+    errors = log_errors(text)
     if done.returncode or errors:
         first = errors[0] if errors else f"exit code {done.returncode}"
         raise SimulationError(f"ngspice failed: {first[:200]}; see {deck.path}")
@@ -210,7 +249,8 @@ def _simulate(deck):
     if len(ran) != len(deck.temperatures) or any(abs(one - other) > 1e-6 for one, other in zip(ran, deck.temperatures)):
         raise SimulationError(f"the deck ran {len(ran)} analyses at {sorted(set(ran))} C, not {len(deck.temperatures)} "
                               f"at {sorted(set(deck.temperatures))} C; see {deck.path}")
-    return {name: read_wrdata(folder / name, columns, deck.path) for name, columns in deck.outputs.items()}
+    return {name: read_measures(folder / name, deck.path) if columns == MEASURES else read_wrdata(folder / name, columns, deck.path)
+            for name, columns in deck.outputs.items()}
 
 
 def run(deck, measure):
@@ -237,11 +277,13 @@ def run(deck, measure):
 
 # POOL
 def run_all(tasks, label):
-    """Run the tasks (functions of no argument) on a pool of os.cpu_count() workers, in order of the results."""
+    """Run the tasks (functions of no argument) on the pool, in order of the results, and print its size."""
     results = [None] * len(tasks)
     if not tasks:
         return results
-    with concurrent.futures.ThreadPoolExecutor(max_workers=min(os.cpu_count() or 1, len(tasks))) as pool:
+    size = min(workers.count(), len(tasks))
+    print(f"{label}: {len(tasks)} runs on {size} workers", file=sys.stderr, flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=size) as pool:
         futures = {pool.submit(task): index for index, task in enumerate(tasks)}
         done = 0
         try:

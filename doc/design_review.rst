@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. We entered every case that held for the plan. Rows F1 to F3 are faults that the unit tests of the first part found in our own code. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs. We entered every case that held for the plan. Rows F1 to F4 are faults found in our own code. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,41 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - serious
      - Parallel 0.5 um unit devices.
      - not built yet (``mixvt:sky130``)
+   * - R17
+     - At -40 C the pfet_01v8_hvt has a constant-current VT of 1.03 V, above the fixed window's lower edge (0.975 V), so hvt could not be fitted.
+     - serious
+     - The window starts at the larger of half the top supply and the constant-current VT plus 0.2 V, per device and temperature. The hvt p device at -40 C is fitted from 1.231 V, where its VT reads 1.086 V.
+     - ``test_window_starts_above_the_constant_current_vt_where_that_is_higher`` (just under and just over the crossing), ``test_thresholds_fit_a_high_threshold_device_above_its_threshold``; the hvt fit in the sign-off run
+   * - R18
+     - With R17 fixed, the step-input law missed on hvt, whose n stages are driven by the slow hvt p stage.
+     - serious
+     - The Sakurai and Newton input-slope term, with tpHL and tpLH solved together. hvt's worst held-out ratio is 0.624.
+     - ``test_predict_matches_the_coupled_law_by_hand``, ``test_coupled_delays_are_refused_where_the_slope_product_reaches_one``; the hvt ratio in the sign-off run
+   * - R19
+     - A beta fitted to the delays absorbed the alpha-against-VDD fault on svt and lvt.
+     - serious
+     - beta is measured from the chains' 30 to 70 % times at the training points, one value per kit and process, and never fitted.
+     - ``test_beta_of_linear_ramps_is_the_same_for_rising_and_falling_inputs``, ``test_beta_halves_when_the_driving_delay_doubles``; both fit faults, with catch ratios per flavour in the method notes
+   * - R20
+     - On the step law lvt alone caught neither planted fault (0.96 and 0.45).
+     - moderate
+     - With R18 and R19 both faults are caught on every flavour, the lowest at 1.320.
+     - catch ratios per flavour in the method notes, from the faults check of the sign-off run
+   * - R21
+     - Under ``taskset -c 0,1`` on an 8-core host ``os.cpu_count()`` gave 8, so eight ngspice processes shared two cores.
+     - minor
+     - The pool counts ``os.sched_getaffinity``.
+     - ``test_workers.py`` with a mocked affinity of two cores on a host of eight
+   * - R26
+     - A container's CPU quota narrows neither count, so a 64-core host with a 4-CPU quota would start 64 workers.
+     - serious
+     - The pool takes the least of the affinity count and the cgroup quota (``cpu.max``, or ``cpu.cfs_quota_us`` under cgroup v1) of the process's cgroup and its parents. ``CELLVTSCALE_JOBS`` overrides, and each study prints the count.
+     - ``test_workers.py``: ``cpu.max`` of "200000 100000", "max 100000" and garbled (which fails), a parent tighter than its child in both orders
+   * - R28
+     - The beta rule was chosen on sky130's held-out figures, and its own value had not been run.
+     - moderate
+     - beta is the mean over the base flavours named in the kit entry. It came out at 1.586 in the sign-off run. sky130 is stated as seen in the method notes, and a leave-one-temperature-out training error is reported that chooses nothing.
+     - ``test_measured_beta_weighs_each_flavour_and_input_sense_the_same``, ``test_leave_one_out_finds_a_bend_at_the_temperature_left_out``; the bench log of the sign-off run
    * - S1
      - fa_2 switches SUM and COUT in one event, so writing the whole event's energy on both arcs counts it twice, and a second method of the whole event agrees with each.
      - serious
@@ -110,7 +145,7 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - F1
      - The saturation window (0.975 to 1.95 V) holds the threshold of the sky130 hvt p device at -40 C. The fit stopped at its bound and reported 0.965 V as VT.
      - serious
-     - A VT or alpha at its bound is refused. hvt has no fit and is held back by ``fit:sky130:hvt``. A window above each device's threshold needs a change of the plan.
+     - A VT or alpha at its bound is refused. The window now starts above each device's threshold (R17), and hvt is fitted and published.
      - ``test_saturation_vt_does_not_report_a_threshold_pinned_at_its_bound``; the bench log of ``signoff run signoff/sky130_devices.toml``
    * - F2
      - A pending row split by a tab gave the flavour ``hvt<tab>...``, so hvt was published.
@@ -122,3 +157,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - Every key reads its includes again.
      - ``test_changed_include_content_misses_the_cache``
+   * - F4
+     - The coupled fit stopped at different points from different starts, because K in seconds (1e-11) sat beside alpha (about 1). On lvt it reported alpha_n 1.61 with 2.8 % training rms and missed the held-out gate at 1.023.
+     - serious
+     - Each K is fitted as a factor on a scale of its edge's delays. Every start from 0.8 to 2.5 then ends at the same minimum, and lvt passes at 0.775.
+     - ``test_fit_delays_reaches_the_training_minimum_on_the_sky130_lvt_chains`` on the committed lvt training sums

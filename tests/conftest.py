@@ -4,6 +4,7 @@ import pytest
 from cellvtscale import fit, paths, spice
 
 TEMPERATURES = (-40.0, 0.0, 25.0, 85.0, 125.0)
+BETA = 1.6
 
 # Known look-up table. Every K entry differs, so a wrong interval or share shows.
 KNOWN = {
@@ -38,5 +39,5 @@ def table():
             rows.append({"kit": "sky130", "process": "tt", "flavour": "svt", "polarity": polarity, "temp_C": temp,
                          "vt_V": known["vt0"] + known["kvt"] * (temp - 25), "vt_sweep_V": known["vt0"],
                          "alpha": known["alpha"], "alpha_sweep": known["alpha"], "k_s": k,
-                         "kvt_V_per_K": known["kvt"], "fit_rms_pct": 1.0, "run": "runs/unit"})
+                         "kvt_V_per_K": known["kvt"], "beta": BETA, "fit_rms_pct": 1.0, "run": "runs/unit"})
     return pd.DataFrame(rows, columns=fit.COLUMNS)

@@ -19,9 +19,9 @@ def test_predict_prints_three_figures(written, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split(" = ")[0] for line in lines] == ["chain", "tphl_sum", "tplh_sum"]
     figures = {name: float(value) for name, value in (line.split(" = ") for line in lines)}
-    # The law by hand at 1.47 V and 105 C, as in test_fit
-    tphl = 5 * 4.15e-11 * 1.47 / 0.71 ** 1.5
-    tplh = 5 * 4.9e-11 * 1.47 / 0.89 ** 1.3
+    # The coupled law by hand at 1.47 V and 105 C, as in test_fit
+    tphl = 5 * 1.758058e-10
+    tplh = 5 * 1.504113e-10
     assert figures["tphl_sum"] == pytest.approx(tphl, rel=1e-6)
     assert figures["tplh_sum"] == pytest.approx(tplh, rel=1e-6)
     assert figures["chain"] == pytest.approx(tphl + tplh, rel=1e-6)

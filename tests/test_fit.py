@@ -7,6 +7,7 @@ import pytest
 from cellvtscale import fit, kits
 
 CASE = Path(__file__).parent / "cases" / "sky130_tt_svt_iv_25C.csv"
+LVT_TRAINING = Path(__file__).parent / "cases" / "sky130_tt_lvt_fo4_training.csv"
 VGS = np.round(np.arange(0, 1.95 + 0.005, 0.01), 6)
 
 
@@ -63,35 +64,183 @@ def test_two_vt_methods_agree_on_the_sky130_sweep(polarity):
     assert 0.8 < constant / saturation < 1.25
 
 
+# VT WINDOW
+def linear_current(cc_vt, width=1.0, length=0.15):
+    """A subthreshold exponential that reaches 100 nA times W/L exactly at cc_vt."""
+    return fit.CONSTANT_CURRENT_PER_SQUARE * width / length * np.exp((VGS - cc_vt) / 0.08)
+
+
+@pytest.mark.parametrize("cc_vt, lower", [
+    (0.7740, 0.975),
+    (0.7760, 0.9760),
+    (1.03, 1.23),
+])
+def test_window_starts_above_the_constant_current_vt_where_that_is_higher(cc_vt, lower):
+    # Half the top supply is 0.975 V, so a constant-current VT of 0.775 V is where the two limits cross.
+    found = fit.window_lower(VGS, linear_current(cc_vt), 1.0, 0.15, 1.95)
+    assert found == pytest.approx(lower, abs=1e-6)
+
+
+def sweep_frame(thresholds):
+    """A sweep whose n and p devices follow the law above threshold, at one VT per temperature."""
+    rows = []
+    for temp, (vt_n, vt_p) in thresholds.items():
+        for polarity, vt in (("n", vt_n), ("p", vt_p)):
+            device = kits.kit("sky130").flavour("hvt").device(polarity)
+            # The constant-current VT lies 50 mV under the law's VT, roughly as on the kit's devices.
+            currents = {"diode": law_current(vt, 1.3), "linear": linear_current(vt - 0.05, device.width, device.length)}
+            for bias, current in currents.items():
+                rows.append(pd.DataFrame({"polarity": polarity, "temp_C": temp, "bias": bias, "vgs_V": VGS, "id_A": current}))
+    return pd.concat(rows, ignore_index=True)
+
+
+def test_thresholds_fit_a_high_threshold_device_above_its_threshold():
+    # The p VT at -40 C (1.03 V) lies above half the top supply, as on the sky130 hvt p device.
+    thresholds = {-40.0: (0.86, 1.03), 25.0: (0.83, 0.95), 125.0: (0.78, 0.82)}
+    found = fit.thresholds("sky130", "tt", "hvt", sweep_frame(thresholds), sorted(thresholds))
+    for index, (temp, pair) in enumerate(sorted(thresholds.items())):
+        for polarity, vt in zip(("n", "p"), pair):
+            extracted_vt, alpha, _, lower = found[polarity][0][index]
+            assert extracted_vt == pytest.approx(vt, abs=2e-3)
+            assert alpha == pytest.approx(1.3, abs=0.01)
+            assert lower == pytest.approx(max(0.975, vt - 0.05 + 0.2), abs=1e-6)
+
+
 # DELAY LAW
-def test_fit_delays_recovers_alpha_and_k():
+HAND = {"vdd": 1.47, "temp": 105.0}
+
+
+def test_predict_matches_the_coupled_law_by_hand(table):
+    model = fit.model_from_table(table, "sky130", "tt", "svt")
+    figures = model.predict(HAND["vdd"], HAND["temp"])
+    # At 105 C the n VT is 0.80 - 0.0005 x 80 = 0.76 V and K lies halfway from 3.9e-11 to 4.4e-11
+    step_n = 4.15e-11 * 1.47 / 0.71 ** 1.5
+    # At 105 C the p VT is 0.70 - 0.0015 x 80 = 0.58 V and K lies halfway from 4.6e-11 to 5.2e-11
+    step_p = 4.9e-11 * 1.47 / 0.89 ** 1.3
+    # Slope coefficients with beta 1.6: the n device's for the rising input of tpHL, the p device's for tpLH
+    slope_n = 1.6 * (0.5 - (1 - 0.76 / 1.47) / 2.5)
+    slope_p = 1.6 * (0.5 - (1 - 0.58 / 1.47) / 2.3)
+    tphl = (step_n + slope_n * step_p) / (1 - slope_n * slope_p)
+    tplh = (step_p + slope_p * step_n) / (1 - slope_n * slope_p)
+    assert tphl == pytest.approx(1.758058e-10, rel=1e-6)
+    assert tplh == pytest.approx(1.504113e-10, rel=1e-6)
+    assert figures["tphl_sum"] == pytest.approx(5 * tphl, rel=1e-9)
+    assert figures["tplh_sum"] == pytest.approx(5 * tplh, rel=1e-9)
+    assert figures["chain"] == pytest.approx(5 * (tphl + tplh), rel=1e-9)
+    # Swapped slope terms would give 1.643e-10 and 1.644e-10, and without the 1/2 the product passes 1.
+    assert abs((step_n + slope_p * step_p) / (1 - slope_n * slope_p) / tphl - 1) > 0.05
+
+
+@pytest.mark.parametrize("product, solvable", [(0.9999, True), (1.0001, False), (1.0, False)])
+def test_coupled_delays_are_refused_where_the_slope_product_reaches_one(product, solvable):
+    if solvable:
+        tphl, tplh = fit.coupled_delays(1e-11, 2e-11, product / 0.8, 0.8)
+        assert tphl == pytest.approx((1e-11 + product / 0.8 * 2e-11) / (1 - product), rel=1e-12)
+    else:
+        with pytest.raises(fit.FitError, match="no solution"):
+            fit.coupled_delays(1e-11, 2e-11, product / 0.8, 0.8)
+
+
+def test_predict_refuses_a_point_without_solution(table):
+    model = fit.model_from_table(table.assign(beta=6.0), "sky130", "tt", "svt")
+    with pytest.raises(fit.FitError, match="1.47 V and 105 C.*no solution"):
+        model.predict(1.47, 105.0)
+
+
+def synthetic_training(beta, known):
     temperatures = [-40.0, 25.0, 125.0]
-    known_k = np.array([3.0e-11, 3.6e-11, 4.5e-11])
     temp = np.repeat(temperatures, 5)
     vdd = np.tile([1.40, 1.55, 1.70, 1.85, 1.95], 3)
-    vt = 0.80 - 0.001 * (temp - 25)
-    delay = fit.stage_delay(vdd, vt, 1.45, known_k[np.repeat([0, 1, 2], 5)])
-    alpha, k, rms = fit.fit_delays(vdd, temp, delay, vt, temperatures)
-    assert alpha == pytest.approx(1.45, abs=1e-4)
-    assert k == pytest.approx(known_k, rel=1e-4)
-    assert rms < 1e-4
+    vt = {"n": 0.80 - 0.0005 * (temp - 25), "p": 0.70 - 0.0015 * (temp - 25)}
+    steps = {polarity: fit.stage_delay(vdd, vt[polarity], known[polarity][0], np.repeat(known[polarity][1], 5))
+             for polarity in ("n", "p")}
+    slopes = {polarity: fit.slope_coefficient(vdd, vt[polarity], known[polarity][0], beta) for polarity in ("n", "p")}
+    tphl, tplh = fit.coupled_delays(steps["n"], steps["p"], slopes["n"], slopes["p"])
+    return vdd, temp, tphl, tplh, vt, temperatures
+
+
+def test_fit_delays_recovers_both_alphas_and_k_tables():
+    known = {"n": (1.45, np.array([3.0e-11, 3.6e-11, 4.5e-11])), "p": (1.25, np.array([4.1e-11, 4.4e-11, 5.3e-11]))}
+    vdd, temp, tphl, tplh, vt, temperatures = synthetic_training(1.6, known)
+    fitted, rms = fit.fit_delays(vdd, temp, tphl, tplh, vt, 1.6, temperatures)
+    for polarity, (alpha, k) in known.items():
+        assert fitted[polarity][0] == pytest.approx(alpha, abs=1e-4)
+        assert fitted[polarity][1] == pytest.approx(k, rel=1e-4)
+        assert rms[polarity] < 1e-4
 
 
 def test_fit_delays_refuses_a_delay_off_the_k_table():
+    vt = {"n": [0.8, 0.8, 0.8], "p": [0.7, 0.7, 0.7]}
     with pytest.raises(fit.FitError, match="outside the K table"):
-        fit.fit_delays([1.4, 1.8, 1.4], [25.0, 25.0, 55.0], [1e-11, 2e-11, 1e-11], [0.8, 0.8, 0.8], [25.0])
+        fit.fit_delays([1.4, 1.8, 1.4], [25.0, 25.0, 55.0], [1e-11, 2e-11, 1e-11], [1e-11, 2e-11, 1e-11], vt, 1.6, [25.0])
 
 
-def test_predict_matches_the_law_by_hand(table):
-    model = fit.model_from_table(table, "sky130", "tt", "svt")
-    figures = model.predict(1.47, 105.0)
-    # At 105 C the n VT is 0.80 - 0.0005 x 80 and K lies halfway from 3.9e-11 to 4.4e-11
-    tphl = 5 * 4.15e-11 * 1.47 / 0.71 ** 1.5
-    # At 105 C the p VT is 0.70 - 0.0015 x 80 and K lies halfway from 4.6e-11 to 5.2e-11
-    tplh = 5 * 4.9e-11 * 1.47 / 0.89 ** 1.3
-    assert figures["tphl_sum"] == pytest.approx(tphl, rel=1e-9)
-    assert figures["tplh_sum"] == pytest.approx(tplh, rel=1e-9)
-    assert figures["chain"] == pytest.approx(tphl + tplh, rel=1e-9)
+@pytest.mark.parametrize("beta", [0.0, -1.0, float("nan")])
+def test_fit_delays_refuses_a_beta_that_is_not_positive(beta):
+    known = {"n": (1.45, np.array([3.0e-11, 3.6e-11, 4.5e-11])), "p": (1.25, np.array([4.1e-11, 4.4e-11, 5.3e-11]))}
+    vdd, temp, tphl, tplh, vt, temperatures = synthetic_training(1.6, known)
+    with pytest.raises(fit.FitError, match="beta"):
+        fit.fit_delays(vdd, temp, tphl, tplh, vt, beta, temperatures)
+
+
+def test_fit_delays_reaches_the_training_minimum_on_the_sky130_lvt_chains():
+    # From every start of alpha between 0.8 and 2.5 on both edges, a fit of K as a factor on its scale ended at
+    # alpha_n 2.03 and alpha_p 0.93. With K in seconds the same data stopped at 1.61 and 0.93, rms 2.8 % on tpHL.
+    training = pd.read_csv(LVT_TRAINING, comment="#")
+    vt = {"n": 0.7406731232 - 0.0003694183126 * (training.temp_C - 25),
+          "p": 0.6653403883 - 0.001328758365 * (training.temp_C - 25)}
+    fitted, rms = fit.fit_delays(training.vdd_V, training.temp_C, training.tphl_sum_s / 5, training.tplh_sum_s / 5,
+                                 vt, 1.585683049, sorted(training.temp_C.unique()))
+    assert fitted["n"][0] == pytest.approx(2.03, abs=0.01)
+    assert fitted["p"][0] == pytest.approx(0.93, abs=0.01)
+    assert rms["n"] < 0.0210
+
+
+# BETA
+def ramp_stages(ramps, delays):
+    """Stage rows of one point whose nodes are linear ramps of the given full-swing times."""
+    from cellvtscale import fo4, points
+
+    point = points.Point(25.0, 1.8)
+    arrivals = 1e-10 + np.concatenate([[0], np.cumsum(delays)])
+    times = {}
+    for number, (node, arrival, ramp) in enumerate(zip(fo4.NODES, arrivals, ramps)):
+        # A rising ramp passes 30 % a fifth of its length before 50 %, a falling one 70 %.
+        sense = 1 if number % 2 == 0 else -1
+        times[node] = {"t30": arrival - sense * 0.2 * ramp, "t50": arrival, "t70": arrival + sense * 0.2 * ramp,
+                       "last50": arrival}
+    return pd.DataFrame(fo4.stage_rows(point, times, "deck.sp"))
+
+
+def test_beta_of_linear_ramps_is_the_same_for_rising_and_falling_inputs():
+    stages = ramp_stages(np.full(11, 30e-12), np.full(10, 20e-12))
+    ratios = fit.beta_ratios(stages)
+    assert len(ratios) == 9
+    assert sorted(ratios.input.unique()) == ["falling", "rising"]
+    assert ratios.ratio.to_numpy() == pytest.approx(np.full(9, 1.5), rel=1e-9)
+
+
+def test_beta_halves_when_the_driving_delay_doubles():
+    delays = np.full(10, 20e-12)
+    delays[4] = 40e-12
+    ratios = fit.beta_ratios(ramp_stages(np.full(11, 30e-12), delays)).set_index("stage")
+    # Stage 6 is driven by stage 5, which is twice as slow as the others.
+    assert ratios.ratio[6] == pytest.approx(0.75, rel=1e-9)
+    assert ratios.ratio.drop(6).to_numpy() == pytest.approx(np.full(8, 1.5), rel=1e-9)
+
+
+def test_measured_beta_weighs_each_flavour_and_input_sense_the_same():
+    # Rising inputs give 2.0 and falling ones 1.0 on one flavour, 3.0 and 1.0 on the other.
+    first = ramp_stages([40e-12 if index % 2 == 0 else 20e-12 for index in range(11)], np.full(10, 20e-12))
+    second = ramp_stages([60e-12 if index % 2 == 0 else 20e-12 for index in range(11)], np.full(10, 20e-12))
+    beta, spread = fit.measured_beta({"svt": first, "lvt": second})
+    assert beta == pytest.approx((2.0 + 1.0 + 3.0 + 1.0) / 4, rel=1e-9)
+    assert len(spread) == 4
+
+
+def test_measured_beta_needs_chains():
+    with pytest.raises(fit.FitError, match="base flavours"):
+        fit.measured_beta({})
 
 
 # TEMPERATURE

@@ -1,4 +1,6 @@
+import gzip
 import re
+from pathlib import Path
 
 import numpy as np
 import pandas as pd
@@ -68,6 +70,8 @@ def test_worst_of_nothing_published_fails():
 
 # CHAIN MEASUREMENT
 CHOSEN = [points.Point(25.0, 1.8), points.Point(-40.0, 1.4), points.Point(125.0, 1.6)]
+CASES = Path(__file__).parent / "cases"
+RAMP = 10 * PS
 
 
 def stage_delays(index):
@@ -75,40 +79,66 @@ def stage_delays(index):
     return (10 + 1.5 * np.arange(1, 11)) * (1 + 0.3 * index) * PS
 
 
-def chain_table(vdd, delays, wrong_node=None, late=False):
-    """Clean 10 ps ramps through VDD/2 at each arrival, rising on even nodes."""
-    arrivals = 50.3 * PS + np.concatenate([[0], np.cumsum(delays)])
-    # A late point's window ends just before n10 starts to move.
-    time = np.arange(0, arrivals[-1] - 5 * PS if late else arrivals[-1] + 50 * PS, PS)
+def arrivals(index):
+    return 50.3 * PS + np.concatenate([[0], np.cumsum(stage_delays(index))])
+
+
+def chain_table(vdd, arrival, wrong_node=None):
+    """Saved taps of clean 10 ps ramps through VDD/2 at each arrival, rising on even nodes."""
+    time = np.arange(0, arrival[-1] + 50 * PS, PS)
     columns = [time]
-    for node, arrival in enumerate(arrivals):
-        share = np.clip((time - arrival) / (10 * PS) + 0.5, 0, 1)
+    for node, at in enumerate(arrival):
+        share = np.clip((time - at) / RAMP + 0.5, 0, 1)
         rising = (node % 2 == 0) != (node == wrong_node)
         columns.append(vdd * share if rising else vdd * (1 - share))
     return spice.Table(("time", *fo4.TAPS), np.column_stack(columns))
 
 
-def vectors(late=(), wrong=None):
-    found = {}
-    for index, point in enumerate(CHOSEN):
-        found[f"chain_p{index}.txt"] = chain_table(point.vdd, stage_delays(index), wrong if index == 1 else None,
-                                                   index in late)
-    return found
+def node_times(arrival, wrong_node=None, twice=None):
+    """What the deck's measurements give for those ramps: 30 % and 70 % lie a fifth of the ramp from 50 %."""
+    times = {}
+    for number, (node, at) in enumerate(zip(fo4.NODES, arrival)):
+        sense = 1 if (number % 2 == 0) != (number == wrong_node) else -1
+        times[node] = {"t30": at - sense * 0.2 * RAMP, "t50": at, "t70": at + sense * 0.2 * RAMP,
+                       "last50": at + (30 * PS if number == twice else 0)}
+    return times
 
 
-def test_measure_chain_gives_each_stage_delay():
+def measures(late=(), wrong=None, twice=None, shift=None):
+    """The deck's measurement table of the three points. A late point lacks its last node's measurements."""
+    names, values = [], []
+    for index in range(len(CHOSEN)):
+        arrival = arrivals(index)
+        if shift and index == 0:
+            arrival = arrival + np.where(np.arange(len(arrival)) >= shift[0], shift[1], 0)
+        times = node_times(arrival, wrong if index == 1 else None, twice if index == 2 else None)
+        for node, found in times.items():
+            if index in late and node == "n10":
+                continue
+            for quantity, value in found.items():
+                names.append(f"p{index}_{quantity}_{node}")
+                values.append(value)
+    return spice.Table(tuple(names), np.array([values]))
+
+
+def vectors(**keywords):
+    return {fo4.MEASURES: measures(**keywords)}
+
+
+def test_measure_chain_gives_each_stage_delay_and_input_ramp():
     stages = fo4.measure_chain(CHOSEN)(vectors(), "deck.sp")
     assert len(stages) == 30
     for index, point in enumerate(CHOSEN):
         rows = stages[(stages.vdd_V == point.vdd) & (stages.temp_C == point.temp)].sort_values("stage")
         assert rows.stage.tolist() == list(range(1, 11))
-        assert rows.delay_s.to_numpy() == pytest.approx(stage_delays(index), rel=1e-6)
+        assert rows.delay_s.to_numpy() == pytest.approx(stage_delays(index), rel=1e-9)
+        assert rows.input_ramp_s.to_numpy() == pytest.approx(np.full(10, RAMP), rel=1e-9)
         assert rows.edge.tolist() == ["tphl", "tplh"] * 5
 
 
 @pytest.mark.parametrize("late", [(1,), (0, 2)])
 def test_measure_chain_names_the_late_points(late):
-    with pytest.raises(spice.EdgeNotArrived) as caught:
+    with pytest.raises(spice.EdgeNotArrived, match="p.*_t30_n10") as caught:
         fo4.measure_chain(CHOSEN)(vectors(late=late), "deck.sp")
     assert caught.value.points == late
 
@@ -120,13 +150,18 @@ def test_measure_chain_refuses_a_node_moving_the_wrong_way():
     assert "v(n3)" in str(caught.value)
 
 
+def test_measure_chain_refuses_a_node_crossing_twice():
+    with pytest.raises(spice.MeasurementError, match=r"v\(n4\) crosses VDD/2 more than once"):
+        fo4.measure_chain(CHOSEN)(vectors(twice=4), "deck.sp")
+
+
 def test_summarize_sums_the_edges():
     summary = fo4.summarize(fo4.measure_chain(CHOSEN)(vectors(), "deck.sp"))
     for index, point in enumerate(CHOSEN):
         row = summary[(summary.vdd_V == point.vdd) & (summary.temp_C == point.temp)].iloc[0]
         delays = stage_delays(index)
-        assert row.tphl_sum_s == pytest.approx(delays[0::2].sum(), rel=1e-6)
-        assert row.tplh_sum_s == pytest.approx(delays[1::2].sum(), rel=1e-6)
+        assert row.tphl_sum_s == pytest.approx(delays[0::2].sum(), rel=1e-9)
+        assert row.tplh_sum_s == pytest.approx(delays[1::2].sum(), rel=1e-9)
         assert row.chain_s == pytest.approx(row.tphl_sum_s + row.tplh_sum_s, rel=1e-12)
 
 
@@ -134,6 +169,52 @@ def test_summarize_refuses_a_point_short_of_stages():
     stages = fo4.measure_chain(CHOSEN)(vectors(), "deck.sp")
     with pytest.raises(spice.MeasurementError, match="lacks"):
         fo4.summarize(stages[stages.stage != 10])
+
+
+# SECOND METHOD
+def test_crossings_of_the_taps_give_the_deck_values():
+    for index, point in enumerate(CHOSEN):
+        times = fo4.tap_times(chain_table(point.vdd, arrivals(index)), point, "deck.sp")
+        for node, expected in node_times(arrivals(index)).items():
+            assert [times[node][key] for key in expected] == pytest.approx(list(expected.values()), rel=1e-9)
+
+
+def test_tap_times_refuse_a_node_moving_the_wrong_way():
+    point = CHOSEN[0]
+    times = fo4.tap_times(chain_table(point.vdd, arrivals(0), wrong_node=5), point, "deck.sp")
+    with pytest.raises(spice.MeasurementError, match=r"v\(n5\) moves the wrong way"):
+        fo4.stage_rows(point, times, "deck.sp")
+
+
+def committed_case():
+    point = points.Point(55.0, 1.62)
+    measured = spice.read_measures(CASES / "sky130_tt_svt_chain_1v62.meas", "deck.sp")
+    with gzip.open(CASES / "sky130_tt_svt_chain_1v62_55C_taps.txt.gz", "rt") as stream:
+        lines = stream.read().strip().split("\n")
+    taps = spice.Table(tuple(lines[0].split()), np.array([[float(word) for word in line.split()] for line in lines[1:]]))
+    return point, measured, taps
+
+
+def test_deck_measurements_agree_with_the_crossings_of_the_committed_taps():
+    point, measured, taps = committed_case()
+    # The asked point is the second of the run, after its companion at -40 C.
+    by_deck = pd.DataFrame(fo4.stage_rows(point, fo4._point_times(measured, 1)[0], "case"))
+    by_taps = pd.DataFrame(fo4.stage_rows(point, fo4.tap_times(taps, point, "case"), "case"))
+    assert fo4.agreement(by_deck, by_taps) < fo4.AGREEMENT
+    assert by_deck.delay_s.sum() == pytest.approx(8.432871e-10, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift, passes", [(0.00095, True), (0.00105, False)])
+def test_measure_both_fails_just_past_the_agreement_limit(shift, passes):
+    # Moving node 6 and all after it lengthens stage 6 alone by the share given.
+    delay = stage_delays(0)[5]
+    taps = {fo4._file(index): chain_table(point.vdd, arrivals(index)) for index, point in enumerate(CHOSEN)}
+    vectors = {fo4.MEASURES: measures(shift=(6, shift * delay))} | taps
+    if passes:
+        assert len(fo4.measure_both(CHOSEN)(vectors, "deck.sp")) == 30
+    else:
+        with pytest.raises(spice.MeasurementError, match="differ by 0.105%"):
+            fo4.measure_both(CHOSEN)(vectors, "deck.sp")
 
 
 # WINDOW DOUBLING
@@ -195,18 +276,19 @@ def test_drive_current_refuses_a_temperature_outside_the_sweep(iv):
 # PUBLICATION
 @pytest.fixture
 def failing_hvt(tmp_path, monkeypatch):
-    from cellvtscale import fit, pending, sweep
+    """A flow whose hvt thresholds can't be extracted. It records the chains that it would run."""
+    from cellvtscale import fit, kits, pending, sweep
 
     def extracted(kit, process, flavour, iv, temperatures):
         if flavour == "hvt":
             raise fit.FitError("VT stops at the window's lower edge")
         return {}
 
-    trained = []
+    chains = []
 
-    def direct(kit, process, flavours, study, chosen, sweeps):
-        trained.extend(flavours)
-        return {name: None for name in flavours}
+    def direct(kit, process, studies, sweeps):
+        chains.extend((study, flavour) for study, flavour, _ in studies)
+        return {(study, flavour): None for study, flavour, _ in studies}
 
     summary = pd.DataFrame({"vdd_V": [1.4], "temp_C": [25.0], "chain_s": [2e-10], "tphl_sum_s": [1e-10],
                             "tplh_sum_s": [1e-10], "run": ["runs/unit"]})
@@ -214,20 +296,37 @@ def failing_hvt(tmp_path, monkeypatch):
     monkeypatch.setattr(fo4, "direct", direct)
     monkeypatch.setattr(fo4, "direct_summary", lambda frame: summary)
     monkeypatch.setattr(fit, "thresholds", extracted)
+    monkeypatch.setattr(fit, "measured_beta", lambda frames: (1.6, pd.DataFrame({"flavour": sorted(frames)})))
     monkeypatch.setattr(fit, "fit_flavour", lambda kit, process, flavour, *rest: pd.DataFrame([{"flavour": flavour}]))
     monkeypatch.setattr(fit, "write_table", lambda table: None)
     listing = tmp_path / "pending"
     monkeypatch.setattr(pending, "PENDING", listing)
-    return listing, trained
+    return listing, chains
 
 
-def test_held_back_flavour_may_fail_its_fit(failing_hvt):
-    listing, trained = failing_hvt
+def test_held_back_base_flavour_may_fail_its_fit_and_still_runs_beta_chains(failing_hvt):
+    listing, chains = failing_hvt
     listing.write_text("fit:sky130:hvt  no fit, the window holds VT at -40 C\n")
-    _, tables, failures = fo4.sweeps_and_fits("sky130", "tt", ["svt", "hvt"])
-    assert list(tables) == ["svt"]
-    assert "lower edge" in failures["hvt"]
-    assert trained == ["svt"]
+    found = fo4.fits("sky130", "tt", ["svt", "hvt"], held_out=True)
+    assert list(found.tables) == ["svt"]
+    assert "lower edge" in found.failures["hvt"]
+    # hvt and lvt are base flavours, so beta needs their training chains, but only svt is played back.
+    assert sorted(chains) == [("fo4_held_out", "svt"), ("fo4_training", "hvt"), ("fo4_training", "lvt"),
+                              ("fo4_training", "svt")]
+
+
+def test_flavour_outside_the_base_runs_no_chain_without_thresholds(failing_hvt, monkeypatch):
+    import dataclasses
+
+    from cellvtscale import kits
+
+    listing, chains = failing_hvt
+    listing.write_text("fit:sky130:hvt  no fit, the window holds VT at -40 C\n")
+    narrowed = dataclasses.replace(kits.KITS["sky130"], base_flavours=("svt", "lvt"))
+    monkeypatch.setitem(kits.KITS, "sky130", narrowed)
+    found = fo4.fits("sky130", "tt", ["svt", "hvt"])
+    assert list(found.failures) == ["hvt"]
+    assert sorted(chains) == [("fo4_training", "lvt"), ("fo4_training", "svt")]
 
 
 def test_published_flavour_that_fails_its_fit_stops_the_flow(failing_hvt):
@@ -235,4 +334,49 @@ def test_published_flavour_that_fails_its_fit_stops_the_flow(failing_hvt):
 
     failing_hvt[0].write_text("fit:sky130:lvt  held back for another reason\n")
     with pytest.raises(fit.FitError, match="lower edge"):
-        fo4.sweeps_and_fits("sky130", "tt", ["svt", "hvt"])
+        fo4.fits("sky130", "tt", ["svt", "hvt"])
+
+
+# LEAVE ONE TEMPERATURE OUT
+@pytest.mark.parametrize("temp, k", [(25.0, 3.25e-11), (90.0, 4.3e-11), (-40.0, 2.6e-11), (125.0, 5.0e-11)])
+def test_k_line_interpolates_inside_and_extends_past_the_ends(temp, k):
+    # K rises 1e-13 per K from 0 to 50 C and 2e-13 per K from 50 to 100 C.
+    assert fo4._k_line([0.0, 50.0, 100.0], [3.0e-11, 3.5e-11, 4.5e-11], temp) == pytest.approx(k, rel=1e-12)
+
+
+def coupled_training(bend):
+    """Training sums that follow the coupled law exactly, with K of both edges raised by bend at 25 C."""
+    from cellvtscale import fit
+
+    temperatures = [-40.0, 0.0, 25.0, 85.0, 125.0]
+    temp = np.repeat(temperatures, 3)
+    vdd = np.tile([1.40, 1.70, 1.95], 5)
+    line = {"n": (0.80, -0.0005), "p": (0.70, -0.0015)}
+    vt = {polarity: vt0 + kvt * (temp - 25) for polarity, (vt0, kvt) in line.items()}
+    k = {"n": 3.0e-11 + 1e-13 * (temp + 40), "p": 4.0e-11 + 1.5e-13 * (temp + 40)}
+    k = {polarity: np.where(temp == 25.0, 1 + bend, 1) * values for polarity, values in k.items()}
+    alpha = {"n": 1.45, "p": 1.25}
+    steps = {polarity: fit.stage_delay(vdd, vt[polarity], alpha[polarity], k[polarity]) for polarity in alpha}
+    slopes = {polarity: fit.slope_coefficient(vdd, vt[polarity], alpha[polarity], 1.6) for polarity in alpha}
+    tphl, tplh = fit.coupled_delays(steps["n"], steps["p"], slopes["n"], slopes["p"])
+    training = pd.DataFrame({"vdd_V": vdd, "temp_C": temp, "tphl_sum_s": 5 * tphl, "tplh_sum_s": 5 * tplh,
+                             "chain_s": 5 * (tphl + tplh)})
+    extracted = {polarity: (None, vt0, kvt) for polarity, (vt0, kvt) in line.items()}
+    return extracted, training
+
+
+def test_leave_one_out_of_a_law_with_k_linear_in_temperature_has_no_error():
+    extracted, training = coupled_training(0.0)
+    found = fo4.leave_one_out("sky130", "tt", "svt", extracted, training, 1.6)
+    assert found.temp_C.tolist() == [-40.0, 0.0, 25.0, 85.0, 125.0]
+    assert found.extrapolated.tolist() == [True, False, False, False, True]
+    assert found.worst_ratio.max() < 1e-3
+
+
+def test_leave_one_out_finds_a_bend_at_the_temperature_left_out():
+    # K 10 % high on both edges at 25 C makes every delay there 10 % longer than the line through 0 and 85 C,
+    # since the coupled law scales with K. Left out, 25 C is predicted 1/1.1 - 1 = -9.09 % off.
+    extracted, training = coupled_training(0.10)
+    found = fo4.leave_one_out("sky130", "tt", "svt", extracted, training, 1.6).set_index("temp_C")
+    assert found.error_pct[25.0] == pytest.approx(-100 / 11, rel=1e-4)
+    assert found.worst_ratio[25.0] == pytest.approx(100 / 55, rel=1e-4)

@@ -34,6 +34,55 @@ def test_read_wrdata_on_wrong_column_names(tmp_path):
         spice.read_wrdata(path, COLUMNS, tmp_path / "deck.sp")
 
 
+# READ MEASUREMENTS
+def test_read_measures_reads_each_printed_value(tmp_path):
+    path = tmp_path / "chain.meas"
+    path.write_text("p0_t50_n0 = 3.888339000000e-10\np0_t50_n1 = 5.112724000000e-10\n")
+    table = spice.read_measures(path, tmp_path / "deck.sp")
+    assert table.columns == ("p0_t50_n0", "p0_t50_n1")
+    assert table.column("p0_t50_n1")[0] == pytest.approx(5.112724e-10, rel=1e-12)
+
+
+@pytest.mark.parametrize("line", ["p0_t50_n1 = 5.11e-10x", "p0_t50_n1 5.11e-10", "p0_t50_n1 = nan",
+                                  "Error: measure  p0_t50_n1  when(WHEN) : out of interval"])
+def test_read_measures_on_a_garbled_line(tmp_path, line):
+    path = tmp_path / "chain.meas"
+    path.write_text(f"p0_t50_n0 = 3.888339000000e-10\n{line}\n")
+    with pytest.raises(spice.MeasurementError, match="chain.meas:2 is not a measurement"):
+        spice.read_measures(path, tmp_path / "deck.sp")
+
+
+def test_read_measures_on_a_repeated_name(tmp_path):
+    path = tmp_path / "chain.meas"
+    path.write_text("p0_t50_n0 = 3.8e-10\np0_t50_n0 = 3.9e-10\n")
+    with pytest.raises(spice.MeasurementError, match="repeats p0_t50_n0"):
+        spice.read_measures(path, tmp_path / "deck.sp")
+
+
+@pytest.mark.parametrize("text", [None, "", "\n"])
+def test_read_measures_when_every_measurement_failed(tmp_path, text):
+    # ngspice's print writes nothing for a measurement that failed, so a run without any leaves no file.
+    path = tmp_path / "chain.meas"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(spice.RunError, match="chain.meas"):
+        spice.read_measures(path, tmp_path / "deck.sp")
+
+
+def test_log_errors_leave_a_missed_crossing_to_the_study():
+    log = ("Error: measure  p3_t50_n10  when(WHEN) : out of interval\n"
+           " meas tran p3_t50_n10 when v(n10)=0.7 cross=1 failed!\n"
+           "Warning from checkvalid: vector p3_t50_n10 is not available or has zero length.\n")
+    assert spice.log_errors(log) == []
+
+
+@pytest.mark.parametrize("line", ["Error: measure  p3_t50_n10  : no such vector v(n99)",
+                                  "Error: unknown subckt: xstage1 n0 n1 vdd 0 inverter",
+                                  "doAnalyses: TRAN:  Timestep too small; time = 1e-10"])
+def test_log_errors_keep_every_other_error(line):
+    assert spice.log_errors(f"Circuit: * FO4 chain\n{line}\n") == [line]
+
+
 # RUN CACHE
 class Simulator:
     """Stands in for ngspice and counts its runs."""
@@ -121,6 +170,20 @@ def test_deck_that_names_its_own_folder_hits_the_cache_when_moved(simulator, inc
         folder = make_deck(include).folder
         keys.append(spice.cache_key(make_deck(include, extra=f"{folder}/")))
     assert keys[0] == keys[1]
+
+
+def stage(vectors, deck_path):
+    return pd.DataFrame({"delay_s": [np.diff(vectors["chain.meas"].data[0])[0]]})
+
+
+def test_measurement_table_comes_back_from_the_cache(simulator, include, monkeypatch):
+    table = spice.Table(("p0_t50_n0", "p0_t50_n1"), np.array([[3.888339e-10, 5.112724e-10]]))
+    monkeypatch.setattr(spice, "_simulate", lambda deck: {"chain.meas": table})
+    first = spice.run(make_deck(include), stage)
+    monkeypatch.setattr(spice, "_simulate", simulator)
+    second = spice.run(make_deck(include), stage)
+    assert simulator.runs == 0
+    assert second.delay_s.tolist() == first.delay_s.tolist() == pytest.approx([5.112724e-10 - 3.888339e-10])
 
 
 def test_failed_run_is_never_stored(simulator, include):

@@ -21,8 +21,11 @@ x{{ stage.name }}_load{{ copy }} {{ stage.output }} {{ stage.name }}_load{{ copy
 {% endfor %}
 
 .control
+set numdgt=12
+{% if waveforms %}
 set wr_singlescale
 set wr_vecnames
+{% endif %}
 {% for point in points %}
 * point {{ loop.index0 }}, {{ point.vdd }} V, {{ point.temp }} C
 {% if loop.first or point.temp != loop.previtem.temp %}
@@ -33,7 +36,22 @@ save {{ taps | join(" ") }}
 alter vdd dc={{ point.vdd }}
 alter vin pwl = [ 0 0 {{ point.start }} 0 {{ point.end }} {{ point.vdd }} ]
 tran {{ point.step }} {{ point.stop }}
+{% set index = loop.index0 %}
+{% for node in nodes %}
+{% for level in levels %}
+meas tran p{{ index }}_t{{ level.name }}_{{ node }} when v({{ node }})={{ point[level.name] }} cross=1
+{% endfor %}
+meas tran p{{ index }}_last{{ middle }}_{{ node }} when v({{ node }})={{ point[middle] }} cross=LAST
+{% endfor %}
+{% for node in nodes %}
+{% for level in levels %}
+print p{{ index }}_t{{ level.name }}_{{ node }} >> {{ measures }}
+{% endfor %}
+print p{{ index }}_last{{ middle }}_{{ node }} >> {{ measures }}
+{% endfor %}
+{% if waveforms %}
 wrdata {{ point.file }} {{ taps | join(" ") }}
+{% endif %}
 {% endfor %}
 quit
 .endc

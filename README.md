@@ -7,12 +7,15 @@ cellvtscale traces corner tables back to the devices. It runs ngspice 45 in batc
 For each flavour we sweep the n and p devices, fit one law per edge and check it on the chain.
 
 - **Device sweep.** One deck per flavour sweeps Id against VGS in 10 mV steps at VDS = 50 mV, diode-connected and at each training supply, at every training temperature.
-- **Fit.** VT(T) comes from saturation-current extrapolation on the diode sweep, as a straight line in temperature. One alpha per edge and K at each training temperature are fitted with lmfit to the FO4 training stage delays, with VT held fixed:
+- **Fit.** VT(T) comes from saturation-current extrapolation on the diode sweep, above each device's threshold, as a straight line in temperature. A stage's delay is its step-input delay plus a share of its driving stage's delay, through the input ramp (Sakurai and Newton), and tpHL and tpLH are solved together:
 
-      delay = K(T) * VDD / (VDD - VT(T))^alpha
+      step = K(T) * VDD / (VDD - VT(T))^alpha
+      tpHL = step(n) + beta * (1/2 - (1 - VTn/VDD) / (1 + alpha_n)) * tpLH
+      tpLH = step(p) + beta * (1/2 - (1 - VTp/VDD) / (1 + alpha_p)) * tpHL
 
+  beta is measured on the training chains, one value per kit and process. alpha and K(T) of each edge are fitted with lmfit to the FO4 training stage delays, with VT and beta held.
 - **FO4 playback.** At the 47 held-out points of each flavour we compare the predicted chain delay and the sums of the five tpHL and five tpLH stages with a direct run. Each must lie within 5 % or 2 ps, whichever is larger.
-- **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The measured vectors of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
+- **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The chain deck measures its crossings with `meas tran`. The pool has as many workers as the least of the process's CPU affinity and its cgroup quota, or `CELLVTSCALE_JOBS`. The measurements of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
 
 The operating points are the specification's and live in `spec/operating_points.toml`. The method and its measured figures are in `doc/method.md`, and the design review in `doc/design_review.rst`.
 
@@ -31,7 +34,7 @@ The command line covers each step:
     cellvtscale predict --kit sky130 --process tt --flavour svt --vdd 1.5 --temp 25
     cellvtscale fo4-point --kit sky130 --process tt --flavour svt --vdd 1.5 --temp 25
 
-`predict` answers from the look-up tables in `build/sky130/tt/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused.
+`predict` answers from the look-up tables in `build/sky130/tt/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
 
 ## Sign-off
 
