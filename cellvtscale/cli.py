@@ -33,7 +33,7 @@ def sweep_command(arguments):
 
 
 def _beta(found):
-    print(f"beta = {found.beta:.4f} over the base flavours {' '.join(kits.kit(found.kit).base_flavours)}")
+    print(f"beta of the base flavours {' '.join(kits.kit(found.kit).base_flavours)}: {found.beta:.4f}")
     for row in found.spread.itertuples():
         print(f"  {row.flavour} {row.input} inputs: mean {row.mean:.3f}, {row.min:.3f} to {row.max:.3f}, {row.count} stages")
 
@@ -50,8 +50,8 @@ def fit_command(arguments):
 
 def _left_out(result):
     for flavour, rows in result.left_out.groupby("flavour", sort=False):
-        values = ", ".join(f"{row.temp_C:g} C {row.worst_ratio:.3f}{' (K extended)' if row.extrapolated else ''}"
-                           for row in rows.itertuples())
+        values = ", ".join(f"{row.temp_C:g} C {row.failure or f'{row.worst_ratio:.3f}'}"
+                           f"{' (K extended)' if row.extrapolated else ''}" for row in rows.itertuples())
         print(f"{flavour} training error with one temperature left out, worst ratio: {values}")
 
 

@@ -6,8 +6,8 @@ import pandas as pd
 
 from . import kits, paths
 
-COLUMNS = ["kit", "process", "flavour", "polarity", "temp_C", "vt_V", "vt_sweep_V", "alpha", "alpha_sweep", "k_s",
-           "kvt_V_per_K", "beta", "fit_rms_pct", "run"]
+COLUMNS = ["kit", "process", "flavour", "polarity", "temp_C", "vt_V", "vt_sweep_V", "window_low_V", "alpha", "alpha_sweep",
+           "k_s", "kvt_V_per_K", "beta", "fit_rms_pct", "run"]
 EDGES = {"n": "tphl", "p": "tplh"}
 STAGES_PER_EDGE = 5
 REFERENCE_TEMP = 25.0
@@ -45,8 +45,8 @@ def saturation_vt(vgs, current, lower, upper):
     if not result.success:
         raise FitError(f"the saturation fit did not converge: {result.message}")
     vt, alpha = result.params["vt"].value, result.params["alpha"].value
-    # A value at its bound is where the fit stopped, not what the curve holds.
-    if vt > lower - VT_MARGIN - 1e-3:
+    # A value within 0.1 mV of its bound is where the fit stopped, not what the curve holds.
+    if vt > lower - VT_MARGIN - 1e-4:
         raise FitError(f"VT stops at the window's lower edge ({vt:.3f} V), so the device is not above threshold "
                        f"across {lower:g} to {upper:g} V")
     if not ALPHA_RANGE[0] + 1e-3 < alpha < ALPHA_RANGE[1] - 1e-3:
@@ -246,7 +246,8 @@ def fit_flavour(kit, process, flavour, extracted, training, beta, runs):
         alpha, k = fitted[polarity]
         for index, temp in enumerate(temperatures):
             rows.append({"kit": kit, "process": process, "flavour": flavour, "polarity": polarity, "temp_C": temp,
-                         "vt_V": vt0 + kvt * (temp - REFERENCE_TEMP), "vt_sweep_V": values[index][0], "alpha": alpha,
+                         "vt_V": vt0 + kvt * (temp - REFERENCE_TEMP), "vt_sweep_V": values[index][0],
+                         "window_low_V": values[index][3], "alpha": alpha,
                          "alpha_sweep": values[index][1], "k_s": k[index], "kvt_V_per_K": kvt, "beta": beta,
                          "fit_rms_pct": 100 * rms[polarity], "run": runs})
     return pd.DataFrame(rows, columns=COLUMNS)

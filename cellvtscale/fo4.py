@@ -326,19 +326,25 @@ def leave_one_out(kit, process, flavour, extracted, training, beta):
     for left in temperatures:
         kept = [temp for temp in temperatures if temp != left]
         inside = (chosen.temp_C != left).to_numpy()
-        fitted, _ = fit.fit_delays(chosen.vdd_V[inside], chosen.temp_C[inside],
-                                   chosen.tphl_sum_s[inside] / fit.STAGES_PER_EDGE,
-                                   chosen.tplh_sum_s[inside] / fit.STAGES_PER_EDGE,
-                                   {polarity: values[inside] for polarity, values in vt.items()}, beta, kept)
-        polarities = {polarity: fit.Polarity(extracted[polarity][1], extracted[polarity][2], alpha, (left,),
-                                             (_k_line(kept, k, left),))
-                      for polarity, (alpha, k) in fitted.items()}
-        model = fit.Model(kit, process, flavour, polarities["n"], polarities["p"], beta)
-        report = playback(model, chosen[~inside].assign(run=""))
+        row = {"flavour": flavour, "temp_C": left, "extrapolated": not kept[0] < left < kept[-1], "worst_ratio": np.nan,
+               "figure": "", "vdd_V": np.nan, "error_pct": np.nan, "failure": ""}
+        # A refit that fails is written as the row's failure, since the diagnostic must not stop the bench.
+        try:
+            fitted, _ = fit.fit_delays(chosen.vdd_V[inside], chosen.temp_C[inside],
+                                       chosen.tphl_sum_s[inside] / fit.STAGES_PER_EDGE,
+                                       chosen.tplh_sum_s[inside] / fit.STAGES_PER_EDGE,
+                                       {polarity: values[inside] for polarity, values in vt.items()}, beta, kept)
+            polarities = {polarity: fit.Polarity(extracted[polarity][1], extracted[polarity][2], alpha, (left,),
+                                                 (_k_line(kept, k, left),))
+                          for polarity, (alpha, k) in fitted.items()}
+            model = fit.Model(kit, process, flavour, polarities["n"], polarities["p"], beta)
+            report = playback(model, chosen[~inside].assign(run=""))
+        except fit.FitError as error:
+            rows.append(row | {"failure": str(error)})
+            continue
         worst_row = report.loc[report.ratio.idxmax()]
-        rows.append({"flavour": flavour, "temp_C": left, "extrapolated": not kept[0] < left < kept[-1],
-                     "worst_ratio": float(worst_row.ratio), "figure": worst_row.figure, "vdd_V": float(worst_row.vdd_V),
-                     "error_pct": float(worst_row.error_pct)})
+        rows.append(row | {"worst_ratio": float(worst_row.ratio), "figure": worst_row.figure,
+                           "vdd_V": float(worst_row.vdd_V), "error_pct": float(worst_row.error_pct)})
     return pd.DataFrame(rows)
 
 
@@ -347,7 +353,6 @@ def leave_one_out(kit, process, flavour, extracted, training, beta):
 class Fits:
     kit: str
     process: str
-    sweeps: dict
     extracted: dict
     training: dict
     tables: dict
@@ -417,7 +422,7 @@ def fits(kit, process, flavours, held_out=False):
             continue
         fit.write_table(tables[flavour])
     chains = {flavour: frames["fo4_held_out", flavour] for flavour in tables if held_out}
-    return Fits(kit, process, sweeps, extracted, training, tables, failures, beta, spread, chains)
+    return Fits(kit, process, extracted, training, tables, failures, beta, spread, chains)
 
 
 def devices(kit, process, flavours):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs. We entered every case that held for the plan. Rows F1 to F4 are faults found in our own code. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. Rows F1 to F4 are faults found in our own code. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -127,10 +127,40 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - beta is the mean over the base flavours named in the kit entry. It came out at 1.586 in the sign-off run. sky130 is stated as seen in the method notes, and a leave-one-temperature-out training error is reported that chooses nothing.
      - ``test_measured_beta_weighs_each_flavour_and_input_sense_the_same``, ``test_leave_one_out_finds_a_bend_at_the_temperature_left_out``; the bench log of the sign-off run
+   * - R22
+     - fa_2 switches SUM and COUT in one event, and writing the whole event's energy on both arcs counted it twice.
+     - serious
+     - The event's internal energy, with both loads' shares out, is written once over SUM and COUT (split as R27 says).
+     - not built yet (``review:fa2_energy_once``)
+   * - R23
+     - The off-grid gate judged the interval midpoints that refinement had just driven under a quarter of the allowance.
+     - serious
+     - Midpoints serve refinement only, and the gate is judged at 30 % and 70 % of every interval in both axes.
+     - not built yet (``review:unseen_grid_points``)
+   * - R24
+     - CI rebuilt two of 16 libraries and signed off all 16, so a writer fault in a two-output cell stayed green.
+     - serious
+     - CI builds all 16 cell libraries and signs off the files it built. Supersedes R10 and R12.
+     - not built yet (``review:ci_builds_every_library``)
+   * - R25
+     - The Liberty budget recounted from the plan's unit costs is 136 to 149 core-minutes, 74 minutes on 2 cores.
+     - serious
+     - The Liberty part times one arc state on one thread and corrects the budget, and off-grid rows share the build's ngspice process.
+     - not built yet (``review:liberty_budget``); CI prints its core count
+   * - R27
+     - With the event's energy on SUM alone every COUT internal power table was zero, and signoff judges each pin's energy against its own run.
+     - serious
+     - A two-output event's energy is split evenly over SUM and COUT, and SUM-only states keep theirs whole.
+     - not built yet (``review:fa2_energy_once``)
+   * - R29
+     - The cell configurations judged the committed Liberty, now only samples, so a built but uncommitted cell was never read.
+     - moderate
+     - Each corner's ``lib`` globs the files just built under ``build/lib/CORNER/``, and ``lib/`` holds the samples for [[rebuilt]].
+     - not built yet (``review:lib_from_the_build``)
    * - S1
      - fa_2 switches SUM and COUT in one event, so writing the whole event's energy on both arcs counts it twice, and a second method of the whole event agrees with each.
      - serious
-     - The rule stands on the pending list: write the event once, on SUM, with both loads' shares out, and compare OpenSTA's power for that event with the supply energy.
+     - Superseded by R22 and R27: the event's energy is split evenly over SUM and COUT, and OpenSTA's power for that event is compared with the supply energy.
      - not built yet (``review:fa2_energy_once``)
    * - S2
      - CI rebuilds two of 16 libraries, so a writer broken for two-output cells stays green.
@@ -158,7 +188,7 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - Every key reads its includes again.
      - ``test_changed_include_content_misses_the_cache``
    * - F4
-     - The coupled fit stopped at different points from different starts, because K in seconds (1e-11) sat beside alpha (about 1). On lvt it reported alpha_n 1.61 with 2.8 % training rms and missed the held-out gate at 1.023.
+     - The coupled fit stopped at different points from different starts, because K in seconds (1e-11) sat beside alpha (about 1). In the first ``cellvtscale run`` of the coupled law, lvt reported alpha_n 1.61 with 2.8 % training rms and missed the held-out gate at 1.023.
      - serious
      - Each K is fitted as a factor on a scale of its edge's delays. Every start from 0.8 to 2.5 then ends at the same minimum, and lvt passes at 0.775.
      - ``test_fit_delays_reaches_the_training_minimum_on_the_sky130_lvt_chains`` on the committed lvt training sums

@@ -37,7 +37,7 @@ def table():
     for polarity, known in KNOWN.items():
         for temp, k in zip(TEMPERATURES, known["k"]):
             rows.append({"kit": "sky130", "process": "tt", "flavour": "svt", "polarity": polarity, "temp_C": temp,
-                         "vt_V": known["vt0"] + known["kvt"] * (temp - 25), "vt_sweep_V": known["vt0"],
+                         "vt_V": known["vt0"] + known["kvt"] * (temp - 25), "vt_sweep_V": known["vt0"], "window_low_V": 0.975,
                          "alpha": known["alpha"], "alpha_sweep": known["alpha"], "k_s": k,
                          "kvt_V_per_K": known["kvt"], "beta": BETA, "fit_rms_pct": 1.0, "run": "runs/unit"})
     return pd.DataFrame(rows, columns=fit.COLUMNS)

@@ -34,6 +34,16 @@ def test_saturation_vt_does_not_report_a_threshold_pinned_at_its_bound():
     assert found_vt == pytest.approx(0.97, abs=1e-3)
 
 
+@pytest.mark.parametrize("below, accepted", [(0.0105, True), (0.0095, False)])
+def test_saturation_vt_holds_vt_ten_millivolts_under_the_window(below, accepted):
+    vt = 0.975 - below
+    if accepted:
+        assert fit.saturation_vt(VGS, law_current(vt, 1.3), 0.975, 1.95)[0] == pytest.approx(vt, abs=1e-5)
+    else:
+        with pytest.raises(fit.FitError, match="lower edge"):
+            fit.saturation_vt(VGS, law_current(vt, 1.3), 0.975, 1.95)
+
+
 def test_saturation_vt_refuses_currents_of_the_wrong_sign():
     with pytest.raises(fit.FitError, match="positive"):
         fit.saturation_vt(VGS, -law_current(0.62, 1.27), 0.975, 1.95)
@@ -185,7 +195,7 @@ def test_fit_delays_refuses_a_beta_that_is_not_positive(beta):
 
 def test_fit_delays_reaches_the_training_minimum_on_the_sky130_lvt_chains():
     # From every start of alpha between 0.8 and 2.5 on both edges, a fit of K as a factor on its scale ended at
-    # alpha_n 2.03 and alpha_p 0.93. With K in seconds the same data stopped at 1.61 and 0.93, rms 2.8 % on tpHL.
+    # alpha_n 2.03 and alpha_p 0.93. A copy of the fit with K in seconds stops at alpha_n 1.61 on these sums.
     training = pd.read_csv(LVT_TRAINING, comment="#")
     vt = {"n": 0.7406731232 - 0.0003694183126 * (training.temp_C - 25),
           "p": 0.6653403883 - 0.001328758365 * (training.temp_C - 25)}
@@ -236,6 +246,27 @@ def test_measured_beta_weighs_each_flavour_and_input_sense_the_same():
     beta, spread = fit.measured_beta({"svt": first, "lvt": second})
     assert beta == pytest.approx((2.0 + 1.0 + 3.0 + 1.0) / 4, rel=1e-9)
     assert len(spread) == 4
+
+
+def test_beta_pairs_each_input_ramp_with_the_stage_it_drives():
+    # Every node's ramp and every stage's delay differ, so a ramp taken from the wrong node or a delay from the
+    # wrong stage shows.
+    ramps = (20 + 3 * np.arange(11)) * 1e-12
+    delays = (15 + 2 * np.arange(10)) * 1e-12
+    stages = ramp_stages(ramps, delays)
+    assert stages.input_ramp_s.to_numpy() == pytest.approx(ramps[:10], rel=1e-9)
+    ratios = fit.beta_ratios(stages).set_index("stage")
+    for stage in range(2, 11):
+        # Stage k's input is node k-1, driven by stage k-1. Odd stages switch tpHL on a rising input.
+        assert ratios.ratio[stage] == pytest.approx(ramps[stage - 1] / delays[stage - 2], rel=1e-9)
+        assert ratios.input[stage] == ("rising" if stage % 2 else "falling")
+
+
+def test_measured_beta_refuses_a_ratio_that_is_not_positive():
+    stages = ramp_stages(np.full(11, 30e-12), np.full(10, 20e-12))
+    stages.loc[4, "input_ramp_s"] = -30e-12
+    with pytest.raises(fit.FitError, match="not a positive number"):
+        fit.measured_beta({"svt": stages})
 
 
 def test_measured_beta_needs_chains():
@@ -295,6 +326,13 @@ def test_table_of_another_configuration_is_refused(table, column, value):
 def test_table_mixing_two_processes_is_refused(table):
     table.loc[0, "process"] = "ss"
     with pytest.raises(fit.TableError, match="refused"):
+        fit.model_from_table(table, "sky130", "tt", "svt")
+
+
+@pytest.mark.parametrize("values", [[1.6, 1.5], [-1.6, -1.6]])
+def test_table_with_a_beta_that_is_not_one_positive_value_is_refused(table, values):
+    table["beta"] = np.where(table.polarity == "n", values[0], values[1])
+    with pytest.raises(fit.TableError, match="beta must be one positive value"):
         fit.model_from_table(table, "sky130", "tt", "svt")
 
 

@@ -104,14 +104,22 @@ def node_times(arrival, wrong_node=None, twice=None):
     return times
 
 
-def measures(late=(), wrong=None, twice=None, shift=None):
-    """The deck's measurement table of the three points. A late point lacks its last node's measurements."""
+def measures(late=(), wrong=None, twice=None, shift=None, stretch=None):
+    """The deck's measurement table of the three points. A late point lacks its last node's measurements.
+
+    shift moves node shift[0] and all after it by shift[1] on point 0, and stretch lengthens the ramp of node
+    stretch[0] there by the share stretch[1].
+    """
     names, values = [], []
     for index in range(len(CHOSEN)):
         arrival = arrivals(index)
         if shift and index == 0:
             arrival = arrival + np.where(np.arange(len(arrival)) >= shift[0], shift[1], 0)
         times = node_times(arrival, wrong if index == 1 else None, twice if index == 2 else None)
+        if stretch and index == 0:
+            found = times[fo4.NODES[stretch[0]]]
+            for level in ("t30", "t70"):
+                found[level] = found["t50"] + (found[level] - found["t50"]) * (1 + stretch[1])
         for node, found in times.items():
             if index in late and node == "n10":
                 continue
@@ -205,7 +213,7 @@ def test_deck_measurements_agree_with_the_crossings_of_the_committed_taps():
 
 
 @pytest.mark.parametrize("shift, passes", [(0.00095, True), (0.00105, False)])
-def test_measure_both_fails_just_past_the_agreement_limit(shift, passes):
+def test_measure_both_fails_just_past_the_agreement_limit_on_a_delay(shift, passes):
     # Moving node 6 and all after it lengthens stage 6 alone by the share given.
     delay = stage_delays(0)[5]
     taps = {fo4._file(index): chain_table(point.vdd, arrivals(index)) for index, point in enumerate(CHOSEN)}
@@ -271,6 +279,27 @@ def test_drive_current_interpolates_in_supply_and_temperature(iv, polarity, vdd,
 def test_drive_current_refuses_a_temperature_outside_the_sweep(iv):
     with pytest.raises(spice.RunError, match="outside the swept temperatures"):
         fo4.drive_current(iv, "n", 1.8, 125.5)
+
+
+@pytest.mark.parametrize("stretch, passes", [(0.00095, True), (0.00105, False)])
+def test_measure_both_fails_just_past_the_agreement_limit_on_a_ramp(stretch, passes):
+    taps = {fo4._file(index): chain_table(point.vdd, arrivals(index)) for index, point in enumerate(CHOSEN)}
+    vectors = {fo4.MEASURES: measures(stretch=(4, stretch))} | taps
+    if passes:
+        assert len(fo4.measure_both(CHOSEN)(vectors, "deck.sp")) == 30
+    else:
+        with pytest.raises(spice.MeasurementError, match="differ by 0.10"):
+            fo4.measure_both(CHOSEN)(vectors, "deck.sp")
+
+
+def test_tap_times_refuse_a_node_crossing_twice():
+    point = CHOSEN[0]
+    table = chain_table(point.vdd, arrivals(0))
+    # A glitch on n7 well after its edge takes it back across VDD/2 and home again.
+    time, column = table.column("time"), table.columns.index("v(n7)")
+    table.data[(time > arrivals(0)[7] + 20 * PS) & (time < arrivals(0)[7] + 25 * PS), column] = 0.9 * point.vdd
+    with pytest.raises(spice.MeasurementError, match=r"v\(n7\) crosses VDD/2 more than once"):
+        fo4.stage_rows(point, fo4.tap_times(table, point, "deck.sp"), "deck.sp")
 
 
 # PUBLICATION
@@ -344,8 +373,8 @@ def test_k_line_interpolates_inside_and_extends_past_the_ends(temp, k):
     assert fo4._k_line([0.0, 50.0, 100.0], [3.0e-11, 3.5e-11, 4.5e-11], temp) == pytest.approx(k, rel=1e-12)
 
 
-def coupled_training(bend):
-    """Training sums that follow the coupled law exactly, with K of both edges raised by bend at 25 C."""
+def coupled_training(bend, polarities=("n", "p")):
+    """Training sums that follow the coupled law exactly, with K of the given edges raised by bend at 25 C."""
     from cellvtscale import fit
 
     temperatures = [-40.0, 0.0, 25.0, 85.0, 125.0]
@@ -354,7 +383,8 @@ def coupled_training(bend):
     line = {"n": (0.80, -0.0005), "p": (0.70, -0.0015)}
     vt = {polarity: vt0 + kvt * (temp - 25) for polarity, (vt0, kvt) in line.items()}
     k = {"n": 3.0e-11 + 1e-13 * (temp + 40), "p": 4.0e-11 + 1.5e-13 * (temp + 40)}
-    k = {polarity: np.where(temp == 25.0, 1 + bend, 1) * values for polarity, values in k.items()}
+    k = {polarity: np.where((temp == 25.0) & (polarity in polarities), 1 + bend, 1) * values
+         for polarity, values in k.items()}
     alpha = {"n": 1.45, "p": 1.25}
     steps = {polarity: fit.stage_delay(vdd, vt[polarity], alpha[polarity], k[polarity]) for polarity in alpha}
     slopes = {polarity: fit.slope_coefficient(vdd, vt[polarity], alpha[polarity], 1.6) for polarity in alpha}
@@ -380,3 +410,29 @@ def test_leave_one_out_finds_a_bend_at_the_temperature_left_out():
     found = fo4.leave_one_out("sky130", "tt", "svt", extracted, training, 1.6).set_index("temp_C")
     assert found.error_pct[25.0] == pytest.approx(-100 / 11, rel=1e-4)
     assert found.worst_ratio[25.0] == pytest.approx(100 / 55, rel=1e-4)
+
+
+def test_leave_one_out_reports_the_worst_figure():
+    # With only the n edge bent, tpHL carries most of the error and tpLH only its share through the slope term.
+    extracted, training = coupled_training(0.10, polarities=("n",))
+    found = fo4.leave_one_out("sky130", "tt", "svt", extracted, training, 1.6).set_index("temp_C")
+    assert found.figure[25.0] == "tphl_sum"
+    assert -9.1 < found.error_pct[25.0] < -6
+
+
+def test_leave_one_out_writes_a_failed_refit_as_its_row(monkeypatch):
+    from cellvtscale import fit
+
+    extracted, training = coupled_training(0.0)
+    original = fit.fit_delays
+
+    def failing(vdd, temp, *rest):
+        if 0.0 not in set(temp):
+            raise fit.FitError("the delay fit did not converge")
+        return original(vdd, temp, *rest)
+
+    monkeypatch.setattr(fit, "fit_delays", failing)
+    found = fo4.leave_one_out("sky130", "tt", "svt", extracted, training, 1.6).set_index("temp_C")
+    assert found.failure[0.0] == "the delay fit did not converge"
+    assert np.isnan(found.worst_ratio[0.0])
+    assert (found.drop(0.0).failure == "").all()

@@ -77,6 +77,7 @@ def test_log_errors_leave_a_missed_crossing_to_the_study():
 
 
 @pytest.mark.parametrize("line", ["Error: measure  p3_t50_n10  : no such vector v(n99)",
+                                  "Error: measure  p0_energy  find(AT) : out of interval",
                                   "Error: unknown subckt: xstage1 n0 n1 vdd 0 inverter",
                                   "doAnalyses: TRAN:  Timestep too small; time = 1e-10"])
 def test_log_errors_keep_every_other_error(line):

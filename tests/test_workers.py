@@ -38,6 +38,32 @@ def test_count_follows_the_affinity_not_the_host(host, monkeypatch):
     assert host.count() == 2
 
 
+def test_affinity_narrower_than_the_quota_wins(host, monkeypatch):
+    monkeypatch.setattr(os, "sched_getaffinity", lambda pid: {0, 1})
+    host.write("unified/batch/job/cpu.max", "400000 100000")
+    assert host.count() == 2
+
+
+def test_pool_runs_on_the_count(monkeypatch, capsys):
+    import concurrent.futures
+
+    from cellvtscale import spice
+
+    sizes = []
+    original = concurrent.futures.ThreadPoolExecutor
+
+    def recording(max_workers):
+        sizes.append(max_workers)
+        return original(max_workers=max_workers)
+
+    monkeypatch.setattr(workers, "count", lambda: 3)
+    monkeypatch.setattr(concurrent.futures, "ThreadPoolExecutor", recording)
+    assert spice.run_all([lambda value=value: value for value in range(5)], "unit") == list(range(5))
+    assert spice.run_all([lambda: 7], "unit") == [7]
+    assert sizes == [3, 1]
+    assert "unit: 5 runs on 3 workers" in capsys.readouterr().err
+
+
 def test_count_without_cgroup_information(host):
     assert workers.count(host.root / "proc" / "absent", host.root / "proc" / "mounts") == 8
 
@@ -79,11 +105,12 @@ def test_cfs_quota(host, quota, expected):
     assert host.count() == expected
 
 
-def test_tighter_of_v1_and_v2_wins(host):
-    host.write("unified/batch/job/cpu.max", "400000 100000")
-    host.write("cpu/batch/cpu.cfs_quota_us", "300000")
+@pytest.mark.parametrize("v2, v1, expected", [("400000 100000", "300000", 3), ("300000 100000", "400000", 3)])
+def test_tighter_of_v1_and_v2_wins(host, v2, v1, expected):
+    host.write("unified/batch/job/cpu.max", v2)
+    host.write("cpu/batch/cpu.cfs_quota_us", v1)
     host.write("cpu/batch/cpu.cfs_period_us", "100000")
-    assert host.count() == 3
+    assert host.count() == expected
 
 
 def test_garbled_cfs_quota(host):

@@ -21,7 +21,6 @@ x{{ stage.name }}_load{{ copy }} {{ stage.output }} {{ stage.name }}_load{{ copy
 {% endfor %}
 
 .control
-set numdgt=12
 {% if waveforms %}
 set wr_singlescale
 set wr_vecnames

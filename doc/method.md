@@ -23,7 +23,7 @@ Each point's window is sized from the swept drive current, `C * VDD / I`, with C
 
 ## Measurement
 
-For every point and every node n0 to n10 the deck measures four times: the first crossings of 30 %, 50 % and 70 % of VDD, and the last crossing of 50 %. It prints each with `print NAME >> chain.meas` at 13 significant digits (`set numdgt=12`). The runner parses that file, and a line that is not `NAME = number` stops the study with the deck's path.
+For every point and every node n0 to n10 the deck measures four times: the first crossings of 30 %, 50 % and 70 % of VDD, and the last crossing of 50 %. It prints each with `print NAME >> chain.meas`, at the 7 significant digits that `meas` keeps (1 fs on an arrival near 1 ns). The runner parses that file, and a line that is not `NAME = number` stops the study with the deck's path.
 
 A `meas` that finds no crossing writes no line. A point with a line missing has ended before its last edge, so it is run again with its window doubled, at most twice, and then the study stops with the deck's path and the first missing measurement. ngspice logs such a measurement as `Error: measure NAME when(WHEN) : out of interval`, and only that line is left to the study. Every other error in the log voids the run.
 
@@ -44,7 +44,7 @@ VT at each training temperature comes from `Idsat = B (VGS - VT)^alpha`, fitted 
 
 VT0 and kVT come from a straight line through the five values, and every prediction uses the line. The thresholds need only the sweep, so they are extracted before any chain runs.
 
-The window moved on two devices. On all others it stays at 0.975 V at every training temperature.
+Each look-up table gives the window's lower edge per device and temperature (`window_low_V`). In the sign-off run (tables under `build/signoff/sky130_devices/spec/fo4/tt/sky130/tt/fit/`) it moved on two devices, and on all others it stays at 0.975 V at every training temperature.
 
 | device | -40 C | 0 C | 25 C | 85 C | 125 C |
 | --- | --- | --- | --- | --- | --- |
@@ -83,7 +83,7 @@ This rule was chosen after sky130's held-out figures had been seen (the architec
 
 alpha of each edge and K of each edge at each training temperature are fitted with lmfit to both edges' training stage delays together (the sum of five stages over five), with VT on its line and beta held. The residual is the relative error of each edge's delay at each point. We never refit VT or beta to the delays, since a delay fit would absorb a wrong kVT, and a fitted beta absorbed the alpha-against-VDD fault on svt and lvt in the architecture's replay.
 
-Each K is fitted as a factor on a scale of its edge's delays. With K in seconds (about 1e-11) beside alpha (about 1), leastsq stopped at different points from different starts, and on lvt it ended at alpha_n 1.61 with 2.8 % training rms and a held-out ratio of 1.023. Scaled, every start of alpha from 0.8 to 2.5 on both edges ends at the same minimum. A test holds the fit to that minimum on the committed lvt training sums. The fitted alpha is written as it falls, even at a bound, and the held-out playback judges it.
+Each K is fitted as a factor on a scale of its edge's delays. With K in seconds (about 1e-11) beside alpha (about 1), leastsq stopped at different points from different starts. In the first `cellvtscale run` of this method, with K in seconds, lvt ended at alpha_n 1.61 with 2.8 % training rms on tpHL and a held-out ratio of 1.023. That run's build was not kept, and a copy of that fit gives the same 1.61 on the committed lvt training sums. Scaled, every start of alpha from 0.8 to 2.5 on both edges ends at the same minimum. A test holds the fit to that minimum on the committed lvt training sums. The fitted alpha is written as it falls, even at a bound, and the held-out playback judges it.
 
 The alpha of the saturation fit is written beside the delay alpha in each table for comparison. They differ widely, as the architecture's probes found on svt. On lvt the delay alpha of the n edge is 2.03 against 1.08 from the sweep, and its K table spans a factor of 5 over temperature. The slope term takes much of lvt's n edge, so those two numbers are fitting parameters and not device properties.
 
@@ -131,14 +131,21 @@ Each fault is a patch in `tests/faults/`, planted by `signoff run signoff/sky130
 | patch | svt | lvt | hvt | caught by spec fo4_heldout |
 | --- | --- | --- | --- | --- |
 | kvt_sign (kVT sign flipped) | 2.763 | 1.756 | 4.138 | yes, at 4.138 |
-| alpha_against_vdd (alpha against VDD in the step term) | 1.321 | 1.551 | 2.728 | yes, at 2.728 |
+| alpha_against_vdd (alpha against VDD in the step term) | 1.320 | 1.551 | 2.728 | yes, at 2.728 |
 
-Every flavour catches both faults on its own. The lowest catch ratio is svt's 1.321 under alpha_against_vdd.
+Every flavour catches both faults on its own. The lowest catch ratio is svt's 1.320 under alpha_against_vdd.
 
 ## Run times
 
 We timed one flavour on one core with an empty run cache, by `CELLVTSCALE_JOBS=1 taskset -c 7 cellvtscale fo4 --kit sky130 --flavour svt` on a copy of the tree. svt alone still runs the training chains of lvt and hvt, because beta needs them.
 
-RUN_TIMES
+| deck | points | time on one core |
+| --- | --- | --- |
+| I-V sweep, one each for svt, lvt and hvt | 25 sweeps of 196 points | 8 to 9 s |
+| FO4 training, one each for svt, lvt and hvt | 25 | 36 to 38 s |
+| FO4 held-out, svt | 47 | 74 s |
+| the whole command | | 214 s |
+
+After the model load of about 8 s, that is 1.2 s a training point and 1.4 s a held-out point. The sign-off bench runs three sweeps and six chain decks, about 6 core-minutes, which is the budget's row for the sky130 devices.
 
 The CI time of each landing is recorded in its closing note.
