@@ -88,13 +88,12 @@ def fo4_point_command(arguments):
     """A direct run of one point. It keeps the saved taps, and checks the deck's measurements against their crossings."""
     kit, process, flavour = arguments.kit, _process(arguments), arguments.flavour[0]
     spec = points.load(kit)
-    iv = sweep.sweep(kit, process, [flavour])[flavour]
+    sweeps = sweep.sweep(kit, process, [flavour])
     # A companion point at the far training temperature lets the study check that delays move with temperature.
     far = max(spec.training_temperatures, key=lambda temp: abs(temp - arguments.temp))
     chosen = sorted([points.Point(arguments.temp, arguments.vdd), points.Point(far, arguments.vdd)])
     study = f"fo4_point/{arguments.vdd:g}V_{arguments.temp:g}C"
-    frame = fo4.direct_with_taps(kit, process, flavour, study, chosen, iv)
-    fo4.check_temperature_moves(fo4.summarize(frame), f"{study} {kit} {process} {flavour}")
+    frame = fo4.direct(kit, process, [(study, flavour, chosen)], sweeps, waveforms=True)[study, flavour]
     summary = fo4.summarize(frame)
     asked = summary[summary.temp_C == arguments.temp].iloc[0]
     _figures({figure: asked[f"{figure}_s"] for figure in fo4.FIGURES})

@@ -223,7 +223,8 @@ def thresholds(kit, process, flavour, iv, temperatures):
     return found
 
 
-def _training_arrays(extracted, training):
+def training_arrays(extracted, training):
+    """The training points in order, and each device's VT on its line at those points."""
     points = training.sort_values(["temp_C", "vdd_V"])
     vt = {polarity: extracted[polarity][1] + extracted[polarity][2] * (points.temp_C.to_numpy() - REFERENCE_TEMP)
           for polarity in EDGES}
@@ -237,7 +238,7 @@ def fit_flavour(kit, process, flavour, extracted, training, beta, runs):
         if len(extracted[polarity][0]) != len(temperatures):
             raise FitError(f"{kit} {flavour}: {len(extracted[polarity][0])} thresholds for {len(temperatures)} "
                            f"training temperatures")
-    points, vt = _training_arrays(extracted, training)
+    points, vt = training_arrays(extracted, training)
     fitted, rms = fit_delays(points.vdd_V, points.temp_C, points.tphl_sum_s / STAGES_PER_EDGE,
                              points.tplh_sum_s / STAGES_PER_EDGE, vt, beta, temperatures)
     rows = []

@@ -1,5 +1,4 @@
 import dataclasses
-import sys
 
 import numpy as np
 import pandas as pd
@@ -76,7 +75,9 @@ def window(kit, iv, point):
 
 
 LEVELS = {"30": 0.3, "50": 0.5, "70": 0.7}
-MIDDLE = "50"
+# Each node's first crossing of every level, and its last crossing of 50 %, which must be the same one.
+QUANTITIES = ({"name": "t30", "level": "30", "cross": "1"}, {"name": "t50", "level": "50", "cross": "1"},
+              {"name": "t70", "level": "70", "cross": "1"}, {"name": "last50", "level": "50", "cross": "LAST"})
 NODES = tuple(tap[2:-1] for tap in TAPS)
 MEASURES = "chain.meas"
 
@@ -98,7 +99,7 @@ def chain_deck(kit, process, flavour, study, chosen, windows, waveforms=False):
         rows.append(row)
     text = spice.render("fo4_chain.sp.j2", kit=kit, process=process, flavour=flavour, models=entry.model_lines(process),
                         n=device.n, p=device.p, stages=_stages(), fanout=FANOUT, taps=TAPS, points=rows, nodes=NODES,
-                        levels=[{"name": name} for name in LEVELS], middle=MIDDLE, measures=MEASURES, waveforms=waveforms)
+                        quantities=QUANTITIES, measures=MEASURES, waveforms=waveforms)
     outputs = {MEASURES: spice.MEASURES}
     if waveforms:
         outputs |= {_file(index): ("time", *TAPS) for index in range(len(chosen))}
@@ -116,11 +117,11 @@ def _point_times(measured, index):
     times = {}
     for node in NODES:
         times[node] = {}
-        for quantity in [f"t{level}" for level in LEVELS] + [f"last{MIDDLE}"]:
-            name = _name(index, quantity, node)
+        for quantity in QUANTITIES:
+            name = _name(index, quantity["name"], node)
             if name not in names:
                 return None, name
-            times[node][quantity] = float(measured.column(name)[0])
+            times[node][quantity["name"]] = float(measured.column(name)[0])
     return times, None
 
 
@@ -129,13 +130,13 @@ def stage_rows(point, times, where):
     arrivals, ramps = [], []
     for number, node in enumerate(NODES):
         found = times[node]
-        if abs(found[f"last{MIDDLE}"] - found[f"t{MIDDLE}"]) > 1e-6 * abs(found[f"t{MIDDLE}"]):
+        if abs(found["last50"] - found["t50"]) > 1e-6 * abs(found["t50"]):
             raise spice.MeasurementError(f"v({node}) crosses VDD/2 more than once at {point}; see {where}")
         rising = number % 2 == 0
         order = (found["t30"], found["t50"], found["t70"])
         if not (order[0] < order[1] < order[2] if rising else order[0] > order[1] > order[2]):
             raise spice.MeasurementError(f"v({node}) moves the wrong way at {point}; see {where}")
-        arrivals.append(found[f"t{MIDDLE}"])
+        arrivals.append(found["t50"])
         # The 30 to 70 % time stretched to a full swing.
         ramps.append(abs(found["t70"] - found["t30"]) / (LEVELS["70"] - LEVELS["30"]))
     delays = np.diff(arrivals)
@@ -185,8 +186,7 @@ def tap_times(table, point, where):
             if not len(at):
                 raise spice.MeasurementError(f"{tap} never crosses {share:.0%} of VDD at {point}; see {where}")
             found[f"t{name}"] = at[0]
-            if name == MIDDLE:
-                found[f"last{MIDDLE}"] = at[-1]
+        found["last50"] = crossings(time, table.column(tap), LEVELS["50"] * point.vdd)[0][-1]
         times[node] = found
     return times
 
@@ -252,17 +252,15 @@ def _direct(kit, process, flavour, study, chosen, iv, waveforms=False):
                 windows[index] = dataclasses.replace(windows[index], factor=2 * windows[index].factor)
 
 
-def direct_with_taps(kit, process, flavour, study, chosen, iv):
-    """Stage delays of a few points from a deck that also writes their saved taps."""
-    print(f"{study} {kit}/{process}: 1 run on 1 worker", file=sys.stderr, flush=True)
-    return _direct(kit, process, flavour, study, chosen, iv, waveforms=True)
+def direct(kit, process, studies, sweeps, waveforms=False):
+    """Stage delays of each (study, flavour, points), one deck each, all on one pool. Keyed by (study, flavour).
 
-
-def direct(kit, process, studies, sweeps):
-    """Stage delays of each (study, flavour, points), one deck each, all on one pool. Keyed by (study, flavour)."""
+    With waveforms each deck also writes its saved taps, and the deck's measurements are checked against them.
+    """
     # Longest decks first, so the pool ends together.
     studies = sorted(studies, key=lambda study: -len(study[2]))
-    tasks = [lambda study=study, flavour=flavour, chosen=chosen: _direct(kit, process, flavour, study, chosen, sweeps[flavour])
+    tasks = [lambda study=study, flavour=flavour, chosen=chosen: _direct(kit, process, flavour, study, chosen,
+                                                                         sweeps[flavour], waveforms)
              for study, flavour, chosen in studies]
     frames = dict(zip([(study, flavour) for study, flavour, _ in studies], spice.run_all(tasks, f"FO4 chains {kit}/{process}")))
     for (study, flavour), frame in frames.items():
@@ -320,7 +318,7 @@ def leave_one_out(kit, process, flavour, extracted, training, beta):
 
     The VT line keeps every swept temperature, since only the delay fit is trained on the chains.
     """
-    chosen, vt = fit._training_arrays(extracted, training)
+    chosen, vt = fit.training_arrays(extracted, training)
     temperatures = sorted(chosen.temp_C.unique())
     rows = []
     for left in temperatures:

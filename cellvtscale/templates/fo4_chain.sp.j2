@@ -37,16 +37,10 @@ alter vin pwl = [ 0 0 {{ point.start }} 0 {{ point.end }} {{ point.vdd }} ]
 tran {{ point.step }} {{ point.stop }}
 {% set index = loop.index0 %}
 {% for node in nodes %}
-{% for level in levels %}
-meas tran p{{ index }}_t{{ level.name }}_{{ node }} when v({{ node }})={{ point[level.name] }} cross=1
+{% for quantity in quantities %}
+meas tran p{{ index }}_{{ quantity.name }}_{{ node }} when v({{ node }})={{ point[quantity.level] }} cross={{ quantity.cross }}
+print p{{ index }}_{{ quantity.name }}_{{ node }} >> {{ measures }}
 {% endfor %}
-meas tran p{{ index }}_last{{ middle }}_{{ node }} when v({{ node }})={{ point[middle] }} cross=LAST
-{% endfor %}
-{% for node in nodes %}
-{% for level in levels %}
-print p{{ index }}_t{{ level.name }}_{{ node }} >> {{ measures }}
-{% endfor %}
-print p{{ index }}_last{{ middle }}_{{ node }} >> {{ measures }}
 {% endfor %}
 {% if waveforms %}
 wrdata {{ point.file }} {{ taps | join(" ") }}
