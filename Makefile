@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: run test signoff release samples
+.PHONY: run test liberty liberty-samples signoff release samples
 
 .venv/ready: pyproject.toml
 	python3 -m venv .venv
@@ -13,6 +13,18 @@ run: .venv/ready
 
 test: .venv/ready
 	$(PYTHON) -m pytest -q
+
+# Every cell library at every corner, from netlists that signoff extracts afresh.
+liberty: .venv/ready
+	$(PYTHON) -m cellvtscale liberty --library sky130hd --extract
+
+# The committed samples, copied from the libraries that `make liberty` has just built.
+LIBERTY_SAMPLES := sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__clkbuf_8
+liberty-samples:
+	for corner in tt_025C_1v80 tt_025C_1v50; do \
+	  mkdir -p lib/$$corner; \
+	  for cell in $(LIBERTY_SAMPLES); do cp build/lib/$$corner/$$cell.lib lib/$$corner/ || exit 1; done; \
+	done
 
 signoff: .venv/ready
 	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done

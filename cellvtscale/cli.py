@@ -1,10 +1,15 @@
 import argparse
 import os
+import subprocess
 import sys
 
-from . import fit, fo4, inversion, kits, pending, points, spice, sweep, workers
+from . import fit, fo4, inversion, kits, paths, pending, points, spice, sweep, workers
+from .liberty import build as liberty_build
+from .liberty import characterise, views
 
 DEFAULT_KIT = "sky130"
+DEFAULT_LIBRARY = "sky130hd"
+TARGET_CORNER = "tt_025C_1v50"
 
 
 def _process(arguments):
@@ -74,9 +79,33 @@ def fo4_command(arguments):
 
 
 def run_command(arguments):
-    """The whole flow for the embedded default: sky130, every flavour, at the kit's default process."""
+    """The whole flow for the embedded default: sky130, every flavour at the kit's default process, and the hd cells
+    at the target corner."""
     entry = kits.kit(DEFAULT_KIT)
     _devices(DEFAULT_KIT, entry.default_process, list(entry.flavours))
+    extract(DEFAULT_LIBRARY)
+    liberty_build.build(DEFAULT_LIBRARY, corners=[TARGET_CORNER])
+
+
+def extract(name):
+    """The cells' netlists, extracted by signoff as its own re-simulation reads them."""
+    configuration = f"signoff/{liberty_build.library(name).configuration}.toml"
+    try:
+        done = subprocess.run(["signoff", "extract", configuration], cwd=paths.ROOT, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise liberty_build.BuildError("signoff is not on PATH, so the cells can't be extracted") from None
+    if done.returncode:
+        raise liberty_build.BuildError(f"signoff extract {configuration} failed: {(done.stdout + done.stderr).strip()[-400:]}")
+
+
+def liberty_command(arguments):
+    if arguments.extract:
+        extract(arguments.library)
+    rows = liberty_build.build(arguments.library, arguments.corner, arguments.cell)
+    for row in rows:
+        print(f"{row['cell']} {row['corner']}: {row['slews']} slews by {row['loads']} loads, {row['events']} events, "
+              f"{row['passes']} passes, worst centre {row['worst_centre_of_quarter']} of the quarter"
+              + (", extrapolated" if row["extrapolated"] else ""))
 
 
 def predict_command(arguments):
@@ -175,6 +204,12 @@ def parser():
         entry.set_defaults(function=function)
         if name in ("run", "pending"):
             return entry
+        if name == "liberty":
+            entry.add_argument("--library", required=True, help="sky130hd")
+            entry.add_argument("--corner", action="append", help="repeat for several; default: every corner")
+            entry.add_argument("--cell", action="append", help="repeat for several; default: every cell")
+            entry.add_argument("--extract", action="store_true", help="extract the cells with signoff first")
+            return entry
         entry.add_argument("--kit", required=True)
         entry.add_argument("--process", help="default: SIGNOFF_PROCESS, else the kit's typical process")
         if name != "bench":
@@ -193,12 +228,13 @@ def parser():
     command("fo4-point", fo4_point_command, "chain and per-edge sums from a direct ngspice run", point=True, one_flavour=True)
     command("bench", bench_command, "the sign-off bench of a kit's device configuration")
     command("inversion", inversion_command, "the supply where the chain delay is the same at -40 and 125 C, direct and fitted")
+    command("liberty", liberty_command, "NLDM Liberty of the library's cells, one library a cell and corner")
     command("pending", pending_command, "print the open items; fail where one names an accuracy gate")
     return top
 
 
 ERRORS = (spice.RunError, fit.FitError, fit.TableError, kits.UnknownName, points.SpecificationError,
-          pending.PendingError, ValueError)
+          pending.PendingError, liberty_build.BuildError, characterise.CharacteriseError, views.ViewError, ValueError)
 
 
 def main(argv=None):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. Rows F1 to F5 are faults found in our own code. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, and F6 to F10 came from the first Liberty builds. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -65,8 +65,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R11
      - A 5 % energy bound on clkbuf_8 can't see a 13 % internal error.
      - moderate
-     - Load energy in the same run, reltol 1e-4, an independent method at a small load.
-     - not built yet (``liberty:*:own_checks``)
+     - Load energy in the same run and reltol 1e-4 are built. The independent method at a small load is not built yet.
+     - ``test_nor3_arc_agrees_with_an_independent_run`` at one point; the rest on ``signoff/pending`` (``liberty:sky130hd:own:energy``)
    * - R12
      - A one-cell rebuild compared with a five-cell library fails on every landing.
      - serious
@@ -131,7 +131,7 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - fa_2 switches SUM and COUT in one event, and writing the whole event's energy on both arcs counted it twice.
      - serious
      - The event's internal energy, with both loads' shares out, is written once over SUM and COUT (split as R27 says).
-     - not built yet (``review:fa2_energy_once``)
+     - ``test_a_two_output_event_shares_its_energy``; OpenSTA's power for the event is not built yet (``liberty:sky130hd:own:energy``)
    * - R23
      - The off-grid gate judged the interval midpoints that refinement had just driven under a quarter of the allowance.
      - serious
@@ -140,23 +140,23 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R24
      - CI rebuilt two of 16 libraries and signed off all 16, so a writer fault in a two-output cell stayed green.
      - serious
-     - CI builds all 16 cell libraries and signs off the files it built. Supersedes R10 and R12.
-     - not built yet (``review:ci_builds_every_library``)
+     - CI builds all 16 cell libraries and signs off the files it built. Supersedes R10 and R12. The ten hd libraries are built, the six asap7 ones are not yet.
+     - the CI run of ``make liberty`` and ``signoff run signoff/sky130hd_cells.toml``; ``review:ci_builds_every_library`` for asap7
    * - R25
      - The Liberty budget recounted from the plan's unit costs is 136 to 149 core-minutes, 74 minutes on 2 cores.
      - serious
-     - The Liberty part times one arc state on one thread and corrects the budget, and off-grid rows share the build's ngspice process.
-     - not built yet (``review:liberty_budget``); CI prints its core count
+     - The Liberty part times one arc state on one thread and corrects the budget, and off-grid rows share the build's ngspice process. The timing and the measured build are in the Liberty notes. The off-grid rows are not built yet.
+     - CI prints its core count; ``review:liberty_budget`` for the off-grid rows
    * - R27
      - With the event's energy on SUM alone every COUT internal power table was zero, and signoff judges each pin's energy against its own run.
      - serious
      - A two-output event's energy is split evenly over SUM and COUT, and SUM-only states keep theirs whole.
-     - not built yet (``review:fa2_energy_once``)
+     - ``test_a_two_output_event_shares_its_energy``, ``test_a_sum_only_event_keeps_its_whole_energy``; the sign-off run of ``signoff/sky130hd_cells.toml``
    * - R29
      - The cell configurations judged the committed Liberty, now only samples, so a built but uncommitted cell was never read.
      - moderate
-     - Each corner's ``lib`` globs the files just built under ``build/lib/CORNER/``, and ``lib/`` holds the samples for [[rebuilt]].
-     - not built yet (``review:lib_from_the_build``)
+     - Each corner's ``lib`` globs the files just built under ``build/lib/CORNER/``, and ``lib/`` holds the samples for [[rebuilt]]. Built for sky130hd.
+     - the sign-off run of ``signoff/sky130hd_cells.toml``; ``review:lib_from_the_build`` for asap7
    * - R30
      - On ASAP7 the saturation-extrapolated VT of nmos_rvt is 0.416 V at -40 C, so the lowest supply (0.45 V) sat 34 mV above it while the chain still switched in 28 ps. With that VT the delay alpha ran to its lower bound, and in the first ``cellvtscale fo4 --kit asap7`` runs every flavour missed at tt (R 4.81, L 2.31, SL 1.80), ff and ss, so no ASAP7 bench could pass.
      - serious
@@ -191,12 +191,12 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - fa_2 switches SUM and COUT in one event, so writing the whole event's energy on both arcs counts it twice, and a second method of the whole event agrees with each.
      - serious
      - Superseded by R22 and R27: the event's energy is split evenly over SUM and COUT, and OpenSTA's power for that event is compared with the supply energy.
-     - not built yet (``review:fa2_energy_once``)
+     - as R22 and R27
    * - S2
      - CI rebuilds two of 16 libraries, so a writer broken for two-output cells stays green.
      - serious
-     - The rule stands on the pending list: CI builds every library that it signs off, planned to fit the budget.
-     - not built yet (``review:ci_builds_every_library``)
+     - CI builds every library that it signs off. The hd libraries are built, the asap7 ones are not yet.
+     - as R24
    * - S3
      - The off-grid gate judges the midpoints that refinement already drove under a quarter of the allowance.
      - serious
@@ -227,3 +227,28 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - The run cache takes claims. The first process to need a deck claims its key and runs it, others wait for its entry, and a waiter whose holder has died, or who has polled 1800 times, runs the deck itself.
      - ``test_a_waiter_takes_the_entry_that_the_holder_stores``, ``test_a_waiter_runs_the_deck_when_the_holder_is_gone``, ``test_a_waiter_gives_up_after_its_count_of_polls`` just inside and past the count; the cache misses in the inversion bench logs of the CI run
+   * - F6
+     - ngspice's default charge tolerance, 1e-14 C, is ten times the charge of an output node at the smallest load, so the step control never watched those nodes. Output slews of a221oi_1 at 0.5 fF moved by up to 3 % with the other copies in the run, refinement chased the scatter to 22 slews, and a cell still missed.
+     - serious
+     - ``chgtol=1e-16`` in the Liberty deck. One a221oi_1 chunk ran 1.7 times longer, and its slews came within 0.1 % of a run at 1e-17 with an eight times finer step.
+     - ``test_nor3_arc_agrees_with_an_independent_run`` at the smallest load, which fails by 1.6 % with the default tolerance
+   * - F7
+     - With the trapezoidal rule the supply current rang in the quiet part of each window, a few microamps where the settled cell leaks picoamps, and clkbuf_8's internal energy at 0.01 ns swung between -0.06 and 0.14 pJ from one load to the next.
+     - serious
+     - Gear integration in the Liberty deck.
+     - ``test_nor3_arc_agrees_with_an_independent_run`` (energy within 3 % of a 1 ps step run); the energy items of ``signoff run signoff/sky130hd_cells.toml``
+   * - F8
+     - The static current was read right at the next edge, where the last step's interpolation reached into the ramp.
+     - moderate
+     - It is read a tenth of the settle time before the edge, and since F10 each edge has a run of its own.
+     - ``test_read_one_point`` (the static term of the energy)
+   * - F9
+     - All 84 copies of fa_2's events in one transient took over 19 minutes for 13 rows, since every copy's edges set the steps for all of them.
+     - moderate
+     - A pass's events are split over ngspice processes of at most 24 copies, which run in parallel.
+     - the Liberty build's run times in each closing note
+   * - F10
+     - Both edges of a row ran in one transient, so the second started from the charge that the first had left on stacked nodes. nor3_4's rise from A came out 3.4 % faster than the sign-off's run at the same point, and fa_2's fall from CIN to SUM with A and B high 4.1 %.
+     - serious
+     - One transient an edge, each from its operating point, at ngspice's default gmin. At gmin 1e-15 the operating point of the stack moved nor3_4's rise by 1.2 %, so only the leakage runs use it.
+     - ``test_nor3_arc_agrees_with_an_independent_run``, whose reference runs each edge from its own operating point; the between-point arcs items of ``signoff run signoff/sky130hd_cells.toml``

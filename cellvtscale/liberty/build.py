@@ -1,0 +1,180 @@
+import concurrent.futures
+import dataclasses
+import sys
+import tomllib
+
+import pandas
+
+from .. import paths, pending, spice, workers
+from . import characterise, views, writer
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Library:
+    name: str
+    configuration: str
+    kit: str
+
+
+LIBRARIES = {"sky130hd": Library("sky130hd", "sky130hd_cells", "sky130")}
+NOT_BUILT = {"asap7": "the XNOR2x1 library of asap7 is not built yet"}
+
+
+def library(name):
+    if name in NOT_BUILT:
+        raise BuildError(NOT_BUILT[name])
+    if name not in LIBRARIES:
+        raise BuildError(f"unknown library {name!r}; the libraries are {', '.join(LIBRARIES)}")
+    return LIBRARIES[name]
+
+
+def specification(entry):
+    """The cells and corners of the library's locked limits."""
+    path = paths.ROOT / "signoff" / f"{entry.configuration}.limits.toml"
+    try:
+        found = tomllib.loads(path.read_text())
+    except FileNotFoundError:
+        raise BuildError(f"{path} is missing") from None
+    except tomllib.TOMLDecodeError as error:
+        raise BuildError(f"{path} can't be read: {error}") from None
+    cells = found.get("library", {}).get("cells")
+    corners = found.get("corner")
+    if not cells or not corners:
+        raise BuildError(f"{path} names no cells or no corners")
+    chosen = []
+    for corner in corners:
+        parsed = characteriser_corner(corner["name"])
+        if (parsed.process, parsed.vdd, parsed.temperature) != (corner["process"], corner["vdd"], corner["temp"]):
+            raise BuildError(f"{path}: corner {corner['name']} says {corner['process']}, {corner['vdd']} V and "
+                             f"{corner['temp']} C, which its name does not")
+        chosen.append(parsed)
+    return cells, chosen
+
+
+def characteriser_corner(name):
+    try:
+        return characterise.Corner.from_name(name)
+    except characterise.CharacteriseError as error:
+        raise BuildError(str(error)) from None
+
+
+def held_back(entry, cell, corner):
+    """The reason of a pending row that leaves this cell at this corner out of the build, or None."""
+    reason = pending.rows().get(f"{entry.configuration}:liberty:{cell}/{corner}/present")
+    if reason is None or reason.startswith("not built yet"):
+        return None
+    return reason
+
+
+def netlist(cell):
+    return paths.ROOT / "build" / "extracted" / f"{cell}.spice"
+
+
+def output_folder(corner):
+    return paths.build_root() / "lib" / corner
+
+
+def command_text(entry, corner, cell):
+    return f"cellvtscale liberty --library {entry.name} --corner {corner} --cell {cell}"
+
+
+def build_one(entry, cell, corner, header):
+    view = views.read_cell(views.shipped_liberty(), cell)
+    indices = views.shipped_indices(views.shipped_liberty(), cell)
+    outputs = list(view.outputs)
+    missing = [output for output in outputs if output not in indices]
+    if missing:
+        raise BuildError(f"the shipped {cell} has no delay table on {', '.join(missing)}")
+    slews = list(indices[outputs[0]][0])
+    if any(list(indices[output][0]) != slews for output in outputs):
+        raise BuildError(f"the outputs of the shipped {cell} have different slew indices")
+    columns = list(zip(*(indices[output][1] for output in outputs)))
+    span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
+    if header.slew_derate_from_library != 1.0:
+        raise BuildError(f"the shipped header derates slews by {header.slew_derate_from_library}, which the decks don't follow")
+    tables = characterise.characterise(view, corner, characterise.Grid(slews, columns), netlist(cell), "liberty", span=span,
+                                       log=lambda line: print(line, file=sys.stderr, flush=True))
+    area = views.lef_area(views.kit_lef(), cell)
+    text = writer.library_text(header, view, tables, area, command_text(entry, corner.name, cell),
+                               header.operating_conditions.process)
+    return tables, text
+
+
+def report_row(tables):
+    """One line of the corner's report. Times are core-seconds of ngspice runs, empty where the run cache served."""
+    grid_passes = [one for one in tables.passes if one["pass"].startswith("pass")]
+    first = grid_passes[0]
+    simulated = all(one["simulated"] for one in tables.passes)
+    return {"cell": tables.cell, "corner": tables.corner.name, "extrapolated": views.extrapolated(tables.corner.temperature),
+            "slews": len(tables.grid.slews), "loads": len(tables.grid.columns),
+            "events": len(tables.selected), "passes": len(grid_passes),
+            "rows": sum(one["rows"] for one in grid_passes),
+            "worst_centre_of_quarter": round(tables.worst_centre[0], 3), "worst_centre": tables.worst_centre[1],
+            "first_pass_rows": first["rows"], "first_pass_processes": first["processes"],
+            "first_pass_core_s": first["core_seconds"] if first["simulated"] else "",
+            "core_s_per_row": round(first["core_seconds"] / first["rows"], 2) if first["simulated"] and first["rows"] else "",
+            "core_s": round(sum(one["core_seconds"] for one in tables.passes), 1) if simulated else ""}
+
+
+def build(name, corners=None, cells=None):
+    entry = library(name)
+    all_cells, all_corners = specification(entry)
+    chosen_corners = [corner for corner in all_corners if not corners or corner.name in corners]
+    unknown = set(corners or ()) - {corner.name for corner in all_corners}
+    unknown |= set(cells or ()) - set(all_cells)
+    if unknown:
+        raise BuildError(f"library {name} has no corner or cell {', '.join(sorted(unknown))}")
+    header = views.read_header(views.shipped_liberty())
+    jobs = []
+    for corner in chosen_corners:
+        for cell in [cell for cell in all_cells if not cells or cell in cells]:
+            reason = held_back(entry, cell, corner.name)
+            target = output_folder(corner.name) / f"{cell}.lib"
+            if reason:
+                target.unlink(missing_ok=True)
+                print(f"{cell} at {corner.name}: left out, {reason}", file=sys.stderr)
+                continue
+            if not netlist(cell).is_file():
+                raise BuildError(f"no netlist for {cell} at {netlist(cell)}; run `signoff extract "
+                                 f"signoff/{entry.configuration}.toml` first")
+            # A stale library must not stand in for one that fails now.
+            target.unlink(missing_ok=True)
+            jobs.append((cell, corner))
+    # Every cell runs in its own thread, and their ngspice processes share the pool's slots. A cell that fails
+    # leaves the others to finish and be written, and the build fails at the end naming it.
+    print(f"liberty {name}: {len(jobs)} cell libraries on {workers.count()} workers", file=sys.stderr, flush=True)
+    rows, failures = [], []
+    if jobs:
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+            futures = {pool.submit(build_one, entry, cell, corner, header): (cell, corner) for cell, corner in jobs}
+            for future in concurrent.futures.as_completed(futures):
+                cell, corner = futures[future]
+                try:
+                    tables, text = future.result()
+                except (characterise.CharacteriseError, views.ViewError, spice.RunError, BuildError) as error:
+                    failures.append(f"{cell} at {corner.name}: {error}")
+                    print(f"liberty {name}: {cell} at {corner.name} failed: {error}", file=sys.stderr, flush=True)
+                    continue
+                folder = output_folder(corner.name)
+                folder.mkdir(parents=True, exist_ok=True)
+                (folder / f"{cell}.lib").write_text(text)
+                rows.append(report_row(tables))
+                print(f"liberty {name}: wrote {folder / f'{cell}.lib'}, {len(rows)} of {len(jobs)}", file=sys.stderr, flush=True)
+    for corner in chosen_corners:
+        written = [row for row in rows if row["corner"] == corner.name]
+        report = output_folder(corner.name) / "report.csv"
+        kept = pandas.DataFrame()
+        if report.exists():
+            kept = pandas.read_csv(report)
+            kept = kept[~kept["cell"].isin([row["cell"] for row in written])]
+        frame = pandas.concat([kept, pandas.DataFrame(written)], ignore_index=True) if written else kept
+        if not frame.empty:
+            report.parent.mkdir(parents=True, exist_ok=True)
+            frame.sort_values("cell").to_csv(report, index=False)
+    if failures:
+        raise BuildError(f"{len(failures)} of {len(jobs)} cell libraries failed:\n" + "\n".join(failures))
+    return rows

@@ -1,0 +1,499 @@
+import os
+import re
+import subprocess
+
+import numpy as np
+import pandas
+import pytest
+
+from cellvtscale import kits, paths, spice
+from cellvtscale.liberty import characterise, views
+from cellvtscale.liberty.characterise import Arc, CharacteriseError, Corner, Event, Point
+
+PREFIX = "sky130_fd_sc_hd__"
+NOR3 = PREFIX + "nor3_4"
+INVERTING = (("Y", "negative_unate"),)
+
+# The conftest keeps unit tests off ngspice and off the run cache. The one real simulation takes both back.
+SIMULATE, NGSPICE_VERSION, CACHE_ROOT = spice._simulate, spice.ngspice_version, paths.cache_root
+
+
+def point(rise, fall, transition=(0.04, 0.03), energy=(0.01, 0.02), output="Y"):
+    return Point({(output, "rise"): rise, (output, "fall"): fall},
+                 {(output, "rise"): transition[0], (output, "fall"): transition[1]}, energy, (1e-15, -1e-15))
+
+
+# CORNER
+@pytest.mark.parametrize("name, process, vdd, temperature", [
+    ("tt_025C_1v50", "tt", 1.5, 25.0),
+    ("ss_n40C_1v60", "ss", 1.6, -40.0),
+    ("ff_100C_1v95", "ff", 1.95, 100.0),
+])
+def test_corner_from_its_name(name, process, vdd, temperature):
+    assert Corner.from_name(name) == Corner(name, process, vdd, temperature)
+
+
+@pytest.mark.parametrize("name", ["tt_25C", "tt_025_1v50", "typical_025C_1v50", "tt_025C_1.50", ""])
+def test_a_garbled_corner_name_raises(name):
+    with pytest.raises(CharacteriseError, match=f"corner {re.escape(repr(name))} is not named"):
+        Corner.from_name(name)
+
+
+# PLAN
+@pytest.fixture(scope="module")
+def shipped():
+    return views.shipped_liberty()
+
+
+def test_plan_of_a221oi(shipped):
+    events, arcs = characterise.plan(views.read_cell(shipped, PREFIX + "a221oi_1"))
+    assert len(events) == 21 and len(arcs) == 5
+    assert [arc.pin for arc in arcs] == ["A1", "A2", "B1", "B2", "C1"]
+    assert all(arc.state is None and arc.sense == "negative_unate" for arc in arcs)
+    assert [len(arc.events) for arc in arcs] == [3, 3, 3, 3, 9]
+
+
+def test_plan_of_the_full_adder(shipped):
+    events, arcs = characterise.plan(views.read_cell(shipped, PREFIX + "fa_2"))
+    assert len(events) == 12
+    total = [arc for arc in arcs if arc.output == "SUM"]
+    carry = [arc for arc in arcs if arc.output == "COUT"]
+    assert len(total) == 12 and all(arc.state is not None and len(arc.events) == 1 for arc in total)
+    assert {arc.sense for arc in total} == {"positive_unate", "negative_unate"}
+    assert len(carry) == 3 and all(arc.state is None and len(arc.events) == 2 for arc in carry)
+    both = [event for event in events if len(event.outputs) == 2]
+    assert len(both) == 6
+    assert {event for arc in carry for event in arc.events} == set(both)
+    assert all([output for output, _ in event.outputs] == ["COUT", "SUM"] for event in both)
+
+
+def test_plan_of_mux2i(shipped):
+    _, arcs = characterise.plan(views.read_cell(shipped, PREFIX + "mux2i_1"))
+    select = [arc for arc in arcs if arc.pin == "S"]
+    assert len(select) == 2
+    assert {arc.state.when(): arc.sense for arc in select} == {"!A0&A1": "negative_unate", "A0&!A1": "positive_unate"}
+    assert all(arc.state is None and len(arc.events) == 2 for arc in arcs if arc.pin != "S")
+
+
+# EDGES
+@pytest.mark.parametrize("sense, direction, edge", [
+    ("positive_unate", 0, "rise"), ("positive_unate", 1, "fall"),
+    ("negative_unate", 0, "fall"), ("negative_unate", 1, "rise"),
+])
+def test_edge_of(sense, direction, edge):
+    assert characterise.edge_of(sense, direction) == edge
+
+
+# SLOWEST EVENT
+SIDE_HIGH = Event("A", (("B", 1),), INVERTING)
+SIDE_LOW = Event("A", (("B", 0),), INVERTING)
+ALONE = Event("C", (), INVERTING)
+PROBE_PLACES = [(0, 0), (0, 1), (1, 0), (1, 1), (2, 0)]
+
+
+def probe_store(delays):
+    """The probe points of three events, delays giving each event's rise and fall delays at all places and at any that differ."""
+    events = [SIDE_HIGH, SIDE_LOW, ALONE]
+    probe = {}
+    for index, event in enumerate(events):
+        for place in PROBE_PLACES:
+            rise, fall = delays[event].get(place, delays[event]["all"])
+            probe[(index, *place)] = point(rise, fall)
+    return events, probe
+
+
+@pytest.mark.parametrize("delays, chosen", [
+    ({SIDE_HIGH: {"all": (0.3, 0.2)}, SIDE_LOW: {"all": (0.1, 0.15)}}, [SIDE_HIGH]),
+    ({SIDE_HIGH: {"all": (0.1, 0.15)}, SIDE_LOW: {"all": (0.3, 0.2)}}, [SIDE_LOW]),
+    ({SIDE_HIGH: {"all": (0.3, 0.2)}, SIDE_LOW: {"all": (0.1, 0.15), (2, 0): (0.1, 0.25)}}, [SIDE_HIGH, SIDE_LOW]),
+    ({SIDE_HIGH: {"all": (0.3, 0.2), (1, 1): (0.3, 0.1)}, SIDE_LOW: {"all": (0.1, 0.15)}}, [SIDE_HIGH, SIDE_LOW]),
+])
+def test_slowest_events_keep_each_event_slowest_somewhere(delays, chosen):
+    events, probe = probe_store({**delays, ALONE: {"all": (0.05, 0.05)}})
+    arcs = [Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW)), Arc("Y", "C", "negative_unate", (ALONE,))]
+    assert characterise.slowest_events(arcs, probe, events, PROBE_PLACES) == [*chosen, ALONE]
+
+
+@pytest.mark.parametrize("order", ["high first", "low first"])
+def test_arc_value_takes_transition_and_energy_from_the_slowest_event(order):
+    slew, column = 0.1, (0.01,)
+    # The event slower to rise is the other's faster to fall, and each slower event has the smaller slew and energy.
+    slow_rise = point(0.30, 0.10, transition=(0.05, 0.09), energy=(0.020, 0.011))
+    slow_fall = point(0.20, 0.25, transition=(0.08, 0.04), energy=(0.007, 0.030))
+    events = [SIDE_HIGH, SIDE_LOW] if order == "high first" else [SIDE_LOW, SIDE_HIGH]
+    store = {(0, slew, column): slow_rise, (1, slew, column): slow_fall}
+    arc = Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW))
+
+    def value(kind, edge):
+        return characterise.arc_value(arc, store, events, slew, column, kind, edge)
+
+    assert (value("delay", "rise"), value("transition", "rise")) == (0.30, 0.05)
+    assert (value("delay", "fall"), value("transition", "fall")) == (0.25, 0.04)
+    # An inverting output rises in the run of the falling input.
+    assert characterise.arc_energy(arc, store, events, slew, column, "rise") == 0.011
+    assert characterise.arc_energy(arc, store, events, slew, column, "fall") == 0.007
+
+
+def test_arc_value_without_a_simulated_event_raises():
+    arc = Arc("Y", "C", "negative_unate", (ALONE,))
+    with pytest.raises(CharacteriseError, match="no simulated event for the arc C to Y"):
+        characterise.arc_value(arc, {}, [SIDE_HIGH], 0.1, (0.01,), "delay", "rise")
+
+
+# ENERGY SHARES
+@pytest.fixture(scope="module")
+def adder(shipped):
+    return characterise.plan(views.read_cell(shipped, PREFIX + "fa_2"))
+
+
+def adder_store(events, slowest, slew, column):
+    """Every event at one point, the one named slowest for COUT, with an energy of its own."""
+    store = {}
+    for index, event in enumerate(events):
+        delay, transition = {}, {}
+        for output, _ in event.outputs:
+            for edge in ("rise", "fall"):
+                delay[(output, edge)] = 0.5 if event == slowest else 0.1 + 0.01 * index
+                transition[(output, edge)] = 0.05
+        store[(index, slew, column)] = Point(delay, transition, (0.1 + 0.01 * index, 0.3 + 0.01 * index), (0.0, 0.0))
+    return store
+
+
+def test_a_two_output_event_shares_its_energy(adder):
+    events, arcs = adder
+    slew, column = 0.1, (0.01, 0.01)
+    event = next(event for event in events if event.pin == "A" and dict(event.side) == {"B": 0, "CIN": 1})
+    assert dict(event.outputs) == {"COUT": "positive_unate", "SUM": "negative_unate"}
+    store = adder_store(events, event, slew, column)
+    energy = store[(events.index(event), slew, column)].energy
+    carry = next(arc for arc in arcs if arc.output == "COUT" and arc.pin == "A")
+    total = next(arc for arc in arcs if arc.output == "SUM" and arc.events == (event,))
+
+    def share(arc, edge):
+        return characterise.arc_energy(arc, store, events, slew, column, edge)
+
+    # The input's rise lifts COUT and drops SUM, its fall the reverse.
+    assert share(carry, "rise") + share(total, "fall") == pytest.approx(energy[0], rel=1e-12)
+    assert share(carry, "fall") + share(total, "rise") == pytest.approx(energy[1], rel=1e-12)
+    assert share(carry, "rise") == pytest.approx(energy[0] / 2, rel=1e-12)
+
+
+def test_a_sum_only_event_keeps_its_whole_energy(adder):
+    events, arcs = adder
+    slew, column = 0.1, (0.01, 0.01)
+    event = next(event for event in events if event.pin == "A" and dict(event.side) == {"B": 0, "CIN": 0})
+    assert dict(event.outputs) == {"SUM": "positive_unate"}
+    store = adder_store(events, event, slew, column)
+    energy = store[(events.index(event), slew, column)].energy
+    total = next(arc for arc in arcs if arc.output == "SUM" and arc.events == (event,))
+    assert characterise.arc_energy(total, store, events, slew, column, "rise") == energy[0]
+    assert characterise.arc_energy(total, store, events, slew, column, "fall") == energy[1]
+
+
+# REFINEMENT BOUND
+@pytest.mark.parametrize("direct, error, inside", [
+    (1.0, 0.0124, True), (1.0, 0.0126, False),
+    (0.02, 0.00049, True), (0.02, 0.00051, False),
+])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_within_quarter(direct, error, inside, sign):
+    assert characterise.within_quarter(direct + sign * error, direct) == inside
+
+
+# INTERPOLATION
+SLEW_AXIS = [0.01, 0.05, 0.2, 0.6]
+LOAD_AXIS = [0.001, 0.004, 0.02]
+
+
+def bilinear(slew, load):
+    return 0.1 + 2.0 * slew + 5.0 * load + 30.0 * slew * load
+
+
+@pytest.mark.parametrize("slew, load", [
+    (0.03, 0.002),
+    (0.4, 0.003),
+    (0.12, 0.015),
+    (0.5, 0.018),
+    (0.05, 0.02),
+])
+def test_interpolate_reproduces_a_bilinear_table(slew, load):
+    table = [[bilinear(x, y) for y in LOAD_AXIS] for x in SLEW_AXIS]
+    assert len({value for row in table for value in row}) == len(SLEW_AXIS) * len(LOAD_AXIS)
+    found = characterise.interpolate(SLEW_AXIS, LOAD_AXIS, table, slew, load)
+    assert found == pytest.approx(bilinear(slew, load), rel=1e-12)
+
+
+# REFINEMENT
+REFINED_SLEWS = [0.1, 0.5, 1.0]
+REFINED_COLUMNS = [(0.01,), (0.05,), (0.1,)]
+
+
+def refinement_of(delay):
+    """The refinement of a one-event, one-output cell whose delays and slews follow delay(slew, load)."""
+    event = Event("A", (), INVERTING)
+    arc = Arc("Y", "A", "negative_unate", (event,))
+    centre_slews, centre_columns = characterise.Grid(REFINED_SLEWS, REFINED_COLUMNS).centres()
+    store = {}
+    for slews, columns in ((REFINED_SLEWS, REFINED_COLUMNS), (centre_slews, centre_columns)):
+        for slew in slews:
+            for column in columns:
+                value = delay(slew, column[0])
+                store[(0, slew, column)] = point(value, 0.8 * value, transition=(1.5 * value, 1.2 * value))
+    return characterise.refinement([arc], [event], store, REFINED_SLEWS, REFINED_COLUMNS, ["Y"])
+
+
+def test_refinement_inserts_a_slew_where_the_table_bends_along_slew():
+    slews, columns, worst = refinement_of(lambda slew, load: 0.1 + slew ** 2 + 2.0 * load)
+    assert sorted(slews) == pytest.approx([0.3, 0.75]) and columns == set()
+    assert worst[0] > 1 and "ns" in worst[1]
+
+
+def test_refinement_inserts_a_column_where_the_table_bends_along_load():
+    slews, columns, worst = refinement_of(lambda slew, load: 0.1 + 0.5 * slew + 20.0 * load ** 2)
+    assert slews == set() and sorted(column for column, in columns) == pytest.approx([0.03, 0.075])
+    assert worst[0] > 1
+
+
+def test_refinement_inserts_nothing_within_the_quarter():
+    slews, columns, worst = refinement_of(lambda slew, load: 0.1 + 0.5 * slew + 2.0 * load + 3.0 * slew * load
+                                          + 0.001 * slew ** 2)
+    assert slews == set() and columns == set()
+    assert 0 < worst[0] < 1
+
+
+# READING A DECK
+@pytest.fixture
+def small_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    order = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    deck = characterise.CellDeck("small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice", order,
+                                 ["Y"], [Event("A", (), INVERTING)], [characterise.Row("0", 0.1, ((0.01,),))], 2.0,
+                                 leakage=({"A": 0},))
+    return deck, deck.text("unit", "small")
+
+
+# One value for each measurement of the small deck, by its kind and direction.
+MEASURED = {
+    "dy0": 5.0e-11, "ty0": 3.0e-11, "qy0": -1.7e-14, "vy0": 0.002, "s0": -5.0e-15, "i0": 3.0e-15,
+    "dy1": 8.0e-11, "ty1": 6.0e-11, "qy1": 1.8e-14, "vy1": 1.795, "s1": -2.6e-14, "i1": -2.9e-15,
+    "c00": -1.0e-7, "c01": -3.0e-7, "c10": -4.0e-7, "c11": -2.0e-7,
+}
+
+
+def vectors(names, changed=None, dropped=()):
+    values = {}
+    for name in names:
+        key = name.lower()
+        if key in dropped:
+            continue
+        values[key] = 2.0e-9 if key == "s0_leak" else MEASURED[key.removeprefix("r0e0k0")]
+    values.update(changed or {})
+    return {"measures": spice.Table(tuple(values), np.array([list(values.values())]))}
+
+
+def printed(deck):
+    return re.findall(r"^print (\S+) >> measures$", deck.text, re.MULTILINE)
+
+
+def test_deck_prints_each_measurement_the_reader_takes(small_deck):
+    _, deck = small_deck
+    names = printed(deck)
+    assert names[0] == "s0_leak"
+    assert {name.removeprefix("r0e0k0").lower() for name in names[1:]} == set(MEASURED)
+
+
+def test_read_one_point(small_deck):
+    cell_deck, deck = small_deck
+    points, leakage = cell_deck.read(vectors(printed(deck)), deck.path)
+    assert list(points) == [(0, 0, 0)] and leakage == [2.0e-9]
+    found = points[(0, 0, 0)]
+    # An inverting output falls when the input rises and rises when it falls.
+    assert found.delay == pytest.approx({("Y", "fall"): 0.05, ("Y", "rise"): 0.08}, rel=1e-12)
+    assert found.transition == pytest.approx({("Y", "fall"): 0.03, ("Y", "rise"): 0.06}, rel=1e-12)
+    # Each edge's run holds a ramp of slew / 0.6 and the settling time, and its static current is read before
+    # the ramp and at the end.
+    window = (0.1 / 0.6 + 2.0) * 1e-9
+    static = ((1.0e-7 + 3.0e-7) / 2 * window, (4.0e-7 + 2.0e-7) / 2 * window)
+    falling = (5.0e-15 - static[0]) * 1.8 * 1e12
+    rising = (2.6e-14 - 1.8e-14 - static[1]) * 1.8 * 1e12
+    assert found.energy == pytest.approx((falling, rising), rel=1e-9)
+    assert found.input_charge == (3.0e-15, -2.9e-15)
+
+
+def test_a_missing_measurement_names_the_deck(small_deck):
+    cell_deck, deck = small_deck
+    with pytest.raises(CharacteriseError, match=f"printed no r0e0k0s1; see {re.escape(str(deck.path))}"):
+        cell_deck.read(vectors(printed(deck), dropped=("r0e0k0s1",)), deck.path)
+
+
+@pytest.mark.parametrize("name, level, settled", [
+    ("r0e0k0vy1", 1.8 - 0.017, True), ("r0e0k0vy1", 1.8 - 0.019, False),
+    ("r0e0k0vy0", 0.017, True), ("r0e0k0vy0", 0.019, False),
+])
+def test_an_output_that_has_not_settled_raises(small_deck, name, level, settled):
+    cell_deck, deck = small_deck
+    table = vectors(printed(deck), changed={name: level})
+    if settled:
+        cell_deck.read(table, deck.path)
+        return
+    with pytest.raises(CharacteriseError, match=f"not settled at .* V; see {re.escape(str(deck.path))}"):
+        cell_deck.read(table, deck.path)
+
+
+# NETLIST
+def test_port_order_of_a_missing_netlist(tmp_path):
+    with pytest.raises(CharacteriseError, match=f"no netlist for {NOR3} at .*nokit.spice; run `signoff extract"):
+        characterise.port_order(tmp_path / "nokit.spice", NOR3)
+
+
+def test_port_order_of_a_netlist_without_the_cell(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt other_inverter A VGND VPWR Y\n.ends\n")
+    assert characterise.port_order(path, "other_inverter") == ["A", "VGND", "VPWR", "Y"]
+    with pytest.raises(CharacteriseError, match=f"other.spice holds no subcircuit {NOR3}"):
+        characterise.port_order(path, NOR3)
+
+
+# ONE REAL SIMULATION
+# Input A of nor3_4 at the middle slew and load of the shipped grid.
+SLEW_NS = 0.122474
+LOAD_PF = 0.00876979
+# The smallest load, where the default charge tolerance of ngspice left output slews up to 3 % off.
+SMALL_PF = 0.0005
+SETTLE_NS = 4.0
+DELAY_SHARE = 0.01
+SLEW_SHARE = 0.01
+ENERGY_SHARE = 0.03
+
+
+@pytest.fixture
+def real_ngspice(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "_simulate", SIMULATE)
+    monkeypatch.setattr(spice, "ngspice_version", NGSPICE_VERSION)
+    monkeypatch.setattr(paths, "cache_root", CACHE_ROOT)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "build"))
+
+
+@pytest.fixture
+def nor3_netlist(tmp_path):
+    path = paths.ROOT / "build" / "extracted" / f"{NOR3}.spice"
+    if not path.is_file():
+        # Keep signoff's report folder in tmp, since its default is emptied first.
+        done = subprocess.run(["signoff", "extract", "signoff/sky130hd_cells.toml", NOR3, "--to", str(path.parent),
+                               "--out", str(tmp_path / "extract")],
+                              cwd=paths.ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        assert done.returncode == 0 and path.is_file(), f"signoff extract failed:\n{done.stdout}{done.stderr}"
+    return path
+
+
+def crossing(time, values, level, rising, after):
+    """The first time after the given one at which values cross level in the given direction, interpolated."""
+    above = values > level
+    steps = np.flatnonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))
+    assert steps.size, f"no {'rising' if rising else 'falling'} crossing of {level} V after {after:g} s"
+    k = steps[0]
+    return time[k] + (level - values[k]) * (time[k + 1] - time[k]) / (values[k + 1] - values[k])
+
+
+def charge(time, current, begin, end):
+    inside = (time >= begin) & (time <= end)
+    return np.trapezoid(current[inside], time[inside])
+
+
+def independent_run(folder, netlist, order, vdd, load):
+    """Delays in ns and energies in pJ of the output's fall and rise, from plain ngspice runs of one copy, one run
+    an edge, each from the operating point before its ramp."""
+    ramp = SLEW_NS / 0.6
+    start = 0.2
+    stop = start + ramp + SETTLE_NS
+    nodes = {"A": "input", "B": "0", "C": "0", "VGND": "0", "VNB": "0", "VPB": "supply", "VPWR": "supply", "Y": "output"}
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(f"""* {NOR3}, input A alone
+{chr(10).join(kits.kit("sky130").model_lines("tt"))}
+.include '{netlist}'
+.temp 25
+.option reltol=1e-5 method=gear
+vsupply supply 0 {vdd}
+vinput input 0 pwl(0 0 {start}n 0 {start + ramp}n {vdd})
+xcell {' '.join(nodes[port] for port in order)} {NOR3}
+vload output load 0
+cload load 0 {load}p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 1p {stop}n 0 1p
+wrdata rising.txt v(input) v(output) i(vsupply) i(vload)
+alter @vinput[pwl] = [ 0 {vdd} {start}n {vdd} {start + ramp}n 0 ]
+tran 1p {stop}n 0 1p
+wrdata falling.txt v(input) v(output) i(vsupply) i(vload)
+quit
+.endc
+.end
+""")
+    (folder / ".spiceinit").write_text("\n".join(kits.kit("sky130").spiceinit_lines()) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    middle = vdd / 2
+    found = {}
+    for name, output_rises in (("rising", False), ("falling", True)):
+        time, input_voltage, output_voltage, supply_current, load_current = np.loadtxt(folder / f"{name}.txt", skiprows=1).T
+        delay = (crossing(time, output_voltage, middle, output_rises, 0.0)
+                 - crossing(time, input_voltage, middle, not output_rises, 0.0))
+        low, high = 0.2 * vdd, 0.8 * vdd
+        first, second = (low, high) if output_rises else (high, low)
+        transition = crossing(time, output_voltage, second, output_rises, 0.0) - crossing(time, output_voltage, first, output_rises, 0.0)
+        begin, end = start * 1e-9, stop * 1e-9
+        delivered = -charge(time, supply_current, begin, end)
+        loads = max(charge(time, load_current, begin, end), 0.0)
+        # Leakage just before the edge and at the end of the window, when the cell has settled.
+        leakage = -(np.interp(begin - 0.01e-9, time, supply_current) + np.interp(end - 0.1e-9, time, supply_current)) / 2
+        energy = (delivered - loads - leakage * (end - begin)) * vdd * 1e12
+        found["rise" if output_rises else "fall"] = (delay * 1e9, energy, transition * 1e9)
+    return found
+
+
+@pytest.mark.usefixtures("real_ngspice")
+def test_nor3_arc_agrees_with_an_independent_run(nor3_netlist, tmp_path, shipped):
+    view = views.read_cell(shipped, NOR3)
+    slews, loads = views.shipped_indices(shipped, NOR3)["Y"]
+    assert slews[len(slews) // 2] == SLEW_NS and loads[len(loads) // 2] == LOAD_PF
+    _, arcs = characterise.plan(view)
+    arc = next(arc for arc in arcs if arc.pin == "A")
+    (event,) = arc.events
+    corner = Corner.from_name("tt_025C_1v80")
+    order = characterise.port_order(nor3_netlist, NOR3)
+    columns = ((LOAD_PF,), (SMALL_PF,))
+    cell_deck = characterise.CellDeck(NOR3, corner, nor3_netlist, order, ["Y"], [event],
+                                      [characterise.Row("0", SLEW_NS, columns)], SETTLE_NS, title="unit test")
+    deck = cell_deck.text("unit", f"{corner.name}-{NOR3}-one-arc")
+    assert deck.folder.is_relative_to(tmp_path)
+    found = {}
+
+    def measure(vectors, deck_path):
+        found["points"], _ = cell_deck.read(vectors, deck_path)
+        table = vectors["measures"]
+        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
+
+    spice.run(deck, measure)
+    for copy, column in enumerate(columns):
+        store = {(0, SLEW_NS, column): found["points"][(0, 0, copy)]}
+        product = {edge: (characterise.arc_value(arc, store, [event], SLEW_NS, column, "delay", edge),
+                          characterise.arc_energy(arc, store, [event], SLEW_NS, column, edge),
+                          characterise.arc_value(arc, store, [event], SLEW_NS, column, "transition", edge))
+                   for edge in ("rise", "fall")}
+        independent = independent_run(tmp_path / f"independent{copy}", nor3_netlist, order, corner.vdd, column[0])
+
+        delay, energy, _ = product["rise"]
+        assert delay == pytest.approx(independent["rise"][0], rel=DELAY_SHARE)
+        assert energy == pytest.approx(independent["rise"][1], rel=ENERGY_SHARE)
+        assert product["fall"][0] == pytest.approx(independent["fall"][0], rel=DELAY_SHARE)
+        assert product["fall"][1] == pytest.approx(independent["fall"][1], rel=ENERGY_SHARE)
+        assert product["rise"][2] == pytest.approx(independent["rise"][2], rel=SLEW_SHARE)
+        assert product["fall"][2] == pytest.approx(independent["fall"][2], rel=SLEW_SHARE)
+        # The other edge lies well outside every bound, so a swapped edge or sense would fail.
+        assert independent["fall"][0] != pytest.approx(delay, rel=DELAY_SHARE)
+        assert independent["fall"][1] != pytest.approx(energy, rel=ENERGY_SHARE)
+        assert product["fall"][0] != pytest.approx(independent["rise"][0], rel=DELAY_SHARE)
+        assert product["fall"][1] != pytest.approx(independent["rise"][1], rel=ENERGY_SHARE)
+        assert product["fall"][2] != pytest.approx(independent["rise"][2], rel=SLEW_SHARE)

@@ -1,6 +1,6 @@
 # cellvtscale
 
-cellvtscale traces corner tables back to the devices. It runs ngspice 45 in batch mode on decks generated from templates, fits the alpha-power delay law to each threshold flavour, and judges the fit against direct runs of an FO4 chain at points that never entered the fit. Every number it publishes comes from its own ngspice runs.
+cellvtscale traces corner tables back to the devices. It runs ngspice 45 in batch mode on decks generated from templates, fits the alpha-power delay law to each threshold flavour, and judges the fit against direct runs of an FO4 chain at points that never entered the fit. From its own runs of the kit's extracted cells it writes NLDM Liberty that OpenSTA and Yosys read, at supplies that no shipped corner covers. Every number it publishes comes from its own ngspice runs.
 
 | kit | flavours | processes | models |
 | --- | --- | --- | --- |
@@ -24,13 +24,15 @@ For each flavour we sweep the n and p devices, fit one law per edge and check it
 - **Temperature inversion.** For each flavour we find the supply where the chain is as fast at -40 C as at 125 C, by a scan of eight supplies and ten bisection steps on direct runs inside one ngspice process, and by solving the fitted law for the same equation. Both are reported side by side in `build/KIT/PROCESS/inversion.csv`, with a plot beside it.
 - **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The chain deck measures its crossings with `meas tran`. The pool has as many workers as the least of the process's CPU affinity and its cgroup quota, or `CELLVTSCALE_JOBS`. The measurements of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
 
+- **Liberty.** For five sky130 hd cells (a221oi_1, mux2i_1, fa_2, nor3_4 and clkbuf_8) at tt_025C_1v80 and tt_025C_1v50, we simulate the netlist that `signoff extract` writes and write one small library a cell and corner under `build/lib/CORNER/`, with the shipped header matched to the corner. Each row of a table is one transient with one cell copy per load, and the grid gains points from the shipped indices until every cell centre is within a quarter of 5 % or 2 ps of a direct run. Non-unate arcs are written per side state with `when`, and an fa_2 event that switches SUM and COUT counts its energy once, split over both. `doc/liberty.md` has the details.
+
 The operating points are the specification's and live in `spec/operating_points.toml`. The method and its measured figures are in `doc/method.md`, and the design review in `doc/design_review.rst`.
 
 ## Set-up and use
 
 Both commands do all set-up on a fresh machine with ngspice and the kits under `$PDK_ROOT`. They build a virtual environment in `.venv` and install the package there.
 
-    make run     # the whole flow on the embedded default, sky130 svt, lvt and hvt at tt
+    make run     # the whole flow on the embedded default: sky130 svt, lvt and hvt at tt, and the hd cells at tt_025C_1v50
     make test    # the unit tests
 
 The command line covers each step:
@@ -41,14 +43,17 @@ The command line covers each step:
     cellvtscale inversion --kit sky130 --flavour svt
     cellvtscale predict --kit sky130 --process tt --flavour svt --vdd 1.5 --temp 25
     cellvtscale fo4-point --kit ihp-sg13g2 --process tt --flavour lv --vdd 1.1 --temp 25
+    cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__fa_2 --extract
 
-`predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
+`liberty` without `--corner` or `--cell` builds every cell at every corner of `signoff/sky130hd_cells.limits.toml`, and `--extract` first runs `signoff extract` for the netlists. Each corner's `build/lib/CORNER/report.csv` gives the grid, the worst centre and the run times per cell. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`, and `.ci/run` does so after the tests: `sky130_devices`, then `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
+The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`, and `.ci/run` does so after the tests and `make liberty`: `sky130_devices`, then `asap7_devices` (corners tt, ff and ss, each fitting its own model file), `sg13g2_devices` and `sky130hd_cells`, which judges the ten libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
 
-A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR`, or `fit:KIT:FLAVOUR:PROCESS` for one process, with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does.
+A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR`, or `fit:KIT:FLAVOUR:PROCESS` for one process, with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of the build by a row `sky130hd_cells:liberty:CELL/CORNER/present` with its measured error and run.
+
+Small samples of the built libraries are committed under `lib/CORNER/`, written by `make liberty`, and the configuration's [[rebuilt]] entry holds them to the files just built.
 
 ## Packages
 

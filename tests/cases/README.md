@@ -1,6 +1,6 @@
 # Test cases
 
-Inputs taken from the project's own runs.
+Inputs taken from the project's own runs, and small Liberty files written by hand.
 
 | file | written by | holds |
 | --- | --- | --- |
@@ -9,3 +9,5 @@ Inputs taken from the project's own runs.
 | sky130_tt_svt_chain_1v62.meas | `cellvtscale fo4-point --kit sky130 --process tt --flavour svt --vdd 1.62 --temp 55`, its `chain.meas` | the deck's `meas` values of both points, point 0 at -40 C and point 1 at 55 C |
 | sky130_tt_svt_chain_1v62_55C_taps.txt.gz | the same run, its `chain_p1.txt` compressed with `gzip -9 -n` | the saved taps n0 to n10 of point 1, as `wrdata` wrote them |
 | sky130_tt_lvt_fo4_training.csv | the stage delays of `runs/fo4_training/sky130-tt-lvt/measured.csv` from `cellvtscale run`, summed per point with `fo4.summarize`, and a first line written by hand with the VT lines and beta of that run's lvt table | the 25 training points of lvt |
+| header_unclosed_group.lib | by hand, after the opening of the shipped `sky130_fd_sc_hd__tt_025C_1v80.lib` | a library header whose operating_conditions group is left open before the first cell |
+| cells_by_hand.lib | by hand | a cell named without quotes, with braces inside a string and a comment, a cell inside a comment, and an output pin without a function |

@@ -1,0 +1,45 @@
+# Liberty notes: the sky130 hd cells
+
+## Design
+
+We write NLDM Liberty for five sky130 hd cells, a221oi_1, mux2i_1, fa_2, nor3_4 and clkbuf_8, at tt_025C_1v80, where the kit's own tables give the reference, and at tt_025C_1v50, a supply between the shipped 1.44 V and 1.56 V corners that no shipped corner has. Each cell at each corner is its own small library, written to `build/lib/CORNER/CELL.lib`.
+
+    make liberty                                         # extracts, then builds all ten libraries
+    cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__nor3_4
+
+The characteriser simulates the netlist that `signoff extract signoff/sky130hd_cells.toml` writes, Magic's C extraction of the kit's layout, with the models of `libs.tech/combined`. This is the netlist that `signoff` simulates again, so the two differ only by their decks.
+
+- **Header.** The shipped tt_025C_1v80 header is read with liberty-parser. Units (ns, pF, nW, mA), thresholds (50 % delay, 20 % and 80 % slew), the slew derate and the voltage map are kept, and the operating conditions are renamed for the corner with its supply and temperature. A comment names the command that wrote the file. A temperature outside -40 to 125 C is accepted and marks the library extrapolated, in an `extrapolated` attribute of the header and in the report.
+- **Cells.** Functions and pin directions come from the shipped Liberty's function attributes, the area from the kit's LEF, and timing_sense from the function. Each input pin has `related_power_pin` and `related_ground_pin`, and the cell keeps the pg pins VPWR, VGND, VPB and VNB.
+- **Arcs.** An event is an input edge at one side state, with the outputs that it switches. A non-unate pin (fa_2's inputs to SUM, mux2i_1's S) gets one timing group per side state, with `when`, `sdf_cond` and the sense within that state. A unate pin with several side states (a221oi_1, mux2i_1's data inputs, fa_2's inputs to COUT) gets one group, which at each grid point takes the slowest of its events. Its events are first run at the grid's four corners and its centre, and only events that are slowest at one of those points for one edge get the full grid.
+- **Tables.** cell_rise, cell_fall, rise_transition and fall_transition per arc, rise_power and fall_power per arc in an internal_power group, leakage_power per input state with `when`, and rise and fall capacitance per input pin.
+
+## Decks
+
+The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A row of a table holds one copy of the cell per load, for every event of the process, all driven by one straight ramp. Each row runs two transients, one with the input rising and one with it falling, and each starts from the operating point before its ramp. Each copy has its own supply source, an ammeter on its driven input and one on each load, so the copies' energies and charges stay apart. `.measure` takes each delay, slew, charge and settled level, and the row's loads and the ramp are set with `alter` between transients.
+
+- The ramp's time between the slew thresholds is the slew, so the full ramp is the slew over 0.6.
+- Each run lasts eight times the slowest delay plus slew of the probe past the ramp, and every output must lie within 1 % of its rail at the end. A row that has not settled stops the build.
+- Power runs use reltol 1e-4, with `trtol=1`, Gear integration and a charge tolerance of 1e-16 C.
+- Leakage is taken at gmin 1e-15. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
+- The events of a pass are split over ngspice processes of at most 24 copies each. A transient's steps are set by every copy's edges, so its cost per copy grows with the copies beside it.
+
+We first ran both edges in one transient. The second edge then started from whatever charge the first had left on stacked nodes, and nor3_4's rise from A came out 3.4 % faster than the sign-off's run at the same point. With one run an edge at gmin 1e-15 the same delay came out 1.2 % slower than a plain run of the edge at the default gmin, and with the default it agrees within 0.1 %.
+
+ngspice's default charge tolerance, 1e-14 C, is ten times the charge of an output node at the smallest load, so the step control never watched those nodes. Slews of a221oi_1 at 0.5 fF moved by up to 3 % with the other copies in the run, and refinement chased that scatter. At 1e-16 C the slews come within 0.1 % of a run with an eight times finer step.
+
+We use Gear because the trapezoidal rule rang in the quiet part of each window. Its supply current read a few microamps 18 ns after an edge, where the settled cell leaks picoamps, and the internal energy of clkbuf_8 at 0.01 ns swung between -0.06 and 0.14 pJ from one load to the next. With Gear the same row is smooth.
+
+## Energy
+
+The energy of an event in the run of one edge is the charge from the copy's supply, less the charge into the loads where the supply charges them, less the static current times the run, times VDD. The loads' share is subtracted as measured in the same run, not as a nominal CV^2. The static current is read before the ramp and a tenth of the settle time before the end of the run.
+
+An input edge of fa_2 that switches SUM and COUT is one event. Its internal energy, with both loads' shares out, is split evenly over the SUM and COUT arcs of that side state, so a power tool that adds both pins counts it once. States where SUM switches alone keep their whole energy on SUM. The internal_power of a unate arc takes the energy of the event that is slowest at that point for that edge.
+
+## Grid
+
+The grid starts from the shipped template's indices, seven slews from 0.01 to 1.5 ns and seven loads per output up to the shipped max_capacitance. After each pass we compare every table with direct runs at the centre of every grid cell, the last intervals included. A centre that misses a quarter of 5 % or 2 ps gets a new point in the axis whose curvature, estimated from three neighbouring grid points, predicts the larger interpolation error. At most five refinement passes and sixteen new points an axis are allowed, and a cell that still misses stops the build.
+
+The shipped grid is far from the quarter. On nor3_4 at tt_025C_1v80 its centres missed by up to 5.8 %, on the fall delay from A at large slews, which is more than the whole allowance.
+
+Centres serve refinement only. The own off-grid check, at 30 % and 70 % of every interval in both axes, is not built yet and stands on `signoff/pending`.
