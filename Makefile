@@ -19,7 +19,7 @@ liberty: .venv/ready
 	$(PYTHON) -m cellvtscale liberty --library sky130hd --extract
 
 # The committed samples, copied from the libraries that `make liberty` has just built.
-LIBERTY_SAMPLES := sky130_fd_sc_hd__nor3_4 sky130_fd_sc_hd__clkbuf_8
+LIBERTY_SAMPLES := sky130_fd_sc_hd__clkbuf_8
 liberty-samples:
 	for corner in tt_025C_1v80 tt_025C_1v50; do \
 	  mkdir -p lib/$$corner; \

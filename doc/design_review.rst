@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, and F6 to F10 came from the first Liberty builds. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, and F11 to F14 from a second reading of the Liberty code. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -252,3 +252,23 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - serious
      - One transient an edge, each from its operating point, at ngspice's default gmin. At gmin 1e-15 the operating point of the stack moved nor3_4's rise by 1.2 %, so only the leakage runs use it.
      - ``test_nor3_arc_agrees_with_an_independent_run``, whose reference runs each edge from its own operating point; the between-point arcs items of ``signoff run signoff/sky130hd_cells.toml``
+   * - F11
+     - The static current subtracted from each event's energy was read late in the run, where the supply still carried a slow tail, up to hundreds of times the state's static current. It took up to 10 % out of nor3_4's small energies and left negative fall_power entries.
+     - serious
+     - The static current is the mean of the two states' currents, each read before a ramp.
+     - ``test_read_one_point`` (the static term); ``test_nor3_arc_agrees_with_an_independent_run``
+   * - F12
+     - fa_2's COUT internal power came from the slowest of its two side states, so a power tool adding COUT's half to SUM's half of the other state misstated the event by up to 5 %.
+     - serious
+     - Where every side state of a unate arc ran the full grid, its internal_power is written once per side state with ``when``.
+     - ``test_fa2_cout_power_is_written_per_side_state``
+   * - F13
+     - The corner's report kept the row of a cell that had failed or was left out.
+     - moderate
+     - Every cell the build tried or left out loses its old row.
+     - the report of each CI build
+   * - F14
+     - An error of a type the build did not expect escaped the pool and threw away the libraries of cells that had finished.
+     - moderate
+     - Every error of one cell is kept, the others are written, and the build fails at the end naming each error and its type.
+     - the Liberty build's log in CI

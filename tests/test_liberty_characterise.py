@@ -228,18 +228,18 @@ REFINED_SLEWS = [0.1, 0.5, 1.0]
 REFINED_COLUMNS = [(0.01,), (0.05,), (0.1,)]
 
 
-def refinement_of(delay):
+def refinement_of(delay, grid_slews=REFINED_SLEWS, grid_columns=REFINED_COLUMNS):
     """The refinement of a one-event, one-output cell whose delays and slews follow delay(slew, load)."""
     event = Event("A", (), INVERTING)
     arc = Arc("Y", "A", "negative_unate", (event,))
-    centre_slews, centre_columns = characterise.Grid(REFINED_SLEWS, REFINED_COLUMNS).centres()
+    centre_slews, centre_columns = characterise.Grid(grid_slews, grid_columns).centres()
     store = {}
-    for slews, columns in ((REFINED_SLEWS, REFINED_COLUMNS), (centre_slews, centre_columns)):
+    for slews, columns in ((grid_slews, grid_columns), (centre_slews, centre_columns)):
         for slew in slews:
             for column in columns:
                 value = delay(slew, column[0])
                 store[(0, slew, column)] = point(value, 0.8 * value, transition=(1.5 * value, 1.2 * value))
-    return characterise.refinement([arc], [event], store, REFINED_SLEWS, REFINED_COLUMNS, ["Y"])
+    return characterise.refinement([arc], [event], store, grid_slews, grid_columns, ["Y"])
 
 
 def test_refinement_inserts_a_slew_where_the_table_bends_along_slew():
@@ -261,6 +261,24 @@ def test_refinement_inserts_nothing_within_the_quarter():
     assert 0 < worst[0] < 1
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss review:edge_midpoints: refinement judges cell centres only, where "
+                   "opposite curvatures along slew and load cancel")
+def test_refinement_sees_a_miss_at_the_middle_of_a_cell_edge():
+    # At every centre the two bends cancel, while the middle of each slew interval is off by 2 %.
+    slews, columns, worst = refinement_of(lambda slew, load: 2.0 + slew ** 2 - 100.0 * load ** 2,
+                                          [0.1, 0.5, 0.9], [(0.01,), (0.05,), (0.09,)])
+    assert slews or columns
+
+
+def test_a_bend_beside_an_interval_is_not_charged_to_it():
+    axis = [0.1, 0.3, 0.5, 0.7, 0.9]
+    values = [max(0.0, x - 0.5) ** 2 for x in axis]
+    # Interval 1 lies wholly where the function is flat, though one of its stencils reaches the bend at 0.5.
+    assert characterise.second_difference(axis, values, 1) == 0.0
+    assert characterise.second_difference(axis, values, 2) > 0.0
+    assert characterise.second_difference(axis, values, 3) > 0.0
+
+
 # READING A DECK
 @pytest.fixture
 def small_deck(tmp_path, monkeypatch):
@@ -276,7 +294,7 @@ def small_deck(tmp_path, monkeypatch):
 MEASURED = {
     "dy0": 5.0e-11, "ty0": 3.0e-11, "qy0": -1.7e-14, "vy0": 0.002, "s0": -5.0e-15, "i0": 3.0e-15,
     "dy1": 8.0e-11, "ty1": 6.0e-11, "qy1": 1.8e-14, "vy1": 1.795, "s1": -2.6e-14, "i1": -2.9e-15,
-    "c00": -1.0e-7, "c01": -3.0e-7, "c10": -4.0e-7, "c11": -2.0e-7,
+    "c00": -1.0e-7, "c10": -4.0e-7,
 }
 
 
@@ -310,10 +328,10 @@ def test_read_one_point(small_deck):
     # An inverting output falls when the input rises and rises when it falls.
     assert found.delay == pytest.approx({("Y", "fall"): 0.05, ("Y", "rise"): 0.08}, rel=1e-12)
     assert found.transition == pytest.approx({("Y", "fall"): 0.03, ("Y", "rise"): 0.06}, rel=1e-12)
-    # Each edge's run holds a ramp of slew / 0.6 and the settling time, and its static current is read before
-    # the ramp and at the end.
+    # Each edge's run holds a ramp of slew / 0.6 and the settling time, and the static current is the mean of the
+    # currents before the two ramps, one for each state.
     window = (0.1 / 0.6 + 2.0) * 1e-9
-    static = ((1.0e-7 + 3.0e-7) / 2 * window, (4.0e-7 + 2.0e-7) / 2 * window)
+    static = ((1.0e-7 + 4.0e-7) / 2 * window,) * 2
     falling = (5.0e-15 - static[0]) * 1.8 * 1e12
     rising = (2.6e-14 - 1.8e-14 - static[1]) * 1.8 * 1e12
     assert found.energy == pytest.approx((falling, rising), rel=1e-9)
@@ -376,13 +394,14 @@ def real_ngspice(tmp_path, monkeypatch):
 
 @pytest.fixture
 def nor3_netlist(tmp_path):
-    path = paths.ROOT / "build" / "extracted" / f"{NOR3}.spice"
-    if not path.is_file():
-        # Keep signoff's report folder in tmp, since its default is emptied first.
-        done = subprocess.run(["signoff", "extract", "signoff/sky130hd_cells.toml", NOR3, "--to", str(path.parent),
-                               "--out", str(tmp_path / "extract")],
-                              cwd=paths.ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-        assert done.returncode == 0 and path.is_file(), f"signoff extract failed:\n{done.stdout}{done.stderr}"
+    """A fresh extraction in tmp, so the test never writes build/extracted while a build reads it."""
+    folder = tmp_path / "extracted"
+    # Keep signoff's report folder in tmp, since its default is emptied first.
+    done = subprocess.run(["signoff", "extract", "signoff/sky130hd_cells.toml", NOR3, "--to", str(folder),
+                           "--out", str(tmp_path / "extract")],
+                          cwd=paths.ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    path = folder / f"{NOR3}.spice"
+    assert done.returncode == 0 and path.is_file(), f"signoff extract failed:\n{done.stdout}{done.stderr}"
     return path
 
 
@@ -435,19 +454,20 @@ quit
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     middle = vdd / 2
+    waves = {name: np.loadtxt(folder / f"{name}.txt", skiprows=1).T for name in ("rising", "falling")}
+    begin, end = start * 1e-9, stop * 1e-9
+    # Leakage of both states, each from the operating point before a ramp.
+    leakage = -sum(np.interp(begin - 0.01e-9, wave[0], wave[3]) for wave in waves.values()) / 2
     found = {}
     for name, output_rises in (("rising", False), ("falling", True)):
-        time, input_voltage, output_voltage, supply_current, load_current = np.loadtxt(folder / f"{name}.txt", skiprows=1).T
+        time, input_voltage, output_voltage, supply_current, load_current = waves[name]
         delay = (crossing(time, output_voltage, middle, output_rises, 0.0)
                  - crossing(time, input_voltage, middle, not output_rises, 0.0))
         low, high = 0.2 * vdd, 0.8 * vdd
         first, second = (low, high) if output_rises else (high, low)
         transition = crossing(time, output_voltage, second, output_rises, 0.0) - crossing(time, output_voltage, first, output_rises, 0.0)
-        begin, end = start * 1e-9, stop * 1e-9
         delivered = -charge(time, supply_current, begin, end)
         loads = max(charge(time, load_current, begin, end), 0.0)
-        # Leakage just before the edge and at the end of the window, when the cell has settled.
-        leakage = -(np.interp(begin - 0.01e-9, time, supply_current) + np.interp(end - 0.1e-9, time, supply_current)) / 2
         energy = (delivered - loads - leakage * (end - begin)) * vdd * 1e12
         found["rise" if output_rises else "fall"] = (delay * 1e9, energy, transition * 1e9)
     return found

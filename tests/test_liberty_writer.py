@@ -35,9 +35,14 @@ def made_up_tables(view, corner):
         for offset, kind in enumerate(DELAY_KINDS):
             kinds[kind] = [[round(0.05 + 0.3 * i + 0.1 * j + 0.02 * i * j + 0.001 * number + 0.0001 * offset, 6)
                             for j in range(len(LOADS))] for i in range(len(SLEWS))]
-        for offset, kind in enumerate(POWER_KINDS):
-            kinds[kind] = [[round(0.002 + 0.001 * i + 0.004 * j + 0.0005 * i * j + 0.00001 * number + 0.000001 * offset, 8)
-                            for j in range(len(LOADS))] for i in range(len(SLEWS))]
+        # Power per side state where the arc has several, as the characteriser writes it once every state ran.
+        events = arc.events if arc.state is None and len(arc.events) > 1 else (None,)
+        kinds["power"] = []
+        for place, event in enumerate(events):
+            energies = {kind: [[round(0.002 + 0.001 * i + 0.004 * j + 0.0005 * i * j + 0.00001 * number + 0.000001 * offset
+                                      + 0.0000001 * place, 10) for j in range(len(LOADS))] for i in range(len(SLEWS))]
+                        for offset, kind in enumerate(POWER_KINDS)}
+            kinds["power"].append((event, energies))
         found.append((arc, kinds))
     capacitance = {pin: (round(0.0021 + 0.0001 * index, 6), round(0.0019 + 0.0001 * index, 6))
                    for index, pin in enumerate(view.inputs)}
@@ -102,19 +107,38 @@ def test_arcs_carry_their_conditions(written):
     for output, pin in pins(group).items():
         if output not in view.outputs:
             continue
-        arcs = [arc for arc, _ in tables.arcs if arc.output == output]
+        arcs = [(arc, kinds) for arc, kinds in tables.arcs if arc.output == output]
         timings = pin.get_groups("timing")
-        powers = pin.get_groups("internal_power")
-        assert len(timings) == len(powers) == len(arcs)
-        for arc, timing, power in zip(arcs, timings, powers):
-            assert plain(timing["related_pin"]) == plain(power["related_pin"]) == arc.pin
+        powers = iter(pin.get_groups("internal_power"))
+        assert len(timings) == len(arcs)
+        assert len(pin.get_groups("internal_power")) == sum(len(kinds["power"]) for _, kinds in arcs)
+        for (arc, kinds), timing in zip(arcs, timings):
+            assert plain(timing["related_pin"]) == arc.pin
             assert plain(timing["timing_sense"]) == arc.sense
             if arc.state is None:
-                assert "when" not in timing and "sdf_cond" not in timing and "when" not in power
+                assert "when" not in timing and "sdf_cond" not in timing
                 assert arc.sense != "non_unate"
             else:
-                assert plain(timing["when"]) == plain(power["when"]) == arc.state.when()
+                assert plain(timing["when"]) == arc.state.when()
                 assert plain(timing["sdf_cond"]) == arc.state.sdf_cond()
+            for event, _ in kinds["power"]:
+                power = next(powers)
+                assert plain(power["related_pin"]) == arc.pin
+                if arc.state is not None:
+                    assert plain(power["when"]) == arc.state.when()
+                elif event is None:
+                    assert "when" not in power
+                else:
+                    assert plain(power["when"]) == "&".join(name if level else f"!{name}" for name, level in event.side)
+
+
+def test_fa2_cout_power_is_written_per_side_state(header):
+    view = views.read_cell(views.shipped_liberty(), PREFIX + "fa_2")
+    corner = characterise.Corner.from_name("tt_025C_1v50")
+    text = writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, view.name))
+    powers = pins(read_back(text, view.name))["COUT"].get_groups("internal_power")
+    assert sorted((plain(power["related_pin"]), plain(power["when"])) for power in powers) == [
+        ("A", "!B&CIN"), ("A", "B&!CIN"), ("B", "!A&CIN"), ("B", "A&!CIN"), ("CIN", "!A&B"), ("CIN", "A&!B")]
 
 
 def test_non_unate_arcs_of_mux2i_have_a_sense_per_state(header):
@@ -137,10 +161,15 @@ def test_tables_read_back_as_written(written):
             continue
         loads = [column[outputs.index(output)] for column in tables.grid.columns]
         found = [kinds for arc, kinds in tables.arcs if arc.output == output]
-        for kinds, timing, power in zip(found, pin.get_groups("timing"), pin.get_groups("internal_power")):
-            for kind, group_of in [*((kind, timing) for kind in DELAY_KINDS), *((kind, power) for kind in POWER_KINDS)]:
+        powers = iter(pin.get_groups("internal_power"))
+        for kinds, timing in zip(found, pin.get_groups("timing")):
+            groups = [(kind, timing, kinds[kind]) for kind in DELAY_KINDS]
+            for _, energies in kinds["power"]:
+                power = next(powers)
+                groups += [(kind, power, energies[kind]) for kind in POWER_KINDS]
+            for kind, group_of, values in groups:
                 (table,) = group_of.get_groups(kind)
-                np.testing.assert_allclose(table.get_array("values"), kinds[kind], rtol=1e-12)
+                np.testing.assert_allclose(table.get_array("values"), values, rtol=1e-12)
                 np.testing.assert_allclose(table.get_array("index_1")[0], SLEWS, rtol=1e-12)
                 np.testing.assert_allclose(table.get_array("index_2")[0], loads, rtol=1e-12)
 

@@ -1,11 +1,12 @@
 import concurrent.futures
 import dataclasses
+import os
 import sys
 import tomllib
 
 import pandas
 
-from .. import paths, pending, spice, workers
+from .. import paths, pending, workers
 from . import characterise, views, writer
 
 
@@ -92,7 +93,15 @@ def build_one(entry, cell, corner, header):
     slews = list(indices[outputs[0]][0])
     if any(list(indices[output][0]) != slews for output in outputs):
         raise BuildError(f"the outputs of the shipped {cell} have different slew indices")
+    if len({len(indices[output][1]) for output in outputs}) != 1:
+        raise BuildError(f"the outputs of the shipped {cell} have load indices of different lengths")
     columns = list(zip(*(indices[output][1] for output in outputs)))
+    # The decks measure at 50 % and between 20 % and 80 % of the swing, on both edges.
+    thresholds = (header.input_threshold_pct_rise, header.input_threshold_pct_fall, header.output_threshold_pct_rise,
+                  header.output_threshold_pct_fall, header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall,
+                  header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall)
+    if thresholds != (50, 50, 50, 50, 20, 20, 80, 80):
+        raise BuildError(f"the shipped header's thresholds are {thresholds}, not the 50, 20 and 80 % that the decks measure at")
     span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
     if header.slew_derate_from_library != 1.0:
         raise BuildError(f"the shipped header derates slews by {header.slew_derate_from_library}, which the decks don't follow")
@@ -129,11 +138,12 @@ def build(name, corners=None, cells=None):
     if unknown:
         raise BuildError(f"library {name} has no corner or cell {', '.join(sorted(unknown))}")
     header = views.read_header(views.shipped_liberty())
-    jobs = []
+    jobs, touched = [], []
     for corner in chosen_corners:
         for cell in [cell for cell in all_cells if not cells or cell in cells]:
             reason = held_back(entry, cell, corner.name)
             target = output_folder(corner.name) / f"{cell}.lib"
+            touched.append((cell, corner.name))
             if reason:
                 target.unlink(missing_ok=True)
                 print(f"{cell} at {corner.name}: left out, {reason}", file=sys.stderr)
@@ -155,13 +165,17 @@ def build(name, corners=None, cells=None):
                 cell, corner = futures[future]
                 try:
                     tables, text = future.result()
-                except (characterise.CharacteriseError, views.ViewError, spice.RunError, BuildError) as error:
-                    failures.append(f"{cell} at {corner.name}: {error}")
-                    print(f"liberty {name}: {cell} at {corner.name} failed: {error}", file=sys.stderr, flush=True)
+                # Any error of one cell fails the build at the end, after the others are written.
+                except Exception as error:
+                    failures.append(f"{cell} at {corner.name}: {type(error).__name__}: {error}")
+                    print(f"liberty {name}: {cell} at {corner.name} failed: {type(error).__name__}: {error}",
+                          file=sys.stderr, flush=True)
                     continue
                 folder = output_folder(corner.name)
                 folder.mkdir(parents=True, exist_ok=True)
-                (folder / f"{cell}.lib").write_text(text)
+                temporary = folder / f".{cell}.lib.tmp"
+                temporary.write_text(text)
+                os.replace(temporary, folder / f"{cell}.lib")
                 rows.append(report_row(tables))
                 print(f"liberty {name}: wrote {folder / f'{cell}.lib'}, {len(rows)} of {len(jobs)}", file=sys.stderr, flush=True)
     for corner in chosen_corners:
@@ -170,11 +184,14 @@ def build(name, corners=None, cells=None):
         kept = pandas.DataFrame()
         if report.exists():
             kept = pandas.read_csv(report)
-            kept = kept[~kept["cell"].isin([row["cell"] for row in written])]
+            # A cell that failed or was left out loses its old row with its library.
+            kept = kept[~kept["cell"].isin([cell for cell, name in touched if name == corner.name])]
         frame = pandas.concat([kept, pandas.DataFrame(written)], ignore_index=True) if written else kept
         if not frame.empty:
             report.parent.mkdir(parents=True, exist_ok=True)
             frame.sort_values("cell").to_csv(report, index=False)
+        else:
+            report.unlink(missing_ok=True)
     if failures:
         raise BuildError(f"{len(failures)} of {len(jobs)} cell libraries failed:\n" + "\n".join(failures))
     return rows

@@ -37,6 +37,8 @@ SETTLED_SHARE = 0.01
 # whose edges all set its steps, so a pass's events are split over processes of this many copies at most.
 CHUNK_COPIES = 24
 
+RAILS = ("VPWR", "VPB", "VGND", "VNB")
+
 # PROCESS SLOTS
 _slots = None
 _slots_lock = threading.Lock()
@@ -163,15 +165,19 @@ def within_quarter(interpolated, direct):
 
 
 def second_difference(axis, values, index):
-    """Estimated interpolation error at the middle of interval index, from the curvature of three neighbouring points."""
+    """Estimated interpolation error at the middle of interval index, from the curvature of three neighbouring
+    points. Of the two stencils that hold the interval, the flatter one is taken, so a bend beside the interval
+    is not charged to it."""
     if len(axis) < 3:
         return math.inf
-    first = min(index, len(axis) - 3)
-    x0, x1, x2 = axis[first:first + 3]
-    f0, f1, f2 = values[first:first + 3]
-    curvature = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
     width = axis[index + 1] - axis[index]
-    return abs(curvature) * width ** 2 / 8
+    estimates = []
+    for first in {max(index - 1, 0), min(index, len(axis) - 3)}:
+        x0, x1, x2 = axis[first:first + 3]
+        f0, f1, f2 = values[first:first + 3]
+        curvature = 2 * ((f2 - f1) / (x2 - x1) - (f1 - f0) / (x1 - x0)) / (x2 - x0)
+        estimates.append(abs(curvature) * width ** 2 / 8)
+    return min(estimates)
 
 
 # MEASUREMENTS
@@ -220,7 +226,7 @@ class CellDeck:
         return slew / self.span
 
     def quiet(self, end):
-        """A time well before the next edge. Right at it, the last step's interpolation would reach into the ramp."""
+        """Where the settled level is read, a tenth of the settle time before the end of a run."""
         return end - self.settle_ns / 10
 
     def window(self, row):
@@ -284,9 +290,8 @@ class CellDeck:
                         measures.append(f"meas tran {prefix}s{direction} integ i(vsupply_{label}) from={begin:.6g}n to={end:.6g}n")
                         measures.append(f"meas tran {prefix}i{direction} integ i(vdrive_{label}) from={begin:.6g}n to={end:.6g}n")
                         printed += [f"{prefix}s{direction}", f"{prefix}i{direction}"]
-                        for place, at in enumerate((begin * 0.99, self.quiet(end))):
-                            measures.append(f"meas tran {prefix}c{direction}{place} find i(vsupply_{label}) at={at:.6g}n")
-                            printed.append(f"{prefix}c{direction}{place}")
+                        measures.append(f"meas tran {prefix}c{direction}0 find i(vsupply_{label}) at={begin * 0.99:.6g}n")
+                        printed.append(f"{prefix}c{direction}0")
             rows.append({"name": row.name, "slew": f"{row.slew:g}", "ramp": f"{ramp:.6g}", "step": f"{end / 50:.6g}",
                          "stop": f"{end:.6g}", "loads": loads,
                          "runs": [dict(run, low=f"{run['levels'][0]:g}", high=f"{run['levels'][1]:g}") for run in runs]})
@@ -318,6 +323,10 @@ class CellDeck:
                 for copy in range(len(row.columns)):
                     prefix = f"r{number}{self.copy_name(index, copy)}"
                     delay, transition, energy, charge = {}, {}, [], []
+                    # Each run starts from the operating point of one state and the other run ends in it, so the two
+                    # currents before the ramps are the static currents of both states. Late in a run the supply
+                    # still carries a slow tail, up to hundreds of times the static current.
+                    resting = [-value(f"{prefix}c{direction}0") for direction in (0, 1)]
                     for direction in (0, 1):
                         loads = 0.0
                         for output in self.outputs:
@@ -335,8 +344,7 @@ class CellDeck:
                                         f"at {expected:g} V; see {deck_path}")
                             loads += max(value(f"{prefix}q{output}{direction}"), 0.0)
                         delivered = -value(f"{prefix}s{direction}")
-                        currents = [-value(f"{prefix}c{direction}{place}") for place in (0, 1)]
-                        static = sum(currents) / 2 * (end - begin) * 1e-9
+                        static = sum(resting) / 2 * (end - begin) * 1e-9
                         energy.append((delivered - loads - static) * supply * 1e12)
                         charge.append(value(f"{prefix}i{direction}"))
                     points[(index, number, copy)] = Point(delay, transition, tuple(energy), tuple(charge))
@@ -419,6 +427,9 @@ def characterise(view, corner, grid, netlist, study, span=0.6, log=print):
     missing = [pin for pin in (*view.inputs, *view.outputs) if pin not in order]
     if missing:
         raise CharacteriseError(f"{netlist} has no port {', '.join(missing)} of {cell}")
+    unknown = [port for port in order if port not in (*view.inputs, *view.outputs, *RAILS)]
+    if unknown:
+        raise CharacteriseError(f"{netlist} has ports {', '.join(unknown)} of {cell} that are neither pins nor rails")
     events, arcs = plan(view)
     outputs = list(view.outputs)
     states = [dict(zip(view.inputs, values)) for values in itertools.product((0, 1), repeat=len(view.inputs))]
@@ -464,7 +475,7 @@ def characterise(view, corner, grid, netlist, study, span=0.6, log=print):
             found_leakage += parsed["leakage"]
         passes.append({"pass": name, "rows": len(rows), "events": len(chosen), "copies": width, "processes": len(jobs),
                        "core_seconds": round(sum(seconds for _, seconds, simulated in done if simulated), 1),
-                       "simulated": any(simulated for _, _, simulated in done)})
+                       "simulated": all(simulated for _, _, simulated in done)})
         return points, found_leakage
 
     # PROBE AND LEAKAGE
@@ -513,9 +524,17 @@ def characterise(view, corner, grid, netlist, study, span=0.6, log=print):
         found = {}
         for name, kind, edge in KINDS:
             found[name] = [[arc_value(arc, store, chosen, slew, column, kind, edge) for column in columns] for slew in slews]
-        for edge in ("rise", "fall"):
-            found[f"{edge}_power"] = [[arc_energy(arc, store, chosen, slew, column, edge) for column in columns]
-                                      for slew in slews]
+        # Power per side state wherever every state of the arc ran the full grid, so a power tool that adds the
+        # outputs of fa_2 counts each event once. Otherwise the slowest state's, as for the timing.
+        if arc.state is None and len(arc.events) > 1 and all(event in chosen for event in arc.events):
+            groups = [(event, dataclasses.replace(arc, events=(event,))) for event in arc.events]
+        else:
+            groups = [(None, arc)]
+        found["power"] = []
+        for event, part in groups:
+            energies = {f"{edge}_power": [[arc_energy(part, store, chosen, slew, column, edge) for column in columns]
+                                          for slew in slews] for edge in ("rise", "fall")}
+            found["power"].append((event, energies))
         tables.append((arc, found))
     capacitance = {}
     for pin in view.inputs:

@@ -81,10 +81,12 @@ def cell_text(view, tables, area):
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
                 body.append(_table(kind, delay, slews, loads, found[kind], 8).rstrip("\n"))
             body.append("      }")
-            body += ["      internal_power () {", f'        related_pin : "{arc.pin}";', *condition[:1]]
-            for kind in ("rise_power", "fall_power"):
-                body.append(_table(kind, energy, slews, loads, found[kind], 8).rstrip("\n"))
-            body.append("      }")
+            for event, energies in found["power"]:
+                when = condition[:1] if event is None else [f'        when : "{_state(event.side)}";']
+                body += ["      internal_power () {", f'        related_pin : "{arc.pin}";', *when]
+                for kind in ("rise_power", "fall_power"):
+                    body.append(_table(kind, energy, slews, loads, energies[kind], 8).rstrip("\n"))
+                body.append("      }")
         lines += body + ["    }"]
     lines.append("  }")
     return template_text, "\n".join(lines) + "\n"

@@ -3,7 +3,7 @@
 .include '{{ netlist }}'
 .temp {{ temperature }}
 * Power runs need reltol 1e-4.
-.option reltol=1e-4 trtol=1 method=gear chgtol=1e-16
+.option reltol=1e-4 trtol=3 method=gear chgtol=1e-16
 
 * SOURCES
 vhigh high 0 {{ supply }}

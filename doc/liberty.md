@@ -20,9 +20,9 @@ The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A row of a tabl
 
 - The ramp's time between the slew thresholds is the slew, so the full ramp is the slew over 0.6.
 - Each run lasts eight times the slowest delay plus slew of the probe past the ramp, and every output must lie within 1 % of its rail at the end. A row that has not settled stops the build.
-- Power runs use reltol 1e-4, with `trtol=1`, Gear integration and a charge tolerance of 1e-16 C.
+- Power runs use reltol 1e-4, with `trtol=3`, Gear integration and a charge tolerance of 1e-16 C. Against a run at `trtol=1` and 1e-17 C, delays, slews and supply charges of one a221oi_1 chunk moved by 0.18 % at most, and the chunk took 28 s against 44 s, the two run side by side on a loaded machine.
 - Leakage is taken at gmin 1e-15. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
-- The events of a pass are split over ngspice processes of at most 24 copies each. A transient's steps are set by every copy's edges, so its cost per copy grows with the copies beside it.
+- The events of a pass are split over ngspice processes of at most 24 arc copies each, and the probe's first process also holds one copy per input state for leakage. A transient's steps are set by every copy's edges, so its cost per copy grows with the copies beside it.
 
 We first ran both edges in one transient. The second edge then started from whatever charge the first had left on stacked nodes, and nor3_4's rise from A came out 3.4 % faster than the sign-off's run at the same point. With one run an edge at gmin 1e-15 the same delay came out 1.2 % slower than a plain run of the edge at the default gmin, and with the default it agrees within 0.1 %.
 
@@ -32,14 +32,16 @@ We use Gear because the trapezoidal rule rang in the quiet part of each window. 
 
 ## Energy
 
-The energy of an event in the run of one edge is the charge from the copy's supply, less the charge into the loads where the supply charges them, less the static current times the run, times VDD. The loads' share is subtracted as measured in the same run, not as a nominal CV^2. The static current is read before the ramp and a tenth of the settle time before the end of the run.
+The energy of an event in the run of one edge is the charge from the copy's supply, less the charge into the loads where the supply charges them, less the static current times the run, times VDD. The loads' share is subtracted as measured in the same run, not as a nominal CV^2. The static current is the mean of the two states' currents, each read before the ramp of the run that starts in it. Late in a run the supply still carries a slow tail, up to hundreds of times the static current, so a reading there would take real switching energy out.
 
-An input edge of fa_2 that switches SUM and COUT is one event. Its internal energy, with both loads' shares out, is split evenly over the SUM and COUT arcs of that side state, so a power tool that adds both pins counts it once. States where SUM switches alone keep their whole energy on SUM. The internal_power of a unate arc takes the energy of the event that is slowest at that point for that edge.
+An input edge of fa_2 that switches SUM and COUT is one event. Its internal energy, with both loads' shares out, is split evenly over the SUM and COUT arcs of that side state, so a power tool that adds both pins counts it once. States where SUM switches alone keep their whole energy on SUM.
+
+Where every side state of a unate arc ran the full grid, as for fa_2's COUT and mux2i_1's data inputs, the arc's internal_power is written once per side state with `when`, so COUT's half always belongs to the event that SUM's half belongs to. Otherwise, as for a221oi_1, it takes the energy of the event that is slowest at that point for that edge.
 
 ## Grid
 
-The grid starts from the shipped template's indices, seven slews from 0.01 to 1.5 ns and seven loads per output up to the shipped max_capacitance. After each pass we compare every table with direct runs at the centre of every grid cell, the last intervals included. A centre that misses a quarter of 5 % or 2 ps gets a new point in the axis whose curvature, estimated from three neighbouring grid points, predicts the larger interpolation error. At most five refinement passes and sixteen new points an axis are allowed, and a cell that still misses stops the build.
+The grid starts from the shipped template's indices, seven slews from 0.01 to 1.5 ns and seven loads per output up to the shipped max_capacitance. After each pass we compare every delay and slew table with direct runs at the centre of every grid cell, the last intervals included. A centre that misses a quarter of 5 % or 2 ps gets a new point in the axis whose curvature predicts the larger interpolation error. The curvature comes from three neighbouring grid points, and of the two such stencils that hold an interval the flatter one counts. At most five refinement passes and sixteen new points an axis are allowed, and a cell that still misses stops the build.
 
 The shipped grid is far from the quarter. On nor3_4 at tt_025C_1v80 its centres missed by up to 5.8 %, on the fall delay from A at large slews, which is more than the whole allowance.
 
-Centres serve refinement only. The own off-grid check, at 30 % and 70 % of every interval in both axes, is not built yet and stands on `signoff/pending`.
+Centres serve refinement only. The own off-grid check, at 30 % and 70 % of every interval in both axes, is not built yet and stands on `signoff/pending`. So does one weakness of judging centres alone: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen (`review:edge_midpoints`).
