@@ -517,3 +517,27 @@ def test_nor3_arc_agrees_with_an_independent_run(nor3_netlist, tmp_path, shipped
         assert product["fall"][0] != pytest.approx(independent["rise"][0], rel=DELAY_SHARE)
         assert product["fall"][1] != pytest.approx(independent["rise"][1], rel=ENERGY_SHARE)
         assert product["fall"][2] != pytest.approx(independent["rise"][2], rel=SLEW_SHARE)
+
+
+# PROCESS SLOTS
+@pytest.mark.parametrize("priorities", [(5, 1), (1, 5)])
+def test_slots_go_to_the_lowest_priority_first(priorities):
+    import threading
+    import time
+
+    slots = characterise.Slots(1)
+    order = []
+
+    def take(priority):
+        with slots.held(priority):
+            order.append(priority)
+
+    threads = [threading.Thread(target=take, args=(priority,)) for priority in priorities]
+    with slots.held(0):
+        for thread in threads:
+            thread.start()
+            # Each waiter queues before the next one starts.
+            time.sleep(0.05)
+    for thread in threads:
+        thread.join(timeout=5)
+    assert order == sorted(priorities)

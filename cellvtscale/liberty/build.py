@@ -83,7 +83,7 @@ def command_text(entry, corner, cell):
     return f"cellvtscale liberty --library {entry.name} --corner {corner} --cell {cell}"
 
 
-def build_one(entry, cell, corner, header):
+def build_one(entry, cell, corner, header, priority=0):
     view = views.read_cell(views.shipped_liberty(), cell)
     indices = views.shipped_indices(views.shipped_liberty(), cell)
     outputs = list(view.outputs)
@@ -106,7 +106,7 @@ def build_one(entry, cell, corner, header):
     if header.slew_derate_from_library != 1.0:
         raise BuildError(f"the shipped header derates slews by {header.slew_derate_from_library}, which the decks don't follow")
     tables = characterise.characterise(view, corner, characterise.Grid(slews, columns), netlist(cell), "liberty", span=span,
-                                       log=lambda line: print(line, file=sys.stderr, flush=True))
+                                       log=lambda line: print(line, file=sys.stderr, flush=True), priority=priority)
     area = views.lef_area(views.kit_lef(), cell)
     text = writer.library_text(header, view, tables, area, command_text(entry, corner.name, cell),
                                header.operating_conditions.process)
@@ -127,6 +127,18 @@ def report_row(tables):
             "first_pass_core_s": first["core_seconds"] if first["simulated"] else "",
             "core_s_per_row": round(first["core_seconds"] / first["rows"], 2) if first["simulated"] and first["rows"] else "",
             "core_s": round(sum(one["core_seconds"] for one in tables.passes), 1) if simulated else ""}
+
+
+def priorities(jobs):
+    """{(cell, corner): rank}, the cells with most arc copies first and the lower supply first at equal size, since
+    their runs are longest."""
+    def size(job):
+        cell, corner = job
+        view = views.read_cell(views.shipped_liberty(), cell)
+        events, _ = characterise.plan(view)
+        return (-len(events) * len(view.outputs), corner.vdd)
+
+    return {(cell, corner.name): rank for rank, (cell, corner) in enumerate(sorted(jobs, key=size))}
 
 
 def build(name, corners=None, cells=None):
@@ -160,7 +172,9 @@ def build(name, corners=None, cells=None):
     rows, failures = [], []
     if jobs:
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-            futures = {pool.submit(build_one, entry, cell, corner, header): (cell, corner) for cell, corner in jobs}
+            ranks = priorities(jobs)
+            futures = {pool.submit(build_one, entry, cell, corner, header, ranks[cell, corner.name]): (cell, corner)
+                       for cell, corner in jobs}
             for future in concurrent.futures.as_completed(futures):
                 cell, corner = futures[future]
                 try:

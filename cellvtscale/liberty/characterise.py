@@ -1,6 +1,7 @@
 import concurrent.futures
 import contextlib
 import dataclasses
+import heapq
 import itertools
 import threading
 import math
@@ -39,20 +40,50 @@ CHUNK_COPIES = 24
 
 RAILS = ("VPWR", "VPB", "VGND", "VNB")
 
+# Rows in one ngspice process. Each row's transients start from their own operating points, so rows split over
+# processes give the same figures, and a long pass no longer waits on a few full processes at its end.
+ROWS_PER_PROCESS = 12
+
+
 # PROCESS SLOTS
+class Slots:
+    """The pool's ngspice processes, handed out by priority, lowest first, then in the order asked. Cells and their
+    chunks run in threads that share these, and the largest cells go first so that they do not end the build alone."""
+
+    def __init__(self, count):
+        self.free = count
+        self.condition = threading.Condition()
+        self.waiting = []
+        self.tickets = itertools.count()
+
+    @contextlib.contextmanager
+    def held(self, priority):
+        with self.condition:
+            ticket = (priority, next(self.tickets))
+            heapq.heappush(self.waiting, ticket)
+            while self.free == 0 or self.waiting[0] != ticket:
+                self.condition.wait()
+            heapq.heappop(self.waiting)
+            self.free -= 1
+            self.condition.notify_all()
+        try:
+            yield
+        finally:
+            with self.condition:
+                self.free += 1
+                self.condition.notify_all()
+
+
 _slots = None
 _slots_lock = threading.Lock()
 
 
-@contextlib.contextmanager
-def slots():
-    """One of the pool's ngspice processes. Cells and their chunks run in threads that share these."""
+def slots(priority=0):
     global _slots
     with _slots_lock:
         if _slots is None:
-            _slots = threading.BoundedSemaphore(workers.count())
-    with _slots:
-        yield
+            _slots = Slots(workers.count())
+    return _slots.held(priority)
 
 
 # CORNER
@@ -421,7 +452,7 @@ def slowest_events(arcs, probe, events, corners):
     return [event for event in events if event in chosen]
 
 
-def characterise(view, corner, grid, netlist, study, span=0.6, log=print):
+def characterise(view, corner, grid, netlist, study, span=0.6, log=print, priority=0):
     cell = view.name
     order = port_order(netlist, cell)
     missing = [pin for pin in (*view.inputs, *view.outputs) if pin not in order]
@@ -440,13 +471,16 @@ def characterise(view, corner, grid, netlist, study, span=0.6, log=print):
         width = max((len(row.columns) for row in rows), default=1)
         size = max(1, CHUNK_COPIES // width)
         chunks = [chosen[first:first + size] for first in range(0, len(chosen), size)] or [[]]
-        # Leakage copies go with the first chunk only.
-        jobs = [(number, chunk, leakage if number == 0 else ()) for number, chunk in enumerate(chunks)]
+        groups = [list(range(first, min(first + ROWS_PER_PROCESS, len(rows)))) for first in range(0, len(rows), ROWS_PER_PROCESS)]
+        groups = groups or [[]]
+        # Leakage copies go with the first process only.
+        jobs = [(number, chunk, part, group, leakage if number == 0 and part == 0 else ())
+                for number, chunk in enumerate(chunks) for part, group in enumerate(groups)]
 
         def one(job):
-            number, chunk, states = job
-            label = name if len(chunks) == 1 else f"{name}-{number}"
-            arguments = (cell, corner, netlist, order, outputs, chunk, rows, settle, states)
+            number, chunk, part, group, states = job
+            label = name if len(jobs) == 1 else f"{name}-{number}" if len(groups) == 1 else f"{name}-{number}-{part}"
+            arguments = (cell, corner, netlist, order, outputs, chunk, [rows[row] for row in group], settle, states)
             deck = CellDeck(*arguments, title=label, span=span).text(study, f"{corner.name}-{cell}-{label}")
             parsed = {}
 
@@ -457,7 +491,7 @@ def characterise(view, corner, grid, netlist, study, span=0.6, log=print):
                 table = vectors["measures"]
                 return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
 
-            with slots():
+            with slots(priority):
                 began = time.monotonic()
                 spice.run(deck, measure)
                 seconds = time.monotonic() - began
@@ -467,11 +501,10 @@ def characterise(view, corner, grid, netlist, study, span=0.6, log=print):
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             done = list(pool.map(one, jobs))
         points, found_leakage = {}, []
-        offset = 0
-        for (number, chunk, _), (parsed, _, _) in zip(jobs, done):
+        offsets = [sum(len(chunk) for chunk in chunks[:number]) for number in range(len(chunks))]
+        for (number, _, _, group, _), (parsed, _, _) in zip(jobs, done):
             for (index, row, copy), point in parsed["points"].items():
-                points[(offset + index, row, copy)] = point
-            offset += len(chunk)
+                points[(offsets[number] + index, group[row], copy)] = point
             found_leakage += parsed["leakage"]
         passes.append({"pass": name, "rows": len(rows), "events": len(chosen), "copies": width, "processes": len(jobs),
                        "core_seconds": round(sum(seconds for _, seconds, simulated in done if simulated), 1),

@@ -22,7 +22,8 @@ The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A row of a tabl
 - Each run lasts eight times the slowest delay plus slew of the probe past the ramp, and every output must lie within 1 % of its rail at the end. A row that has not settled stops the build.
 - Power runs use reltol 1e-4, with `trtol=3`, Gear integration and a charge tolerance of 1e-16 C. Against a run at `trtol=1` and 1e-17 C, delays, slews and supply charges of one a221oi_1 chunk moved by 0.18 % at most, and the chunk took 28 s against 44 s, the two run side by side on a loaded machine.
 - Leakage is taken at gmin 1e-15. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
-- The events of a pass are split over ngspice processes of at most 24 arc copies each, and the probe's first process also holds one copy per input state for leakage. A transient's steps are set by every copy's edges, so its cost per copy grows with the copies beside it.
+- The events of a pass are split over ngspice processes of at most 24 arc copies and 12 rows each, and the probe's first process also holds one copy per input state for leakage. A transient's steps are set by every copy's edges, so its cost per copy grows with the copies beside it. Rows split over processes give the same figures, since each transient starts from its own operating point; the committed clkbuf_8 samples came out byte for byte the same.
+- Cells run side by side and share the pool's processes, which go to the cells with most arc copies first (fa_2, then a221oi_1), so that the largest cell does not end the build alone.
 
 We first ran both edges in one transient. The second edge then started from whatever charge the first had left on stacked nodes, and nor3_4's rise from A came out 3.4 % faster than the sign-off's run at the same point. With one run an edge at gmin 1e-15 the same delay came out 1.2 % slower than a plain run of the edge at the default gmin, and with the default it agrees within 0.1 %.
 
