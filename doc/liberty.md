@@ -25,11 +25,11 @@ The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A row of a tabl
 - The events of a pass are split over ngspice processes of at most 24 arc copies and 12 rows each, and the probe's first process also holds one copy per input state for leakage. A transient's steps are set by every copy's edges, so its cost per copy grows with the copies beside it. Rows split over processes give the same figures, since each transient starts from its own operating point; the committed clkbuf_8 samples came out byte for byte the same.
 - Cells run side by side and share the pool's processes, which go to the cells with most arc copies first (fa_2, then a221oi_1), so that the largest cell does not end the build alone.
 
-We first ran both edges in one transient. The second edge then started from whatever charge the first had left on stacked nodes, and nor3_4's rise from A came out 3.4 % faster than the sign-off's run at the same point. With one run an edge at gmin 1e-15 the same delay came out 1.2 % slower than a plain run of the edge at the default gmin, and with the default it agrees within 0.1 %.
+We first ran both edges in one transient. The second edge then started from whatever charge the first had left on stacked nodes, and in the sign-off run of that build nor3_4's rise from A at tt_025C_1v50 came out 3.4 % faster than the sign-off's own run at the same point. With one run an edge at gmin 1e-15, nor3_4's rise from A at tt_025C_1v80, 0.122 ns and 8.8 fF came out 1.2 % slower than a plain run of the edge at the default gmin, and with the default it agrees within 0.1 %.
 
-ngspice's default charge tolerance, 1e-14 C, is ten times the charge of an output node at the smallest load, so the step control never watched those nodes. Slews of a221oi_1 at 0.5 fF moved by up to 3 % with the other copies in the run, and refinement chased that scatter. At 1e-16 C the slews come within 0.1 % of a run with an eight times finer step.
+ngspice's default charge tolerance, 1e-14 C, is ten times the charge of an output node at the smallest load, so the step control never watched those nodes. In our first builds the slews of a221oi_1 at 0.5 fF moved by up to 3 % with the other copies in the run, and refinement chased that scatter to 22 slews. At 1e-16 C the slews come within 0.1 % of a run with an eight times finer step.
 
-We use Gear because the trapezoidal rule rang in the quiet part of each window. Its supply current read a few microamps 18 ns after an edge, where the settled cell leaks picoamps, and the internal energy of clkbuf_8 at 0.01 ns swung between -0.06 and 0.14 pJ from one load to the next. With Gear the same row is smooth.
+We use Gear because the trapezoidal rule rang in the quiet part of each window. Its supply current read a few microamps 18 ns after an edge, where the settled cell leaks picoamps, and in our first build the internal energy of clkbuf_8 at 0.01 ns swung between -0.06 and 0.14 pJ from one load to the next. With Gear the same row is smooth.
 
 ## Energy
 
@@ -43,6 +43,8 @@ Where every side state of a unate arc ran the full grid, as for fa_2's COUT and 
 
 The grid starts from the shipped template's indices, seven slews from 0.01 to 1.5 ns and seven loads per output up to the shipped max_capacitance. After each pass we compare every delay and slew table with direct runs at the centre of every grid cell, the last intervals included. A centre that misses a quarter of 5 % or 2 ps gets a new point in the axis whose curvature predicts the larger interpolation error. The curvature comes from three neighbouring grid points, and of the two such stencils that hold an interval the flatter one counts. At most five refinement passes and sixteen new points an axis are allowed, and a cell that still misses stops the build.
 
-The shipped grid is far from the quarter. On nor3_4 at tt_025C_1v80 its centres missed by up to 5.8 %, on the fall delay from A at large slews, which is more than the whole allowance.
+The shipped grid is far from the quarter. In the build of the first Liberty commit, nor3_4's centres at tt_025C_1v80 on the shipped grid missed by up to 8.5 quarters, 10.6 %, on the fall delay from C at 1.075 ns, which is twice the whole allowance.
+
+Each corner's `build/lib/CORNER/report.csv` gives per cell the grid, the events on the full grid, the passes and rows, the worst centre as a share of the quarter, and the core-seconds of its ngspice runs, with those of one row of the first pass. `signoff run signoff/sky130hd_cells.toml` gives the kit median at tt_025C_1v80 and each arcs item. The closing note of each issue gives these figures with the CI run that made them.
 
 Centres serve refinement only. The own off-grid check, at 30 % and 70 % of every interval in both axes, is not built yet and stands on `signoff/pending`. So does one weakness of judging centres alone: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen (`review:edge_midpoints`).
