@@ -43,7 +43,7 @@ Where every side state of a unate arc ran the full grid, as for fa_2's COUT and 
 
 The grid starts from the shipped template's indices, seven slews from 0.01 to 1.5 ns and seven loads per output up to the shipped max_capacitance. After each pass we compare every delay and slew table with direct runs at the centre of every grid cell, the last intervals included. A centre that misses a quarter of 5 % or 2 ps gets a new point in the axis whose curvature predicts the larger interpolation error. The curvature comes from three neighbouring grid points, and of the two such stencils that hold an interval the flatter one counts. At most five refinement passes and sixteen new points an axis are allowed, and a cell that still misses stops the build.
 
-The shipped grid is far from the quarter. In the build of the first Liberty commit, nor3_4's centres at tt_025C_1v80 on the shipped grid missed by up to 8.5 quarters, 10.6 %, on the fall delay from C at 1.075 ns, which is twice the whole allowance.
+The shipped grid is far from the quarter. In a build before the first Liberty commit, with both edges in one transient, nor3_4's centres at tt_025C_1v80 on the shipped grid missed by up to 8.5 quarters, 10.6 %, on the fall delay from C at 1.075 ns, which is twice the whole allowance.
 
 Each corner's `build/lib/CORNER/report.csv` gives per cell the grid, the events on the full grid, the passes and rows, the worst centre as a share of the quarter, and the core-seconds of its ngspice runs, with those of one row of the first pass. `signoff run signoff/sky130hd_cells.toml` gives the kit median at tt_025C_1v80 and each arcs item. The closing note of each issue gives these figures with the CI run that made them.
 
