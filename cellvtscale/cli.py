@@ -3,7 +3,7 @@ import os
 import subprocess
 import sys
 
-from . import fit, fo4, inversion, kits, paths, pending, points, spice, sweep, workers
+from . import fit, fo4, inversion, kits, paths, pending, points, samples, spice, sweep, workers
 from .liberty import build as liberty_build
 from .liberty import characterise, views
 
@@ -109,8 +109,13 @@ def liberty_command(arguments):
 
 
 def predict_command(arguments):
-    model = fit.load_model(arguments.kit, _process(arguments), arguments.flavour[0])
+    kit, process, flavour = arguments.kit, _process(arguments), arguments.flavour[0]
+    model = fit.load_model(kit, process, flavour)
+    held = pending.held_back(kit, flavour, process)
     _figures(model.predict(arguments.vdd, arguments.temp))
+    if held:
+        key, reason = held
+        print(f"cellvtscale: {kit} {flavour} at {process} is unpublished ({key} in signoff/pending, {reason})", file=sys.stderr)
 
 
 def fo4_point_command(arguments):
@@ -145,6 +150,12 @@ def bench_command(arguments):
         print(f"not published, by the pending list: {' '.join(held)}")
     flavour, ratio = result.worst
     print(f"worst_error_ratio = {ratio:.4f}")
+    committed, stale = samples.stale(kit, process)
+    for path in stale:
+        table = fit.table_path(kit, process, path.stem)
+        print(f"samples/{kit}/{process}/{path.name} {'differs from' if table.is_file() else 'has no table at'} {paths.shown(table)}")
+    print(f"samples = {len(committed)}")
+    print(f"stale_samples = {len(stale)}")
     print(f"beta = {result.fits.beta:.4f}")
     print(f"workers = {workers.count()}")
     print(f"cache_misses = {spice.counts['misses']}")
@@ -234,7 +245,8 @@ def parser():
 
 
 ERRORS = (spice.RunError, fit.FitError, fit.TableError, kits.UnknownName, points.SpecificationError,
-          pending.PendingError, liberty_build.BuildError, characterise.CharacteriseError, views.ViewError, ValueError)
+          pending.PendingError, liberty_build.BuildError, characterise.CharacteriseError, views.ViewError, workers.SlotError,
+          ValueError)
 
 
 def main(argv=None):

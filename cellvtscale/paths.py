@@ -14,6 +14,10 @@ def cache_root():
     return ROOT / "build" / "cache"
 
 
+def slots_root():
+    return ROOT / "build" / "slots"
+
+
 def kit_folder(kit, process):
     return build_root() / kit / process
 

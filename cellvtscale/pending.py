@@ -35,6 +35,15 @@ def unpublished(kit, process, path=None):
     return flavours
 
 
+def held_back(kit, flavour, process, path=None):
+    """(key, reason) of the row that holds a flavour back at a process, or None where it is published."""
+    found = rows(path)
+    for key in (f"fit:{kit}:{flavour}:{process}", f"fit:{kit}:{flavour}"):
+        if key in found:
+            return key, found[key]
+    return None
+
+
 ACCURACY_GATES = ("fo4_heldout", "offgrid", "off_grid", "paths", "kit_median", "reference", "arcs")
 
 

@@ -257,6 +257,8 @@ _TEMPERATURE = re.compile(r"Doing analysis at TEMP = (\S+)")
 # measurement sees, so the log line itself is not a simulation error.
 _MEASURE_MISSED = re.compile(r"^\s*error: measure\s+\S+\s+when\(when\)\s*:\s*out of interval\s*$", re.I)
 _MEASURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# The user and system seconds of the ngspice process, beside its log.
+CPU_SECONDS = "cpu_seconds.txt"
 
 
 def read_wrdata(path, columns, deck_path):
@@ -308,16 +310,45 @@ def read_measures(path, deck_path):
     return Table(tuple(found), np.array([list(found.values())]))
 
 
+def run_timed(command, **options):
+    """Run a command to its end. Its exit code and the CPU seconds, user and system, that it and its waited-for
+    children used."""
+    with subprocess.Popen(command, **options) as child:
+        try:
+            _, status, usage = os.wait4(child.pid, 0)
+        except BaseException:
+            child.kill()
+            raise
+        # wait4 reaped the child, so Popen must be told its exit code rather than wait for it.
+        child.returncode = os.waitstatus_to_exitcode(status)
+    return child.returncode, usage.ru_utime + usage.ru_stime
+
+
+def cpu_seconds(deck):
+    """The CPU seconds of the deck's last ngspice run, or None where its vectors came from the run cache."""
+    folder = deck.folder
+    if (folder / "cache.txt").exists():
+        return None
+    file = folder / CPU_SECONDS
+    try:
+        return float(file.read_text())
+    except FileNotFoundError:
+        raise SimulationError(f"the run wrote no {CPU_SECONDS}; see {deck.path}") from None
+    except ValueError:
+        raise SimulationError(f"{file} holds no number of seconds") from None
+
+
 def _simulate(deck):
     folder = deck.folder
     log = folder / "ngspice.log"
     with open(log, "w") as stream:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=run_environment(deck), stdin=subprocess.DEVNULL,
-                              stdout=stream, stderr=subprocess.STDOUT)
+        code, seconds = run_timed(["ngspice", "-b", "deck.sp"], cwd=folder, env=run_environment(deck),
+                                  stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+    (folder / CPU_SECONDS).write_text(f"{seconds:.6f}\n")
     text = log.read_text(errors="replace")
     errors = log_errors(text)
-    if done.returncode or errors:
-        first = errors[0] if errors else f"exit code {done.returncode}"
+    if code or errors:
+        first = errors[0] if errors else f"exit code {code}"
         raise SimulationError(f"ngspice failed: {first[:200]}; see {deck.path}")
     ran = [float(value) for value in _TEMPERATURE.findall(text)]
     if len(ran) != len(deck.temperatures) or any(abs(one - other) > 1e-6 for one, other in zip(ran, deck.temperatures)):
@@ -327,13 +358,28 @@ def _simulate(deck):
             for name, columns in deck.outputs.items()}
 
 
-def run(deck, measure):
-    """Run a deck, or take its vectors from the run cache, and measure them. Only a measured run is stored."""
+def _prepare(deck):
     folder = deck.folder
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     deck.path.write_text(deck.text)
     (folder / ".spiceinit").write_text(spiceinit_text(deck))
+    return folder
+
+
+def cost(deck, priority=0):
+    """The CPU seconds of one ngspice run of the deck, never taken from the run cache, since the run is made for its
+    cost alone."""
+    _prepare(deck)
+    with workers.slot(priority):
+        _simulate(deck)
+    return cpu_seconds(deck)
+
+
+def run(deck, measure, priority=0):
+    """Run a deck, or take its vectors from the run cache, and measure them. Only a measured run is stored.
+    A simulation holds one slot of the shared pool, asked for at the priority given, lowest first."""
+    folder = _prepare(deck)
     key = cache_key(deck)
     vectors = _load(key)
     claimed = False
@@ -346,7 +392,8 @@ def run(deck, measure):
         if hit:
             (folder / "cache.txt").write_text(f"vectors from the run cache, entry {key}\n")
         else:
-            vectors = _simulate(deck)
+            with workers.slot(priority):
+                vectors = _simulate(deck)
         _count("hits" if hit else "misses")
         result = measure(vectors, deck.path)
         if not hit:

@@ -1,8 +1,22 @@
+import contextlib
+import fcntl
+import heapq
+import itertools
 import os
 import re
+import threading
 from pathlib import Path
 
+from . import paths
+
 VARIABLE = "CELLVTSCALE_JOBS"
+# An hour of waiting for a free slot.
+SLOT_POLLS = 36000
+SLOT_POLL_S = 0.1
+
+
+class SlotError(RuntimeError):
+    pass
 
 
 def count(cgroup_file=Path("/proc/self/cgroup"), mounts_file=Path("/proc/self/mounts"), environment=os.environ):
@@ -106,3 +120,104 @@ def _positive(file, text, field):
 
 def _garbled(file, text):
     return ValueError(f"{file} holds {text.strip()!r}, which is not a CPU quota we can read")
+
+
+# SLOT POOL
+# Every ngspice run of every cellvtscale process on the tree holds one lock file under slots_root(), so that together
+# they run no more than count() ngspice processes. The kernel drops the lock of a holder that dies, so a crash
+# leaves no slot taken. The process id in a slot file is for a person to read and is never trusted.
+class _Queue:
+    """The threads of this process that wait for a slot, lowest priority first, then in the order they asked.
+    Only the head of the queue tries the slot files, so priorities hold within the process."""
+
+    def __init__(self):
+        self.condition = threading.Condition()
+        self.waiting = []
+        self.tickets = itertools.count()
+
+    def take(self, priority):
+        with self.condition:
+            ticket = (priority, next(self.tickets))
+            heapq.heappush(self.waiting, ticket)
+            try:
+                return self._poll(ticket)
+            finally:
+                self.waiting.remove(ticket)
+                heapq.heapify(self.waiting)
+                self.condition.notify_all()
+
+    def _poll(self, ticket):
+        size = count()
+        folder = _slot_folder(size)
+        for poll in range(SLOT_POLLS):
+            # A release in this process wakes the head at once, and one in another process is seen at the next poll.
+            if poll:
+                self.condition.wait(SLOT_POLL_S)
+            while self.waiting[0] != ticket:
+                self.condition.wait()
+            if (held := _take(folder, size)) is not None:
+                return held
+        raise SlotError(f"none of the {size} ngspice slots in {folder} came free in {SLOT_POLLS} polls "
+                        f"{SLOT_POLL_S} s apart; a slot file names the process that took it last")
+
+    def release(self, handle):
+        try:
+            os.ftruncate(handle, 0)
+        finally:
+            os.close(handle)
+        with self.condition:
+            self.condition.notify_all()
+
+
+_queue = _Queue()
+
+
+@contextlib.contextmanager
+def slot(priority=0):
+    """Hold one slot of the pool shared by every cellvtscale process on the tree. Yields the slot file."""
+    handle, path = _queue.take(priority)
+    try:
+        yield path
+    finally:
+        _queue.release(handle)
+
+
+def _slot_folder(size):
+    folder = paths.slots_root()
+    if folder.exists() and not folder.is_dir():
+        raise SlotError(f"the slot folder {folder} is a file; remove it")
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+    except OSError as error:
+        raise SlotError(f"the slot folder {folder} can't be created ({error.strerror})") from None
+    for number in range(size):
+        path = _slot_file(folder, number)
+        if path.exists() and not path.is_file():
+            raise SlotError(f"the slot {path} is not a lock file; remove it")
+    return folder
+
+
+def _slot_file(folder, number):
+    return folder / f"{number}.lock"
+
+
+def _take(folder, size):
+    """The open handle and path of a slot file that this call has locked, or None while every slot is held."""
+    for number in range(size):
+        path = _slot_file(folder, number)
+        try:
+            handle = os.open(path, os.O_RDWR | os.O_CREAT, 0o644)
+        except OSError as error:
+            raise SlotError(f"the slot {path} can't be opened for writing ({error.strerror})") from None
+        try:
+            fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            os.ftruncate(handle, 0)
+            os.write(handle, f"{os.getpid()}\n".encode())
+        except BlockingIOError:
+            os.close(handle)
+            continue
+        except OSError as error:
+            os.close(handle)
+            raise SlotError(f"the slot {path} can't be locked and written ({error.strerror})") from None
+        return handle, path
+    return None

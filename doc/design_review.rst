@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, and F11 to F14 from a second reading of the Liberty code. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, and F15 to F17 from the move to one cell copy a transient. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,56 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - The replay checks each step against the middle of its bracket to 1e-5 of the supply and moves the bracket to the supply that the deck ran. The chain delays are rounded the same way, and on ASAP7 R at tt cold and hot differed by 0.24 fs at a step, so the deck prints its own decision at each step, and the replay follows it and checks it against the measured difference wherever that lies beyond the rounding.
      - ``test_replay_refuses_a_step_off_the_middle_of_its_bracket`` just inside and just past 1e-5, ``test_replay_follows_the_decks_decision_inside_the_rounding`` both ways, ``test_replay_refuses_a_decision_against_a_clear_difference``
+   * - R36
+     - ASAP7 tt R (1.003), tt L (1.0003) and ff L (1.036) miss their held-out points with one alpha for all temperatures. A fitted temperature slope of alpha passes every pair but lets the flipped kVT through on every sky130 flavour, and the saturation fit's alpha(T) fails ASAP7 R and sky130 hvt.
+     - moderate
+     - The law stands and the three pairs stay listed. A temperature law of alpha measured from the devices is open work.
+     - ``fit:asap7:*`` rows on ``signoff/pending``; the bench logs of ``signoff run signoff/asap7_devices.toml``
+   * - R37
+     - The Liberty build of a8c16af took 2094 s of a 2110 s CI run on 8 cores and about 190 core-minutes, with 9 of 16 libraries. With 21 copies in one transient each copy and edge of fa_2 cost 0.31 to 0.32 s, against 0.08 to 0.13 s with one copy a transient.
+     - serious
+     - One cell copy a transient, with the side inputs and loads set by ``alter``, and up to 1400 transients a process after one model load.
+     - ``test_one_copy_a_transient_keeps_the_shared_transients_figures`` (a listed miss on slews, ``review:slew_truncation_error``); the per-cell costs of the CI build in ``doc/liberty.md``
+   * - R38
+     - The Liberty build and the device sign-off each sized their pool to all 8 cores, so 26 ngspice processes shared them and every timing counted the wait.
+     - moderate
+     - One slot pool of ``flock`` lock files under ``build/slots/`` for every ngspice run of every cellvtscale process on the tree. The run pool records each process's CPU time, not its wall time.
+     - ``test_second_process_waits_for_the_first_to_release``, ``test_slot_of_a_killed_holder_goes_to_a_waiter`` and ``test_unusable_slot_folder_fails_clearly`` in ``tests/test_workers.py``; the load average printed by CI
+   * - R39
+     - The committed CSV samples kept the column ``dibl`` after the code renamed it, and nothing compared them with the tables that the bench writes.
+     - moderate
+     - The samples were written again by ``make samples``. Each device configuration holds every sample to its fresh table with ``[[rebuilt]]``. signoff 1.6c runs that check beside the benches, before the tables exist, so the fo4 bench compares the samples itself and the spec row ``samples_rebuilt`` judges it.
+     - ``tests/test_samples.py``; the spec row ``samples_rebuilt`` of each device configuration; ``*_devices:rebuilt:run`` on ``signoff/pending``
+   * - R40
+     - At the grids that refinement reaches and the cells' real event counts, two off-grid points a grid cell bring the plan to about 420 core-minutes.
+     - serious
+     - One off-grid point a grid cell, alternating like a checkerboard. Refinement is bounded by five passes and sixteen new points an axis.
+     - not built yet (``liberty:sky130hd:own:offgrid_30_70``); the CI wall time and per-item core-minutes in each closing note
+   * - R41
+     - The off-grid points are fixed only once the last refinement pass has been read, so they can't share the build's processes, and a process of 42 transients pays its model load at the old cost.
+     - moderate
+     - The off-grid runs will be their own wave. Every process holds up to 1400 transients, and the report gives each cell's load share, which passes too small to fill a process raise.
+     - the per-cell load shares in ``doc/liberty.md``; the off-grid check is not built yet
+   * - R42
+     - fa_2 at tt_025C_1v50 was left out, and the five-cell path, its SDF and the OpenSTA power check all need it.
+     - moderate
+     - fa_2 at tt_025C_1v50 is built again (F15). The path and power checks will name their cells, and a named cell left out makes them fail.
+     - the liberty check of ``signoff run signoff/sky130hd_cells.toml``; the path checks are not built yet
+   * - R43
+     - The reviewer read that publication rows are keyed without the process.
+     - none
+     - The rows are ``fit:asap7:R:tt``, and every unlisted pair is judged.
+     - the asap7_devices bench log, which judges R at ff and ss
+   * - R44
+     - fa_2's SUM rise came out 3 to 4 % slower than the table with COUT at 1 fF, because the build loads both outputs with the same index.
+     - moderate
+     - The convention is stated in the library notes, and the timed path will load COUT as the path does.
+     - not built yet (``liberty:sky130hd:own:timed_path``)
+   * - R45
+     - fa_2 at tt_025C_1v50 was refused with the centre of fall_transition from CIN to COUT at 1.08 of the quarter, and the build's 0.6 ns step limit made its slews 2 to 3.5 ps long.
+     - moderate
+     - Each transient gives its largest step from its own predicted edge. The step moved that slew by 2 ps, smoothly, and was not the cause of the miss (F15).
+     - ``test_the_edge_step_limit_against_a_step_ten_times_finer`` (a listed miss on slews, ``review:slew_truncation_error``)
    * - S1
      - fa_2 switches SUM and COUT in one event, so writing the whole event's energy on both arcs counts it twice, and a second method of the whole event agrees with each.
      - serious
@@ -272,3 +322,18 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - Every error of one cell is kept, the others are written, and the build fails at the end naming each error and its type.
      - the Liberty build's log in CI
+   * - F15
+     - A unate arc's transition table took the slew of the event with the largest delay. CIN switches fa_2's COUT in two side states whose delays cross near 0.188 pF at 1.5 V while their slews differ by 14.5 ps, so the table jumped along that line and no grid could bring the centre beside it within the quarter.
+     - serious
+     - Each table takes its own slowest event, the longest transition for a transition table, and an event with the longest transition at a probe point gets the full grid too. fa_2 at tt_025C_1v50 then passed in three passes.
+     - ``test_each_table_takes_its_own_slowest_event``, ``test_slowest_events_keep_the_event_of_the_longest_transition``; the Liberty build in CI
+   * - F16
+     - The input capacitance came from a run whose step limit was a fiftieth of the whole run, so the short current spike of the fastest ramp was integrated coarsely. clkbuf_8's fall capacitance at tt_025C_1v50 read 4.018 fF against 4.064 fF at a 5 ps step.
+     - minor
+     - The step limit from the edge resolves the spike. The value agrees with runs of 1 ns and 16 ns past the ramp at a 5 ps step.
+     - the committed clkbuf_8 samples, written again
+   * - F17
+     - ngspice's netlist loading time is wall-clock. Under a load of 12 busy processes on 8 cores it read 22.6 s for a process of 11.9 s of CPU in all, so a load share from it was meaningless on a busy machine.
+     - minor
+     - The build times one process per corner that only loads the models and a cell, by its CPU time.
+     - the ``model_load_s`` and ``load_share`` columns of each corner's report

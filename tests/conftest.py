@@ -25,6 +25,7 @@ def isolated(tmp_path, monkeypatch):
     for name in ("SIGNOFF_PROCESS", "SIGNOFF_HEADER"):
         monkeypatch.delenv(name, raising=False)
     monkeypatch.setattr(paths, "cache_root", lambda: tmp_path / "cache")
+    monkeypatch.setattr(paths, "slots_root", lambda: tmp_path / "slots")
     monkeypatch.setattr(spice, "_simulate", _refuse_ngspice)
     monkeypatch.setattr(spice, "ngspice_version", _refuse_ngspice)
     return tmp_path

@@ -1,6 +1,6 @@
 import pytest
 
-from cellvtscale import cli, paths
+from cellvtscale import cli, paths, pending
 
 PREDICT = ["predict", "--kit", "sky130", "--process", "tt", "--flavour", "svt", "--vdd", "1.47", "--temp", "105"]
 
@@ -32,6 +32,28 @@ def test_predict_takes_the_process_from_signoff(written, capsys, monkeypatch):
     arguments = PREDICT[:3] + PREDICT[5:]
     assert cli.main(arguments) == 0
     assert len(capsys.readouterr().out.splitlines()) == 3
+
+
+def test_predict_names_the_row_of_an_unpublished_flavour(written, capsys, monkeypatch, tmp_path):
+    listing = tmp_path / "pending"
+    listing.write_text("fit:sky130:svt:tt  1.20 of allowance: tpLH sum at 1.40 V and -20 C is 6.0 % short\n")
+    monkeypatch.setattr(pending, "PENDING", listing)
+    assert cli.main(PREDICT) == 0
+    printed = capsys.readouterr()
+    assert len(printed.out.splitlines()) == 3
+    assert "unpublished" in printed.err
+    assert "fit:sky130:svt:tt" in printed.err
+    assert "1.20 of allowance: tpLH sum at 1.40 V and -20 C is 6.0 % short" in printed.err
+
+
+def test_predict_of_a_published_flavour_prints_no_note(written, capsys, monkeypatch, tmp_path):
+    listing = tmp_path / "pending"
+    listing.write_text("fit:sky130:hvt  1.32 of allowance\nfit:sky130:svt:ss  held back at ss only\n")
+    monkeypatch.setattr(pending, "PENDING", listing)
+    assert cli.main(PREDICT) == 0
+    printed = capsys.readouterr()
+    assert len(printed.out.splitlines()) == 3
+    assert printed.err == ""
 
 
 # FAILURES

@@ -1,3 +1,5 @@
+import dataclasses
+import itertools
 import os
 import re
 import subprocess
@@ -7,8 +9,10 @@ import pandas
 import pytest
 
 from cellvtscale import kits, paths, spice
-from cellvtscale.liberty import characterise, views
-from cellvtscale.liberty.characterise import Arc, CharacteriseError, Corner, Event, Point
+from cellvtscale.liberty import characterise, grid, measure, plan, processes, states, views
+from cellvtscale.liberty.deck import CellDeck, Transient, pair
+from cellvtscale.liberty.measure import Point
+from cellvtscale.liberty.plan import Arc, CharacteriseError, Corner, Event
 
 PREFIX = "sky130_fd_sc_hd__"
 NOR3 = PREFIX + "nor3_4"
@@ -46,7 +50,7 @@ def shipped():
 
 
 def test_plan_of_a221oi(shipped):
-    events, arcs = characterise.plan(views.read_cell(shipped, PREFIX + "a221oi_1"))
+    events, arcs = plan.plan(views.read_cell(shipped, PREFIX + "a221oi_1"))
     assert len(events) == 21 and len(arcs) == 5
     assert [arc.pin for arc in arcs] == ["A1", "A2", "B1", "B2", "C1"]
     assert all(arc.state is None and arc.sense == "negative_unate" for arc in arcs)
@@ -54,7 +58,7 @@ def test_plan_of_a221oi(shipped):
 
 
 def test_plan_of_the_full_adder(shipped):
-    events, arcs = characterise.plan(views.read_cell(shipped, PREFIX + "fa_2"))
+    events, arcs = plan.plan(views.read_cell(shipped, PREFIX + "fa_2"))
     assert len(events) == 12
     total = [arc for arc in arcs if arc.output == "SUM"]
     carry = [arc for arc in arcs if arc.output == "COUT"]
@@ -68,7 +72,7 @@ def test_plan_of_the_full_adder(shipped):
 
 
 def test_plan_of_mux2i(shipped):
-    _, arcs = characterise.plan(views.read_cell(shipped, PREFIX + "mux2i_1"))
+    _, arcs = plan.plan(views.read_cell(shipped, PREFIX + "mux2i_1"))
     select = [arc for arc in arcs if arc.pin == "S"]
     assert len(select) == 2
     assert {arc.state.when(): arc.sense for arc in select} == {"!A0&A1": "negative_unate", "A0&!A1": "positive_unate"}
@@ -81,43 +85,57 @@ def test_plan_of_mux2i(shipped):
     ("negative_unate", 0, "fall"), ("negative_unate", 1, "rise"),
 ])
 def test_edge_of(sense, direction, edge):
-    assert characterise.edge_of(sense, direction) == edge
+    assert plan.edge_of(sense, direction) == edge
 
 
 # SLOWEST EVENT
 SIDE_HIGH = Event("A", (("B", 1),), INVERTING)
 SIDE_LOW = Event("A", (("B", 0),), INVERTING)
 ALONE = Event("C", (), INVERTING)
-PROBE_PLACES = [(0, 0), (0, 1), (1, 0), (1, 1), (2, 0)]
+PROBE_PLACES = [(0.01, (0.001,)), (0.01, (0.1,)), (1.5, (0.001,)), (1.5, (0.1,)), (0.12, (0.01,))]
+CORNER_PLACE, CENTRE_PLACE = PROBE_PLACES[3], PROBE_PLACES[4]
 
 
-def probe_store(delays):
-    """The probe points of three events, delays giving each event's rise and fall delays at all places and at any that differ."""
+def probe_store(delays, transitions=None):
+    """The probe points of three events, delays giving each event's rise and fall delays at all places and at any
+    that differ, and transitions likewise, or equal to the delays where not given."""
     events = [SIDE_HIGH, SIDE_LOW, ALONE]
     probe = {}
     for index, event in enumerate(events):
         for place in PROBE_PLACES:
             rise, fall = delays[event].get(place, delays[event]["all"])
-            probe[(index, *place)] = point(rise, fall)
+            found = (transitions or {}).get(event, {})
+            probe[(index, *place)] = point(rise, fall, transition=found.get(place, found.get("all", (rise, fall))))
     return events, probe
 
 
 @pytest.mark.parametrize("delays, chosen", [
     ({SIDE_HIGH: {"all": (0.3, 0.2)}, SIDE_LOW: {"all": (0.1, 0.15)}}, [SIDE_HIGH]),
     ({SIDE_HIGH: {"all": (0.1, 0.15)}, SIDE_LOW: {"all": (0.3, 0.2)}}, [SIDE_LOW]),
-    ({SIDE_HIGH: {"all": (0.3, 0.2)}, SIDE_LOW: {"all": (0.1, 0.15), (2, 0): (0.1, 0.25)}}, [SIDE_HIGH, SIDE_LOW]),
-    ({SIDE_HIGH: {"all": (0.3, 0.2), (1, 1): (0.3, 0.1)}, SIDE_LOW: {"all": (0.1, 0.15)}}, [SIDE_HIGH, SIDE_LOW]),
+    ({SIDE_HIGH: {"all": (0.3, 0.2)}, SIDE_LOW: {"all": (0.1, 0.15), CENTRE_PLACE: (0.1, 0.25)}}, [SIDE_HIGH, SIDE_LOW]),
+    ({SIDE_HIGH: {"all": (0.3, 0.2), CORNER_PLACE: (0.3, 0.1)}, SIDE_LOW: {"all": (0.1, 0.15)}}, [SIDE_HIGH, SIDE_LOW]),
 ])
 def test_slowest_events_keep_each_event_slowest_somewhere(delays, chosen):
     events, probe = probe_store({**delays, ALONE: {"all": (0.05, 0.05)}})
     arcs = [Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW)), Arc("Y", "C", "negative_unate", (ALONE,))]
-    assert characterise.slowest_events(arcs, probe, events, PROBE_PLACES) == [*chosen, ALONE]
+    assert states.slowest_events(arcs, probe, events, PROBE_PLACES) == [*chosen, ALONE]
+
+
+@pytest.mark.parametrize("slow, long", [(SIDE_HIGH, SIDE_LOW), (SIDE_LOW, SIDE_HIGH)])
+def test_slowest_events_keep_the_event_of_the_longest_transition(slow, long):
+    delays = {slow: {"all": (0.3, 0.2)}, long: {"all": (0.1, 0.15)}, ALONE: {"all": (0.05, 0.05)}}
+    # The faster event's fall is the longer one at one corner only.
+    transitions = {long: {"all": (0.1, 0.15), CORNER_PLACE: (0.1, 0.25)}}
+    events, probe = probe_store(delays, transitions)
+    arcs = [Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW)), Arc("Y", "C", "negative_unate", (ALONE,))]
+    assert states.slowest_events(arcs, probe, events, PROBE_PLACES) == [SIDE_HIGH, SIDE_LOW, ALONE]
 
 
 @pytest.mark.parametrize("order", ["high first", "low first"])
-def test_arc_value_takes_transition_and_energy_from_the_slowest_event(order):
+def test_each_table_takes_its_own_slowest_event(order):
     slew, column = 0.1, (0.01,)
-    # The event slower to rise is the other's faster to fall, and each slower event has the smaller slew and energy.
+    # The event slower to rise is the other's faster to fall, and each slower event has the shorter slew and the
+    # smaller energy.
     slow_rise = point(0.30, 0.10, transition=(0.05, 0.09), energy=(0.020, 0.011))
     slow_fall = point(0.20, 0.25, transition=(0.08, 0.04), energy=(0.007, 0.030))
     events = [SIDE_HIGH, SIDE_LOW] if order == "high first" else [SIDE_LOW, SIDE_HIGH]
@@ -125,25 +143,25 @@ def test_arc_value_takes_transition_and_energy_from_the_slowest_event(order):
     arc = Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW))
 
     def value(kind, edge):
-        return characterise.arc_value(arc, store, events, slew, column, kind, edge)
+        return states.arc_value(arc, store, events, slew, column, kind, edge)
 
-    assert (value("delay", "rise"), value("transition", "rise")) == (0.30, 0.05)
-    assert (value("delay", "fall"), value("transition", "fall")) == (0.25, 0.04)
-    # An inverting output rises in the run of the falling input.
-    assert characterise.arc_energy(arc, store, events, slew, column, "rise") == 0.011
-    assert characterise.arc_energy(arc, store, events, slew, column, "fall") == 0.007
+    assert (value("delay", "rise"), value("transition", "rise")) == (0.30, 0.08)
+    assert (value("delay", "fall"), value("transition", "fall")) == (0.25, 0.09)
+    # Energy follows the event of the largest delay. An inverting output rises in the run of the falling input.
+    assert states.arc_energy(arc, store, events, slew, column, "rise") == 0.011
+    assert states.arc_energy(arc, store, events, slew, column, "fall") == 0.007
 
 
 def test_arc_value_without_a_simulated_event_raises():
     arc = Arc("Y", "C", "negative_unate", (ALONE,))
     with pytest.raises(CharacteriseError, match="no simulated event for the arc C to Y"):
-        characterise.arc_value(arc, {}, [SIDE_HIGH], 0.1, (0.01,), "delay", "rise")
+        states.arc_value(arc, {}, [SIDE_HIGH], 0.1, (0.01,), "delay", "rise")
 
 
 # ENERGY SHARES
 @pytest.fixture(scope="module")
 def adder(shipped):
-    return characterise.plan(views.read_cell(shipped, PREFIX + "fa_2"))
+    return plan.plan(views.read_cell(shipped, PREFIX + "fa_2"))
 
 
 def adder_store(events, slowest, slew, column):
@@ -170,7 +188,7 @@ def test_a_two_output_event_shares_its_energy(adder):
     total = next(arc for arc in arcs if arc.output == "SUM" and arc.events == (event,))
 
     def share(arc, edge):
-        return characterise.arc_energy(arc, store, events, slew, column, edge)
+        return states.arc_energy(arc, store, events, slew, column, edge)
 
     # The input's rise lifts COUT and drops SUM, its fall the reverse.
     assert share(carry, "rise") + share(total, "fall") == pytest.approx(energy[0], rel=1e-12)
@@ -186,8 +204,8 @@ def test_a_sum_only_event_keeps_its_whole_energy(adder):
     store = adder_store(events, event, slew, column)
     energy = store[(events.index(event), slew, column)].energy
     total = next(arc for arc in arcs if arc.output == "SUM" and arc.events == (event,))
-    assert characterise.arc_energy(total, store, events, slew, column, "rise") == energy[0]
-    assert characterise.arc_energy(total, store, events, slew, column, "fall") == energy[1]
+    assert states.arc_energy(total, store, events, slew, column, "rise") == energy[0]
+    assert states.arc_energy(total, store, events, slew, column, "fall") == energy[1]
 
 
 # REFINEMENT BOUND
@@ -197,7 +215,7 @@ def test_a_sum_only_event_keeps_its_whole_energy(adder):
 ])
 @pytest.mark.parametrize("sign", [1, -1])
 def test_within_quarter(direct, error, inside, sign):
-    assert characterise.within_quarter(direct + sign * error, direct) == inside
+    assert grid.within_quarter(direct + sign * error, direct) == inside
 
 
 # INTERPOLATION
@@ -219,7 +237,7 @@ def bilinear(slew, load):
 def test_interpolate_reproduces_a_bilinear_table(slew, load):
     table = [[bilinear(x, y) for y in LOAD_AXIS] for x in SLEW_AXIS]
     assert len({value for row in table for value in row}) == len(SLEW_AXIS) * len(LOAD_AXIS)
-    found = characterise.interpolate(SLEW_AXIS, LOAD_AXIS, table, slew, load)
+    found = grid.interpolate(SLEW_AXIS, LOAD_AXIS, table, slew, load)
     assert found == pytest.approx(bilinear(slew, load), rel=1e-12)
 
 
@@ -232,14 +250,14 @@ def refinement_of(delay, grid_slews=REFINED_SLEWS, grid_columns=REFINED_COLUMNS)
     """The refinement of a one-event, one-output cell whose delays and slews follow delay(slew, load)."""
     event = Event("A", (), INVERTING)
     arc = Arc("Y", "A", "negative_unate", (event,))
-    centre_slews, centre_columns = characterise.Grid(grid_slews, grid_columns).centres()
+    centre_slews, centre_columns = grid.Grid(grid_slews, grid_columns).centres()
     store = {}
     for slews, columns in ((grid_slews, grid_columns), (centre_slews, centre_columns)):
         for slew in slews:
             for column in columns:
                 value = delay(slew, column[0])
                 store[(0, slew, column)] = point(value, 0.8 * value, transition=(1.5 * value, 1.2 * value))
-    return characterise.refinement([arc], [event], store, grid_slews, grid_columns, ["Y"])
+    return grid.refinement([arc], [event], store, grid_slews, grid_columns, ["Y"])
 
 
 def test_refinement_inserts_a_slew_where_the_table_bends_along_slew():
@@ -274,9 +292,9 @@ def test_a_bend_beside_an_interval_is_not_charged_to_it():
     axis = [0.1, 0.3, 0.5, 0.7, 0.9]
     values = [max(0.0, x - 0.5) ** 2 for x in axis]
     # Interval 1 lies wholly where the function is flat, though one of its stencils reaches the bend at 0.5.
-    assert characterise.second_difference(axis, values, 1) == 0.0
-    assert characterise.second_difference(axis, values, 2) > 0.0
-    assert characterise.second_difference(axis, values, 3) > 0.0
+    assert grid.second_difference(axis, values, 1) == 0.0
+    assert grid.second_difference(axis, values, 2) > 0.0
+    assert grid.second_difference(axis, values, 3) > 0.0
 
 
 # READING A DECK
@@ -284,17 +302,16 @@ def test_a_bend_beside_an_interval_is_not_charged_to_it():
 def small_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     order = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    deck = characterise.CellDeck("small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice", order,
-                                 ["Y"], [Event("A", (), INVERTING)], [characterise.Row("0", 0.1, ((0.01,),))], 2.0,
-                                 leakage=({"A": 0},))
-    return deck, deck.text("unit", "small")
+    cell_deck = CellDeck("sky130", "small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice",
+                         order, ["A"], ["Y"], [Event("A", (), INVERTING)], pair(0, 0.1, (0.01,), 2.0, (0.05, 0.06)),
+                         leakage=({"A": 0},))
+    return cell_deck, cell_deck.text("unit", "small")
 
 
-# One value for each measurement of the small deck, by its kind and direction.
+# One value for each measurement of the small deck, by its transient and kind.
 MEASURED = {
-    "dy0": 5.0e-11, "ty0": 3.0e-11, "qy0": -1.7e-14, "vy0": 0.002, "s0": -5.0e-15, "i0": 3.0e-15,
-    "dy1": 8.0e-11, "ty1": 6.0e-11, "qy1": 1.8e-14, "vy1": 1.795, "s1": -2.6e-14, "i1": -2.9e-15,
-    "c00": -1.0e-7, "c10": -4.0e-7,
+    "m0dy": 5.0e-11, "m0ty": 3.0e-11, "m0qy": -1.7e-14, "m0vy": 0.002, "m0s": -5.0e-15, "m0i": 3.0e-15, "m0c": -1.0e-7,
+    "m1dy": 8.0e-11, "m1ty": 6.0e-11, "m1qy": 1.8e-14, "m1vy": 1.795, "m1s": -2.6e-14, "m1i": -2.9e-15, "m1c": -4.0e-7,
 }
 
 
@@ -304,7 +321,7 @@ def vectors(names, changed=None, dropped=()):
         key = name.lower()
         if key in dropped:
             continue
-        values[key] = 2.0e-9 if key == "s0_leak" else MEASURED[key.removeprefix("r0e0k0")]
+        values[key] = 2.0e-9 if key == "leak0" else MEASURED[key]
     values.update(changed or {})
     return {"measures": spice.Table(tuple(values), np.array([list(values.values())]))}
 
@@ -316,60 +333,178 @@ def printed(deck):
 def test_deck_prints_each_measurement_the_reader_takes(small_deck):
     _, deck = small_deck
     names = printed(deck)
-    assert names[0] == "s0_leak"
-    assert {name.removeprefix("r0e0k0").lower() for name in names[1:]} == set(MEASURED)
+    assert names[0] == "leak0"
+    assert {name.lower() for name in names[1:]} == set(MEASURED)
+
+
+def test_deck_runs_one_copy_an_edge(small_deck):
+    _, deck = small_deck
+    assert len(re.findall(r"^xcell ", deck.text, re.MULTILINE)) == 1
+    # Each run sets its load and its source, then gives its largest step from its own edge.
+    runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck.text, re.MULTILINE)
+    stop = f"{0.2 + 0.1 / 0.6 + 2.0:.6g}n"
+    assert runs == [("0.05n", stop, "0.05n"), ("0.06n", stop, "0.06n")]
+    assert re.findall(r"^alter @vsource_A\[pulse\] = \[ (\S+) (\S+) ", deck.text, re.MULTILINE) == [
+        ("0", "0"), ("0", "1.8"), ("1.8", "0")]
+    assert len(re.findall(r"^alter cload_Y = 1\.000000e-14$", deck.text, re.MULTILINE)) == 2
+
+
+def test_an_event_without_a_side_level_raises(tmp_path):
+    event = Event("A", (("B", 1),), INVERTING)
+    with pytest.raises(CharacteriseError, match="sets no level on C"):
+        CellDeck("sky130", "small_gate", Corner.from_name("tt_025C_1v80"), tmp_path / "small_gate.spice",
+                 ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B", "C"], ["Y"], [event], [])
 
 
 def test_read_one_point(small_deck):
     cell_deck, deck = small_deck
-    points, leakage = cell_deck.read(vectors(printed(deck)), deck.path)
-    assert list(points) == [(0, 0, 0)] and leakage == [2.0e-9]
-    found = points[(0, 0, 0)]
+    points, leakage = measure.read(cell_deck, vectors(printed(deck)), deck.path)
+    assert list(points) == [(0, 0.1, (0.01,))] and leakage == [2.0e-9]
+    found = points[(0, 0.1, (0.01,))]
     # An inverting output falls when the input rises and rises when it falls.
     assert found.delay == pytest.approx({("Y", "fall"): 0.05, ("Y", "rise"): 0.08}, rel=1e-12)
     assert found.transition == pytest.approx({("Y", "fall"): 0.03, ("Y", "rise"): 0.06}, rel=1e-12)
     # Each edge's run holds a ramp of slew / 0.6 and the settling time, and the static current is the mean of the
     # currents before the two ramps, one for each state.
     window = (0.1 / 0.6 + 2.0) * 1e-9
-    static = ((1.0e-7 + 4.0e-7) / 2 * window,) * 2
-    falling = (5.0e-15 - static[0]) * 1.8 * 1e12
-    rising = (2.6e-14 - 1.8e-14 - static[1]) * 1.8 * 1e12
+    static = (1.0e-7 + 4.0e-7) / 2 * window
+    falling = (5.0e-15 - static) * 1.8 * 1e12
+    rising = (2.6e-14 - 1.8e-14 - static) * 1.8 * 1e12
     assert found.energy == pytest.approx((falling, rising), rel=1e-9)
     assert found.input_charge == (3.0e-15, -2.9e-15)
 
 
 def test_a_missing_measurement_names_the_deck(small_deck):
     cell_deck, deck = small_deck
-    with pytest.raises(CharacteriseError, match=f"printed no r0e0k0s1; see {re.escape(str(deck.path))}"):
-        cell_deck.read(vectors(printed(deck), dropped=("r0e0k0s1",)), deck.path)
+    with pytest.raises(CharacteriseError, match=f"printed no m1s; see {re.escape(str(deck.path))}"):
+        measure.read(cell_deck, vectors(printed(deck), dropped=("m1s",)), deck.path)
+
+
+def test_a_garbled_measurement_file_raises(tmp_path):
+    path = tmp_path / "measures"
+    path.write_text("m0dy = 5.0e-11\nm0ty = nonsense\n")
+    with pytest.raises(spice.MeasurementError, match="measures:2 is not a measurement"):
+        spice.read_measures(path, tmp_path / "deck.sp")
 
 
 @pytest.mark.parametrize("name, level, settled", [
-    ("r0e0k0vy1", 1.8 - 0.017, True), ("r0e0k0vy1", 1.8 - 0.019, False),
-    ("r0e0k0vy0", 0.017, True), ("r0e0k0vy0", 0.019, False),
+    ("m1vy", 1.8 - 0.017, True), ("m1vy", 1.8 - 0.019, False),
+    ("m0vy", 0.017, True), ("m0vy", 0.019, False),
 ])
 def test_an_output_that_has_not_settled_raises(small_deck, name, level, settled):
     cell_deck, deck = small_deck
     table = vectors(printed(deck), changed={name: level})
     if settled:
-        cell_deck.read(table, deck.path)
+        measure.read(cell_deck, table, deck.path)
         return
     with pytest.raises(CharacteriseError, match=f"not settled at .* V; see {re.escape(str(deck.path))}"):
-        cell_deck.read(table, deck.path)
+        measure.read(cell_deck, table, deck.path)
+
+
+def test_an_edge_without_its_twin_raises(tmp_path):
+    transients = pair(0, 0.1, (0.01,), 2.0, (0.05, 0.05))[:1]
+    cell_deck = CellDeck("sky130", "small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice",
+                         ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"], [Event("A", (), INVERTING)], transients)
+    values = {key: value for key, value in MEASURED.items() if key.startswith("m0")}
+    table = {"measures": spice.Table(tuple(values), np.array([list(values.values())]))}
+    with pytest.raises(CharacteriseError, match="has no falling twin"):
+        measure.read(cell_deck, table, tmp_path / "deck.sp")
+
+
+# PROCESSES
+def four_transients(tmp_path):
+    transients = pair(0, 0.1, (0.01,), 2.0, (0.05, 0.05)) + pair(0, 0.2, (0.02,), 2.0, (0.05, 0.05))
+    setting = {"kit": "sky130", "cell": "small_inverter", "corner": Corner.from_name("tt_025C_1v80"),
+               "netlist": tmp_path / "small_inverter.spice", "order": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
+               "inputs": ["A"], "outputs": ["Y"], "span": 0.6}
+    return setting, transients
+
+
+@pytest.mark.parametrize("limit, sizes", [(4, [4]), (3, [2, 2]), (2, [2, 2]), (1, [2, 2])])
+def test_split_keeps_each_points_edges_together(tmp_path, limit, sizes):
+    _, transients = four_transients(tmp_path)
+    groups = processes.split(transients, limit)
+    assert [len(group) for group in groups] == sizes
+    assert all(group[0].point == group[1].point for group in groups if len(group) == 2)
+
+
+def test_split_refuses_an_unpaired_edge(tmp_path):
+    _, transients = four_transients(tmp_path)
+    with pytest.raises(CharacteriseError, match="do not come in pairs"):
+        processes.split(transients[1:])
+
+
+def test_a_failed_measurement_names_its_transient(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    setting, transients = four_transients(tmp_path)
+    (tmp_path / "small_inverter.spice").write_text(".subckt small_inverter A VGND VNB VPB VPWR Y\n.ends\n")
+
+    def failing(deck):
+        raise spice.SimulationError(f"ngspice failed: Error: measure  m2dY  trig(TARG) : out of interval; see {deck.path}")
+
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-45")
+    monkeypatch.setattr(spice, "_simulate", failing)
+    with pytest.raises(CharacteriseError, match=r"transient 3 of 4 \(rising A at \{\}, slew 0.2 ns, Y 0.02 pF\) failed its "
+                                                r"measurement: .*see .*deck.sp"):
+        processes.run("pass0", setting, [Event("A", (), INVERTING)], transients, "unit")
+    # Nothing of the process is kept.
+    assert not list(paths.cache_root().rglob("*.npz"))
+    assert not list((tmp_path / "build").rglob("measured.csv"))
+
+
+# PREDICTED EDGES
+def test_edge_span_counts_a_negative_delay_as_zero():
+    found = point(-0.02, 0.05, transition=(0.04, 0.03))
+    # The rising input drops the inverting output, the falling input lifts it.
+    assert characterise.edge_span(found, Event("A", (), INVERTING), 0) == pytest.approx(0.05 + 0.03)
+    assert characterise.edge_span(found, Event("A", (), INVERTING), 1) == pytest.approx(0.04)
+
+
+def predictor():
+    """A probe whose four corners all differ, rising input spans 0.1, 0.3, 0.5 and 0.9 ns."""
+    event = Event("A", (), INVERTING)
+    slews, columns = (0.01, 1.5), ((0.001,), (0.101,))
+    probe = {}
+    for (s, slew), (c, column) in itertools.product(enumerate(slews), enumerate(columns)):
+        span = {(0, 0): 0.1, (0, 1): 0.3, (1, 0): 0.5, (1, 1): 0.9}[(s, c)]
+        probe[(0, slew, column)] = point(span, span, transition=(0.0, 0.0))
+    return characterise.Predictor(probe, [event], (slews, columns)), event
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.01, 0.001, 0.1), (1.5, 0.101, 0.9),
+    # 30 % along slew and 70 % along load, and the reverse.
+    (0.457, 0.071, 0.7 * 0.3 * 0.1 + 0.3 * 0.3 * 0.5 + 0.7 * 0.7 * 0.3 + 0.3 * 0.7 * 0.9),
+    (1.053, 0.031, 0.3 * 0.7 * 0.1 + 0.7 * 0.7 * 0.5 + 0.3 * 0.3 * 0.3 + 0.7 * 0.3 * 0.9),
+])
+def test_predictor_is_bilinear_between_the_probe_corners(slew, load, expected):
+    found, event = predictor()
+    assert found.span(event, 0, slew, (load,)) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("span, settle", [(0.99 / 8, 1.0), (1.01 / 8, 1.01)])
+def test_grid_pair_windows_and_steps(span, settle):
+    event = Event("A", (), INVERTING)
+    probe = {(0, slew, column): point(span, span, transition=(0.0, 0.0)) for slew in (0.01, 1.5) for column in ((0.001,), (0.1,))}
+    found = characterise.Predictor(probe, [event], ((0.01, 1.5), ((0.001,), (0.1,))))
+    rising, falling = characterise.grid_pair(0, event, 0.3, (0.01,), found, 0.6)
+    assert (rising.direction, falling.direction) == (0, 1)
+    assert rising.settle == falling.settle == pytest.approx(settle, rel=1e-9)
+    assert rising.max_step == pytest.approx((0.3 / 0.6 + span) / characterise.STEPS_PER_EDGE, rel=1e-9)
 
 
 # NETLIST
 def test_port_order_of_a_missing_netlist(tmp_path):
     with pytest.raises(CharacteriseError, match=f"no netlist for {NOR3} at .*nokit.spice; run `signoff extract"):
-        characterise.port_order(tmp_path / "nokit.spice", NOR3)
+        plan.port_order(tmp_path / "nokit.spice", NOR3)
 
 
 def test_port_order_of_a_netlist_without_the_cell(tmp_path):
     path = tmp_path / "other.spice"
     path.write_text(".subckt other_inverter A VGND VPWR Y\n.ends\n")
-    assert characterise.port_order(path, "other_inverter") == ["A", "VGND", "VPWR", "Y"]
+    assert plan.port_order(path, "other_inverter") == ["A", "VGND", "VPWR", "Y"]
     with pytest.raises(CharacteriseError, match=f"other.spice holds no subcircuit {NOR3}"):
-        characterise.port_order(path, NOR3)
+        plan.port_order(path, NOR3)
 
 
 # ONE REAL SIMULATION
@@ -478,29 +613,32 @@ def test_nor3_arc_agrees_with_an_independent_run(nor3_netlist, tmp_path, shipped
     view = views.read_cell(shipped, NOR3)
     slews, loads = views.shipped_indices(shipped, NOR3)["Y"]
     assert slews[len(slews) // 2] == SLEW_NS and loads[len(loads) // 2] == LOAD_PF
-    _, arcs = characterise.plan(view)
+    _, arcs = plan.plan(view)
     arc = next(arc for arc in arcs if arc.pin == "A")
     (event,) = arc.events
     corner = Corner.from_name("tt_025C_1v80")
-    order = characterise.port_order(nor3_netlist, NOR3)
+    order = plan.port_order(nor3_netlist, NOR3)
     columns = ((LOAD_PF,), (SMALL_PF,))
-    cell_deck = characterise.CellDeck(NOR3, corner, nor3_netlist, order, ["Y"], [event],
-                                      [characterise.Row("0", SLEW_NS, columns)], SETTLE_NS, title="unit test")
+    transients = []
+    for column in columns:
+        stop = 0.2 + SLEW_NS / 0.6 + SETTLE_NS
+        transients += pair(0, SLEW_NS, column, SETTLE_NS, (stop / 50, stop / 50))
+    cell_deck = CellDeck("sky130", NOR3, corner, nor3_netlist, order, view.inputs, ["Y"], [event], transients, title="unit test")
     deck = cell_deck.text("unit", f"{corner.name}-{NOR3}-one-arc")
     assert deck.folder.is_relative_to(tmp_path)
     found = {}
 
-    def measure(vectors, deck_path):
-        found["points"], _ = cell_deck.read(vectors, deck_path)
+    def measured(vectors, deck_path):
+        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
         table = vectors["measures"]
         return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
 
-    spice.run(deck, measure)
+    spice.run(deck, measured)
     for copy, column in enumerate(columns):
-        store = {(0, SLEW_NS, column): found["points"][(0, 0, copy)]}
-        product = {edge: (characterise.arc_value(arc, store, [event], SLEW_NS, column, "delay", edge),
-                          characterise.arc_energy(arc, store, [event], SLEW_NS, column, edge),
-                          characterise.arc_value(arc, store, [event], SLEW_NS, column, "transition", edge))
+        store = {(0, SLEW_NS, column): found["points"][(0, SLEW_NS, column)]}
+        product = {edge: (states.arc_value(arc, store, [event], SLEW_NS, column, "delay", edge),
+                          states.arc_energy(arc, store, [event], SLEW_NS, column, edge),
+                          states.arc_value(arc, store, [event], SLEW_NS, column, "transition", edge))
                    for edge in ("rise", "fall")}
         independent = independent_run(tmp_path / f"independent{copy}", nor3_netlist, order, corner.vdd, column[0])
 
@@ -519,25 +657,129 @@ def test_nor3_arc_agrees_with_an_independent_run(nor3_netlist, tmp_path, shipped
         assert product["fall"][2] != pytest.approx(independent["rise"][2], rel=SLEW_SHARE)
 
 
-# PROCESS SLOTS
-@pytest.mark.parametrize("priorities", [(5, 1), (1, 5)])
-def test_slots_go_to_the_lowest_priority_first(priorities):
-    import threading
-    import time
+# ONE COPY A TRANSIENT AGAINST THE SHARED TRANSIENT
+# Values of the build that held one copy per load in a shared transient, at the same points, windows and step
+# limits, written by tests/cases/shared_transient_values.py at commit a8c16af.
+SHARED = paths.ROOT / "tests" / "cases" / "shared_transient_tt_025C_1v80.csv"
+SAME_SHARE = 0.002
 
-    slots = characterise.Slots(1)
-    order = []
 
-    def take(priority):
-        with slots.held(priority):
-            order.append(priority)
+def shared_figures(cell):
+    frame = pandas.read_csv(SHARED)
+    return frame[frame.cell == cell]
 
-    threads = [threading.Thread(target=take, args=(priority,)) for priority in priorities]
-    with slots.held(0):
-        for thread in threads:
-            thread.start()
-            # Each waiter queues before the next one starts.
-            time.sleep(0.05)
-    for thread in threads:
-        thread.join(timeout=5)
-    assert order == sorted(priorities)
+
+def one_copy_figures(cell, frame, netlist, shipped):
+    """The same figures from one cell copy a transient, keyed as the saved ones."""
+    view = views.read_cell(shipped, cell)
+    events, _ = plan.plan(view)
+    first = frame.iloc[0]
+    side = dict(part.split("=") for part in first.side.split())
+    (event,) = [event for event in events if event.pin == first.pin and {pin: str(level) for pin, level in event.side} == side]
+    corner = Corner.from_name("tt_025C_1v80")
+    transients = []
+    for (loads, stop, step), _ in frame.groupby(["loads_pF", "stop_ns", "step_ns"], sort=False):
+        column = tuple(float(load) for load in loads.split())
+        transients += pair(0, first.slew_ns, column, stop - 0.2 - first.slew_ns / 0.6, (step, step))
+    cell_deck = CellDeck("sky130", cell, corner, netlist, plan.port_order(netlist, cell), view.inputs, list(view.outputs),
+                         [event], transients, title="one copy a transient")
+    found = {}
+
+    def measured(vectors, deck_path):
+        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
+        table = vectors["measures"]
+        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
+
+    spice.run(cell_deck.text("unit", f"{corner.name}-{cell}-one-copy"), measured)
+    figures = {}
+    for (_, _, column), point in found["points"].items():
+        loads = " ".join(f"{load:g}" for load in column)
+        for (output, edge), value in point.delay.items():
+            figures[(loads, f"delay {output} {edge}")] = value
+        for (output, edge), value in point.transition.items():
+            figures[(loads, f"transition {output} {edge}")] = value
+        for direction, value, charge in zip(("rising", "falling"), point.energy, point.input_charge):
+            figures[(loads, f"energy {direction} input")] = value
+            figures[(loads, f"input charge {direction} input")] = charge
+    return figures
+
+
+@pytest.fixture
+def extracted(tmp_path):
+    def extract(cell):
+        folder = tmp_path / "extracted"
+        done = subprocess.run(["signoff", "extract", "signoff/sky130hd_cells.toml", cell, "--to", str(folder),
+                               "--out", str(tmp_path / f"extract-{cell}")],
+                              cwd=paths.ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        path = folder / f"{cell}.spice"
+        assert done.returncode == 0 and path.is_file(), f"signoff extract failed:\n{done.stdout}{done.stderr}"
+        return path
+
+    return extract
+
+
+@pytest.mark.usefixtures("real_ngspice")
+@pytest.mark.xfail(strict=True, reason="listed miss review:slew_truncation_error: at the same step limit, slews of up to "
+                   "0.1 ns move by up to 0.63 % and one energy and one charge by 0.22 %, the truncation error that trtol 3 "
+                   "allows in either deck")
+@pytest.mark.parametrize("cell", [PREFIX + "a221oi_1", PREFIX + "fa_2"])
+def test_one_copy_a_transient_keeps_the_shared_transients_figures(cell, extracted, shipped):
+    frame = shared_figures(cell)
+    assert len(frame) >= 24
+    found = one_copy_figures(cell, frame, extracted(cell), shipped)
+    assert set(found) == {(row.loads_pF, row.figure) for row in frame.itertuples()}
+    for row in frame.itertuples():
+        assert found[(row.loads_pF, row.figure)] == pytest.approx(row.value, rel=SAME_SHARE), (row.loads_pF, row.figure)
+
+
+# THE STEP LIMIT AGAINST A TEN TIMES FINER ONE
+FULL_ADDER = PREFIX + "fa_2"
+STEP_POINTS = [(0.969, (0.188, 0.188)), (0.0230506, (0.00144638, 0.00144258))]
+
+
+def run_points(cell_deck, name):
+    found = {}
+
+    def measured(vectors, deck_path):
+        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
+        table = vectors["measures"]
+        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
+
+    spice.run(cell_deck.text("unit", name), measured)
+    return found["points"]
+
+
+@pytest.mark.usefixtures("real_ngspice")
+@pytest.mark.xfail(strict=True, reason="listed miss review:slew_truncation_error: the fa_2 SUM fall slew of 68 ps moves by "
+                   "0.27 % with a ten times finer step, and slews of up to 0.1 ns by up to 0.85 % with a hundred times finer one")
+def test_the_edge_step_limit_against_a_step_ten_times_finer(extracted, shipped):
+    # CIN to COUT of fa_2 at tt_025C_1v50, where the shared-transient build's refinement failed, and a fast point.
+    netlist = extracted(FULL_ADDER)
+    view = views.read_cell(shipped, FULL_ADDER)
+    events, _ = plan.plan(view)
+    (event,) = [event for event in events if event.pin == "CIN" and dict(event.side) == {"A": 1, "B": 0}]
+    corner = Corner.from_name("tt_025C_1v50")
+    order = plan.port_order(netlist, FULL_ADDER)
+    corners = ((0.01, 1.5), ((0.0005, 0.0005), (0.292979, 0.288401)))
+
+    def deck(transients, title):
+        return CellDeck("sky130", FULL_ADDER, corner, netlist, order, view.inputs, list(view.outputs), [event], transients,
+                        title=title)
+
+    probe = []
+    for slew, column in itertools.product(*corners):
+        stop = 0.2 + slew / 0.6 + characterise.PROBE_SETTLE_NS
+        probe += pair(0, slew, column, characterise.PROBE_SETTLE_NS, (stop / characterise.PROBE_STEPS,) * 2)
+    predictor = characterise.Predictor(run_points(deck(probe, "probe"), "probe"), [event], corners)
+    chosen = [transient for slew, column in STEP_POINTS for transient in characterise.grid_pair(0, event, slew, column, predictor, 0.6)]
+    finer = [dataclasses.replace(transient, max_step=transient.max_step / 10) for transient in chosen]
+    found = run_points(deck(chosen, "edge step"), "edge-step")
+    reference = run_points(deck(finer, "ten times finer"), "finer-step")
+    assert set(found) == set(reference) and len(found) == len(STEP_POINTS)
+    for place, point in found.items():
+        other = reference[place]
+        for kind in ("delay", "transition"):
+            for key, value in getattr(point, kind).items():
+                assert value == pytest.approx(getattr(other, kind)[key], rel=SAME_SHARE), (place, kind, key)
+        assert point.energy == pytest.approx(other.energy, rel=SAME_SHARE)
+        assert point.input_charge == pytest.approx(other.input_charge, rel=SAME_SHARE)

@@ -63,3 +63,17 @@ def test_accuracy_rows_flag_a_gate_and_pass_the_others(listing):
     found = pending.rows(listing)
     found["sky130_devices:spec:fo4_heldout"] = "worst ratio 1.32"
     assert pending.accuracy_rows(found) == ["sky130_devices:spec:fo4_heldout"]
+
+
+# ROW OF A FLAVOUR
+def test_held_back_finds_a_row_of_the_kit(listing):
+    assert pending.held_back("sky130", "hvt", "ss", listing) == ("fit:sky130:hvt", "worst held-out ratio 1.32 at 1.40 V, -20 C")
+
+
+def test_held_back_finds_a_row_of_the_process(listing):
+    assert pending.held_back("sky130", "lvt", "tt", listing) == ("fit:sky130:lvt:tt", "p stage off by 7 % at 125 C")
+
+
+def test_held_back_passes_a_process_not_listed(listing):
+    assert pending.held_back("sky130", "lvt", "ff", listing) is None
+    assert pending.held_back("sky130", "svt", "tt", listing) is None

@@ -1,13 +1,18 @@
 import dataclasses
+import fcntl
+import os
 import subprocess
+import sys
 
 import numpy as np
 import pandas as pd
 import pytest
 
-from cellvtscale import paths, spice
+from cellvtscale import paths, spice, workers
 
 COLUMNS = ("time", "v(a)")
+# The real runner, taken before the isolation fixture replaces it.
+SIMULATE = spice._simulate
 
 
 # READ WRDATA
@@ -293,3 +298,85 @@ def test_osdi_file_of_the_kit_environment_enters_the_cache_key(simulator, includ
                                    environment={"PDK": kit})
         keys.append(spice.cache_key(deck))
     assert keys[0] != keys[1]
+
+
+# SLOTS AND CPU TIME
+def test_simulation_holds_a_slot_and_a_cache_hit_none(simulator, include, monkeypatch):
+    monkeypatch.setattr(workers, "count", lambda: 1)
+    asked, held = [], []
+    original = workers.slot
+
+    def slot(priority=0):
+        asked.append(priority)
+        return original(priority)
+
+    def simulate(deck):
+        probe = os.open(paths.slots_root() / "0.lock", os.O_RDWR)
+        try:
+            fcntl.flock(probe, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            held.append(False)
+        except BlockingIOError:
+            held.append(True)
+        finally:
+            os.close(probe)
+        return simulator(deck)
+
+    monkeypatch.setattr(workers, "slot", slot)
+    monkeypatch.setattr(spice, "_simulate", simulate)
+    spice.run(make_deck(include), measured, priority=5)
+    spice.run(make_deck(include), measured, priority=5)
+    assert asked == [5] and held == [True] and simulator.runs == 1
+    assert spice.cpu_seconds(make_deck(include)) is None
+
+
+# A child that counts to burn CPU and prints the CPU seconds it used by its own clock.
+BURN = "import time\nfor _ in range(5_000_000):\n    pass\nprint(time.process_time())"
+
+
+def test_cpu_time_of_a_busy_child(tmp_path):
+    with open(tmp_path / "out.txt", "w") as stream:
+        code, seconds = spice.run_timed([sys.executable, "-c", BURN], stdout=stream)
+    reported = float((tmp_path / "out.txt").read_text())
+    assert code == 0 and reported > 0.1
+    assert reported <= seconds < reported + 0.25
+
+
+def test_cpu_time_of_a_sleeping_child_is_not_its_wall_time():
+    code, seconds = spice.run_timed([sys.executable, "-c", "import sys, time\ntime.sleep(0.5)\nsys.exit(3)"])
+    assert code == 3
+    assert seconds < 0.2
+
+
+# Stands in for ngspice: the log line of one analysis, the vectors, and some CPU time.
+FAKE_NGSPICE = f"""#!{sys.executable}
+for _ in range(5_000_000):
+    pass
+print("Doing analysis at TEMP = 25.000000")
+with open("out.txt", "w") as stream:
+    stream.write(" time v(a)\\n 0.0 0.0\\n 1e-12 0.9\\n 2e-12 1.8\\n")
+"""
+
+
+def test_simulation_writes_its_cpu_seconds(include, tmp_path, monkeypatch):
+    program = tmp_path / "bin" / "ngspice"
+    program.parent.mkdir()
+    program.write_text(FAKE_NGSPICE)
+    program.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{program.parent}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setattr(spice, "_simulate", SIMULATE)
+    monkeypatch.setattr(spice, "ngspice_version", lambda: "ngspice-unit")
+    deck = make_deck(include)
+    assert spice.run(deck, measured).last_V.tolist() == [1.8]
+    assert (deck.folder / "ngspice.log").is_file()
+    seconds = spice.cpu_seconds(deck)
+    assert float((deck.folder / "cpu_seconds.txt").read_text()) == seconds
+    assert 0.02 < seconds < 5
+    spice.run(deck, measured)
+    assert spice.cpu_seconds(deck) is None
+
+
+def test_run_without_cpu_seconds_fails(include):
+    deck = make_deck(include)
+    deck.folder.mkdir(parents=True)
+    with pytest.raises(spice.SimulationError, match="wrote no cpu_seconds.txt"):
+        spice.cpu_seconds(deck)

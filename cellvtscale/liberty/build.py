@@ -7,7 +7,8 @@ import tomllib
 import pandas
 
 from .. import paths, pending, workers
-from . import characterise, views, writer
+from . import characterise, plan, processes, views, writer
+from .grid import Grid
 
 
 class BuildError(RuntimeError):
@@ -58,8 +59,8 @@ def specification(entry):
 
 def characteriser_corner(name):
     try:
-        return characterise.Corner.from_name(name)
-    except characterise.CharacteriseError as error:
+        return plan.Corner.from_name(name)
+    except plan.CharacteriseError as error:
         raise BuildError(str(error)) from None
 
 
@@ -83,6 +84,30 @@ def command_text(entry, corner, cell):
     return f"cellvtscale liberty --library {entry.name} --corner {corner} --cell {cell}"
 
 
+def slew_span(header):
+    """The share of the swing between the slew thresholds, after checking the thresholds that the decks measure at:
+    50 % for delays, 20 % and 80 % for slews, on both edges."""
+    thresholds = (header.input_threshold_pct_rise, header.input_threshold_pct_fall, header.output_threshold_pct_rise,
+                  header.output_threshold_pct_fall, header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall,
+                  header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall)
+    if thresholds != (50, 50, 50, 50, 20, 20, 80, 80):
+        raise BuildError(f"the shipped header's thresholds are {thresholds}, not the 50, 20 and 80 % that the decks measure at")
+    if header.slew_derate_from_library != 1.0:
+        raise BuildError(f"the shipped header derates slews by {header.slew_derate_from_library}, which the decks don't follow")
+    return (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
+
+
+def model_loads(entry, built, span):
+    """{corner name: CPU seconds of the model load}, timed once a corner on the first cell built there."""
+    loads = {}
+    for tables in sorted(built, key=lambda found: found.cell):
+        if tables.corner.name not in loads:
+            view = views.read_cell(views.shipped_liberty(), tables.cell)
+            setting = characterise.deck_setting(view, tables.corner, netlist(tables.cell), entry.kit, span)
+            loads[tables.corner.name] = processes.model_load_seconds(setting, "liberty")
+    return loads
+
+
 def build_one(entry, cell, corner, header, priority=0):
     view = views.read_cell(views.shipped_liberty(), cell)
     indices = views.shipped_indices(views.shipped_liberty(), cell)
@@ -96,16 +121,8 @@ def build_one(entry, cell, corner, header, priority=0):
     if len({len(indices[output][1]) for output in outputs}) != 1:
         raise BuildError(f"the outputs of the shipped {cell} have load indices of different lengths")
     columns = list(zip(*(indices[output][1] for output in outputs)))
-    # The decks measure at 50 % and between 20 % and 80 % of the swing, on both edges.
-    thresholds = (header.input_threshold_pct_rise, header.input_threshold_pct_fall, header.output_threshold_pct_rise,
-                  header.output_threshold_pct_fall, header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall,
-                  header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall)
-    if thresholds != (50, 50, 50, 50, 20, 20, 80, 80):
-        raise BuildError(f"the shipped header's thresholds are {thresholds}, not the 50, 20 and 80 % that the decks measure at")
-    span = (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
-    if header.slew_derate_from_library != 1.0:
-        raise BuildError(f"the shipped header derates slews by {header.slew_derate_from_library}, which the decks don't follow")
-    tables = characterise.characterise(view, corner, characterise.Grid(slews, columns), netlist(cell), "liberty", span=span,
+    tables = characterise.characterise(view, corner, Grid(slews, columns), netlist(cell), "liberty", kit=entry.kit,
+                                       span=slew_span(header),
                                        log=lambda line: print(line, file=sys.stderr, flush=True), priority=priority)
     area = views.lef_area(views.kit_lef(), cell)
     text = writer.library_text(header, view, tables, area, command_text(entry, corner.name, cell),
@@ -113,20 +130,31 @@ def build_one(entry, cell, corner, header, priority=0):
     return tables, text
 
 
-def report_row(tables):
-    """One line of the corner's report. Times are core-seconds of ngspice runs, empty where the run cache served."""
+def report_row(tables, load_seconds):
+    """One line of the corner's report. Times are core-seconds of ngspice processes, empty where the run cache served,
+    and load_seconds is the corner's model load, timed alone."""
     grid_passes = [one for one in tables.passes if one["pass"].startswith("pass")]
-    first = grid_passes[0]
     simulated = all(one["simulated"] for one in tables.passes)
+    first = grid_passes[0]
+    transients = sum(one["transients"] for one in tables.passes)
+    core = sum(one["core_seconds"] for one in tables.passes) if simulated else None
+    load = load_seconds * sum(one["processes"] for one in tables.passes)
+
+    def rounded(value, digits):
+        return "" if value is None else round(value, digits)
+
     return {"cell": tables.cell, "corner": tables.corner.name, "extrapolated": views.extrapolated(tables.corner.temperature),
             "slews": len(tables.grid.slews), "loads": len(tables.grid.columns),
             "events": len(tables.selected), "passes": len(grid_passes),
-            "rows": sum(one["rows"] for one in grid_passes),
+            "points": sum(one["points"] for one in grid_passes),
             "worst_centre_of_quarter": round(tables.worst_centre[0], 3), "worst_centre": tables.worst_centre[1],
-            "first_pass_rows": first["rows"], "first_pass_processes": first["processes"],
-            "first_pass_core_s": first["core_seconds"] if first["simulated"] else "",
-            "core_s_per_row": round(first["core_seconds"] / first["rows"], 2) if first["simulated"] and first["rows"] else "",
-            "core_s": round(sum(one["core_seconds"] for one in tables.passes), 1) if simulated else ""}
+            "transients": transients, "processes": sum(one["processes"] for one in tables.passes),
+            "first_pass_transients": first["transients"],
+            "first_pass_core_s": rounded(first["core_seconds"] if first["simulated"] else None, 1),
+            "core_s": rounded(core, 1), "model_load_s": round(load_seconds, 2),
+            "load_share": rounded(load / core if simulated and core else None, 3),
+            "core_s_per_transient": rounded(core / transients if simulated else None, 4),
+            "core_s_per_transient_after_load": rounded((core - load) / transients if simulated else None, 4)}
 
 
 def priorities(jobs):
@@ -135,7 +163,7 @@ def priorities(jobs):
     def size(job):
         cell, corner = job
         view = views.read_cell(views.shipped_liberty(), cell)
-        events, _ = characterise.plan(view)
+        events, _ = plan.plan(view)
         return (-len(events) * len(view.outputs), corner.vdd)
 
     return {(cell, corner.name): rank for rank, (cell, corner) in enumerate(sorted(jobs, key=size))}
@@ -169,7 +197,7 @@ def build(name, corners=None, cells=None):
     # Every cell runs in its own thread, and their ngspice processes share the pool's slots. A cell that fails
     # leaves the others to finish and be written, and the build fails at the end naming it.
     print(f"liberty {name}: {len(jobs)} cell libraries on {workers.count()} workers", file=sys.stderr, flush=True)
-    rows, failures = [], []
+    built, failures = [], []
     if jobs:
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             ranks = priorities(jobs)
@@ -190,8 +218,10 @@ def build(name, corners=None, cells=None):
                 temporary = folder / f".{cell}.lib.tmp"
                 temporary.write_text(text)
                 os.replace(temporary, folder / f"{cell}.lib")
-                rows.append(report_row(tables))
-                print(f"liberty {name}: wrote {folder / f'{cell}.lib'}, {len(rows)} of {len(jobs)}", file=sys.stderr, flush=True)
+                built.append(tables)
+                print(f"liberty {name}: wrote {folder / f'{cell}.lib'}, {len(built)} of {len(jobs)}", file=sys.stderr, flush=True)
+    loads = model_loads(entry, built, slew_span(header))
+    rows = [report_row(tables, loads[tables.corner.name]) for tables in built]
     for corner in chosen_corners:
         written = [row for row in rows if row["corner"] == corner.name]
         report = output_folder(corner.name) / "report.csv"

@@ -6,61 +6,56 @@
 .option reltol=1e-4 trtol=3 method=gear chgtol=1e-16
 
 * SOURCES
-vhigh high 0 {{ supply }}
-vinput input 0 pulse(0 {{ supply }} {{ start }}n 1n 1n 1 2)
-
-* LEAKAGE COPIES
-{% for copy in leakage %}
-vleak{{ loop.index0 }} leak{{ loop.index0 }} 0 {{ supply }}
-x{{ copy.name }} {{ copy.ports | join(' ') }} {{ cell }}
+vsupply supply 0 {{ supply }}
+{% for pin in inputs %}
+vsource_{{ pin }} source_{{ pin }} 0 pulse(0 0 {{ start }}n 1n 1n 1 2)
+vdrive_{{ pin }} source_{{ pin }} pin_{{ pin }} 0
 {% endfor %}
 
-* ARC COPIES
-{% for copy in copies %}
-vsupply_{{ copy.name }} supply_{{ copy.name }} 0 {{ supply }}
-vdrive_{{ copy.name }} input drive_{{ copy.name }} 0
-x{{ copy.name }} {{ copy.ports | join(' ') }} {{ cell }}
-{% for output in copy.outputs %}
-vload_{{ copy.name }}_{{ output }} out_{{ copy.name }}_{{ output }} load_{{ copy.name }}_{{ output }} 0
-cload_{{ copy.name }}_{{ output }} load_{{ copy.name }}_{{ output }} 0 1f
-{% endfor %}
+* CELL AND LOADS
+xcell {{ ports | join(' ') }} {{ cell }}
+{% for output in outputs %}
+vload_{{ output }} out_{{ output }} load_{{ output }} 0
+cload_{{ output }} load_{{ output }} 0 1f
 {% endfor %}
 
 .control
 set num_threads=1
 {% if leakage %}
+
 * LEAKAGE PER STATE
 * Leakage is taken at gmin 1e-15. The transients keep ngspice's default of 1e-12, the gmin of the sign-off's own
 * runs, because the operating point of stacked nodes before each edge moves with it.
 option gmin=1e-15
+{% for state in leakage %}
+{% for pin, level in state %}
+alter @vsource_{{ pin }}[pulse] = [ {{ level }} {{ level }} {{ start }}n 1n 1n 1 2 ]
+{% endfor %}
 op
-{% for copy in leakage %}
-let {{ copy.name }}_leak = -i(vleak{{ loop.index0 }})
-print {{ copy.name }}_leak >> measures
+let leak{{ loop.index0 }} = -i(vsupply)
+print leak{{ loop.index0 }} >> measures
 {% endfor %}
 option gmin=1e-12
 {% endif %}
-{% if rows %}
-save v(input){% for copy in copies %} i(vsupply_{{ copy.name }}) i(vdrive_{{ copy.name }}){% for output in copy.outputs %} v(out_{{ copy.name }}_{{ output }}) i(vload_{{ copy.name }}_{{ output }}){% endfor %}{% endfor %}
+{% if runs %}
+save{% for pin in inputs %} v(pin_{{ pin }}) i(vdrive_{{ pin }}){% endfor %} i(vsupply){% for output in outputs %} v(out_{{ output }}) i(vload_{{ output }}){% endfor %}
 
 {% endif %}
-{% for row in rows %}
+{% for run in runs %}
 
-* ROW {{ row.name }}: slew {{ row.slew }} ns
-{% for copy, loads in row.loads %}
-{% for output, load in loads %}
-alter cload_{{ copy }}_{{ output }} = {{ load }}
+* {{ run.description }}
+{% for output, load in run.loads %}
+alter cload_{{ output }} = {{ load }}
 {% endfor %}
+{% for pin, values in run.sources %}
+alter @vsource_{{ pin }}[pulse] = [ {{ values }} ]
 {% endfor %}
-{% for run in row.runs %}
-alter @vinput[pulse] = [ {{ run.low }} {{ run.high }} {{ start }}n {{ row.ramp }}n {{ row.ramp }}n 1 2 ]
-tran {{ row.step }}n {{ row.stop }}n
+tran {{ run.max_step }}n {{ run.stop }}n 0 {{ run.max_step }}n
 {% for measure in run.measures %}
 {{ measure }}
 {% endfor %}
 {% for name in run.printed %}
 print {{ name }} >> measures
-{% endfor %}
 {% endfor %}
 {% endfor %}
 quit

@@ -50,14 +50,14 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v50") {
   }
   cell ("sky130_fd_sc_hd__clkbuf_8") {
     area : 13.7632;
-    cell_leakage_power : 0.00131052;
+    cell_leakage_power : 0.00131063;
     leakage_power () {
       when : "!A";
-      value : 0.00187915;
+      value : 0.00187931;
     }
     leakage_power () {
       when : "A";
-      value : 0.000741886;
+      value : 0.000741947;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -79,9 +79,9 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v50") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00403584;
-      rise_capacitance : 0.00405327;
-      fall_capacitance : 0.00401841;
+      capacitance : 0.00406496;
+      rise_capacitance : 0.00407036;
+      fall_capacitance : 0.00405955;
       max_transition : 1.5;
     }
     pin ("X") {
@@ -98,61 +98,61 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v50") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.113876, 0.116949, 0.126361, 0.152786, 0.192612, 0.230171, 0.360027, 0.487712, 1.38287", \
-            "0.119585, 0.122661, 0.132069, 0.158494, 0.198275, 0.235901, 0.365714, 0.493467, 1.3886", \
-            "0.132919, 0.135987, 0.145398, 0.171796, 0.211563, 0.249193, 0.379093, 0.506802, 1.402", \
-            "0.164121, 0.167178, 0.176547, 0.202815, 0.242476, 0.28011, 0.410128, 0.537891, 1.43314", \
-            "0.200391, 0.203442, 0.212772, 0.23897, 0.278497, 0.316201, 0.445572, 0.574124, 1.46958", \
-            "0.234812, 0.237939, 0.247436, 0.27381, 0.313445, 0.351047, 0.480961, 0.609015, 1.50454", \
-            "0.301341, 0.304825, 0.315269, 0.34312, 0.383377, 0.421154, 0.550355, 0.678885, 1.57451", \
-            "0.356693, 0.360582, 0.371945, 0.40128, 0.442496, 0.48034, 0.609894, 0.738076, 1.63362", \
-            "0.460786, 0.465431, 0.479019, 0.511995, 0.555093, 0.593656, 0.72307, 0.85153, 1.74649", \
-            "0.545216, 0.550591, 0.566222, 0.603057, 0.648756, 0.687801, 0.817769, 0.945581, 1.84041");
+            "0.113881, 0.116958, 0.126408, 0.152904, 0.192607, 0.230337, 0.360042, 0.488796, 1.38632", \
+            "0.119586, 0.122658, 0.132109, 0.158612, 0.198321, 0.235984, 0.365796, 0.494695, 1.39125", \
+            "0.132858, 0.135926, 0.145376, 0.1719, 0.211567, 0.249331, 0.378498, 0.507727, 1.40539", \
+            "0.164024, 0.167082, 0.176476, 0.202901, 0.242518, 0.280261, 0.40989, 0.539131, 1.4369", \
+            "0.200316, 0.203348, 0.2127, 0.239041, 0.2786, 0.316371, 0.446237, 0.575148, 1.47316", \
+            "0.234738, 0.237862, 0.247364, 0.273862, 0.313472, 0.351216, 0.481056, 0.609846, 1.50636", \
+            "0.301239, 0.304737, 0.315184, 0.34319, 0.383554, 0.421348, 0.550761, 0.679419, 1.57861", \
+            "0.356579, 0.360448, 0.371861, 0.401327, 0.442484, 0.480548, 0.609945, 0.73855, 1.63569", \
+            "0.460585, 0.465323, 0.478871, 0.512025, 0.555285, 0.59396, 0.723458, 0.852379, 1.75056", \
+            "0.545027, 0.55049, 0.566006, 0.603093, 0.648747, 0.688094, 0.81777, 0.945898, 1.84334");
         }
         rise_transition ("delay_10x9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.0284923, 0.0309127, 0.0390767, 0.066819, 0.116471, 0.166735, 0.346905, 0.526318, 1.78949", \
-            "0.0285072, 0.0309091, 0.0390655, 0.0668566, 0.116373, 0.16675, 0.347043, 0.5263, 1.78949", \
-            "0.0285094, 0.0309446, 0.0391144, 0.0668579, 0.116376, 0.166643, 0.346829, 0.52614, 1.78933", \
-            "0.0285225, 0.0309571, 0.0391546, 0.0669143, 0.116411, 0.166645, 0.346755, 0.526292, 1.78949", \
-            "0.0287503, 0.0311612, 0.0393172, 0.0670544, 0.116287, 0.166808, 0.345994, 0.526113, 1.78927", \
-            "0.0305274, 0.0328275, 0.0406176, 0.0677162, 0.116762, 0.166932, 0.346817, 0.526237, 1.78948", \
-            "0.0363227, 0.0385238, 0.0459099, 0.0717544, 0.11882, 0.168219, 0.346286, 0.526759, 1.78945", \
-            "0.0419672, 0.0440173, 0.0512363, 0.0760192, 0.122346, 0.170366, 0.347156, 0.527227, 1.78814", \
-            "0.0541726, 0.056303, 0.0631891, 0.0862267, 0.128987, 0.175535, 0.349259, 0.528038, 1.78949", \
-            "0.0653102, 0.0675562, 0.0746475, 0.0966978, 0.137752, 0.181417, 0.352823, 0.529884, 1.78871");
+            "0.0285049, 0.030958, 0.0392323, 0.067159, 0.116441, 0.166743, 0.346892, 0.52842, 1.79227", \
+            "0.0285107, 0.0309612, 0.039219, 0.0671505, 0.116376, 0.166994, 0.347268, 0.528308, 1.79316", \
+            "0.0285021, 0.0309343, 0.0392086, 0.0670785, 0.116376, 0.166784, 0.346735, 0.527977, 1.79295", \
+            "0.0285258, 0.0309763, 0.0392419, 0.0671824, 0.116308, 0.166746, 0.347087, 0.528696, 1.79358", \
+            "0.028759, 0.0311986, 0.0395024, 0.0672487, 0.116466, 0.166987, 0.347013, 0.527923, 1.7922", \
+            "0.0305739, 0.0328566, 0.0407824, 0.0680072, 0.116792, 0.167145, 0.346472, 0.52804, 1.79296", \
+            "0.0364075, 0.0386005, 0.0461278, 0.0722224, 0.119112, 0.168527, 0.346489, 0.527727, 1.79339", \
+            "0.0420703, 0.0441623, 0.0514683, 0.0765292, 0.122347, 0.170751, 0.347755, 0.527955, 1.79154", \
+            "0.0543212, 0.0564513, 0.0635057, 0.0867858, 0.12983, 0.176213, 0.349833, 0.528874, 1.79283", \
+            "0.0654982, 0.0677515, 0.0750477, 0.0973067, 0.137656, 0.182171, 0.352822, 0.530647, 1.79133");
         }
         cell_fall ("delay_10x9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.158543, 0.161433, 0.170109, 0.192522, 0.222213, 0.247409, 0.327569, 0.404207, 0.935716", \
-            "0.165158, 0.168051, 0.176731, 0.199146, 0.228845, 0.254051, 0.334216, 0.410853, 0.942356", \
-            "0.180702, 0.183588, 0.192265, 0.214671, 0.244381, 0.269588, 0.349756, 0.426403, 0.957906", \
-            "0.217522, 0.220408, 0.229071, 0.251414, 0.281062, 0.306313, 0.386462, 0.463179, 0.994705", \
-            "0.260615, 0.26349, 0.27213, 0.294411, 0.323878, 0.349294, 0.429407, 0.506236, 1.03781", \
-            "0.303923, 0.306792, 0.315407, 0.337646, 0.367311, 0.392534, 0.472924, 0.549552, 1.08118", \
-            "0.403633, 0.406525, 0.415181, 0.437479, 0.466995, 0.492469, 0.57272, 0.649628, 1.18137", \
-            "0.496228, 0.499452, 0.508911, 0.532593, 0.562933, 0.588571, 0.669092, 0.745868, 1.27758", \
-            "0.682095, 0.686017, 0.697348, 0.724961, 0.758413, 0.785766, 0.868231, 0.945405, 1.47647", \
-            "0.844995, 0.849501, 0.862553, 0.893746, 0.930553, 0.959482, 1.04458, 1.1219, 1.65281");
+            "0.158574, 0.161458, 0.170106, 0.192578, 0.222225, 0.247641, 0.327576, 0.40439, 0.936379", \
+            "0.165186, 0.168071, 0.176722, 0.199221, 0.228852, 0.25429, 0.334198, 0.410998, 0.943441", \
+            "0.180719, 0.183608, 0.192262, 0.21473, 0.244385, 0.269801, 0.349757, 0.426552, 0.958524", \
+            "0.217526, 0.220428, 0.22905, 0.251473, 0.281058, 0.30649, 0.386496, 0.463274, 0.996253", \
+            "0.26062, 0.263492, 0.272133, 0.294479, 0.324041, 0.349492, 0.429477, 0.506361, 1.03914", \
+            "0.303925, 0.306792, 0.315412, 0.337693, 0.367308, 0.392779, 0.47293, 0.549702, 1.083", \
+            "0.403599, 0.406498, 0.415156, 0.437505, 0.467194, 0.492708, 0.572852, 0.649759, 1.18368", \
+            "0.496238, 0.49947, 0.508897, 0.532571, 0.562877, 0.588687, 0.669079, 0.745979, 1.27944", \
+            "0.682125, 0.686047, 0.697412, 0.724928, 0.75863, 0.785988, 0.868597, 0.945656, 1.47743", \
+            "0.845077, 0.849556, 0.862557, 0.893653, 0.930495, 0.959684, 1.04459, 1.12225, 1.65383");
         }
         fall_transition ("delay_10x9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.0309818, 0.0326352, 0.0379882, 0.054481, 0.0818994, 0.107873, 0.203661, 0.300837, 1.00105", \
-            "0.0309705, 0.0326296, 0.0379913, 0.0544893, 0.0818222, 0.107856, 0.203711, 0.300782, 1.00112", \
-            "0.0309747, 0.0326338, 0.0379853, 0.0544784, 0.0818816, 0.107865, 0.20353, 0.300819, 1.00108", \
-            "0.0309721, 0.0326264, 0.0380043, 0.0545249, 0.081917, 0.107904, 0.203768, 0.300827, 1.00107", \
-            "0.0309971, 0.032653, 0.0380385, 0.0545808, 0.0814498, 0.107942, 0.202889, 0.300811, 1.0011", \
-            "0.0310436, 0.0327053, 0.0381102, 0.0546822, 0.0820334, 0.108003, 0.203439, 0.300844, 1.00106", \
-            "0.0322912, 0.0338576, 0.03907, 0.0553612, 0.0819281, 0.108302, 0.203, 0.30091, 1.00091", \
-            "0.0379463, 0.0394989, 0.0443778, 0.0596144, 0.0852809, 0.110269, 0.204443, 0.301117, 1.00113", \
-            "0.0503599, 0.0519763, 0.0571212, 0.0720352, 0.0958752, 0.120011, 0.209374, 0.304366, 1.00108", \
-            "0.0616403, 0.0633378, 0.0687945, 0.0840948, 0.107752, 0.130063, 0.217507, 0.309266, 1.00168");
+            "0.0309851, 0.0326837, 0.0381006, 0.0547406, 0.0818944, 0.1085, 0.203485, 0.301733, 1.00477", \
+            "0.0310031, 0.0326892, 0.0381051, 0.054787, 0.0818574, 0.108474, 0.203758, 0.30221, 1.00631", \
+            "0.030992, 0.0326946, 0.0381095, 0.0547265, 0.0818832, 0.10843, 0.203598, 0.30221, 1.00593", \
+            "0.030983, 0.0326864, 0.0381168, 0.0548387, 0.0819558, 0.108461, 0.203428, 0.302147, 1.00604", \
+            "0.0310177, 0.0327042, 0.038159, 0.0548508, 0.0819091, 0.108543, 0.203506, 0.30223, 1.00642", \
+            "0.0310593, 0.0327467, 0.0382179, 0.0549832, 0.0820642, 0.108595, 0.203482, 0.301948, 1.00629", \
+            "0.0323053, 0.0339004, 0.0391545, 0.0556475, 0.0824288, 0.108943, 0.203816, 0.302165, 1.00616", \
+            "0.037995, 0.0395469, 0.0445975, 0.0598513, 0.0852848, 0.110842, 0.204365, 0.302425, 1.0061", \
+            "0.0504035, 0.0519825, 0.0571928, 0.0725048, 0.096617, 0.120945, 0.2102, 0.305707, 1.00509", \
+            "0.0616145, 0.0634443, 0.0689384, 0.0844204, 0.107778, 0.131168, 0.217335, 0.310101, 1.00621");
         }
       }
       internal_power () {
@@ -161,31 +161,31 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v50") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.027145, 0.0272958, 0.0277207, 0.0286623, 0.0294784, 0.0299298, 0.030438, 0.0306596, 0.0309038", \
-            "0.0270565, 0.0272074, 0.0276327, 0.0285726, 0.0293932, 0.029858, 0.0303708, 0.0305939, 0.0308258", \
-            "0.0269056, 0.0270562, 0.0274791, 0.0283926, 0.0291948, 0.0296646, 0.030213, 0.0304487, 0.0306863", \
-            "0.0266296, 0.0267697, 0.0271509, 0.0279353, 0.0286398, 0.0291117, 0.0297591, 0.0300581, 0.0303923", \
-            "0.026322, 0.0264431, 0.0267765, 0.0274778, 0.028165, 0.0285969, 0.0293502, 0.0296739, 0.0301418", \
-            "0.0261044, 0.026216, 0.026524, 0.027178, 0.0278005, 0.0282515, 0.0289937, 0.029388, 0.0299588", \
-            "0.0258253, 0.0259191, 0.0261841, 0.0267567, 0.0273514, 0.0277442, 0.0285279, 0.0289256, 0.0296723", \
-            "0.025662, 0.0257453, 0.0259841, 0.026518, 0.027031, 0.0274362, 0.0281652, 0.0286176, 0.0294623", \
-            "0.0254785, 0.0255452, 0.0257418, 0.0261985, 0.0266931, 0.0270288, 0.027751, 0.0281713, 0.0291577", \
-            "0.0254094, 0.0254652, 0.0256342, 0.0260399, 0.0264838, 0.0267939, 0.027459, 0.0278929, 0.0289567");
+            "0.0270822, 0.0272455, 0.0276838, 0.0286194, 0.0294546, 0.0298808, 0.0304308, 0.0306237, 0.0308709", \
+            "0.0270107, 0.0271671, 0.0276065, 0.0285436, 0.0293887, 0.0298133, 0.0303696, 0.0305541, 0.0307824", \
+            "0.0268575, 0.0270108, 0.0274479, 0.0283663, 0.0291921, 0.0296266, 0.0302142, 0.0304096, 0.0306384", \
+            "0.0265771, 0.0267259, 0.027113, 0.0279074, 0.0286359, 0.0290753, 0.0297588, 0.0300178, 0.0303624", \
+            "0.0262645, 0.0263898, 0.0267317, 0.027443, 0.0281251, 0.0285496, 0.0293037, 0.0296281, 0.0301104", \
+            "0.0260519, 0.0261712, 0.0264875, 0.0271465, 0.0277947, 0.0282191, 0.0289915, 0.0293548, 0.0299319", \
+            "0.0257845, 0.0258845, 0.0261501, 0.0267309, 0.0273227, 0.0277088, 0.0284853, 0.028889, 0.0296288", \
+            "0.025614, 0.0257061, 0.0259598, 0.0264955, 0.0270278, 0.0274022, 0.0281589, 0.0285752, 0.0294203", \
+            "0.0254257, 0.025493, 0.0257123, 0.0262019, 0.0266763, 0.0270083, 0.0277151, 0.0281315, 0.0291293", \
+            "0.0253701, 0.0254216, 0.0256092, 0.0260466, 0.0264825, 0.0267765, 0.0274554, 0.0278614, 0.0289297");
         }
         fall_power ("energy_10x9") {
           index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.0339578, 0.0341321, 0.0346673, 0.035964, 0.037086, 0.0376016, 0.0382571, 0.0384957, 0.0388011", \
-            "0.0338954, 0.03407, 0.0346044, 0.0359039, 0.0370376, 0.0375596, 0.0382134, 0.0384495, 0.0387456", \
-            "0.03375, 0.0339245, 0.034457, 0.0357411, 0.0368753, 0.0373998, 0.0380613, 0.0383012, 0.038591", \
-            "0.0335369, 0.0337097, 0.0342284, 0.035441, 0.0365247, 0.0370587, 0.0377649, 0.0380336, 0.0383567", \
-            "0.0333843, 0.0335469, 0.0340277, 0.0351282, 0.0361422, 0.036692, 0.0374952, 0.0377855, 0.0381881", \
-            "0.0332189, 0.0333672, 0.0338052, 0.0348186, 0.0358119, 0.0363554, 0.0372113, 0.0375663, 0.0380598", \
-            "0.0328848, 0.0330129, 0.0333932, 0.0343005, 0.0352286, 0.0357971, 0.0367746, 0.0371939, 0.0378675", \
-            "0.0326967, 0.0328118, 0.0331545, 0.0339864, 0.0348753, 0.0354252, 0.03644, 0.03692, 0.0377294", \
-            "0.0324822, 0.0325743, 0.0328581, 0.0335746, 0.0343636, 0.0348951, 0.0359398, 0.0364716, 0.0375013", \
-            "0.0323952, 0.0324724, 0.0327159, 0.0333528, 0.0341088, 0.0345808, 0.0356253, 0.0361761, 0.0373489");
+            "0.0339591, 0.0341482, 0.034702, 0.0360285, 0.0371386, 0.0376549, 0.0383007, 0.0385074, 0.0387768", \
+            "0.0338644, 0.0340498, 0.0346002, 0.0359326, 0.0370673, 0.0375895, 0.0382371, 0.0384427, 0.038722", \
+            "0.0337075, 0.0338772, 0.0344298, 0.0357588, 0.0368849, 0.0374116, 0.038064, 0.038289, 0.0385696", \
+            "0.0334822, 0.0336707, 0.0341927, 0.0354458, 0.0365294, 0.037054, 0.0377648, 0.0380053, 0.0383331", \
+            "0.0333307, 0.0335035, 0.0340042, 0.0351358, 0.0361549, 0.0366977, 0.0374707, 0.037757, 0.03816", \
+            "0.0331589, 0.0333169, 0.0337724, 0.0348274, 0.0358166, 0.0363546, 0.0372193, 0.0375352, 0.0380386", \
+            "0.0328127, 0.0329533, 0.0333529, 0.0343001, 0.0352436, 0.0358008, 0.0367594, 0.0371719, 0.0378475", \
+            "0.0326388, 0.0327629, 0.0331227, 0.0339861, 0.0348746, 0.0354359, 0.0364356, 0.0369074, 0.0377251", \
+            "0.0324475, 0.0325467, 0.0328314, 0.0335769, 0.0343854, 0.0349151, 0.0359458, 0.0364733, 0.0374999", \
+            "0.0323582, 0.0324367, 0.0326798, 0.0333532, 0.0341081, 0.0346122, 0.0356297, 0.0361699, 0.037348");
         }
       }
     }

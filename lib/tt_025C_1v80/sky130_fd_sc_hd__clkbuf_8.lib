@@ -36,16 +36,16 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v80") {
         tree_type : "balanced_tree";
     }
     default_operating_conditions : "tt_025C_1v80";
-  lu_table_template ("delay_12x10") {
+  lu_table_template ("delay_11x10") {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
-  power_lut_template ("energy_12x10") {
+  power_lut_template ("energy_11x10") {
     variable_1 : input_transition_time;
     variable_2 : total_output_net_capacitance;
-    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+    index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
     index_2 ("1, 2, 3, 4, 5, 6, 7, 8, 9, 10");
   }
   cell ("sky130_fd_sc_hd__clkbuf_8") {
@@ -57,7 +57,7 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v80") {
     }
     leakage_power () {
       when : "A";
-      value : 0.00588273;
+      value : 0.00588274;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
@@ -79,9 +79,9 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v80") {
       direction : "input";
       related_power_pin : "VPWR";
       related_ground_pin : "VGND";
-      capacitance : 0.00422081;
-      rise_capacitance : 0.00423491;
-      fall_capacitance : 0.0042067;
+      capacitance : 0.00424368;
+      rise_capacitance : 0.00424725;
+      fall_capacitance : 0.00424011;
       max_transition : 1.5;
     }
     pin ("X") {
@@ -94,110 +94,104 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v80") {
         related_pin : "A";
         timing_sense : "positive_unate";
         timing_type : "combinational";
-        cell_rise ("delay_12x10") {
-          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+        cell_rise ("delay_11x10") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0137116, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.0824912, 0.0847032, 0.0914391, 0.101397, 0.11005, 0.137368, 0.162699, 0.249144, 0.334826, 0.932188", \
-            "0.0871355, 0.0893469, 0.0960822, 0.106026, 0.11469, 0.141995, 0.167341, 0.253787, 0.339486, 0.936865", \
-            "0.0981112, 0.100324, 0.107058, 0.116966, 0.125633, 0.152904, 0.178245, 0.26472, 0.350433, 0.947826", \
-            "0.124101, 0.126298, 0.132987, 0.142817, 0.151451, 0.178653, 0.203954, 0.2905, 0.376251, 0.973775", \
-            "0.150544, 0.152918, 0.160002, 0.17013, 0.178933, 0.206113, 0.2315, 0.317977, 0.403793, 1.00141", \
-            "0.170967, 0.173585, 0.18126, 0.191916, 0.201063, 0.228886, 0.254265, 0.34073, 0.42646, 1.02411", \
-            "0.20554, 0.208612, 0.217603, 0.229666, 0.239588, 0.268415, 0.294248, 0.380841, 0.466574, 1.06407", \
-            "0.230154, 0.233651, 0.243722, 0.257119, 0.267942, 0.298262, 0.324309, 0.411072, 0.496661, 1.09402", \
-            "0.251347, 0.255153, 0.266327, 0.281163, 0.292956, 0.324801, 0.351585, 0.438347, 0.523933, 1.12118", \
-            "0.267404, 0.271517, 0.283593, 0.299658, 0.312393, 0.346042, 0.373486, 0.460525, 0.545986, 1.14311", \
-            "0.279833, 0.284199, 0.297048, 0.314222, 0.327811, 0.363297, 0.391482, 0.478936, 0.564268, 1.1613", \
-            "0.2895, 0.294099, 0.307611, 0.325655, 0.340169, 0.377516, 0.406453, 0.494589, 0.579685, 1.17649");
+            "0.0824937, 0.0847101, 0.0914733, 0.101387, 0.110155, 0.137375, 0.16281, 0.249414, 0.335354, 0.934881", \
+            "0.0871195, 0.0893376, 0.0961044, 0.106029, 0.114785, 0.141998, 0.167446, 0.254034, 0.339881, 0.938297", \
+            "0.0980651, 0.10029, 0.10704, 0.116972, 0.12572, 0.152905, 0.178344, 0.264983, 0.350879, 0.949742", \
+            "0.12403, 0.126234, 0.132942, 0.14281, 0.151521, 0.178644, 0.204081, 0.290749, 0.377122, 0.976639", \
+            "0.150483, 0.152856, 0.159955, 0.170115, 0.178949, 0.206181, 0.231589, 0.318223, 0.404382, 1.00441", \
+            "0.170901, 0.173537, 0.181197, 0.19191, 0.201099, 0.228843, 0.254379, 0.340933, 0.426891, 1.02703", \
+            "0.205449, 0.208527, 0.217544, 0.229647, 0.239617, 0.268533, 0.294381, 0.381037, 0.466829, 1.0666", \
+            "0.230069, 0.23352, 0.243649, 0.257062, 0.267969, 0.298217, 0.324485, 0.411121, 0.496973, 1.09713", \
+            "0.251207, 0.255033, 0.266187, 0.28102, 0.292987, 0.324929, 0.351773, 0.43856, 0.524225, 1.12386", \
+            "0.267249, 0.271395, 0.283426, 0.299569, 0.312324, 0.346156, 0.373728, 0.460747, 0.546379, 1.14366", \
+            "0.289368, 0.293941, 0.307514, 0.325632, 0.34006, 0.377504, 0.406697, 0.494668, 0.580046, 1.17756");
         }
-        rise_transition ("delay_12x10") {
-          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+        rise_transition ("delay_11x10") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0137116, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.0210785, 0.0227152, 0.028192, 0.0376132, 0.0466172, 0.0793206, 0.112897, 0.233543, 0.355393, 1.2074", \
-            "0.021074, 0.0227162, 0.0281951, 0.0376633, 0.0466198, 0.0794879, 0.112884, 0.233654, 0.355402, 1.20763", \
-            "0.0210889, 0.0226981, 0.0282127, 0.0376513, 0.0466106, 0.0793895, 0.112825, 0.233323, 0.355308, 1.20745", \
-            "0.0212685, 0.0229213, 0.0283605, 0.0378569, 0.0467669, 0.0794918, 0.113013, 0.233484, 0.355128, 1.20734", \
-            "0.0243238, 0.0258539, 0.0309053, 0.0395286, 0.0482947, 0.0800793, 0.113372, 0.233537, 0.355178, 1.20733", \
-            "0.0276851, 0.0291636, 0.0340738, 0.0426354, 0.0508076, 0.0818951, 0.114319, 0.233746, 0.35531, 1.20742", \
-            "0.0343574, 0.0359278, 0.0408821, 0.0487928, 0.0566109, 0.0856725, 0.117241, 0.234742, 0.356071, 1.20757", \
-            "0.0399603, 0.0417032, 0.0470106, 0.0551663, 0.0624368, 0.090418, 0.120254, 0.235893, 0.356846, 1.20746", \
-            "0.0455659, 0.0474816, 0.0532861, 0.0614816, 0.0688576, 0.0950217, 0.124007, 0.237419, 0.357008, 1.2082", \
-            "0.0505276, 0.0526401, 0.0588063, 0.0674922, 0.0749764, 0.100229, 0.128047, 0.239337, 0.35831, 1.20743", \
-            "0.0550508, 0.057309, 0.0638996, 0.0730174, 0.0806458, 0.105353, 0.132094, 0.240802, 0.35867, 1.20762", \
-            "0.0592794, 0.0615561, 0.0686045, 0.0785892, 0.0860238, 0.111347, 0.136558, 0.242852, 0.35995, 1.20868");
+            "0.0211041, 0.0227469, 0.0282631, 0.0376727, 0.0468172, 0.0794405, 0.113148, 0.233834, 0.356156, 1.21043", \
+            "0.0211029, 0.0227596, 0.0282954, 0.0376142, 0.0468204, 0.0794236, 0.113114, 0.233802, 0.35615, 1.21071", \
+            "0.0210893, 0.0227467, 0.0283208, 0.0376152, 0.0468369, 0.079517, 0.113121, 0.233861, 0.356125, 1.21024", \
+            "0.0212926, 0.0229362, 0.0285074, 0.0378569, 0.0469473, 0.0794581, 0.113129, 0.23383, 0.356565, 1.21", \
+            "0.0243497, 0.025899, 0.0309999, 0.0397083, 0.0485004, 0.0801967, 0.113504, 0.234002, 0.355832, 1.20991", \
+            "0.0277638, 0.0291625, 0.0342157, 0.0426212, 0.0510869, 0.081883, 0.114572, 0.234121, 0.35583, 1.20982", \
+            "0.0344523, 0.0360657, 0.0410816, 0.0490828, 0.0569965, 0.0860584, 0.117527, 0.234971, 0.356143, 1.21002", \
+            "0.0400818, 0.0418655, 0.0472992, 0.0551631, 0.0628615, 0.090432, 0.120588, 0.236185, 0.35664, 1.20951", \
+            "0.0456437, 0.0475527, 0.0535562, 0.0617391, 0.0693927, 0.0956401, 0.124505, 0.23794, 0.35742, 1.20968", \
+            "0.0506894, 0.0527438, 0.0591579, 0.0678931, 0.0753179, 0.100914, 0.128553, 0.239474, 0.358683, 1.20973", \
+            "0.0593634, 0.0617727, 0.0688709, 0.0785008, 0.0866826, 0.111613, 0.13738, 0.243236, 0.36037, 1.20891");
         }
-        cell_fall ("delay_12x10") {
-          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+        cell_fall ("delay_11x10") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0137116, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.104845, 0.107074, 0.113763, 0.123166, 0.131093, 0.154106, 0.173777, 0.236354, 0.296436, 0.71309", \
-            "0.110463, 0.112689, 0.119379, 0.128795, 0.136711, 0.159728, 0.179405, 0.241986, 0.302071, 0.718723", \
-            "0.12388, 0.126102, 0.132782, 0.14218, 0.150089, 0.173074, 0.192773, 0.255351, 0.315459, 0.732121", \
-            "0.155761, 0.157986, 0.164649, 0.173993, 0.181885, 0.204835, 0.224523, 0.287153, 0.347276, 0.763992", \
-            "0.192911, 0.195127, 0.201755, 0.211064, 0.218938, 0.241775, 0.261567, 0.324192, 0.384414, 0.801211", \
-            "0.228192, 0.230536, 0.237459, 0.246999, 0.254965, 0.278031, 0.297764, 0.360509, 0.420682, 0.837521", \
-            "0.29663, 0.299363, 0.307364, 0.318288, 0.327149, 0.351673, 0.372207, 0.435546, 0.495751, 0.912444", \
-            "0.354065, 0.357077, 0.36603, 0.378159, 0.387927, 0.414249, 0.435524, 0.500052, 0.560485, 0.976889", \
-            "0.41191, 0.415247, 0.425035, 0.438419, 0.449126, 0.47745, 0.49979, 0.565375, 0.626098, 1.04259", \
-            "0.463788, 0.467333, 0.477907, 0.492321, 0.503867, 0.534184, 0.5576, 0.624501, 0.685449, 1.102", \
-            "0.511356, 0.515081, 0.526293, 0.541631, 0.553928, 0.586104, 0.610634, 0.678951, 0.740189, 1.1568", \
-            "0.555598, 0.559538, 0.571261, 0.58742, 0.600424, 0.634333, 0.659953, 0.729927, 0.791372, 1.20787");
+            "0.10486, 0.107085, 0.11376, 0.123167, 0.131134, 0.154124, 0.173891, 0.236368, 0.296517, 0.713927", \
+            "0.11049, 0.112718, 0.11939, 0.128807, 0.136764, 0.159761, 0.179531, 0.242003, 0.302143, 0.719063", \
+            "0.123882, 0.126115, 0.132771, 0.142183, 0.150113, 0.173094, 0.192873, 0.255383, 0.315529, 0.732674", \
+            "0.155781, 0.158006, 0.164635, 0.173998, 0.181927, 0.204856, 0.224628, 0.287154, 0.347355, 0.765042", \
+            "0.192927, 0.19513, 0.201756, 0.211079, 0.218987, 0.241909, 0.261699, 0.324313, 0.384443, 0.802593", \
+            "0.228229, 0.230555, 0.237482, 0.246993, 0.254987, 0.278021, 0.29788, 0.360508, 0.420744, 0.837724", \
+            "0.296643, 0.299372, 0.307412, 0.31829, 0.327188, 0.351771, 0.372337, 0.435652, 0.495868, 0.913482", \
+            "0.354076, 0.357093, 0.366006, 0.378144, 0.387906, 0.414271, 0.435654, 0.500081, 0.560586, 0.97766", \
+            "0.411962, 0.41525, 0.425099, 0.438457, 0.44912, 0.477459, 0.499883, 0.565564, 0.626248, 1.04251", \
+            "0.463795, 0.467365, 0.47791, 0.492309, 0.503843, 0.53421, 0.557712, 0.624683, 0.685618, 1.10188", \
+            "0.555629, 0.55955, 0.57129, 0.587424, 0.600476, 0.634328, 0.659957, 0.729965, 0.791555, 1.20808");
         }
-        fall_transition ("delay_12x10") {
-          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+        fall_transition ("delay_11x10") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0137116, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.0222668, 0.0236264, 0.0278782, 0.034631, 0.0406015, 0.0617125, 0.081983, 0.156303, 0.233015, 0.780473", \
-            "0.0222675, 0.0236313, 0.0278799, 0.0346066, 0.0405997, 0.0617119, 0.0819778, 0.156304, 0.232998, 0.780495", \
-            "0.0222683, 0.0236281, 0.0278842, 0.0346071, 0.0406177, 0.0617276, 0.0819826, 0.156308, 0.232999, 0.780486", \
-            "0.0222793, 0.0236419, 0.0279037, 0.034689, 0.0406593, 0.0618028, 0.0820413, 0.15632, 0.233011, 0.780481", \
-            "0.0225122, 0.023879, 0.0281513, 0.0347446, 0.0409099, 0.0615602, 0.0821575, 0.156366, 0.233071, 0.78039", \
-            "0.0248957, 0.0261897, 0.0301684, 0.0365633, 0.0422244, 0.0627345, 0.0826662, 0.156492, 0.2331, 0.780479", \
-            "0.0312712, 0.0327069, 0.0370062, 0.0431556, 0.0487166, 0.0675691, 0.0868467, 0.158434, 0.233983, 0.780353", \
-            "0.0368286, 0.0384061, 0.0430497, 0.0496884, 0.055102, 0.0735805, 0.0916763, 0.161573, 0.235855, 0.780408", \
-            "0.0425357, 0.0442239, 0.0493056, 0.0562351, 0.0619641, 0.0796924, 0.0973914, 0.164958, 0.238314, 0.78089", \
-            "0.047713, 0.0495238, 0.0548949, 0.0622799, 0.0683087, 0.0860947, 0.103155, 0.168578, 0.240669, 0.781482", \
-            "0.0524299, 0.0543414, 0.0600197, 0.0678467, 0.0741563, 0.092182, 0.10888, 0.172377, 0.243104, 0.782038", \
-            "0.0569038, 0.0587964, 0.0647975, 0.0732662, 0.0796373, 0.0985106, 0.1145, 0.176497, 0.245686, 0.782622");
+            "0.0223023, 0.023702, 0.0279922, 0.0346318, 0.0407867, 0.0616893, 0.0823741, 0.156825, 0.233792, 0.783318", \
+            "0.0222992, 0.0237009, 0.0279749, 0.0346009, 0.0407962, 0.0616908, 0.08243, 0.156871, 0.23372, 0.783799", \
+            "0.0222893, 0.0237021, 0.0279977, 0.0346072, 0.0408111, 0.061726, 0.0823911, 0.156641, 0.233833, 0.783805", \
+            "0.0223074, 0.0237025, 0.0280165, 0.0346903, 0.0409038, 0.0617672, 0.0824245, 0.156817, 0.233803, 0.783296", \
+            "0.022533, 0.0239125, 0.0282353, 0.0349034, 0.0411348, 0.0619144, 0.0825523, 0.156716, 0.233797, 0.783477", \
+            "0.0249143, 0.0262253, 0.0302899, 0.0365638, 0.0424681, 0.0627029, 0.0831027, 0.156982, 0.233646, 0.782769", \
+            "0.0313127, 0.0327573, 0.0371677, 0.0434044, 0.0489738, 0.0680267, 0.0873311, 0.159101, 0.234575, 0.783525", \
+            "0.0368798, 0.0385024, 0.0431572, 0.0496984, 0.0555201, 0.0736542, 0.0922883, 0.162016, 0.236432, 0.783674", \
+            "0.0425474, 0.0443018, 0.0494763, 0.0565017, 0.0622509, 0.0803087, 0.0980253, 0.165678, 0.239094, 0.78353", \
+            "0.0477392, 0.0495518, 0.0550979, 0.0626264, 0.0686288, 0.0869303, 0.103924, 0.169425, 0.241723, 0.78435", \
+            "0.0568965, 0.0588633, 0.0649862, 0.0732764, 0.0800269, 0.0988206, 0.115554, 0.17728, 0.246581, 0.784778");
         }
       }
       internal_power () {
         related_pin : "A";
-        rise_power ("energy_12x10") {
-          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+        rise_power ("energy_11x10") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0137116, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.0397828, 0.0399311, 0.0404207, 0.0411401, 0.0417831, 0.0432067, 0.0440445, 0.0451312, 0.0455704, 0.0461277", \
-            "0.0395621, 0.0397103, 0.0402005, 0.0409143, 0.0415586, 0.0429772, 0.0438233, 0.0449211, 0.0453661, 0.0459189", \
-            "0.0392001, 0.039347, 0.0398304, 0.0405162, 0.0411302, 0.0424713, 0.0432992, 0.0444522, 0.0449298, 0.0455391", \
-            "0.0386757, 0.0387917, 0.0391711, 0.0396953, 0.0402024, 0.0413408, 0.0421392, 0.0434235, 0.0440395, 0.0449199", \
-            "0.0384455, 0.0385239, 0.0387989, 0.0392413, 0.0396264, 0.0406547, 0.0413694, 0.042748, 0.0433999, 0.0445149", \
-            "0.0384129, 0.0384663, 0.0386729, 0.039012, 0.0393506, 0.0402593, 0.0409372, 0.042283, 0.0430012, 0.0442917", \
-            "0.0386266, 0.038639, 0.038734, 0.0389624, 0.039195, 0.0399224, 0.0404812, 0.041786, 0.0425161, 0.0440342", \
-            "0.0390464, 0.0390261, 0.0390376, 0.0391792, 0.0393295, 0.0399282, 0.0404173, 0.0416035, 0.0423496, 0.0440126", \
-            "0.03966, 0.0396048, 0.0395338, 0.0395775, 0.0396755, 0.0401226, 0.0405413, 0.0416598, 0.0423478, 0.044117", \
-            "0.040347, 0.0402573, 0.040109, 0.0400746, 0.0401167, 0.0404526, 0.0408194, 0.0418427, 0.0425215, 0.0443384", \
-            "0.0411052, 0.0409804, 0.0407568, 0.0406462, 0.0406485, 0.0408835, 0.0411826, 0.0421177, 0.0427715, 0.0446174", \
-            "0.0418954, 0.0417356, 0.0414364, 0.0412683, 0.0412176, 0.0414061, 0.0416204, 0.0425058, 0.043105, 0.0449378");
+            "0.0397149, 0.0398701, 0.0403746, 0.0411136, 0.0417351, 0.043178, 0.0439786, 0.0451118, 0.0455091, 0.0460828", \
+            "0.0395097, 0.0396591, 0.040164, 0.0409081, 0.0415255, 0.0429657, 0.0437667, 0.0449068, 0.0453065, 0.0458758", \
+            "0.0391442, 0.039291, 0.0397931, 0.0405217, 0.0410941, 0.0424638, 0.043258, 0.0444418, 0.0448754, 0.0454834", \
+            "0.0386191, 0.0387404, 0.0391231, 0.0396919, 0.0401614, 0.0413225, 0.0420884, 0.0434113, 0.0439768, 0.044866", \
+            "0.0383886, 0.0384733, 0.0387577, 0.0392115, 0.0396014, 0.0406202, 0.0413398, 0.0427071, 0.0433529, 0.0444718", \
+            "0.0383734, 0.0384277, 0.0386404, 0.0390084, 0.0393343, 0.0402483, 0.040905, 0.0422721, 0.0429598, 0.0442414", \
+            "0.0385975, 0.038609, 0.0387185, 0.0389751, 0.0392135, 0.0399024, 0.0404658, 0.0417583, 0.0424768, 0.0440127", \
+            "0.0390243, 0.0390104, 0.0390343, 0.0391845, 0.039371, 0.0399279, 0.0404071, 0.0415857, 0.0423209, 0.0439839", \
+            "0.0396578, 0.0395813, 0.0395114, 0.039574, 0.0397023, 0.040142, 0.0405512, 0.0416341, 0.0423371, 0.0441045", \
+            "0.0403582, 0.0402521, 0.0400946, 0.0400745, 0.0401431, 0.0404996, 0.0408415, 0.0418172, 0.0425001, 0.0443277", \
+            "0.041928, 0.0417583, 0.0414438, 0.0412666, 0.0412573, 0.0414276, 0.0416781, 0.0424711, 0.0430879, 0.0449414");
         }
-        fall_power ("energy_12x10") {
-          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.28769, 1.5");
+        fall_power ("energy_11x10") {
+          index_1 ("0.01, 0.0230506, 0.0531329, 0.122474, 0.202392, 0.282311, 0.466527, 0.650743, 0.863057, 1.07537, 1.5");
           index_2 ("0.0005, 0.00174681, 0.0061027, 0.0137116, 0.0213205, 0.0479032, 0.0744858, 0.167355, 0.260225, 0.909128");
           values ( \
-            "0.0499633, 0.0501395, 0.0507474, 0.0517075, 0.052544, 0.0543929, 0.055344, 0.0566427, 0.0571176, 0.0577652", \
-            "0.049795, 0.0499712, 0.0505753, 0.0515361, 0.0523654, 0.0542131, 0.0551738, 0.0564768, 0.0569516, 0.0575912", \
-            "0.0494795, 0.0496539, 0.0502553, 0.0511967, 0.0519951, 0.0538128, 0.0547675, 0.0561045, 0.056594, 0.0572565", \
-            "0.0491135, 0.0492744, 0.0498159, 0.0506406, 0.0513466, 0.0530071, 0.0539632, 0.0554203, 0.0560008, 0.0568242", \
-            "0.0488419, 0.0489686, 0.0494058, 0.0501084, 0.050706, 0.0522289, 0.0531928, 0.0548168, 0.0554909, 0.0565484", \
-            "0.0488001, 0.0488953, 0.0492402, 0.0498137, 0.0503546, 0.0517707, 0.0526982, 0.0543821, 0.0551511, 0.0563992", \
-            "0.0491079, 0.0491344, 0.0493104, 0.0497095, 0.0501051, 0.0512774, 0.0521411, 0.0538768, 0.0547297, 0.0562935", \
-            "0.0496351, 0.0496059, 0.0496439, 0.0499001, 0.050199, 0.0512349, 0.0519742, 0.0536892, 0.054572, 0.0563441", \
-            "0.0503835, 0.0502959, 0.0501936, 0.0503043, 0.0505142, 0.0513253, 0.0520284, 0.053655, 0.0545808, 0.0565068", \
-            "0.0512214, 0.051079, 0.0508452, 0.0508249, 0.0509554, 0.0516113, 0.0522381, 0.0537841, 0.0547107, 0.0567552", \
-            "0.0521124, 0.0519211, 0.0515623, 0.0514223, 0.0514783, 0.0519981, 0.0525552, 0.0540164, 0.054937, 0.0570606", \
-            "0.0530446, 0.0528063, 0.0523298, 0.0520463, 0.0520587, 0.0525114, 0.0529398, 0.0543467, 0.0552177, 0.0574067");
+            "0.0499599, 0.0501447, 0.0507783, 0.0517877, 0.0526103, 0.0544604, 0.0554044, 0.0566748, 0.057138, 0.0578033", \
+            "0.0497401, 0.0499345, 0.0505636, 0.0515611, 0.0523855, 0.0542366, 0.0552043, 0.0564881, 0.0569474, 0.0575904", \
+            "0.0494229, 0.0496022, 0.0502142, 0.0512087, 0.0520185, 0.0538133, 0.0547662, 0.0561024, 0.0565678, 0.057218", \
+            "0.049035, 0.0492164, 0.0497683, 0.0506373, 0.0513512, 0.053011, 0.053954, 0.0554058, 0.0559626, 0.0567849", \
+            "0.0487565, 0.0488967, 0.049362, 0.050106, 0.0507333, 0.0522571, 0.0531942, 0.0547952, 0.0554629, 0.0565066", \
+            "0.048723, 0.0488314, 0.0492024, 0.0498086, 0.0503578, 0.05177, 0.0527071, 0.0543718, 0.0551254, 0.0563726", \
+            "0.0490544, 0.0490905, 0.0492752, 0.0497025, 0.0501354, 0.0513196, 0.0521608, 0.0538819, 0.0547281, 0.0562837", \
+            "0.0495805, 0.0495562, 0.0496055, 0.0498947, 0.0502261, 0.0512363, 0.0520153, 0.0536887, 0.0545771, 0.0563411", \
+            "0.0503283, 0.0502486, 0.0501552, 0.0502885, 0.0505375, 0.0513889, 0.0520826, 0.053695, 0.0545697, 0.0565027", \
+            "0.0511757, 0.05104, 0.050815, 0.0508098, 0.0509748, 0.0516829, 0.0523124, 0.053833, 0.0547227, 0.0567565", \
+            "0.0529999, 0.0527726, 0.0523017, 0.0520542, 0.0520549, 0.0525159, 0.0530265, 0.0543835, 0.0552557, 0.0574041");
         }
       }
     }

@@ -1,0 +1,87 @@
+import dataclasses
+import re
+
+from .deck import START_NS
+from .plan import CharacteriseError, edge_of
+
+# An output within 1 % of its rail at the end of its run has settled.
+SETTLED_SHARE = 0.01
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    """The measured values of one event at one slew and load column, delays and slews in ns, energy in pJ, and
+    the input charge in C of the rising and the falling input."""
+    delay: dict
+    transition: dict
+    energy: tuple
+    input_charge: tuple
+
+    def get(self, kind, output, edge):
+        """kind delay or transition, edge of the output, rise or fall."""
+        return getattr(self, kind)[(output, edge)]
+
+
+def read(deck, vectors, deck_path):
+    """{(event index, slew, column): Point} of the deck's pairs of transients, and the leakage currents in A, per
+    state."""
+    table = vectors["measures"]
+    values = dict(zip(table.columns, table.data[0]))
+
+    def value(name):
+        key = name.lower()
+        if key not in values:
+            raise CharacteriseError(f"the run printed no {name}; see {deck_path}")
+        return float(values[key])
+
+    supply = deck.corner.vdd
+    runs = {}
+    for number, transient in enumerate(deck.transients):
+        if (transient.point, transient.direction) in runs:
+            raise CharacteriseError(f"{deck.describe(number)} repeats an edge of its point; see {deck_path}")
+        runs[(transient.point, transient.direction)] = number
+    points = {}
+    for (place, direction), number in runs.items():
+        if direction == 0 and (place, 1) not in runs:
+            raise CharacteriseError(f"{deck.describe(number)} has no falling twin; see {deck_path}")
+        if direction == 1 and (place, 0) not in runs:
+            raise CharacteriseError(f"{deck.describe(number)} has no rising twin; see {deck_path}")
+    for place in dict.fromkeys(place for place, _ in runs):
+        numbers = (runs[(place, 0)], runs[(place, 1)])
+        event = deck.events[place[0]]
+        # Each run starts from the operating point of one state and the other run ends in it, so the two currents
+        # before the ramps are the static currents of both states. Late in a run the supply still carries a slow
+        # tail, up to hundreds of times the static current.
+        static = sum(-value(deck.name(number, "c")) for number in numbers) / 2
+        delay, transition, energy, charge = {}, {}, [], []
+        for direction, number in enumerate(numbers):
+            transient = deck.transients[number]
+            loads = 0.0
+            for output in deck.outputs:
+                level = value(deck.name(number, "v", output))
+                sense = event.sense(output)
+                if sense:
+                    out_edge = edge_of(sense, direction)
+                    expected = supply if out_edge == "rise" else 0.0
+                    delay[(output, out_edge)] = value(deck.name(number, "d", output)) * 1e9
+                    transition[(output, out_edge)] = value(deck.name(number, "t", output)) * 1e9
+                    if abs(level - expected) > SETTLED_SHARE * supply:
+                        raise CharacteriseError(f"{output} stood at {level:.4g} V at the end of {deck.describe(number)}, "
+                                                f"not settled at {expected:g} V; see {deck_path}")
+                loads += max(value(deck.name(number, "q", output)), 0.0)
+            delivered = -value(deck.name(number, "s"))
+            window = (deck.stop(transient) - START_NS) * 1e-9
+            energy.append((delivered - loads - static * window) * supply * 1e12)
+            charge.append(value(deck.name(number, "i")))
+        points[place] = Point(delay, transition, tuple(energy), tuple(charge))
+    leakage = [value(f"leak{index}") for index in range(len(deck.leakage))]
+    return points, leakage
+
+
+def failed_transient(deck, message):
+    """The description of the transient whose measurement a failed run's message names, or None."""
+    said = message.split("; see ")[0]
+    found = re.search(r"\bm(\d+)[dtqvsic][a-z0-9_]*\b", said, re.IGNORECASE)
+    if not found or int(found[1]) >= len(deck.transients):
+        return None
+    return deck.describe(int(found[1]))

@@ -11,25 +11,31 @@ The characteriser simulates the netlist that `signoff extract signoff/sky130hd_c
 
 - **Header.** The shipped tt_025C_1v80 header is read with liberty-parser. Units (ns, pF, nW, mA), thresholds (50 % delay, 20 % and 80 % slew), the slew derate and the voltage map are kept, and the operating conditions are renamed for the corner with its supply and temperature. A comment names the command that wrote the file. A temperature outside -40 to 125 C is accepted and marks the library extrapolated, in an `extrapolated` attribute of the header and in the report.
 - **Cells.** Functions and pin directions come from the shipped Liberty's function attributes, the area from the kit's LEF, and timing_sense from the function. Each input pin has `related_power_pin` and `related_ground_pin`, and the cell keeps the pg pins VPWR, VGND, VPB and VNB.
-- **Arcs.** An event is an input edge at one side state, with the outputs that it switches. A non-unate pin (fa_2's inputs to SUM, mux2i_1's S) gets one timing group per side state, with `when`, `sdf_cond` and the sense within that state. A unate pin with several side states (a221oi_1, mux2i_1's data inputs, fa_2's inputs to COUT) gets one group, which at each grid point takes the slowest of its events. Its events are first run at the grid's four corners and its centre, and only events that are slowest at one of those points for one edge get the full grid.
+- **Arcs.** An event is an input edge at one side state, with the outputs that it switches. A non-unate pin (fa_2's inputs to SUM, mux2i_1's S) gets one timing group per side state, with `when`, `sdf_cond` and the sense within that state. A unate pin with several side states (a221oi_1, mux2i_1's data inputs, fa_2's inputs to COUT) gets one group. At each grid point its delay tables take the event of the largest delay and its transition tables the event of the longest transition. Its events are first run at the grid's four corners and its centre, and only events that have the largest delay or the longest transition of one edge at one of those points get the full grid.
 - **Tables.** cell_rise, cell_fall, rise_transition and fall_transition per arc, rise_power and fall_power per arc in an internal_power group, leakage_power per input state with `when`, and rise and fall capacitance per input pin.
 
 ## Decks
 
-The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A row of a table holds one copy of the cell per load, for every event of the process, all driven by one straight ramp. Each row runs two transients, one with the input rising and one with it falling, and each starts from the operating point before its ramp. Each copy has its own supply source, an ammeter on its driven input and one on each load, so the copies' energies and charges stay apart. `.measure` takes each delay, slew, charge and settled level, and the row's loads and the ramp are set with `alter` between transients.
+The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A deck holds one copy of the cell. Every input pin has a pulse source behind an ammeter, the supply has its own source, and each output drives a load capacitor behind an ammeter. Before each transient the control block sets the loads and the sources with `alter`: the switching pin gets a straight ramp and the side pins get pulses whose two levels are equal. Each point of a table runs two transients, one with the input rising and one with it falling, and each starts from the operating point before its ramp. An ngspice process loads the models once and then runs many such transients. `.measure` takes each delay, slew, charge and settled level.
 
 - The ramp's time between the slew thresholds is the slew, so the full ramp is the slew over 0.6.
-- Each run lasts eight times the slowest delay plus slew of the probe past the ramp, and every output must lie within 1 % of its rail at the end. A row that has not settled stops the build.
-- Power runs use reltol 1e-4, with `trtol=3`, Gear integration and a charge tolerance of 1e-16 C. Against a run at `trtol=1` and 1e-17 C, delays, slews and supply charges of one a221oi_1 chunk moved by 0.18 % at most, and the chunk took 28 s against 44 s, the two run side by side on a loaded machine.
-- Leakage is taken at gmin 1e-15. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
-- The events of a pass are split over ngspice processes of at most 24 arc copies and 12 rows each, and the probe's first process also holds one copy per input state for leakage. A transient's steps are set by every copy's edges, so its cost per copy grows with the copies beside it. Rows split over processes give the same figures, since each transient starts from its own operating point; the committed clkbuf_8 samples came out byte for byte the same.
-- Cells run side by side and share the pool's processes, which go to the cells with most arc copies first (fa_2, then a221oi_1), so that the largest cell does not end the build alone.
+- The probe runs each event at the grid's four corners and its centre, with 40 ns past the ramp and ngspice's default largest step of a fiftieth of the run. From the probe's delay plus slew of each event and input edge, bilinear between the four corners, every grid point gets its own window and step. The run lasts eight times the predicted delay plus slew past the ramp, and no less than 1 ns, and its largest step is the ramp plus the predicted delay and slew, over ten.
+- Every output must lie within 1 % of its rail at the end of its run. A run that has not settled stops the build.
+- Power runs use reltol 1e-4, with `trtol=3`, Gear integration and a charge tolerance of 1e-16 C.
+- Leakage is taken at gmin 1e-15, by an operating point per input state in the probe's first process. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
+- A pass's transients are split over ngspice processes of at most 1400, keeping each point's two edges together. sky130's models take about 7 s to load and a transient of one copy 0.04 to 0.13 s, so a full process keeps the load near a tenth of its run. A pass with fewer transients pays its load in full.
+- The run pool records the CPU time of each ngspice process. After the cells are written, the build times one process per corner that loads the models and a cell and runs nothing, because ngspice's own load time is wall-clock and counts the wait for a core. The report gives each cell's core-seconds, the load's share and the cost of a transient with and without its share of the load.
+- Cells run side by side, and every ngspice run takes one of the pool's slots under `build/slots/`, which the device sign-off running beside the build shares. The cells with most events go first.
 
-We first ran both edges in one transient. The second edge then started from whatever charge the first had left on stacked nodes, and in the sign-off run of that build nor3_4's rise from A at tt_025C_1v50 came out 3.4 % faster than the sign-off's own run at the same point. With one run an edge at gmin 1e-15, nor3_4's rise from A at tt_025C_1v80, 0.122 ns and 8.8 fF came out 1.2 % slower than a plain run of the edge at the default gmin, and with the default it agrees within 0.1 %.
+### One copy a transient
 
-ngspice's default charge tolerance, 1e-14 C, is ten times the charge of an output node at the smallest load, so the step control never watched those nodes. In our first builds the slews of a221oi_1 at 0.5 fF moved by up to 3 % with the other copies in the run, and refinement chased that scatter to 22 slews. At 1e-16 C the slews come within 0.1 % of a run with an eight times finer step.
+Our first builds held one copy of the cell per load in a shared transient. There every copy takes the time steps of every other copy's edges. On fa_2 at tt_025C_1v80, 21 copies in one transient cost 0.31 to 0.32 s a copy and edge after the model load, against 0.08 to 0.13 s with one copy a transient. The figures of the two decks at the same points, windows and step limits are compared in `test_one_copy_a_transient_keeps_the_shared_transients_figures`, against values that the shared-transient deck of commit a8c16af wrote (`tests/cases/shared_transient_tt_025C_1v80.csv`, from `tests/cases/shared_transient_values.py` run at that commit). On one arc of a221oi_1 and one of fa_2 at three loads, delays agree within 0.1 %, energies and charges within 0.22 %, and slews within 0.63 %. The larger differences sit on slews of up to 0.1 ns. Against a run with a hundred times finer step the shared deck is off by up to 0.53 % on those slews, so they carry the truncation error that trtol 3 allows in either deck. The issue's bar of 0.2 % is missed, and the test is a listed miss (`review:slew_truncation_error`).
 
-We use Gear because the trapezoidal rule rang in the quiet part of each window. Its supply current read a few microamps 18 ns after an edge, where the settled cell leaks picoamps, and in our first build the internal energy of clkbuf_8 at 0.01 ns swung between -0.06 and 0.14 pJ from one load to the next. With Gear the same row is smooth.
+### The step limit
+
+ngspice's largest time step defaults to the `tran` step, which our first builds set to a fiftieth of the run. The fa_2 miss at tt_025C_1v50 came from a slew table, so we scanned CIN falling to COUT at 1.5 V in a probe deck outside the build, with one copy of the extracted cell, the build's options and a 30 ns run. Over the step limits 0.6, 0.1, 0.03, 0.01 and 0.003 ns the COUT slew at 0.969 ns and 0.188 pF read 592.6, 592.6, 591.4, 590.7 and 590.6 ps, and trtol 1 and 0.5 at the default step read 591.9 and 591.3 ps. The value moves by 2 ps with the step and the tolerance, smoothly across the scan, about a quarter of the refinement's bound there (7.4 ps). It is not what failed the cell, as the section on arcs explains.
+
+Each transient now gives its largest step from its own predicted edge. Against the same transients with a ten times finer step, on fa_2 at tt_025C_1v50 (CIN rising and falling with A high and B low, at 0.969 ns and 0.188 pF and at 0.023 ns and 1.4 fF), delays move by at most 0.03 %, energies by 0.13 % and slews by up to 0.27 % (SUM fall, 68 ps). With a hundred times finer step the slews of up to 0.1 ns move by up to 0.85 %. So below the step that the edge sets, trtol rules the slews, and a tighter trtol is the lever for them. `test_the_edge_step_limit_against_a_step_ten_times_finer` holds that comparison at 0.2 % and is a listed miss on the same row.
 
 ## Energy
 
@@ -45,6 +51,12 @@ The grid starts from the shipped template's indices, seven slews from 0.01 to 1.
 
 The shipped grid is far from the quarter. In a build before the first Liberty commit, with both edges in one transient, nor3_4's centres at tt_025C_1v80 on the shipped grid missed by up to 8.5 quarters, 10.6 %, on the fall delay from C at 1.075 ns, which is twice the whole allowance.
 
-Each corner's `build/lib/CORNER/report.csv` gives per cell the grid, the events on the full grid, the passes and rows, the worst centre as a share of the quarter, and the core-seconds of its ngspice runs, with those of one row of the first pass. `signoff run signoff/sky130hd_cells.toml` gives the kit median at tt_025C_1v80 and each arcs item. The closing note of each issue gives these figures with the CI run that made them.
+Each corner's `build/lib/CORNER/report.csv` gives per cell the grid, the events on the full grid, the passes and points, the worst centre as a share of the quarter, the transients and processes, and the core-seconds of its ngspice processes with the model load's share and the cost of one transient with and without it. `signoff run signoff/sky130hd_cells.toml` gives the kit median at tt_025C_1v80 and each arcs item. The closing note of each issue gives these figures with the CI run that made them.
+
+### The slowest event of a unate arc
+
+fa_2 at tt_025C_1v50 was left out after five passes, with the centre of fall_transition from CIN to COUT at 0.969 ns and 0.188 pF at 1.08 of the quarter. CIN switches COUT in two side states, A high with B low and A low with B high. In the probe deck of the section on the step limit, run at 36 points around that centre with a 5 ps step limit, the two states' COUT fall delays cross near 0.188 pF (1502.39 and 1502.43 ps at the centre), while their slews differ by 14.5 ps everywhere (590.6 and 576.1 ps). The build took each slew from the event of the largest delay, so the slew table jumped by 14.5 ps along the line where the delays cross, and a centre beside that line missed by about half the jump, whatever the grid. Each table now takes its own slowest event, the longest transition for a transition table, which is smooth there. With that change fa_2 at tt_025C_1v50 passed in three passes on a grid of 11 slews by 9 loads, worst centre 0.931 of the quarter, in a build of this commit's code on a shared machine.
+
+Where the sign-off judges a slew against the event of the largest delay, a table slew can then exceed it by the difference between the states' slews, 2.5 % on fa_2's COUT fall, which lies inside the 5 % allowance.
 
 Centres serve refinement only. The own off-grid check, at 30 % and 70 % of every interval in both axes, is not built yet and stands on `signoff/pending`. So does one weakness of judging centres alone: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen (`review:edge_midpoints`).
