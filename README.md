@@ -50,11 +50,26 @@ The command line covers each step:
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`, and `.ci/run` does so after the tests and `make liberty`: `sky130_devices`, then `asap7_devices` (corners tt, ff and ss, each fitting its own model file), `sg13g2_devices` and `sky130hd_cells`, which judges the ten libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
+The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`. `.ci/run` starts `make liberty` and the device configurations `sky130_devices`, `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices` side by side with the tests, all sharing the pool's slots, and then runs `sky130hd_cells`, which judges the ten libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
 
 A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR`, or `fit:KIT:FLAVOUR:PROCESS` for one process, with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of the build by a row `sky130hd_cells:liberty:CELL/CORNER/present` with its measured error and run.
 
-Small samples of the built libraries are committed under `lib/CORNER/`, written by `make liberty`, and the configuration's [[rebuilt]] entry holds them to the files just built.
+Small samples of the built libraries are committed under `lib/CORNER/`, written by `make liberty`, and the configuration's [[rebuilt]] entry holds them to the files just built. The look-up table samples under `samples/` are held likewise by [[rebuilt]] entries of each device configuration. signoff 1.6c runs that check before the fo4 bench has written its tables, so the bench compares the samples itself, the spec row `samples_rebuilt` judges that, and the rebuilt items stand on `signoff/pending` with a `tool:` reason.
+
+## Budget
+
+`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. In the clean-clone run of e095cb7 with an empty HOME on 8 cores, CI took 1519 s and 156 core-minutes, with these items:
+
+| item | wall (s) | core-minutes | target |
+| --- | --- | --- | --- |
+| pip install and unit tests | 185 | 3.0 | 3 |
+| sky130 devices and inversion, faults from the cache | 461 | 11.2 | 8 |
+| ASAP7 devices and inversion, 3 processes | 587 | 59.9 | 38 |
+| IHP devices and inversion | 264 | 8.0 | 5 |
+| sky130hd Liberty build, 10 libraries | 1002 | 72.7 | 60 |
+| `signoff` re-simulation of every cell and corner | 17 | 1.4 | 5 |
+
+The load average was 6.5 on the mean and 9.7 at its peak over the run. The Liberty build ran beside the tests and the device configurations, which ran one after the other, so the device configurations set the run's length. Since e095cb7 they run side by side.
 
 ## Packages
 

@@ -37,6 +37,29 @@ ngspice's largest time step defaults to the `tran` step, which our first builds 
 
 Each transient now gives its largest step from its own predicted edge. Against the same transients with a ten times finer step, on fa_2 at tt_025C_1v50 (CIN rising and falling with A high and B low, at 0.969 ns and 0.188 pF and at 0.023 ns and 1.4 fF), delays move by at most 0.03 %, energies by 0.13 % and slews by up to 0.27 % (SUM fall, 68 ps). With a hundred times finer step the slews of up to 0.1 ns move by up to 0.85 %. So below the step that the edge sets, trtol rules the slews, and a tighter trtol is the lever for them. `test_the_edge_step_limit_against_a_step_ten_times_finer` holds that comparison at 0.2 % and is a listed miss on the same row.
 
+## Cost
+
+The figures below come from `build/lib/CORNER/report.csv` of the clean-clone CI run of commit e095cb7 on 8 cores, where the build ran beside the tests and the three device configurations, sharing the pool's 8 slots with them. Core-seconds are the CPU time of the cell's ngspice processes. Each transient is one copy of the cell and one input edge, so its cost after the model load is the floor for this deck. The model load, timed alone at the end of the build, was 7.7 s at tt_025C_1v80 and 9.5 s at tt_025C_1v50.
+
+| cell | corner | grid | passes | transients | processes | core-s | load share | core-s a transient | after the load |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| a221oi_1 | tt_025C_1v80 | 17 by 11 | 3 | 5754 | 6 | 425.9 | 0.108 | 0.074 | 0.066 |
+| clkbuf_8 | tt_025C_1v80 | 11 by 10 | 3 | 470 | 4 | 59.9 | 0.514 | 0.128 | 0.062 |
+| fa_2 | tt_025C_1v80 | 13 by 13 | 4 | 8928 | 9 | 1420.0 | 0.049 | 0.159 | 0.151 |
+| mux2i_1 | tt_025C_1v80 | 17 by 11 | 3 | 4872 | 6 | 285.7 | 0.162 | 0.059 | 0.049 |
+| nor3_4 | tt_025C_1v80 | 21 by 15 | 4 | 4176 | 6 | 383.6 | 0.120 | 0.092 | 0.081 |
+| a221oi_1 | tt_025C_1v50 | 15 by 10 | 3 | 4732 | 6 | 326.4 | 0.174 | 0.069 | 0.057 |
+| clkbuf_8 | tt_025C_1v50 | 10 by 9 | 3 | 382 | 4 | 54.4 | 0.698 | 0.142 | 0.043 |
+| fa_2 | tt_025C_1v50 | 11 by 9 | 3 | 5184 | 6 | 799.3 | 0.071 | 0.154 | 0.143 |
+| mux2i_1 | tt_025C_1v50 | 16 by 11 | 4 | 4644 | 6 | 288.6 | 0.197 | 0.062 | 0.050 |
+| nor3_4 | tt_025C_1v50 | 16 by 11 | 3 | 2316 | 4 | 233.0 | 0.163 | 0.101 | 0.084 |
+
+The ten libraries took 4277 core-seconds, 71 core-minutes, and the whole `make liberty` with the extraction and the two timed loads 72.7 core-minutes in 1002 s. The budget's target is 60. The same build of a8c16af, with one copy per load in shared transients, took about 190 core-minutes for nine libraries, fa_2 at tt_025C_1v50 failing, and fa_2 at tt_025C_1v80 alone 8176 core-seconds there against 1420 here.
+
+- fa_2 at tt_025C_1v80 is a third of the build. Its transients cost twice those of the other cells, since each runs two outputs and its SUM path has two stages, and its grid needed four passes.
+- The load share stays near a tenth wherever a pass fills a process. clkbuf_8, with one event, and the small refinement passes of every cell pay a whole load for a few hundred transients.
+- As a check of the floor, the first 20 transients of fa_2's first process at tt_025C_1v80, cut out and run alone on an idle machine, took 0.086 s a transient after a 6.9 s load. The CI build paid 0.151 s after the load, with 8 ngspice processes and the device sign-off sharing the cores, and over every point of the grid, slow edges included.
+
 ## Energy
 
 The energy of an event in the run of one edge is the charge from the copy's supply, less the charge into the loads where the supply charges them, less the static current times the run, times VDD. The loads' share is subtracted as measured in the same run, not as a nominal CV^2. The static current is the mean of the two states' currents, each read before the ramp of the run that starts in it. Late in a run the supply still carries a slow tail, up to hundreds of times the static current, so a reading there would take real switching energy out.
@@ -55,7 +78,7 @@ Each corner's `build/lib/CORNER/report.csv` gives per cell the grid, the events 
 
 ### The slowest event of a unate arc
 
-fa_2 at tt_025C_1v50 was left out after five passes, with the centre of fall_transition from CIN to COUT at 0.969 ns and 0.188 pF at 1.08 of the quarter. CIN switches COUT in two side states, A high with B low and A low with B high. In the probe deck of the section on the step limit, run at 36 points around that centre with a 5 ps step limit, the two states' COUT fall delays cross near 0.188 pF (1502.39 and 1502.43 ps at the centre), while their slews differ by 14.5 ps everywhere (590.6 and 576.1 ps). The build took each slew from the event of the largest delay, so the slew table jumped by 14.5 ps along the line where the delays cross, and a centre beside that line missed by about half the jump, whatever the grid. Each table now takes its own slowest event, the longest transition for a transition table, which is smooth there. With that change fa_2 at tt_025C_1v50 passed in three passes on a grid of 11 slews by 9 loads, worst centre 0.931 of the quarter, in a build of this commit's code on a shared machine.
+fa_2 at tt_025C_1v50 was left out after five passes, with the centre of fall_transition from CIN to COUT at 0.969 ns and 0.188 pF at 1.08 of the quarter. CIN switches COUT in two side states, A high with B low and A low with B high. In the probe deck of the section on the step limit, run at 36 points around that centre with a 5 ps step limit, the two states' COUT fall delays cross near 0.188 pF (1502.39 and 1502.43 ps at the centre), while their slews differ by 14.5 ps everywhere (590.6 and 576.1 ps). The build took each slew from the event of the largest delay, so the slew table jumped by 14.5 ps along the line where the delays cross, and a centre beside that line missed by about half the jump, whatever the grid. Each table now takes its own slowest event, the longest transition for a transition table, which is smooth there. With that change fa_2 at tt_025C_1v50 passed in three passes on a grid of 11 slews by 9 loads, worst centre 0.931 of the quarter, in the CI run of e095cb7.
 
 Where the sign-off judges a slew against the event of the largest delay, a table slew can then exceed it by the difference between the states' slews, 2.5 % on fa_2's COUT fall, which lies inside the 5 % allowance.
 

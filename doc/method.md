@@ -128,7 +128,7 @@ The alpha of the saturation fit is written beside the delay alpha in each table 
 
 ## Results
 
-All figures below come from the three device configurations run by `signoff run` in the clean-clone CI runs of this landing, on 8 and on 2 cores, which gave the same figures: the bench logs `build/signoff/CONFIGURATION/spec/fo4/CORNER/command.log` and the tables and reports under `build/signoff/CONFIGURATION/spec/fo4/CORNER/KIT/PROCESS/`. `cellvtscale fo4 --kit KIT --process PROCESS` makes the same decks and gives the same figures, and samples of the published tables are in `samples/`.
+All figures below come from the three device configurations run by `signoff run` in the clean-clone CI runs of this landing, on 8 and on 2 cores, which gave the same figures: the bench logs `build/signoff/CONFIGURATION/spec/fo4/CORNER/command.log` and the tables and reports under `build/signoff/CONFIGURATION/spec/fo4/CORNER/KIT/PROCESS/`. `cellvtscale fo4 --kit KIT --process PROCESS` gives the same figures, and samples of the published tables are in `samples/`. Its decks load the models from the kit entry where the sign-off's load them through `$SIGNOFF_HEADER`, so the two share no entry of the run cache. `make samples` wrote the samples again in this way, and each came out byte for byte equal to the table of the sign-off run of a8c16af.
 
 | kit | process | flavour | device | VT0 (V) | kVT (mV/K) | lowering (V/V) | alpha | alpha of the sweep | K at 25 C (s) | training rms |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
