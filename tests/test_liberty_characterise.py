@@ -428,6 +428,16 @@ def test_split_keeps_each_points_edges_together(tmp_path, limit, sizes):
     assert all(group[0].point == group[1].point for group in groups if len(group) == 2)
 
 
+def test_split_of_nothing_is_no_process():
+    assert processes.split([]) == []
+
+
+def test_a_pass_without_transients_runs_nothing(tmp_path):
+    setting, _ = four_transients(tmp_path)
+    points, leakage, record = processes.run("pass1", setting, [Event("A", (), INVERTING)], [], "unit")
+    assert (points, leakage, record["processes"], record["core_seconds"]) == ({}, [], 0, 0.0)
+
+
 def test_split_refuses_an_unpaired_edge(tmp_path):
     _, transients = four_transients(tmp_path)
     with pytest.raises(CharacteriseError, match="do not come in pairs"):

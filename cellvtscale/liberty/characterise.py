@@ -53,7 +53,8 @@ class Predictor:
     def span(self, event, direction, slew, column):
         index = self.events.index(event)
         slews, columns = self.corners
-        values = [[edge_span(self.probe[(index, s, c)], event, direction) for c in columns] for s in slews]
+        values = [[edge_span(self.probe[(index, corner_slew, corner_column)], event, direction) for corner_column in columns]
+                  for corner_slew in slews]
         u = min(max((slew - slews[0]) / (slews[1] - slews[0]), 0.0), 1.0)
         v = min(max((column[0] - columns[0][0]) / (columns[1][0] - columns[0][0]), 0.0), 1.0)
         return ((1 - u) * (1 - v) * values[0][0] + u * (1 - v) * values[1][0]

@@ -26,15 +26,21 @@ def split(transients, limit=PROCESS_TRANSIENTS):
     pairs = [transients[first:first + 2] for first in range(0, len(transients), 2)]
     if any(len(pair) != 2 or pair[0].point != pair[1].point for pair in pairs):
         raise CharacteriseError("the transients do not come in pairs of one point's rising and falling edges")
-    count = max(1, math.ceil(len(transients) / limit))
+    if not pairs:
+        return []
+    count = math.ceil(len(transients) / limit)
     size = math.ceil(len(pairs) / count)
-    return [[transient for pair in pairs[first:first + size] for transient in pair] for first in range(0, len(pairs), size)] or [[]]
+    return [[transient for pair in pairs[first:first + size] for transient in pair] for first in range(0, len(pairs), size)]
 
 
 def run(name, setting, events, transients, study, leakage=(), priority=0):
     """Points and leakage currents of the transients, split over processes that share the pool, and the pass's
     record. setting holds the deck's kit, cell, corner, netlist, port order, inputs, outputs and span."""
     groups = split(transients)
+    if leakage and not groups:
+        groups = [[]]
+    if not groups:
+        return {}, [], {"pass": name, "points": 0, "transients": 0, "processes": 0, "core_seconds": 0.0, "simulated": True}
 
     def one(number, group):
         states = leakage if number == 0 else ()

@@ -58,18 +58,18 @@ Small samples of the built libraries are committed under `lib/CORNER/`, written 
 
 ## Budget
 
-`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. In the clean-clone run of e095cb7 with an empty HOME on 8 cores, CI took 1519 s and 156 core-minutes, with these items:
+`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. The Liberty build and the three device configurations run side by side with the tests and share the pool's 8 slots, and the cell configuration runs after the build. In the clean-clone run of 8d565fb with an empty HOME on 8 cores, CI took 1433 s and 156 core-minutes, with these items:
 
 | item | wall (s) | core-minutes | target |
 | --- | --- | --- | --- |
-| pip install and unit tests | 185 | 3.0 | 3 |
-| sky130 devices and inversion, faults from the cache | 461 | 11.2 | 8 |
-| ASAP7 devices and inversion, 3 processes | 587 | 59.9 | 38 |
-| IHP devices and inversion | 264 | 8.0 | 5 |
-| sky130hd Liberty build, 10 libraries | 1002 | 72.7 | 60 |
-| `signoff` re-simulation of every cell and corner | 17 | 1.4 | 5 |
+| pip install and unit tests | 197 | 3.2 | 3 |
+| sky130 devices and inversion, faults from the cache | 639 | 9.4 | 8 |
+| ASAP7 devices and inversion, 3 processes | 985 | 52.1 | 38 |
+| IHP devices and inversion | 325 | 7.3 | 5 |
+| sky130hd Liberty build, 10 libraries | 1330 | 82.2 | 60 |
+| `signoff` re-simulation of every cell and corner | 18 | 1.5 | 5 |
 
-The load average was 6.5 on the mean and 9.7 at its peak over the run. The Liberty build ran beside the tests and the device configurations, which ran one after the other, so the device configurations set the run's length. Since e095cb7 they run side by side.
+The load average was 6.9 on the mean and 9.4 at its peak. The Liberty build set the run's length, fa_2 at tt_025C_1v80 last. In the run of e095cb7, where the device configurations ran one after the other, CI took 1519 s and 156 core-minutes as well, the Liberty build 72.7 of them. With every core busy the same transients cost 10 to 20 % more CPU time.
 
 ## Packages
 

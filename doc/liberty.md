@@ -56,6 +56,7 @@ The figures below come from `build/lib/CORNER/report.csv` of the clean-clone CI 
 
 The ten libraries took 4277 core-seconds, 71 core-minutes, and the whole `make liberty` with the extraction and the two timed loads 72.7 core-minutes in 1002 s. The budget's target is 60. The same build of a8c16af, with one copy per load in shared transients, took about 190 core-minutes for nine libraries, fa_2 at tt_025C_1v50 failing, and fa_2 at tt_025C_1v80 alone 8176 core-seconds there against 1420 here.
 
+- In the CI run of 8d565fb the device configurations ran side by side with the build, every core was busy throughout, and the same build took 82.2 core-minutes in 1330 s. Its transients cost 10 to 20 % more CPU time there, fa_2's 0.174 s after the load at tt_025C_1v80.
 - fa_2 at tt_025C_1v80 is a third of the build. Its transients cost twice those of the other cells, since each runs two outputs and its SUM path has two stages, and its grid needed four passes.
 - The load share stays near a tenth wherever a pass fills a process. clkbuf_8, with one event, and the small refinement passes of every cell pay a whole load for a few hundred transients.
 - As a check of the floor, the first 20 transients of fa_2's first process at tt_025C_1v80, cut out and run alone on an idle machine, took 0.086 s a transient after a 6.9 s load. The CI build paid 0.151 s after the load, with 8 ngspice processes and the device sign-off sharing the cores, and over every point of the grid, slow edges included.
