@@ -14,16 +14,18 @@ run: .venv/ready
 test: .venv/ready
 	$(PYTHON) -m pytest -q
 
-# Every cell library at every corner, from netlists that signoff extracts afresh.
+# Every cell library of both libraries at every corner, in one pool of ngspice slots. The sky130 hd cells are
+# extracted afresh by signoff, and the asap7 cells simulate the kit's netlists.
 liberty: .venv/ready
-	$(PYTHON) -m cellvtscale liberty --library sky130hd --extract
+	$(PYTHON) -m cellvtscale liberty --library sky130hd --library asap7 --extract
 
 # The committed samples, copied from the libraries that `make liberty` has just built.
-LIBERTY_SAMPLES := sky130_fd_sc_hd__clkbuf_8
+LIBERTY_SAMPLES := tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8 tt_025C_1v50/sky130_fd_sc_hd__clkbuf_8 \
+	tt_025C_0v70/XNOR2x1_ASAP7_75t_R tt_025C_0v65/XNOR2x1_ASAP7_75t_R
 liberty-samples:
-	for corner in tt_025C_1v80 tt_025C_1v50; do \
-	  mkdir -p lib/$$corner; \
-	  for cell in $(LIBERTY_SAMPLES); do cp build/lib/$$corner/$$cell.lib lib/$$corner/ || exit 1; done; \
+	for sample in $(LIBERTY_SAMPLES); do \
+	  mkdir -p lib/$$(dirname $$sample); \
+	  cp build/lib/$$sample.lib lib/$$sample.lib || exit 1; \
 	done
 
 signoff: .venv/ready

@@ -88,8 +88,12 @@ def run_command(arguments):
 
 
 def extract(name):
-    """The cells' netlists, extracted by signoff as its own re-simulation reads them."""
-    configuration = f"signoff/{liberty_build.library(name).configuration}.toml"
+    """The cells' netlists, extracted by signoff as its own re-simulation reads them. A library that simulates the
+    kit's netlists has none to extract."""
+    entry = liberty_build.library(name)
+    if entry.views.netlist:
+        return
+    configuration = f"signoff/{entry.configuration}.toml"
     try:
         done = subprocess.run(["signoff", "extract", configuration], cwd=paths.ROOT, capture_output=True, text=True)
     except FileNotFoundError:
@@ -100,7 +104,8 @@ def extract(name):
 
 def liberty_command(arguments):
     if arguments.extract:
-        extract(arguments.library)
+        for name in arguments.library:
+            extract(name)
     rows = liberty_build.build(arguments.library, arguments.corner, arguments.cell)
     for row in rows:
         print(f"{row['cell']} {row['corner']}: {row['slews']} slews by {row['loads']} loads, {row['events']} events, "
@@ -216,10 +221,12 @@ def parser():
         if name in ("run", "pending"):
             return entry
         if name == "liberty":
-            entry.add_argument("--library", required=True, help="sky130hd")
+            entry.add_argument("--library", action="append", required=True,
+                               help="sky130hd or asap7; repeat for several, built in one pool")
             entry.add_argument("--corner", action="append", help="repeat for several; default: every corner")
             entry.add_argument("--cell", action="append", help="repeat for several; default: every cell")
-            entry.add_argument("--extract", action="store_true", help="extract the cells with signoff first")
+            entry.add_argument("--extract", action="store_true",
+                               help="extract the cells with signoff first, where the library simulates extractions")
             return entry
         entry.add_argument("--kit", required=True)
         entry.add_argument("--process", help="default: SIGNOFF_PROCESS, else the kit's typical process")

@@ -1,5 +1,6 @@
 import dataclasses
 import os
+import re
 from pathlib import Path
 
 
@@ -157,3 +158,92 @@ def kit(name):
     if name not in KITS:
         raise UnknownName(f"unknown kit {name!r}; this machine's kits are {', '.join(KITS)}")
     return KITS[name]
+
+
+# CELL LIBRARIES
+@dataclasses.dataclass(frozen=True)
+class CellViews:
+    """Where the shipped views of a kit's cell library lie, and what its Liberty differs in. Paths hold $PDK_ROOT or
+    $FLOW_HOME, and {flavour} and {vt} where each threshold flavour has its own file."""
+    name: str
+    kit: str
+    liberty: str
+    lef: str
+    # The kit's SPICE netlists. Empty where the cells are extracted from their layout.
+    netlist: str
+    # {cell name suffix: the Liberty's name of its threshold flavour}, empty for one set of files
+    flavours: dict
+    power_ports: tuple
+    ground_ports: tuple
+    # The units of the shipped Liberty, which the written one keeps
+    time_unit: str
+    capacitive_load_unit: tuple
+    leakage_power_unit: str
+
+    def flavour(self, cell):
+        if not self.flavours:
+            return None
+        for suffix in sorted(self.flavours, key=len, reverse=True):
+            if cell.endswith(f"_{suffix}"):
+                return suffix
+        raise UnknownName(f"cell {cell} of {self.name} ends in none of the flavours {', '.join(self.flavours)}")
+
+    def path(self, pattern, cell):
+        flavour = self.flavour(cell)
+        filled = pattern.format(flavour=flavour, vt=self.flavours.get(flavour, ""))
+        for variable in re.findall(r"\$(\w+)", filled):
+            if not os.environ.get(variable):
+                raise UnknownName(f"{variable} is not set, so the views of {self.name} can't be found")
+        return Path(os.path.expandvars(filled))
+
+    def liberty_path(self, cell):
+        return self.path(self.liberty, cell)
+
+    def lef_path(self, cell):
+        return self.path(self.lef, cell)
+
+    def netlist_path(self, cell):
+        if not self.netlist:
+            raise UnknownName(f"{self.name} has no kit netlist; its cells are extracted from their layout")
+        return self.path(self.netlist, cell)
+
+    @property
+    def rails(self):
+        return (*self.power_ports, *self.ground_ports)
+
+
+CELL_LIBRARIES = {
+    "sky130hd": CellViews(
+        name="sky130hd",
+        kit="sky130",
+        liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+        lef="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
+        netlist="",
+        flavours={},
+        power_ports=("VPWR", "VPB"),
+        ground_ports=("VGND", "VNB"),
+        time_unit="1ns",
+        capacitive_load_unit=(1.0, "pf"),
+        leakage_power_unit="1nW",
+    ),
+    # Each flavour has its own TT Liberty, LEF and netlist. XNOR2 lies in the SIMPLE Liberty.
+    "asap7": CellViews(
+        name="asap7",
+        kit="asap7",
+        liberty="$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_{vt}_TT_nldm_211120.lib.gz",
+        lef="$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_{flavour}_1x_220121a.lef",
+        netlist="$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{flavour}.sp",
+        flavours={"R": "RVT", "L": "LVT", "SL": "SLVT"},
+        power_ports=("VDD",),
+        ground_ports=("VSS",),
+        time_unit="1ps",
+        capacitive_load_unit=(1.0, "ff"),
+        leakage_power_unit="1pW",
+    ),
+}
+
+
+def cell_library(name):
+    if name not in CELL_LIBRARIES:
+        raise UnknownName(f"unknown cell library {name!r}; the libraries are {', '.join(CELL_LIBRARIES)}")
+    return CELL_LIBRARIES[name]

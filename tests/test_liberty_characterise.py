@@ -9,7 +9,7 @@ import pandas
 import pytest
 
 from cellvtscale import kits, paths, spice
-from cellvtscale.liberty import characterise, grid, measure, plan, processes, states, views
+from cellvtscale.liberty import characterise, grid, measure, netlists, plan, processes, states, views
 from cellvtscale.liberty.deck import CellDeck, Transient, pair
 from cellvtscale.liberty.measure import Point
 from cellvtscale.liberty.plan import Arc, CharacteriseError, Corner, Event
@@ -17,6 +17,8 @@ from cellvtscale.liberty.plan import Arc, CharacteriseError, Corner, Event
 PREFIX = "sky130_fd_sc_hd__"
 NOR3 = PREFIX + "nor3_4"
 INVERTING = (("Y", "negative_unate"),)
+HD = kits.cell_library("sky130hd")
+HD_THRESHOLDS = (0.2, 0.8)
 
 # The conftest keeps unit tests off ngspice and off the run cache. The one real simulation takes both back.
 SIMULATE, NGSPICE_VERSION, CACHE_ROOT = spice._simulate, spice.ngspice_version, paths.cache_root
@@ -302,9 +304,9 @@ def test_a_bend_beside_an_interval_is_not_charged_to_it():
 def small_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
     order = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
-    cell_deck = CellDeck("sky130", "small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice",
+    cell_deck = CellDeck(HD, "small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice",
                          order, ["A"], ["Y"], [Event("A", (), INVERTING)], pair(0, 0.1, (0.01,), 2.0, (0.05, 0.06)),
-                         leakage=({"A": 0},))
+                         leakage=({"A": 0},), thresholds=HD_THRESHOLDS)
     return cell_deck, cell_deck.text("unit", "small")
 
 
@@ -352,8 +354,9 @@ def test_deck_runs_one_copy_an_edge(small_deck):
 def test_an_event_without_a_side_level_raises(tmp_path):
     event = Event("A", (("B", 1),), INVERTING)
     with pytest.raises(CharacteriseError, match="sets no level on C"):
-        CellDeck("sky130", "small_gate", Corner.from_name("tt_025C_1v80"), tmp_path / "small_gate.spice",
-                 ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B", "C"], ["Y"], [event], [])
+        CellDeck(HD, "small_gate", Corner.from_name("tt_025C_1v80"), tmp_path / "small_gate.spice",
+                 ["A", "B", "C", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A", "B", "C"], ["Y"], [event], [],
+                 thresholds=HD_THRESHOLDS)
 
 
 def test_read_one_point(small_deck):
@@ -403,8 +406,9 @@ def test_an_output_that_has_not_settled_raises(small_deck, name, level, settled)
 
 def test_an_edge_without_its_twin_raises(tmp_path):
     transients = pair(0, 0.1, (0.01,), 2.0, (0.05, 0.05))[:1]
-    cell_deck = CellDeck("sky130", "small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice",
-                         ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"], [Event("A", (), INVERTING)], transients)
+    cell_deck = CellDeck(HD, "small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice",
+                         ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"], [Event("A", (), INVERTING)], transients,
+                         thresholds=HD_THRESHOLDS)
     values = {key: value for key, value in MEASURED.items() if key.startswith("m0")}
     table = {"measures": spice.Table(tuple(values), np.array([list(values.values())]))}
     with pytest.raises(CharacteriseError, match="has no falling twin"):
@@ -414,9 +418,9 @@ def test_an_edge_without_its_twin_raises(tmp_path):
 # PROCESSES
 def four_transients(tmp_path):
     transients = pair(0, 0.1, (0.01,), 2.0, (0.05, 0.05)) + pair(0, 0.2, (0.02,), 2.0, (0.05, 0.05))
-    setting = {"kit": "sky130", "cell": "small_inverter", "corner": Corner.from_name("tt_025C_1v80"),
+    setting = {"views": HD, "cell": "small_inverter", "corner": Corner.from_name("tt_025C_1v80"),
                "netlist": tmp_path / "small_inverter.spice", "order": ["A", "VGND", "VNB", "VPB", "VPWR", "Y"],
-               "inputs": ["A"], "outputs": ["Y"], "span": 0.6}
+               "inputs": ["A"], "outputs": ["Y"], "thresholds": HD_THRESHOLDS}
     return setting, transients
 
 
@@ -505,7 +509,7 @@ def test_grid_pair_windows_and_steps(span, settle):
 
 # NETLIST
 def test_port_order_of_a_missing_netlist(tmp_path):
-    with pytest.raises(CharacteriseError, match=f"no netlist for {NOR3} at .*nokit.spice; run `signoff extract"):
+    with pytest.raises(CharacteriseError, match=f"no netlist for {NOR3} at .*nokit.spice"):
         plan.port_order(tmp_path / "nokit.spice", NOR3)
 
 
@@ -633,7 +637,8 @@ def test_nor3_arc_agrees_with_an_independent_run(nor3_netlist, tmp_path, shipped
     for column in columns:
         stop = 0.2 + SLEW_NS / 0.6 + SETTLE_NS
         transients += pair(0, SLEW_NS, column, SETTLE_NS, (stop / 50, stop / 50))
-    cell_deck = CellDeck("sky130", NOR3, corner, nor3_netlist, order, view.inputs, ["Y"], [event], transients, title="unit test")
+    cell_deck = CellDeck(HD, NOR3, corner, nor3_netlist, order, view.inputs, ["Y"], [event], transients, title="unit test",
+                         thresholds=HD_THRESHOLDS)
     deck = cell_deck.text("unit", f"{corner.name}-{NOR3}-one-arc")
     assert deck.folder.is_relative_to(tmp_path)
     found = {}
@@ -667,6 +672,113 @@ def test_nor3_arc_agrees_with_an_independent_run(nor3_netlist, tmp_path, shipped
         assert product["fall"][2] != pytest.approx(independent["rise"][2], rel=SLEW_SHARE)
 
 
+# ASAP7 XNOR2 AGAINST A SECOND SIMULATION
+# Input A of the R flavour with B high and with B low, at a slew and load of the shipped grid where the two output
+# edges differ by more than a tenth in delay, slew and energy.
+XNOR2 = "XNOR2x1_ASAP7_75t_R"
+XNOR2_SLEW_NS = 0.04
+XNOR2_LOAD_PF = 0.01152
+XNOR2_SETTLE_NS = 1.0
+XNOR2_THRESHOLDS = (0.1, 0.9)
+
+
+def independent_xnor2_run(folder, netlist, vdd, side, load):
+    """Delays and slews in ns and energies in pJ of the output's rise and fall with B held at side, from plain
+    ngspice runs of one copy, one run an input edge."""
+    ramp = XNOR2_SLEW_NS / 0.8
+    start, stop = 0.2, 0.2 + ramp + XNOR2_SETTLE_NS
+    folder.mkdir(parents=True)
+    (folder / "deck.sp").write_text(f"""* {XNOR2}, input A with B at {side}
+{chr(10).join(kits.kit("asap7").model_lines("tt"))}
+.include '{netlist}'
+.temp 25
+.option reltol=1e-5 method=gear
+vsupply supply 0 {vdd}
+vside side 0 {vdd * side}
+vinput input 0 pwl(0 0 {start}n 0 {start + ramp}n {vdd})
+xcell 0 supply side input output {XNOR2}
+vload output load 0
+cload load 0 {load}p
+.control
+set wr_singlescale
+set wr_vecnames
+tran 0.1p {stop}n 0 0.1p
+wrdata rising.txt v(input) v(output) i(vsupply) i(vload)
+alter @vinput[pwl] = [ 0 {vdd} {start}n {vdd} {start + ramp}n 0 ]
+tran 0.1p {stop}n 0 0.1p
+wrdata falling.txt v(input) v(output) i(vsupply) i(vload)
+quit
+.endc
+.end
+""")
+    (folder / ".spiceinit").write_text("\n".join(kits.kit("asap7").spiceinit_lines()) + "\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=120)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+    waves = {name: np.loadtxt(folder / f"{name}.txt", skiprows=1).T for name in ("rising", "falling")}
+    begin, end = start * 1e-9, stop * 1e-9
+    leakage = -sum(np.interp(begin - 0.01e-9, wave[0], wave[3]) for wave in waves.values()) / 2
+    found = {}
+    for name, input_rises in (("rising", True), ("falling", False)):
+        time, input_voltage, output_voltage, supply_current, load_current = waves[name]
+        output_rises = input_rises == bool(side)
+        delay = (crossing(time, output_voltage, vdd / 2, output_rises, 0.0)
+                 - crossing(time, input_voltage, vdd / 2, input_rises, 0.0))
+        first, second = (0.1 * vdd, 0.9 * vdd) if output_rises else (0.9 * vdd, 0.1 * vdd)
+        transition = crossing(time, output_voltage, second, output_rises, 0.0) - crossing(time, output_voltage, first, output_rises, 0.0)
+        delivered = -charge(time, supply_current, begin, end)
+        loads = max(charge(time, load_current, begin, end), 0.0)
+        energy = (delivered - loads - leakage * (end - begin)) * vdd * 1e12
+        found["rise" if output_rises else "fall"] = (delay * 1e9, energy, transition * 1e9)
+    return found
+
+
+@pytest.mark.usefixtures("real_ngspice")
+def test_xnor2_arc_agrees_with_an_independent_run(tmp_path):
+    asap7 = kits.cell_library("asap7")
+    netlist = netlists.netlist(asap7, XNOR2)
+    assert netlist.is_relative_to(tmp_path)
+    view = views.CellView(XNOR2, ("A", "B"), {"Y": "(A * B) + (!A * !B)"},
+                          (("VDD", "primary_power", "VDD"), ("VSS", "primary_ground", "VSS")))
+    events, arcs = plan.plan(view)
+    corner = Corner.from_name("tt_025C_0v70")
+    column = (XNOR2_LOAD_PF,)
+    chosen = [event for event in events if event.pin == "A"]
+    transients = [transient for number in range(len(chosen))
+                  for transient in pair(number, XNOR2_SLEW_NS, column, XNOR2_SETTLE_NS, (0.005, 0.005))]
+    cell_deck = CellDeck(asap7, XNOR2, corner, netlist, plan.port_order(netlist, XNOR2), view.inputs, ["Y"], chosen,
+                         transients, title="unit test", thresholds=XNOR2_THRESHOLDS)
+    found = {}
+
+    def measured(vectors, deck_path):
+        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
+        table = vectors["measures"]
+        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
+
+    spice.run(cell_deck.text("unit", f"{corner.name}-{XNOR2}-input-A"), measured)
+    store = found["points"]
+    independent = {side: independent_xnor2_run(tmp_path / f"independent{side}", netlist, corner.vdd, side, XNOR2_LOAD_PF)
+                   for side in (0, 1)}
+    for arc in (arc for arc in arcs if arc.pin == "A"):
+        side = dict(arc.state.values)["B"]
+        assert arc.sense == ("positive_unate" if side else "negative_unate")
+        product = {edge: (states.arc_value(arc, store, chosen, XNOR2_SLEW_NS, column, "delay", edge),
+                          states.arc_energy(arc, store, chosen, XNOR2_SLEW_NS, column, edge),
+                          states.arc_value(arc, store, chosen, XNOR2_SLEW_NS, column, "transition", edge))
+                   for edge in ("rise", "fall")}
+        same, other = independent[side], independent[1 - side]
+        for edge, flipped in (("rise", "fall"), ("fall", "rise")):
+            delay, energy, transition = product[edge]
+            assert delay == pytest.approx(same[edge][0], rel=DELAY_SHARE)
+            assert energy == pytest.approx(same[edge][1], rel=ENERGY_SHARE)
+            assert transition == pytest.approx(same[edge][2], rel=SLEW_SHARE)
+            # A swapped edge or a swapped side state lies outside every bound.
+            assert delay != pytest.approx(same[flipped][0], rel=DELAY_SHARE)
+            assert energy != pytest.approx(same[flipped][1], rel=ENERGY_SHARE)
+            assert transition != pytest.approx(same[flipped][2], rel=SLEW_SHARE)
+            assert delay != pytest.approx(other[edge][0], rel=DELAY_SHARE)
+
+
 # ONE COPY A TRANSIENT AGAINST THE SHARED TRANSIENT
 # Values of the build that held one copy per load in a shared transient, at the same points, windows and step
 # limits, written by tests/cases/shared_transient_values.py at commit a8c16af.
@@ -691,8 +803,8 @@ def one_copy_figures(cell, frame, netlist, shipped):
     for (loads, stop, step), _ in frame.groupby(["loads_pF", "stop_ns", "step_ns"], sort=False):
         column = tuple(float(load) for load in loads.split())
         transients += pair(0, first.slew_ns, column, stop - 0.2 - first.slew_ns / 0.6, (step, step))
-    cell_deck = CellDeck("sky130", cell, corner, netlist, plan.port_order(netlist, cell), view.inputs, list(view.outputs),
-                         [event], transients, title="one copy a transient")
+    cell_deck = CellDeck(HD, cell, corner, netlist, plan.port_order(netlist, cell), view.inputs, list(view.outputs),
+                         [event], transients, title="one copy a transient", thresholds=HD_THRESHOLDS)
     found = {}
 
     def measured(vectors, deck_path):
@@ -773,8 +885,8 @@ def test_the_edge_step_limit_against_a_step_ten_times_finer(extracted, shipped):
     corners = ((0.01, 1.5), ((0.0005, 0.0005), (0.292979, 0.288401)))
 
     def deck(transients, title):
-        return CellDeck("sky130", FULL_ADDER, corner, netlist, order, view.inputs, list(view.outputs), [event], transients,
-                        title=title)
+        return CellDeck(HD, FULL_ADDER, corner, netlist, order, view.inputs, list(view.outputs), [event], transients,
+                        title=title, thresholds=HD_THRESHOLDS)
 
     probe = []
     for slew, column in itertools.product(*corners):

@@ -24,6 +24,11 @@ def header():
     return views.read_header(views.shipped_liberty())
 
 
+@pytest.fixture(scope="module")
+def units(header):
+    return views.units(header, build.library("sky130hd").views)
+
+
 def made_up_tables(view, corner):
     """A CellTables of the cell's planned arcs on a 3 by 3 grid, each arc and kind with its own monotonic values."""
     _, arcs = characterise.plan(view)
@@ -57,12 +62,12 @@ def command(corner, cell):
 
 
 @pytest.fixture(scope="module", params=CELLS)
-def written(request, header):
+def written(request, header, units):
     cell = request.param
     view = views.read_cell(views.shipped_liberty(), cell)
     corner = characterise.Corner.from_name("tt_025C_1v50")
     tables = made_up_tables(view, corner)
-    text = writer.library_text(header, view, tables, views.lef_area(views.kit_lef(), cell), command(corner, cell))
+    text = writer.library_text(header, view, tables, views.lef_area(views.kit_lef(), cell), command(corner, cell), 1.0, units)
     return view, tables, text
 
 
@@ -84,13 +89,13 @@ def pins(group):
 # OPENSTA
 @pytest.mark.parametrize("corner", ["tt_025C_1v50", "tt_150C_1v80"])
 @pytest.mark.parametrize("cell", CELLS)
-def test_opensta_reads_the_written_library(header, tmp_path, corner, cell):
+def test_opensta_reads_the_written_library(header, units, tmp_path, corner, cell):
     sta = shutil.which("sta")
     assert sta, "OpenSTA (sta) is not on PATH"
     view = views.read_cell(views.shipped_liberty(), cell)
     corner = characterise.Corner.from_name(corner)
     path = tmp_path / f"{cell}.lib"
-    path.write_text(writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, cell)))
+    path.write_text(writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, cell), 1.0, units))
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\n")
     run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60,
@@ -132,19 +137,19 @@ def test_arcs_carry_their_conditions(written):
                     assert plain(power["when"]) == "&".join(name if level else f"!{name}" for name, level in event.side)
 
 
-def test_fa2_cout_power_is_written_per_side_state(header):
+def test_fa2_cout_power_is_written_per_side_state(header, units):
     view = views.read_cell(views.shipped_liberty(), PREFIX + "fa_2")
     corner = characterise.Corner.from_name("tt_025C_1v50")
-    text = writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, view.name))
+    text = writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, view.name), 1.0, units)
     powers = pins(read_back(text, view.name))["COUT"].get_groups("internal_power")
     assert sorted((plain(power["related_pin"]), plain(power["when"])) for power in powers) == [
         ("A", "!B&CIN"), ("A", "B&!CIN"), ("B", "!A&CIN"), ("B", "A&!CIN"), ("CIN", "!A&B"), ("CIN", "A&!B")]
 
 
-def test_non_unate_arcs_of_mux2i_have_a_sense_per_state(header):
+def test_non_unate_arcs_of_mux2i_have_a_sense_per_state(header, units):
     view = views.read_cell(views.shipped_liberty(), PREFIX + "mux2i_1")
     corner = characterise.Corner.from_name("tt_025C_1v50")
-    text = writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, view.name))
+    text = writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, view.name), 1.0, units)
     timings = pins(read_back(text, view.name))["Y"].get_groups("timing")
     select = {plain(timing["when"]): (plain(timing["sdf_cond"]), plain(timing["timing_sense"]))
               for timing in timings if plain(timing["related_pin"]) == "S"}
@@ -199,10 +204,10 @@ def test_header_comment_carries_the_command(written):
     assert "extrapolated" not in text
 
 
-def test_a_150_c_corner_is_marked_extrapolated(header):
+def test_a_150_c_corner_is_marked_extrapolated(header, units):
     view = views.read_cell(views.shipped_liberty(), PREFIX + "mux2i_1")
     corner = characterise.Corner.from_name("tt_150C_1v80")
-    text = writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, view.name))
+    text = writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, view.name), 1.0, units)
     assert '    extrapolated : "temperature 150 C lies outside -40 to 125 C";' in text.split("\n")
     library = liberty.parser.parse_liberty(text)
     assert plain(library["extrapolated"]) == "temperature 150 C lies outside -40 to 125 C"
@@ -232,17 +237,12 @@ def test_held_back(cell, corner, reason):
 
 # LIBRARIES
 def test_an_unknown_library_raises():
-    with pytest.raises(build.BuildError, match="unknown library 'nokit'; the libraries are sky130hd"):
+    with pytest.raises(build.BuildError, match="unknown library 'nokit'; the libraries are sky130hd, asap7"):
         build.library("nokit")
 
 
-def test_asap7_is_not_built_yet():
-    with pytest.raises(build.BuildError, match="asap7 is not built yet"):
-        build.library("asap7")
-
-
 def test_a_missing_netlist_stops_the_build(tmp_path, monkeypatch):
-    monkeypatch.setattr(build, "netlist", lambda cell: tmp_path / f"{cell}.spice")
+    monkeypatch.setattr(build, "netlist", lambda entry, cell: tmp_path / f"{cell}.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "build"))
     with pytest.raises(build.BuildError, match="no netlist for sky130_fd_sc_hd__nor3_4 at .*; run `signoff extract"):
         build.build("sky130hd", corners=["tt_025C_1v50"], cells=["sky130_fd_sc_hd__nor3_4"])

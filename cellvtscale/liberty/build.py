@@ -1,13 +1,14 @@
 import concurrent.futures
 import dataclasses
+import functools
 import os
 import sys
 import tomllib
 
 import pandas
 
-from .. import paths, pending, workers
-from . import characterise, plan, processes, views, writer
+from .. import kits, paths, pending, workers
+from . import characterise, netlists, plan, processes, views, writer
 from .grid import Grid
 
 
@@ -19,16 +20,20 @@ class BuildError(RuntimeError):
 class Library:
     name: str
     configuration: str
-    kit: str
+
+    @property
+    def views(self):
+        return kits.cell_library(self.name)
+
+    @property
+    def kit(self):
+        return self.views.kit
 
 
-LIBRARIES = {"sky130hd": Library("sky130hd", "sky130hd_cells", "sky130")}
-NOT_BUILT = {"asap7": "the XNOR2x1 library of asap7 is not built yet"}
+LIBRARIES = {"sky130hd": Library("sky130hd", "sky130hd_cells"), "asap7": Library("asap7", "asap7_cells")}
 
 
 def library(name):
-    if name in NOT_BUILT:
-        raise BuildError(NOT_BUILT[name])
     if name not in LIBRARIES:
         raise BuildError(f"unknown library {name!r}; the libraries are {', '.join(LIBRARIES)}")
     return LIBRARIES[name]
@@ -72,8 +77,20 @@ def held_back(entry, cell, corner):
     return reason
 
 
-def netlist(cell):
-    return paths.ROOT / "build" / "extracted" / f"{cell}.spice"
+def netlist(entry, cell):
+    try:
+        return netlists.netlist(entry.views, cell)
+    except characterise.CharacteriseError as error:
+        raise BuildError(str(error)) from None
+
+
+def shipped(entry, cell):
+    return views.shipped_liberty(entry.name, cell)
+
+
+@functools.cache
+def header_of(path):
+    return views.read_header(path)
 
 
 def output_folder(corner):
@@ -84,33 +101,44 @@ def command_text(entry, corner, cell):
     return f"cellvtscale liberty --library {entry.name} --corner {corner} --cell {cell}"
 
 
-def slew_span(header):
-    """The share of the swing between the slew thresholds, after checking the thresholds that the decks measure at:
-    50 % for delays, 20 % and 80 % for slews, on both edges."""
-    thresholds = (header.input_threshold_pct_rise, header.input_threshold_pct_fall, header.output_threshold_pct_rise,
-                  header.output_threshold_pct_fall, header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall,
-                  header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall)
-    if thresholds != (50, 50, 50, 50, 20, 20, 80, 80):
-        raise BuildError(f"the shipped header's thresholds are {thresholds}, not the 50, 20 and 80 % that the decks measure at")
+def slew_thresholds(header):
+    """The low and high slew thresholds as shares of the swing, after checking that the header measures delays at
+    50 % and slews at the same thresholds on both edges, with no derating, as the decks do."""
+    delays = (header.input_threshold_pct_rise, header.input_threshold_pct_fall, header.output_threshold_pct_rise,
+              header.output_threshold_pct_fall)
+    if delays != (50, 50, 50, 50):
+        raise BuildError(f"{header.path}: the delay thresholds are {delays}, not the 50 % that the decks measure at")
+    low = (header.slew_lower_threshold_pct_rise, header.slew_lower_threshold_pct_fall)
+    high = (header.slew_upper_threshold_pct_rise, header.slew_upper_threshold_pct_fall)
+    if low[0] != low[1] or high[0] != high[1] or not 0 < low[0] < high[0] < 100:
+        raise BuildError(f"{header.path}: the slew thresholds are {low} low and {high} high, which the decks can't "
+                         "measure as one pair on both edges")
     if header.slew_derate_from_library != 1.0:
-        raise BuildError(f"the shipped header derates slews by {header.slew_derate_from_library}, which the decks don't follow")
-    return (header.slew_upper_threshold_pct_rise - header.slew_lower_threshold_pct_rise) / 100
+        raise BuildError(f"{header.path}: the header derates slews by {header.slew_derate_from_library}, which the decks "
+                         "don't follow")
+    return low[0] / 100, high[0] / 100
 
 
-def model_loads(entry, built, span):
-    """{corner name: CPU seconds of the model load}, timed once a corner on the first cell built there."""
+def model_loads(built):
+    """{corner name: CPU seconds of the model load}, timed once a corner and kit on the first cell built there."""
     loads = {}
-    for tables in sorted(built, key=lambda found: found.cell):
-        if tables.corner.name not in loads:
-            view = views.read_cell(views.shipped_liberty(), tables.cell)
-            setting = characterise.deck_setting(view, tables.corner, netlist(tables.cell), entry.kit, span)
-            loads[tables.corner.name] = processes.model_load_seconds(setting, "liberty")
+    for entry, tables in sorted(built, key=lambda found: (found[0].name, found[1].cell)):
+        key = (entry.kit, tables.corner.name)
+        if key not in loads:
+            header = header_of(shipped(entry, tables.cell))
+            view = views.read_cell(shipped(entry, tables.cell), tables.cell)
+            setting = characterise.deck_setting(view, tables.corner, netlist(entry, tables.cell), entry.views,
+                                                slew_thresholds(header))
+            loads[key] = processes.model_load_seconds(setting, "liberty")
     return loads
 
 
-def build_one(entry, cell, corner, header, priority=0):
-    view = views.read_cell(views.shipped_liberty(), cell)
-    indices = views.shipped_indices(views.shipped_liberty(), cell)
+def build_one(entry, cell, corner, priority=0):
+    path = shipped(entry, cell)
+    header = header_of(path)
+    units = views.units(header, entry.views)
+    view = views.read_cell(path, cell)
+    indices = views.shipped_indices(path, cell)
     outputs = list(view.outputs)
     missing = [output for output in outputs if output not in indices]
     if missing:
@@ -120,13 +148,15 @@ def build_one(entry, cell, corner, header, priority=0):
         raise BuildError(f"the outputs of the shipped {cell} have different slew indices")
     if len({len(indices[output][1]) for output in outputs}) != 1:
         raise BuildError(f"the outputs of the shipped {cell} have load indices of different lengths")
-    columns = list(zip(*(indices[output][1] for output in outputs)))
-    tables = characterise.characterise(view, corner, Grid(slews, columns), netlist(cell), "liberty", kit=entry.kit,
-                                       span=slew_span(header),
+    # The characteriser works in ns and pF, and the writer goes back to the header's units.
+    slews = [slew / units.time for slew in slews]
+    columns = [tuple(load / units.capacitance for load in column) for column in zip(*(indices[output][1] for output in outputs))]
+    tables = characterise.characterise(view, corner, Grid(slews, columns), netlist(entry, cell), "liberty", entry.views,
+                                       slew_thresholds(header),
                                        log=lambda line: print(line, file=sys.stderr, flush=True), priority=priority)
-    area = views.lef_area(views.kit_lef(), cell)
+    area = views.lef_area(views.kit_lef(entry.name, cell), cell)
     text = writer.library_text(header, view, tables, area, command_text(entry, corner.name, cell),
-                               header.operating_conditions.process)
+                               header.operating_conditions.process, units)
     return tables, text
 
 
@@ -161,56 +191,74 @@ def priorities(jobs):
     """{(cell, corner): rank}, the cells with most arc copies first and the lower supply first at equal size, since
     their runs are longest."""
     def size(job):
-        cell, corner = job
-        view = views.read_cell(views.shipped_liberty(), cell)
+        entry, cell, corner = job
+        view = views.read_cell(shipped(entry, cell), cell)
         events, _ = plan.plan(view)
-        return (-len(events) * len(view.outputs), corner.vdd)
+        return (-len(events) * len(view.outputs), corner.vdd, cell)
 
-    return {(cell, corner.name): rank for rank, (cell, corner) in enumerate(sorted(jobs, key=size))}
+    return {(cell, corner.name): rank for rank, (_, cell, corner) in enumerate(sorted(jobs, key=size))}
 
 
-def build(name, corners=None, cells=None):
-    entry = library(name)
-    all_cells, all_corners = specification(entry)
-    chosen_corners = [corner for corner in all_corners if not corners or corner.name in corners]
-    unknown = set(corners or ()) - {corner.name for corner in all_corners}
-    unknown |= set(cells or ()) - set(all_cells)
+def _chosen(names, corners, cells):
+    """[(library entry, its cells, its corners)] after the filters, each of which must name something."""
+    chosen, known_corners, known_cells = [], set(), set()
+    for name in dict.fromkeys(names):
+        entry = library(name)
+        all_cells, all_corners = specification(entry)
+        known_corners |= {corner.name for corner in all_corners}
+        known_cells |= set(all_cells)
+        chosen.append((entry, [cell for cell in all_cells if not cells or cell in cells],
+                       [corner for corner in all_corners if not corners or corner.name in corners]))
+    unknown = (set(corners or ()) - known_corners) | (set(cells or ()) - known_cells)
     if unknown:
-        raise BuildError(f"library {name} has no corner or cell {', '.join(sorted(unknown))}")
-    header = views.read_header(views.shipped_liberty())
+        named = " and ".join(dict.fromkeys(names))
+        said = f"library {named} has" if len(set(names)) == 1 else f"libraries {named} have"
+        raise BuildError(f"{said} no corner or cell {', '.join(sorted(unknown))}")
+    return chosen
+
+
+def build(names, corners=None, cells=None):
+    """Every cell library of the named libraries at their corners, all in one pool of ngspice slots."""
+    if isinstance(names, str):
+        names = [names]
     jobs, touched = [], []
-    for corner in chosen_corners:
-        for cell in [cell for cell in all_cells if not cells or cell in cells]:
-            reason = held_back(entry, cell, corner.name)
-            target = output_folder(corner.name) / f"{cell}.lib"
-            touched.append((cell, corner.name))
-            if reason:
+    for entry, chosen_cells, chosen_corners in _chosen(names, corners, cells):
+        for corner in chosen_corners:
+            for cell in chosen_cells:
+                reason = held_back(entry, cell, corner.name)
+                target = output_folder(corner.name) / f"{cell}.lib"
+                touched.append((cell, corner.name))
+                if reason:
+                    target.unlink(missing_ok=True)
+                    print(f"{cell} at {corner.name}: left out, {reason}", file=sys.stderr)
+                    continue
+                # A stale library must not stand in for one that fails now.
                 target.unlink(missing_ok=True)
-                print(f"{cell} at {corner.name}: left out, {reason}", file=sys.stderr)
-                continue
-            if not netlist(cell).is_file():
-                raise BuildError(f"no netlist for {cell} at {netlist(cell)}; run `signoff extract "
-                                 f"signoff/{entry.configuration}.toml` first")
-            # A stale library must not stand in for one that fails now.
-            target.unlink(missing_ok=True)
-            jobs.append((cell, corner))
+                jobs.append((entry, cell, corner))
+    # Every netlist is in place before the threads start, so a missing one fails the build at once.
+    for entry, cell, _ in jobs:
+        path = netlist(entry, cell)
+        if not path.is_file():
+            raise BuildError(f"no netlist for {cell} at {path}; run `signoff extract signoff/{entry.configuration}.toml` "
+                             "first")
     # Every cell runs in its own thread, and their ngspice processes share the pool's slots. A cell that fails
     # leaves the others to finish and be written, and the build fails at the end naming it.
-    print(f"liberty {name}: {len(jobs)} cell libraries on {workers.count()} workers", file=sys.stderr, flush=True)
+    label = " and ".join(dict.fromkeys(names))
+    print(f"liberty {label}: {len(jobs)} cell libraries on {workers.count()} workers", file=sys.stderr, flush=True)
     built, failures = [], []
     if jobs:
         with concurrent.futures.ThreadPoolExecutor(max_workers=len(jobs)) as pool:
             ranks = priorities(jobs)
-            futures = {pool.submit(build_one, entry, cell, corner, header, ranks[cell, corner.name]): (cell, corner)
-                       for cell, corner in jobs}
+            futures = {pool.submit(build_one, entry, cell, corner, ranks[cell, corner.name]): (entry, cell, corner)
+                       for entry, cell, corner in jobs}
             for future in concurrent.futures.as_completed(futures):
-                cell, corner = futures[future]
+                entry, cell, corner = futures[future]
                 try:
                     tables, text = future.result()
                 # Any error of one cell fails the build at the end, after the others are written.
                 except Exception as error:
                     failures.append(f"{cell} at {corner.name}: {type(error).__name__}: {error}")
-                    print(f"liberty {name}: {cell} at {corner.name} failed: {type(error).__name__}: {error}",
+                    print(f"liberty {label}: {cell} at {corner.name} failed: {type(error).__name__}: {error}",
                           file=sys.stderr, flush=True)
                     continue
                 folder = output_folder(corner.name)
@@ -218,18 +266,19 @@ def build(name, corners=None, cells=None):
                 temporary = folder / f".{cell}.lib.tmp"
                 temporary.write_text(text)
                 os.replace(temporary, folder / f"{cell}.lib")
-                built.append(tables)
-                print(f"liberty {name}: wrote {folder / f'{cell}.lib'}, {len(built)} of {len(jobs)}", file=sys.stderr, flush=True)
-    loads = model_loads(entry, built, slew_span(header))
-    rows = [report_row(tables, loads[tables.corner.name]) for tables in built]
-    for corner in chosen_corners:
-        written = [row for row in rows if row["corner"] == corner.name]
-        report = output_folder(corner.name) / "report.csv"
+                built.append((entry, tables))
+                print(f"liberty {label}: wrote {folder / f'{cell}.lib'}, {len(built)} of {len(jobs)}", file=sys.stderr,
+                      flush=True)
+    loads = model_loads(built)
+    rows = [report_row(tables, loads[(entry.kit, tables.corner.name)]) for entry, tables in built]
+    for corner in dict.fromkeys(name for _, name in touched):
+        written = [row for row in rows if row["corner"] == corner]
+        report = output_folder(corner) / "report.csv"
         kept = pandas.DataFrame()
         if report.exists():
             kept = pandas.read_csv(report)
             # A cell that failed or was left out loses its old row with its library.
-            kept = kept[~kept["cell"].isin([cell for cell, name in touched if name == corner.name])]
+            kept = kept[~kept["cell"].isin([cell for cell, name in touched if name == corner])]
         frame = pandas.concat([kept, pandas.DataFrame(written)], ignore_index=True) if written else kept
         if not frame.empty:
             report.parent.mkdir(parents=True, exist_ok=True)

@@ -70,17 +70,19 @@ def grid_pair(number, event, slew, column, predictor, span):
 
 
 # CHARACTERISATION
-def deck_setting(view, corner, netlist, kit="sky130", span=0.6):
-    """What every deck of the cell at the corner shares."""
+def deck_setting(view, corner, netlist, views, thresholds):
+    """What every deck of the cell at the corner shares. views is the kit entry of the cell library, and thresholds
+    the low and high slew thresholds as shares of the swing."""
     order = port_order(netlist, view.name)
-    check_ports(view, order, netlist)
-    return {"kit": kit, "cell": view.name, "corner": corner, "netlist": netlist, "order": order, "inputs": list(view.inputs),
-            "outputs": list(view.outputs), "span": span}
+    check_ports(view, order, netlist, views.rails)
+    return {"views": views, "cell": view.name, "corner": corner, "netlist": netlist, "order": order,
+            "inputs": list(view.inputs), "outputs": list(view.outputs), "thresholds": tuple(thresholds)}
 
 
-def characterise(view, corner, grid, netlist, study, kit="sky130", span=0.6, log=print, priority=0):
+def characterise(view, corner, grid, netlist, study, views, thresholds, log=print, priority=0):
     cell = view.name
-    setting = deck_setting(view, corner, netlist, kit, span)
+    setting = deck_setting(view, corner, netlist, views, thresholds)
+    span = thresholds[1] - thresholds[0]
     events, arcs = plan(view)
     outputs = setting["outputs"]
     states = [dict(zip(view.inputs, values)) for values in itertools.product((0, 1), repeat=len(view.inputs))]

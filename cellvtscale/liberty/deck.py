@@ -31,17 +31,25 @@ class CellDeck:
     """One ngspice process on one copy of the cell: leakage per state, then one transient an input edge. The side
     inputs are pulse sources held at their levels and the loads are capacitors, both set with `alter` before each run."""
 
-    def __init__(self, kit, cell, corner, netlist, order, inputs, outputs, events, transients, leakage=(),
-                 title="transients", span=0.6):
-        self.kit, self.cell, self.corner, self.netlist = kit, cell, corner, Path(netlist).resolve()
+    def __init__(self, views, cell, corner, netlist, order, inputs, outputs, events, transients, leakage=(),
+                 title="transients", thresholds=None):
+        self.views, self.cell, self.corner, self.netlist = views, cell, corner, Path(netlist).resolve()
         self.order, self.inputs, self.outputs = list(order), list(inputs), list(outputs)
         self.events, self.transients, self.leakage = list(events), list(transients), list(leakage)
-        self.title, self.span = title, span
+        self.title = title
+        if thresholds is None or not 0 < thresholds[0] < thresholds[1] < 1:
+            raise CharacteriseError(f"the slew thresholds of {cell} are {thresholds}, not two shares of the swing in order")
+        self.thresholds = tuple(thresholds)
         for event in self.events:
             levels = dict(event.side)
             missing = [pin for pin in self.inputs if pin != event.pin and pin not in levels]
             if missing:
                 raise CharacteriseError(f"the event {event.pin} {levels} of {cell} sets no level on {', '.join(missing)}")
+
+    @property
+    def span(self):
+        """The share of the swing between the slew thresholds."""
+        return self.thresholds[1] - self.thresholds[0]
 
     # TIMES
     def ramp(self, slew):
@@ -73,7 +81,7 @@ class CellDeck:
 
     def _measures(self, number, transient):
         supply = self.corner.vdd
-        middle, low, high = supply * 0.5, supply * 0.2, supply * 0.8
+        middle, low, high = supply * 0.5, supply * self.thresholds[0], supply * self.thresholds[1]
         event = self.events[transient.event]
         edge = "rise" if transient.direction == 0 else "fall"
         begin, end = START_NS, self.stop(transient)
@@ -108,9 +116,9 @@ class CellDeck:
                 ports.append(f"pin_{port}")
             elif port in self.outputs:
                 ports.append(f"out_{port}")
-            elif port in ("VPWR", "VPB"):
+            elif port in self.views.power_ports:
                 ports.append("supply")
-            elif port in ("VGND", "VNB"):
+            elif port in self.views.ground_ports:
                 ports.append("0")
             else:
                 raise CharacteriseError(f"{self.netlist} has a port {port} of {self.cell} that is neither pin nor rail")
@@ -131,7 +139,7 @@ class CellDeck:
                          "loads": [(output, f"{load * 1e-12:.6e}") for output, load in zip(self.outputs, transient.column)],
                          "sources": sources, "stop": f"{self.stop(transient):.6g}", "max_step": f"{transient.max_step:.6g}",
                          "measures": measures, "printed": printed})
-        entry = kits.kit(self.kit)
+        entry = kits.kit(self.views.kit)
         deck_text = spice.render("liberty_cell.sp.j2", cell=self.cell, corner=self.corner.name, title=self.title,
                                  models="\n".join(entry.model_lines(self.corner.process)), netlist=self.netlist,
                                  temperature=f"{self.corner.temperature:g}", supply=f"{supply:g}", start=f"{START_NS:g}",

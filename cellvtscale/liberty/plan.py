@@ -9,9 +9,6 @@ class CharacteriseError(RuntimeError):
     pass
 
 
-RAILS = ("VPWR", "VPB", "VGND", "VNB")
-
-
 # CORNER
 @dataclasses.dataclass(frozen=True)
 class Corner:
@@ -86,21 +83,21 @@ def edge_of(sense, direction):
 
 # NETLIST
 def port_order(netlist, cell):
-    """The extracted subcircuit's ports, in the order that signoff writes them."""
+    """The subcircuit's ports, in the order of its netlist."""
     path = Path(netlist)
     if not path.is_file():
-        raise CharacteriseError(f"no netlist for {cell} at {path}; run `signoff extract signoff/sky130hd_cells.toml {cell}` first")
+        raise CharacteriseError(f"no netlist for {cell} at {path}")
     found = re.search(rf"(?im)^\.subckt\s+{re.escape(cell)}\s+(.*)$", path.read_text())
     if not found:
         raise CharacteriseError(f"{path} holds no subcircuit {cell}")
     return found[1].split()
 
 
-def check_ports(view, order, netlist):
+def check_ports(view, order, netlist, rails):
     """Every pin of the view is a port of the netlist, and every other port is a rail."""
     missing = [pin for pin in (*view.inputs, *view.outputs) if pin not in order]
     if missing:
         raise CharacteriseError(f"{netlist} has no port {', '.join(missing)} of {view.name}")
-    unknown = [port for port in order if port not in (*view.inputs, *view.outputs, *RAILS)]
+    unknown = [port for port in order if port not in (*view.inputs, *view.outputs, *rails)]
     if unknown:
         raise CharacteriseError(f"{netlist} has ports {', '.join(unknown)} of {view.name} that are neither pins nor rails")

@@ -16,8 +16,8 @@ PROCESS_TRANSIENTS = 1400
 def model_load_seconds(setting, study, priority=0):
     """The CPU seconds of an ngspice process that loads the corner's models and the cell and runs nothing. ngspice's
     own load time is wall-clock, which counts the wait for a core on a busy machine, so the load is timed alone."""
-    deck = CellDeck(setting["kit"], setting["cell"], setting["corner"], setting["netlist"], setting["order"],
-                    setting["inputs"], setting["outputs"], [], [], title="model load", span=setting["span"])
+    deck = CellDeck(setting["views"], setting["cell"], setting["corner"], setting["netlist"], setting["order"],
+                    setting["inputs"], setting["outputs"], [], [], title="model load", thresholds=setting["thresholds"])
     return spice.cost(deck.text(study, f"{setting['corner'].name}-{setting['cell']}-model-load"), priority)
 
 
@@ -35,7 +35,8 @@ def split(transients, limit=PROCESS_TRANSIENTS):
 
 def run(name, setting, events, transients, study, leakage=(), priority=0):
     """Points and leakage currents of the transients, split over processes that share the pool, and the pass's
-    record. setting holds the deck's kit, cell, corner, netlist, port order, inputs, outputs and span."""
+    record. setting holds the deck's cell library views, cell, corner, netlist, port order, inputs, outputs and slew
+    thresholds."""
     groups = split(transients)
     if leakage and not groups:
         groups = [[]]
@@ -45,8 +46,9 @@ def run(name, setting, events, transients, study, leakage=(), priority=0):
     def one(number, group):
         states = leakage if number == 0 else ()
         label = name if len(groups) == 1 else f"{name}-{number}"
-        deck = CellDeck(setting["kit"], setting["cell"], setting["corner"], setting["netlist"], setting["order"],
-                        setting["inputs"], setting["outputs"], events, group, states, title=label, span=setting["span"])
+        deck = CellDeck(setting["views"], setting["cell"], setting["corner"], setting["netlist"], setting["order"],
+                        setting["inputs"], setting["outputs"], events, group, states, title=label,
+                        thresholds=setting["thresholds"])
         text = deck.text(study, f"{setting['corner'].name}-{setting['cell']}-{label}")
         parsed = {}
 

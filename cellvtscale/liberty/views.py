@@ -1,4 +1,5 @@
 import dataclasses
+import gzip
 import re
 from pathlib import Path
 
@@ -8,8 +9,6 @@ from liberty.types import EscapedString, WithUnit
 from .. import kits
 from . import functions
 
-LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
-LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 TEMPERATURE_RANGE_C = (-40.0, 125.0)
 
 UNITS = ("time_unit", "voltage_unit", "current_unit", "leakage_power_unit", "pulling_resistance_unit")
@@ -31,30 +30,37 @@ class ViewError(RuntimeError):
 
 
 # KIT PATHS
-def _pdk_root():
+def shipped_liberty(library="sky130hd", cell=""):
+    """The shipped TT Liberty of the cell's threshold flavour."""
     try:
-        return kits.pdk_root()
+        return kits.cell_library(library).liberty_path(cell)
     except kits.UnknownName as error:
         raise ViewError(str(error)) from error
 
 
-def shipped_liberty():
-    return _pdk_root() / LIBRARY
-
-
-def kit_lef():
-    return _pdk_root() / LEF
+def kit_lef(library="sky130hd", cell=""):
+    try:
+        return kits.cell_library(library).lef_path(cell)
+    except kits.UnknownName as error:
+        raise ViewError(str(error)) from error
 
 
 # READING
+def _open(path):
+    """A text stream of the file, unpacked where its name ends in .gz as the kits ship some Liberty."""
+    if path.suffix == ".gz":
+        return gzip.open(path, "rt", encoding="utf-8")
+    return open(path, encoding="utf-8")
+
+
 def _read(path):
     path = Path(path)
     try:
-        with open(path, encoding="utf-8") as stream:
+        with _open(path) as stream:
             return stream.read()
     except FileNotFoundError as error:
         raise ViewError(f"{path}: no such file") from error
-    except (OSError, UnicodeDecodeError) as error:
+    except (OSError, EOFError, UnicodeDecodeError) as error:
         raise ViewError(f"{path}: can't be read ({error})") from error
 
 
@@ -63,7 +69,7 @@ def _read_until(path, pattern):
     path = Path(path)
     text = ""
     try:
-        with open(path, encoding="utf-8") as stream:
+        with _open(path) as stream:
             while True:
                 block = stream.read(1 << 16)
                 # Search the new block and a line or two before it, where a match may have been cut.
@@ -74,7 +80,7 @@ def _read_until(path, pattern):
                     return text, match
     except FileNotFoundError as error:
         raise ViewError(f"{path}: no such file") from error
-    except (OSError, UnicodeDecodeError) as error:
+    except (OSError, EOFError, UnicodeDecodeError) as error:
         raise ViewError(f"{path}: can't be read ({error})") from error
 
 
@@ -143,7 +149,8 @@ class OperatingConditions:
     process: float
     voltage: float
     temperature: float
-    tree_type: str
+    # None where the shipped header gives none
+    tree_type: str = None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -225,9 +232,9 @@ def _operating_conditions(path, group):
         raise ViewError(f"{path}: {len(groups)} operating_conditions and no default_operating_conditions")
     conditions = groups[0]
     where = f"operating_conditions {_name(conditions)}"
+    tree_type = _text(path, conditions, "tree_type", where) if "tree_type" in conditions else None
     return OperatingConditions(_name(conditions), *(_number(path, conditions, name, where)
-                                                    for name in ("process", "voltage", "temperature")),
-                               _text(path, conditions, "tree_type", where))
+                                                    for name in ("process", "voltage", "temperature")), tree_type)
 
 
 def _templates(path, group):
@@ -281,6 +288,48 @@ def read_header(path):
     )
 
 
+# UNITS
+PREFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+@dataclasses.dataclass(frozen=True)
+class Units:
+    """How many of the header's units make one of the characteriser's ns, pF, nW and pJ. A table's energy is in
+    the header's capacitance unit times its voltage unit squared."""
+    time: float
+    capacitance: float
+    leakage: float
+    energy: float
+
+
+def _unit(path, name, text, base):
+    found = re.fullmatch(rf"\s*({NUMBER})\s*([fpnum]?){base}\s*", text)
+    if not found or float(found[1]) <= 0:
+        raise ViewError(f"{path}: {name} is {text!r}, not a positive number of {base}")
+    return float(found[1]) * PREFIXES[found[2]]
+
+
+def units(header, views):
+    """The header's units, after checking them against those that the kit entry gives for its library."""
+    path = header.path
+    given = {"time_unit": header.time_unit, "capacitive_load_unit": header.capacitive_load_unit,
+             "leakage_power_unit": header.leakage_power_unit}
+    for name, value in given.items():
+        expected = getattr(views, name)
+        same = (value[0] == expected[0] and value[1].lower() == expected[1].lower() if name == "capacitive_load_unit"
+                else value == expected)
+        if not same:
+            raise ViewError(f"{path}: {name} is {value}, but the kit entry of {views.name} gives {expected}")
+    if _unit(path, "voltage_unit", header.voltage_unit, "V") != 1.0:
+        raise ViewError(f"{path}: voltage_unit is {header.voltage_unit!r}, not 1V")
+    amount, unit = header.capacitive_load_unit
+    farad = amount * _unit(path, "capacitive_load_unit", f"1{unit.lower()}", "f")
+    ratios = (1e-9 / _unit(path, "time_unit", header.time_unit, "s"), 1e-12 / farad,
+              1e-9 / _unit(path, "leakage_power_unit", header.leakage_power_unit, "W"), 1e-12 / farad)
+    # Rounded, so that a thousand is written as 1000 and not 1000.0000000000001.
+    return Units(*(float(f"{ratio:.12g}") for ratio in ratios))
+
+
 # MATCHED HEADER
 def extrapolated(temperature):
     low, high = TEMPERATURE_RANGE_C
@@ -329,7 +378,8 @@ def matched_header(header, corner, vdd, temperature, process_value, library_name
               f"        process : {_format(process_value)};",
               f"        temperature : {_format(temperature)};",
               f"        voltage : {_format(vdd)};",
-              f"        tree_type : {_quoted(header.operating_conditions.tree_type)};",
+              *([f"        tree_type : {_quoted(header.operating_conditions.tree_type)};"]
+                if header.operating_conditions.tree_type else []),
               "    }",
               f"    default_operating_conditions : {_quoted(corner)};",
               ""]

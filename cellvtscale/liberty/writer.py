@@ -43,29 +43,34 @@ def templates(slews, loads_count):
     return delay, energy, text
 
 
-def cell_text(view, tables, area):
-    """The cell group of one characterised cell."""
+def _scaled(rows, factor):
+    return [[value * factor for value in row] for row in rows]
+
+
+def cell_text(view, tables, area, units):
+    """The cell group of one characterised cell, in the header's units."""
     grid = tables.grid
-    slews = grid.slews
+    slews = [slew * units.time for slew in grid.slews]
     outputs = list(view.outputs)
     delay, energy, template_text = templates(slews, len(grid.columns))
     lines = [f'  cell ("{view.name}") {{', f"    area : {number(area)};"]
     leakage = tables.leakage
-    lines.append(f"    cell_leakage_power : {number(statistics.fmean(power for _, power in leakage))};")
+    lines.append(f"    cell_leakage_power : {number(statistics.fmean(power for _, power in leakage) * units.leakage)};")
     for state, power in leakage:
-        lines += ["    leakage_power () {", f'      when : "{_state(state.items())}";', f"      value : {number(power)};", "    }"]
+        lines += ["    leakage_power () {", f'      when : "{_state(state.items())}";',
+                  f"      value : {number(power * units.leakage)};", "    }"]
     for name, pg_type, voltage in view.pg_pins:
         lines += [f'    pg_pin ("{name}") {{', f'      pg_type : "{pg_type}";', f'      voltage_name : "{voltage}";', "    }"]
     power, ground = _rails(view)
     for pin in view.inputs:
-        rise, fall = tables.capacitance[pin]
+        rise, fall = (value * units.capacitance for value in tables.capacitance[pin])
         lines += [f'    pin ("{pin}") {{', '      direction : "input";', f'      related_power_pin : "{power}";',
                   f'      related_ground_pin : "{ground}";', f"      capacitance : {number((rise + fall) / 2)};",
                   f"      rise_capacitance : {number(rise)};", f"      fall_capacitance : {number(fall)};",
                   f"      max_transition : {number(slews[-1])};", "    }"]
     for output in outputs:
         position = outputs.index(output)
-        loads = [column[position] for column in grid.columns]
+        loads = [column[position] * units.capacitance for column in grid.columns]
         lines += [f'    pin ("{output}") {{', '      direction : "output";', f'      function : "{view.outputs[output]}";',
                   f'      related_power_pin : "{power}";', f'      related_ground_pin : "{ground}";',
                   f"      max_capacitance : {number(loads[-1])};"]
@@ -79,13 +84,13 @@ def cell_text(view, tables, area):
             body += ["      timing () {", f'        related_pin : "{arc.pin}";', f'        timing_sense : "{arc.sense}";',
                      '        timing_type : "combinational";', *condition]
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                body.append(_table(kind, delay, slews, loads, found[kind], 8).rstrip("\n"))
+                body.append(_table(kind, delay, slews, loads, _scaled(found[kind], units.time), 8).rstrip("\n"))
             body.append("      }")
             for event, energies in found["power"]:
                 when = condition[:1] if event is None else [f'        when : "{_state(event.side)}";']
                 body += ["      internal_power () {", f'        related_pin : "{arc.pin}";', *when]
                 for kind in ("rise_power", "fall_power"):
-                    body.append(_table(kind, energy, slews, loads, energies[kind], 8).rstrip("\n"))
+                    body.append(_table(kind, energy, slews, loads, _scaled(energies[kind], units.energy), 8).rstrip("\n"))
                 body.append("      }")
         lines += body + ["    }"]
     lines.append("  }")
@@ -99,9 +104,9 @@ def _rails(view):
     return kinds["primary_power"], kinds["primary_ground"]
 
 
-def library_text(header, view, tables, area, command, process_value=1.0):
+def library_text(header, view, tables, area, command, process_value, units):
     corner = tables.corner
     opening = views.matched_header(header, corner.name, corner.vdd, corner.temperature, process_value,
                                    f"{view.name}__{corner.name}", command)
-    template_text, cell = cell_text(view, tables, area)
+    template_text, cell = cell_text(view, tables, area, units)
     return opening + template_text + cell + "}\n"
