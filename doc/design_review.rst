@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, and F15 to F17 from the move to one cell copy a transient. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, and F18 to F21 from the first ASAP7 Liberty build. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -337,3 +337,23 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - minor
      - The build times one process per corner that only loads the models and a cell, by its CPU time.
      - the ``model_load_s`` and ``load_share`` columns of each corner's report
+   * - F18
+     - The decks measured slews at 20 % and 80 % and made each ramp the slew over 0.6, the sky130 thresholds, while ASAP7's header gives 10 % and 90 %. The characteriser took the sky130 kit and 0.6 by default, so a library that passed neither would have run with both in silence.
+     - serious
+     - The slew thresholds come from the shipped header of the cell, which must give 50 % for delays and one pair of slew thresholds on both edges with no derate. The deck, the characteriser and its setting take the library's kit entry and the thresholds with no default.
+     - ``test_the_deck_measures_slews_at_the_headers_thresholds``, ``test_slew_thresholds_out_of_order_or_range_fail``, ``test_a_garbled_asap7_header_fails``; the arcs items of ``signoff run signoff/asap7_cells.toml``
+   * - F19
+     - The characteriser works in ns, pF, nW and pJ, and ASAP7's Liberty in ps, fF, pW and fJ, so its numbers written as they stand would be a thousand times off.
+     - serious
+     - The header's units are read, checked against the units that the kit entry gives, and the writer scales every table, capacitance, leakage and limit into them.
+     - ``test_asap7_units_are_a_thousand_of_the_characterisers``, ``test_the_writer_turns_ns_pf_nw_and_pj_into_the_headers_units``, ``test_a_garbled_asap7_header_fails``
+   * - F20
+     - The kit's ``.sp`` writes each FinFET the CDL way, ``M`` with a width. ngspice 45 ran no analysis on such a line with the OSDI model ("incomplete or empty netlist"), refused ``W`` on an ``N`` line as an unknown parameter, and the extraction holds resistors of 10 micro-ohms.
+     - serious
+     - Each MOSFET takes the letter N and loses its width, keeping L and nfin, and resistors under 0.05 ohm are raised to it, as the sign-off's own runs raise them. The converted netlist is written under ``build/asap7/netlists/``.
+     - ``test_the_kit_netlist_takes_the_osdi_form``, ``test_a_garbled_kit_netlist_fails``, ``test_the_xnor2_netlist_has_the_kits_ports``, ``test_xnor2_arc_agrees_with_an_independent_run``
+   * - F21
+     - The ASAP7 Liberty ships gzipped, and its operating conditions give no ``tree_type``, which the header reader required.
+     - minor
+     - The reader opens a ``.gz`` file as text, and ``tree_type`` is written only where the shipped header has one.
+     - ``test_the_asap7_header_is_read``, ``test_the_header_matched_at_the_target_corner``

@@ -1,6 +1,6 @@
 # cellvtscale
 
-cellvtscale traces corner tables back to the devices. It runs ngspice 45 in batch mode on decks generated from templates, fits the alpha-power delay law to each threshold flavour, and judges the fit against direct runs of an FO4 chain at points that never entered the fit. From its own runs of the kit's extracted cells it writes NLDM Liberty that OpenSTA and Yosys read, at supplies that no shipped corner covers. Every number it publishes comes from its own ngspice runs.
+cellvtscale traces corner tables back to the devices. It runs ngspice 45 in batch mode on decks generated from templates, fits the alpha-power delay law to each threshold flavour, and judges the fit against direct runs of an FO4 chain at points that never entered the fit. From its own runs of the kits' cells it writes NLDM Liberty that OpenSTA and Yosys read, at supplies that no shipped corner covers. Every number it publishes comes from its own ngspice runs.
 
 | kit | flavours | processes | models |
 | --- | --- | --- | --- |
@@ -24,7 +24,7 @@ For each flavour we sweep the n and p devices, fit one law per edge and check it
 - **Temperature inversion.** For each flavour we find the supply where the chain is as fast at -40 C as at 125 C, by a scan of eight supplies and ten bisection steps on direct runs inside one ngspice process, and by solving the fitted law for the same equation. Both are reported side by side in `build/KIT/PROCESS/inversion.csv`, with a plot beside it.
 - **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The chain deck measures its crossings with `meas tran`. The pool has as many workers as the least of the process's CPU affinity and its cgroup quota, or `CELLVTSCALE_JOBS`. The measurements of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
 
-- **Liberty.** For five sky130 hd cells (a221oi_1, mux2i_1, fa_2, nor3_4 and clkbuf_8) at tt_025C_1v80 and tt_025C_1v50, we simulate the netlist that `signoff extract` writes and write one small library a cell and corner under `build/lib/CORNER/`, with the shipped header matched to the corner. Each transient holds one copy of the cell and one input edge, and an ngspice process runs many of them after one model load. The grid gains points from the shipped indices until every cell centre is within a quarter of 5 % or 2 ps of a direct run. Non-unate arcs are written per side state with `when`, and an fa_2 event that switches SUM and COUT counts its energy once, split over both. `doc/liberty.md` has the details.
+- **Liberty.** For five sky130 hd cells (a221oi_1, mux2i_1, fa_2, nor3_4 and clkbuf_8) at tt_025C_1v80 and tt_025C_1v50, we simulate the netlist that `signoff extract` writes, and for ASAP7's XNOR2x1 in R, L and SL at tt_025C_0v70 and tt_025C_0v65 the kit's `.sp`. We write one small library a cell and corner under `build/lib/CORNER/`, with the shipped header of the cell's flavour matched to the corner, in its units. Each transient holds one copy of the cell and one input edge, and an ngspice process runs many of them after one model load. The grid gains points from the shipped indices until every cell centre is within a quarter of 5 % or 2 ps of a direct run. Non-unate arcs are written per side state with `when`, and an fa_2 event that switches SUM and COUT counts its energy once, split over both. `doc/liberty.md` has the details.
 - **Slots.** Every ngspice run of every cellvtscale process on one build tree holds one of the pool's slots, a lock file under `build/slots/`, so a Liberty build and a sign-off run side by side never start more ngspice processes than the pool has workers.
 
 The operating points are the specification's and live in `spec/operating_points.toml`. The method and its measured figures are in `doc/method.md`, and the design review in `doc/design_review.rst`.
@@ -45,31 +45,32 @@ The command line covers each step:
     cellvtscale predict --kit sky130 --process tt --flavour svt --vdd 1.5 --temp 25
     cellvtscale fo4-point --kit ihp-sg13g2 --process tt --flavour lv --vdd 1.1 --temp 25
     cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__fa_2 --extract
+    cellvtscale liberty --library asap7 --corner tt_025C_0v65
 
-`liberty` without `--corner` or `--cell` builds every cell at every corner of `signoff/sky130hd_cells.limits.toml`, and `--extract` first runs `signoff extract` for the netlists. Each corner's `build/lib/CORNER/report.csv` gives the grid, the worst centre and the run times per cell. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
+`liberty` without `--corner` or `--cell` builds every cell at every corner of the library's locked limits, `signoff/sky130hd_cells.limits.toml` or `signoff/asap7_cells.limits.toml`. `--library` may be repeated, so that both libraries share one pool, and `--extract` first runs `signoff extract` for a library that simulates extracted netlists. Each corner's `build/lib/CORNER/report.csv` gives the grid, the worst centre and the run times per cell. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`. `.ci/run` starts `make liberty` and the device configurations `sky130_devices`, `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices` side by side with the tests, all sharing the pool's slots, and then runs `sky130hd_cells`, which judges the ten libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
+The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`. `.ci/run` starts `make liberty` and the device configurations `sky130_devices`, `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices` side by side with the tests, all sharing the pool's slots, and then runs `sky130hd_cells` and `asap7_cells`, which judge the ten and six libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
 
-A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR`, or `fit:KIT:FLAVOUR:PROCESS` for one process, with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of the build by a row `sky130hd_cells:liberty:CELL/CORNER/present` with its measured error and run.
+A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR`, or `fit:KIT:FLAVOUR:PROCESS` for one process, with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of the build by a row `sky130hd_cells:liberty:CELL/CORNER/present`, or `asap7_cells:...`, with its measured error and run.
 
-Small samples of the built libraries are committed under `lib/CORNER/`, written by `make liberty`, and the configuration's [[rebuilt]] entry holds them to the files just built. The look-up table samples under `samples/` are held likewise by [[rebuilt]] entries of each device configuration. signoff 1.6c runs that check before the fo4 bench has written its tables, so the bench compares the samples itself, the spec row `samples_rebuilt` judges that, and the rebuilt items stand on `signoff/pending` with a `tool:` reason.
+Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are committed under `lib/CORNER/`, copied by `make liberty-samples` after `make liberty`, and each cell configuration's [[rebuilt]] entry holds them to the files just built. The look-up table samples under `samples/` are held likewise by [[rebuilt]] entries of each device configuration. signoff 1.6c runs that check before the fo4 bench has written its tables, so the bench compares the samples itself, the spec row `samples_rebuilt` judges that, and the rebuilt items stand on `signoff/pending` with a `tool:` reason.
 
 ## Budget
 
-`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. The Liberty build and the three device configurations run side by side with the tests and share the pool's 8 slots, and the cell configuration runs after the build. In the clean-clone run of 8d565fb with an empty HOME on 8 cores, CI took 1433 s and 156 core-minutes, with these items:
+`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. The Liberty build of both libraries and the three device configurations run side by side with the tests and share the pool's 8 slots, and the cell configurations run after the build. In the clean-clone run of 9cdf7f0 with an empty HOME on 8 cores, CI took 1523 s and 177 core-minutes, with these items:
 
 | item | wall (s) | core-minutes | target |
 | --- | --- | --- | --- |
-| pip install and unit tests | 197 | 3.2 | 3 |
-| sky130 devices and inversion, faults from the cache | 639 | 9.4 | 8 |
-| ASAP7 devices and inversion, 3 processes | 985 | 52.1 | 38 |
-| IHP devices and inversion | 325 | 7.3 | 5 |
-| sky130hd Liberty build, 10 libraries | 1330 | 82.2 | 60 |
-| `signoff` re-simulation of every cell and corner | 18 | 1.5 | 5 |
+| pip install and unit tests | 188 | 3.3 | 3 |
+| sky130 devices and inversion, faults from the cache | 636 | 11.1 | 8 |
+| ASAP7 devices and inversion, 3 processes | 997 | 58.4 | 38 |
+| IHP devices and inversion | 391 | 7.8 | 5 |
+| Liberty build, 10 sky130hd and 6 ASAP7 libraries | 1436 | 94.6 | 60 and 30 |
+| `signoff` re-simulation of every cell and corner | 22 | 1.7 | 5 |
 
-The load average was 6.9 on the mean and 9.4 at its peak. The Liberty build set the run's length, fa_2 at tt_025C_1v80 last. In the run of e095cb7, where the device configurations ran one after the other, CI took 1519 s and 156 core-minutes as well, the Liberty build 72.7 of them. With every core busy the same transients cost 10 to 20 % more CPU time.
+The load average was 7.4 on the mean and 9.8 at its peak. The Liberty build set the run's length. Its reports give the hd cells 4230 core-seconds, 70.5 core-minutes, fa_2 at tt_025C_1v80 a third of them, and the ASAP7 cells 1329 core-seconds, 22.2 core-minutes. With every core busy the same transients cost 10 to 20 % more CPU time than on a quiet machine.
 
 ## Packages
 

@@ -1,16 +1,24 @@
-# Liberty notes: the sky130 hd cells
+# Liberty notes
 
 ## Design
 
-We write NLDM Liberty for five sky130 hd cells, a221oi_1, mux2i_1, fa_2, nor3_4 and clkbuf_8, at tt_025C_1v80, where the kit's own tables give the reference, and at tt_025C_1v50, a supply between the shipped 1.44 V and 1.56 V corners that no shipped corner has. Each cell at each corner is its own small library, written to `build/lib/CORNER/CELL.lib`.
+We write NLDM Liberty for two libraries. Each cell at each corner is its own small library, written to `build/lib/CORNER/CELL.lib`.
 
-    make liberty                                         # extracts, then builds all ten libraries
+| library | cells | corners | netlist | units |
+| --- | --- | --- | --- | --- |
+| sky130hd | a221oi_1, mux2i_1, fa_2, nor3_4, clkbuf_8 | tt_025C_1v80, tt_025C_1v50 | Magic's C extraction from `signoff extract` | ns, pF, nW |
+| asap7 | XNOR2x1 in R, L and SL | tt_025C_0v70, tt_025C_0v65 | the kit's `.sp` | ps, fF, pW |
+
+The first corner of each is shipped, so the kit's own tables give the reference there. The second is a supply that no shipped corner has, between the shipped 1.44 V and 1.56 V corners for sky130 and between 0.63 V and 0.70 V for ASAP7.
+
+    make liberty                                         # extracts the hd cells, then builds all sixteen libraries
     cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__nor3_4
+    cellvtscale liberty --library asap7 --cell XNOR2x1_ASAP7_75t_SL
 
-The characteriser simulates the netlist that `signoff extract signoff/sky130hd_cells.toml` writes, Magic's C extraction of the kit's layout, with the models of `libs.tech/combined`. This is the netlist that `signoff` simulates again, so the two differ only by their decks.
+`make liberty` names both libraries in one command, so all their cells share one pool of ngspice slots, and the cells with most events go first. The characteriser simulates the netlist that `signoff` simulates again, so the two differ only by their decks. For sky130hd that is the netlist that `signoff extract signoff/sky130hd_cells.toml` writes, with the models of `libs.tech/combined`. For ASAP7 it is the cell's subcircuit in the kit's `.sp` of its flavour, with every subcircuit that it places, run with BSIM-CMG through `bsimcmg.osdi` and `7nm_TT.pm` as the asap7 kit entry loads them for the device fits. The kit entry of each library names its shipped Liberty, LEF and netlists, its rails and the units of its Liberty. No other module names these files.
 
-- **Header.** The shipped tt_025C_1v80 header is read with liberty-parser. Units (ns, pF, nW, mA), thresholds (50 % delay, 20 % and 80 % slew), the slew derate and the voltage map are kept, and the operating conditions are renamed for the corner with its supply and temperature. A comment names the command that wrote the file. A temperature outside -40 to 125 C is accepted and marks the library extrapolated, in an `extrapolated` attribute of the header and in the report.
-- **Cells.** Functions and pin directions come from the shipped Liberty's function attributes, the area from the kit's LEF, and timing_sense from the function. Each input pin has `related_power_pin` and `related_ground_pin`, and the cell keeps the pg pins VPWR, VGND, VPB and VNB.
+- **Header.** The shipped header of the cell's own library is read with liberty-parser: sky130's tt_025C_1v80, and ASAP7's TT NLDM library of the cell's threshold flavour. Units, thresholds, the slew derate and the voltage map are kept, and the operating conditions are renamed for the corner with its supply and temperature. The units must be those that the kit entry gives, and the characteriser, which works in ns, pF, nW and pJ, writes its tables in them. A comment names the command that wrote the file. A temperature outside -40 to 125 C is accepted and marks the library extrapolated, in an `extrapolated` attribute of the header and in the report.
+- **Cells.** Functions and pin directions come from the shipped Liberty's function attributes, the area from the kit's LEF, and timing_sense from the function. Each input pin has `related_power_pin` and `related_ground_pin`, and the cell keeps its pg pins, VPWR, VGND, VPB and VNB on sky130 and VDD and VSS on ASAP7.
 - **Arcs.** An event is an input edge at one side state, with the outputs that it switches. A non-unate pin (fa_2's inputs to SUM, mux2i_1's S) gets one timing group per side state, with `when`, `sdf_cond` and the sense within that state. A unate pin with several side states (a221oi_1, mux2i_1's data inputs, fa_2's inputs to COUT) gets one group. At each grid point its delay tables take the event of the largest delay and its transition tables the event of the longest transition. Its events are first run at the grid's four corners and its centre, and only events that have the largest delay or the longest transition of one edge at one of those points get the full grid.
 - **Tables.** cell_rise, cell_fall, rise_transition and fall_transition per arc, rise_power and fall_power per arc in an internal_power group, leakage_power per input state with `when`, and rise and fall capacitance per input pin.
 
@@ -18,7 +26,7 @@ The characteriser simulates the netlist that `signoff extract signoff/sky130hd_c
 
 The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A deck holds one copy of the cell. Every input pin has a pulse source behind an ammeter, the supply has its own source, and each output drives a load capacitor behind an ammeter. Before each transient the control block sets the loads and the sources with `alter`: the switching pin gets a straight ramp and the side pins get pulses whose two levels are equal. Each point of a table runs two transients, one with the input rising and one with it falling, and each starts from the operating point before its ramp. An ngspice process loads the models once and then runs many such transients. `.measure` takes each delay, slew, charge and settled level.
 
-- The ramp's time between the slew thresholds is the slew, so the full ramp is the slew over 0.6.
+- The ramp's time between the slew thresholds is the slew, so the full ramp is the slew over the share of the swing between them, 0.6 for sky130's 20 % and 80 % and 0.8 for ASAP7's 10 % and 90 %. The header must give 50 % for delays and the same slew thresholds on both edges, with no derate, or the build stops.
 - The probe runs each event at the grid's four corners and its centre, with 40 ns past the ramp and ngspice's default largest step of a fiftieth of the run. From the probe's delay plus slew of each event and input edge, bilinear between the four corners, every grid point gets its own window and step. The run lasts eight times the predicted delay plus slew past the ramp, and no less than 1 ns, and its largest step is the ramp plus the predicted delay and slew, over ten.
 - Every output must lie within 1 % of its rail at the end of its run. A run that has not settled stops the build.
 - Power runs use reltol 1e-4, with `trtol=3`, Gear integration and a charge tolerance of 1e-16 C.
@@ -84,3 +92,46 @@ fa_2 at tt_025C_1v50 was left out after five passes, with the centre of fall_tra
 Where the sign-off judges a slew against the event of the largest delay, a table slew can then exceed it by the difference between the states' slews, 2.5 % on fa_2's COUT fall, which lies inside the 5 % allowance.
 
 Centres serve refinement only. The own off-grid check, at 30 % and 70 % of every interval in both axes, is not built yet and stands on `signoff/pending`. So does one weakness of judging centres alone: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen (`review:edge_midpoints`).
+
+## ASAP7 XNOR2
+
+XNOR2x1 is non-unate on both inputs, so it has four events, A and B each with the other input high and low, and each arc is written once per side state with `when`, `sdf_cond` and its sense within that state: positive with the other input high, negative with it low. Every event runs the full grid.
+
+- **Netlist.** The kit's `.sp` writes each FinFET the CDL way, `M` with a width. ngspice 45 runs the OSDI BSIM-CMG model only on an `N` line and refuses `W` there as an unknown parameter, so each MOSFET takes the letter N and drops its width, keeping L and nfin. The extraction's resistors of 10 micro-ohms are raised to 0.05 ohm, as the sign-off's own runs raise them, and the layout annotations after `$` are dropped. The converted subcircuits go to `build/asap7/netlists/CELL.spice`.
+- **Header.** The TT NLDM library of each flavour (`SIMPLE_RVT`, `_LVT` and `_SLVT`) ships gzipped and is read as it is. Its units are ps, fF, pW and mA, its slew thresholds 10 % and 90 %, and its operating conditions carry no `tree_type`, so none is written. The shipped `normalized_driver_waveform` is not copied, since our decks drive a straight ramp, which is also what the sign-off assumes for a library that gives none.
+- **Area and pins.** The area comes from the flavour's LEF in the ASAP7 platform, and the pg pins VDD and VSS from the shipped cell.
+
+### One row on one thread
+
+Before the first build we ran one slew row of each flavour at tt_025C_0v70 on one thread (`CELLVTSCALE_JOBS=1`), the build's own deck in one ngspice process after its probe: the slew of 40 ps at the seven shipped loads from 0.72 to 46.08 fF, four events and both edges, 56 transients.
+
+| flavour | row, core-s | a transient, core-s | probe of 40 transients, core-s | model load, s |
+| --- | --- | --- | --- | --- |
+| R | 7.55 | 0.135 | 4.43 | 0.026 |
+| L | 7.19 | 0.128 | 4.01 | 0.020 |
+| SL | 7.29 | 0.130 | 4.71 | 0.014 |
+
+BSIM-CMG loads through OSDI in a few hundredths of a second, so the load share is nil and a process may be of any size. A transient of XNOR2 costs more than one of most hd cells after their load. Its netlist holds about 200 resistors and 150 capacitors, whose share of the cost we have not timed apart.
+
+### Grids, cost and the kit median
+
+The table comes from `build/lib/CORNER/report.csv` of the clean-clone CI run of commit 9cdf7f0 on 8 cores, where the six libraries were built in one pool with the ten hd libraries beside the device configurations. The grid starts from the shipped template, seven slews from 5 to 320 ps and seven loads from 0.72 to 46.08 fF.
+
+| flavour | corner | grid | passes | transients | core-s | core-s a transient | worst centre, of the quarter |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| R | tt_025C_0v70 | 10 by 11 | 3 | 1976 | 235.9 | 0.119 | 0.781 |
+| L | tt_025C_0v70 | 10 by 11 | 3 | 1880 | 236.3 | 0.126 | 0.842 |
+| SL | tt_025C_0v70 | 9 by 10 | 3 | 1544 | 205.5 | 0.133 | 0.981 |
+| R | tt_025C_0v65 | 10 by 10 | 3 | 1776 | 226.4 | 0.127 | 0.878 |
+| L | tt_025C_0v65 | 10 by 10 | 3 | 1728 | 220.5 | 0.128 | 0.862 |
+| SL | tt_025C_0v65 | 9 by 10 | 3 | 1512 | 204.5 | 0.135 | 0.931 |
+
+The six libraries took 1329 core-seconds, 22.2 core-minutes against the budget's 30. In the same run `signoff run signoff/asap7_cells.toml` passed logic, liberty, arcs (231 items, the worst 0.21 of the allowance, the L slew from A to Y with B low at tt_025C_0v65) and reference. The kit median at tt_025C_0v70 was 2.68 % of the 25 % allowed for a plain netlist. The shipped R, L and SL tables differ in speed, so we give each flavour's median apart, taken over the delay and slew entries of its cell in the run's `models/reference.tt_025C_0v70.csv` as the relative error against the kit's table:
+
+| flavour | entries | median error against the kit |
+| --- | --- | --- |
+| R | 1760 | 3.21 % |
+| L | 1760 | 2.55 % |
+| SL | 1440 | 2.29 % |
+
+The kit ships no table at 0.65 V, so `reference` compares tt_025C_0v70 alone.
