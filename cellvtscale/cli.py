@@ -6,6 +6,7 @@ import sys
 from . import fit, fo4, inversion, kits, paths, pending, points, samples, spice, sweep, workers
 from .liberty import build as liberty_build
 from .liberty import characterise, views
+from .liberty import checks as liberty_checks
 
 DEFAULT_KIT = "sky130"
 DEFAULT_LIBRARY = "sky130hd"
@@ -111,6 +112,25 @@ def liberty_command(arguments):
         print(f"{row['cell']} {row['corner']}: {row['slews']} slews by {row['loads']} loads, {row['events']} events, "
               f"{row['passes']} passes, worst centre {row['worst_centre_of_quarter']} of the quarter"
               + (", extrapolated" if row["extrapolated"] else ""))
+
+
+def checks_command(arguments):
+    """The own Liberty checks of one corner, as the cell configuration's bench prints them: one figure a line."""
+    corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
+    if not corner:
+        raise liberty_checks.CheckError("no corner given, and SIGNOFF_CORNER is not set")
+    findings, left_out = liberty_checks.corner_findings(arguments.library, corner)
+    for cell, found in findings.items():
+        for check, finding in found.items():
+            print(f"{cell} {check}: {finding.figure:.4g} at {finding.where}")
+    for cell in left_out:
+        print(f"{cell}: left out at {corner} by the pending list")
+    for check, name in (("offgrid", "offgrid_worst_ratio"), ("leakage", "leakage_worst_pct"), ("energy", "energy_worst_pct")):
+        worst = max((found[check] for found in findings.values()), key=lambda finding: finding.figure)
+        print(f"{name} = {worst.figure:.4f}")
+    for label, finding in liberty_checks.power_findings(arguments.library, corner).items():
+        print(f"fa_2 power {label}: {finding.where}")
+        print(f"fa2_power_{label}_pct = {finding.figure:.4f}")
 
 
 def predict_command(arguments):
@@ -220,6 +240,10 @@ def parser():
         entry.set_defaults(function=function)
         if name in ("run", "pending"):
             return entry
+        if name == "checks":
+            entry.add_argument("--library", required=True, help="sky130hd or asap7")
+            entry.add_argument("--corner", help="default: SIGNOFF_CORNER")
+            return entry
         if name == "liberty":
             entry.add_argument("--library", action="append", required=True,
                                help="sky130hd or asap7; repeat for several, built in one pool")
@@ -247,12 +271,14 @@ def parser():
     command("bench", bench_command, "the sign-off bench of a kit's device configuration")
     command("inversion", inversion_command, "the supply where the chain delay is the same at -40 and 125 C, direct and fitted")
     command("liberty", liberty_command, "NLDM Liberty of the library's cells, one library a cell and corner")
+    command("checks", checks_command, "the own Liberty checks of the libraries just built at one corner")
     command("pending", pending_command, "print the open items; fail where one names an accuracy gate")
     return top
 
 
 ERRORS = (spice.RunError, fit.FitError, fit.TableError, kits.UnknownName, points.SpecificationError,
           pending.PendingError, liberty_build.BuildError, characterise.CharacteriseError, views.ViewError, workers.SlotError,
+          liberty_checks.CheckError,
           ValueError)
 
 

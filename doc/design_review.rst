@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, and F18 to F21 from the first ASAP7 Liberty build. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, and F22 to F24 from the own Liberty checks. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -357,3 +357,18 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - minor
      - The reader opens a ``.gz`` file as text, and ``tree_type`` is written only where the shipped header has one.
      - ``test_the_asap7_header_is_read``, ``test_the_header_matched_at_the_target_corner``
+   * - F22
+     - OpenSTA weighs every internal_power group of a related pin alike where the output's function depends on that pin, whatever the group's ``when``. Its power for an fa_2 event with the side inputs held is the mean over the side states' tables, not the held state's table.
+     - moderate
+     - None in the library, whose per-state tables are right for a tool that reads ``when``. The power check states what it shows, the split counted once, and the finding stands on ``signoff/pending``.
+     - ``test_openstas_power_against_a_hand_calculation`` on ``tests/cases/fa2_power_by_hand.lib``; ``review:opensta_power_when``
+   * - F23
+     - OpenSTA gives an output that no timing arc joins to the toggling input the default input activity, a tenth of a toggle a period, so a power library without arcs reads ten times low. Our first library by hand had none.
+     - minor
+     - The library by hand carries a timing group for every input of each output, as every written library does.
+     - ``test_openstas_power_against_a_hand_calculation``
+   * - F24
+     - The held leakage transient added an analysis for every leakage state, and the run's own count of its analyses stopped the first build that carried it.
+     - minor
+     - The deck counts two analyses for each leakage state.
+     - ``test_deck_runs_one_copy_an_edge``; every Liberty build

@@ -313,8 +313,11 @@ def small_deck(tmp_path, monkeypatch):
 # One value for each measurement of the small deck, by its transient and kind.
 MEASURED = {
     "m0dy": 5.0e-11, "m0ty": 3.0e-11, "m0qy": -1.7e-14, "m0vy": 0.002, "m0s": -5.0e-15, "m0i": 3.0e-15, "m0c": -1.0e-7,
+    "m0w": -5.4e-15,
     "m1dy": 8.0e-11, "m1ty": 6.0e-11, "m1qy": 1.8e-14, "m1vy": 1.795, "m1s": -2.6e-14, "m1i": -2.9e-15, "m1c": -4.0e-7,
+    "m1w": -2.7e-14,
 }
+LEAKAGE = {"leak0": 2.0e-9, "hold0": -2.1e-9}
 
 
 def vectors(names, changed=None, dropped=()):
@@ -323,7 +326,7 @@ def vectors(names, changed=None, dropped=()):
         key = name.lower()
         if key in dropped:
             continue
-        values[key] = 2.0e-9 if key == "leak0" else MEASURED[key]
+        values[key] = LEAKAGE.get(key, MEASURED.get(key))
     values.update(changed or {})
     return {"measures": spice.Table(tuple(values), np.array([list(values.values())]))}
 
@@ -335,8 +338,8 @@ def printed(deck):
 def test_deck_prints_each_measurement_the_reader_takes(small_deck):
     _, deck = small_deck
     names = printed(deck)
-    assert names[0] == "leak0"
-    assert {name.lower() for name in names[1:]} == set(MEASURED)
+    assert names[:2] == ["leak0", "hold0"]
+    assert {name.lower() for name in names[2:]} == set(MEASURED)
 
 
 def test_deck_runs_one_copy_an_edge(small_deck):
@@ -345,7 +348,8 @@ def test_deck_runs_one_copy_an_edge(small_deck):
     # Each run sets its load and its source, then gives its largest step from its own edge.
     runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck.text, re.MULTILINE)
     stop = f"{0.2 + 0.1 / 0.6 + 2.0:.6g}n"
-    assert runs == [("0.05n", stop, "0.05n"), ("0.06n", stop, "0.06n")]
+    # The held leakage state runs first.
+    assert runs == [("0.4n", "20n", "0.4n"), ("0.05n", stop, "0.05n"), ("0.06n", stop, "0.06n")]
     assert re.findall(r"^alter @vsource_A\[pulse\] = \[ (\S+) (\S+) ", deck.text, re.MULTILINE) == [
         ("0", "0"), ("0", "1.8"), ("1.8", "0")]
     assert len(re.findall(r"^alter cload_Y = 1\.000000e-14$", deck.text, re.MULTILINE)) == 2
@@ -362,7 +366,7 @@ def test_an_event_without_a_side_level_raises(tmp_path):
 def test_read_one_point(small_deck):
     cell_deck, deck = small_deck
     points, leakage = measure.read(cell_deck, vectors(printed(deck)), deck.path)
-    assert list(points) == [(0, 0.1, (0.01,))] and leakage == [2.0e-9]
+    assert list(points) == [(0, 0.1, (0.01,))] and leakage == [(2.0e-9, 2.1e-9)]
     found = points[(0, 0.1, (0.01,))]
     # An inverting output falls when the input rises and rises when it falls.
     assert found.delay == pytest.approx({("Y", "fall"): 0.05, ("Y", "rise"): 0.08}, rel=1e-12)
@@ -375,6 +379,11 @@ def test_read_one_point(small_deck):
     rising = (2.6e-14 - 1.8e-14 - static) * 1.8 * 1e12
     assert found.energy == pytest.approx((falling, rising), rel=1e-9)
     assert found.input_charge == (3.0e-15, -2.9e-15)
+    # The second method takes the whole run from time zero, the raised load's charge on the rising output only,
+    # and the static power that it is given.
+    run = (0.2 + 0.1 / 0.6 + 2.0) * 1e-9
+    assert found.second_energy(0, 1e-7) == pytest.approx((5.4e-15 * 1.8 - 1e-7 * run) * 1e12, rel=1e-9)
+    assert found.second_energy(1, 1e-7) == pytest.approx(((2.7e-14 - 1.8e-14) * 1.8 - 1e-7 * run) * 1e12, rel=1e-9)
 
 
 def test_a_missing_measurement_names_the_deck(small_deck):

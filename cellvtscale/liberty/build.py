@@ -157,13 +157,40 @@ def build_one(entry, cell, corner, priority=0):
     area = views.lef_area(views.kit_lef(entry.name, cell), cell)
     text = writer.library_text(header, view, tables, area, command_text(entry, corner.name, cell),
                                header.operating_conditions.process, units)
-    return tables, text
+    return tables, text, check_rows(tables, units, outputs)
+
+
+CHECK_COLUMNS = ("check", "pin", "output", "when", "table", "slew", "load", "value")
+
+
+def check_rows(tables, units, outputs):
+    """The second methods' values that the own checks hold the written library to, in the header's units: each
+    off-grid point's direct delay or slew, each state's held leakage, each power table's rise plus fall energy by
+    the second method at the smallest load, and each event's whole energy at the first slew and the first load of
+    every output, the mean of its rising and falling input."""
+    rows = []
+    for record in tables.offgrid:
+        rows.append(("offgrid", record.pin, record.output, record.when, record.table, record.slew * units.time,
+                     record.load * units.capacitance, record.direct * units.time))
+    for state, power in tables.held_leakage:
+        rows.append(("leakage", "", "", writer.leakage_when(state), "leakage_power", "", "", power * units.leakage))
+    for arc, event, energies in tables.second_energy:
+        load = tables.grid.columns[0][outputs.index(arc.output)] * units.capacitance
+        for slew, rise, fall in zip(tables.grid.slews, energies["rise"], energies["fall"]):
+            rows.append(("energy", arc.pin, arc.output, writer.power_when(arc, event), "rise_power+fall_power",
+                         slew * units.time, load, (rise + fall) * units.energy))
+    for event, energy in tables.event_energy:
+        rows.append(("event", event.pin, " ".join(outputs), writer.leakage_when(dict(event.side)),
+                     "energy", tables.grid.slews[0] * units.time,
+                     " ".join(f"{load * units.capacitance:.10g}" for load in tables.grid.columns[0]), energy * units.energy))
+    return pandas.DataFrame(rows, columns=CHECK_COLUMNS)
 
 
 def report_row(tables, load_seconds):
     """One line of the corner's report. Times are core-seconds of ngspice processes, empty where the run cache served,
     and load_seconds is the corner's model load, timed alone."""
     grid_passes = [one for one in tables.passes if one["pass"].startswith("pass")]
+    (wave,) = [one for one in tables.passes if one["pass"] == "offgrid"]
     simulated = all(one["simulated"] for one in tables.passes)
     first = grid_passes[0]
     transients = sum(one["transients"] for one in tables.passes)
@@ -184,7 +211,12 @@ def report_row(tables, load_seconds):
             "core_s": rounded(core, 1), "model_load_s": round(load_seconds, 2),
             "load_share": rounded(load / core if simulated and core else None, 3),
             "core_s_per_transient": rounded(core / transients if simulated else None, 4),
-            "core_s_per_transient_after_load": rounded((core - load) / transients if simulated else None, 4)}
+            "core_s_per_transient_after_load": rounded((core - load) / transients if simulated else None, 4),
+            "offgrid_worst_ratio": round(tables.offgrid_worst.ratio, 3), "offgrid_worst": tables.offgrid_worst.describe(),
+            "offgrid_transients": wave["transients"], "offgrid_processes": wave["processes"],
+            "offgrid_core_s": rounded(wave["core_seconds"] if wave["simulated"] else None, 1),
+            "offgrid_load_share": rounded(load_seconds * wave["processes"] / wave["core_seconds"]
+                                          if wave["simulated"] and wave["core_seconds"] else None, 3)}
 
 
 def priorities(jobs):
@@ -226,14 +258,14 @@ def build(names, corners=None, cells=None):
         for corner in chosen_corners:
             for cell in chosen_cells:
                 reason = held_back(entry, cell, corner.name)
-                target = output_folder(corner.name) / f"{cell}.lib"
+                targets = [output_folder(corner.name) / f"{cell}{suffix}" for suffix in (".lib", ".checks.csv")]
                 touched.append((cell, corner.name))
-                if reason:
+                # A stale library must not stand in for one that fails now or is left out.
+                for target in targets:
                     target.unlink(missing_ok=True)
+                if reason:
                     print(f"{cell} at {corner.name}: left out, {reason}", file=sys.stderr)
                     continue
-                # A stale library must not stand in for one that fails now.
-                target.unlink(missing_ok=True)
                 jobs.append((entry, cell, corner))
     # Every netlist is in place before the threads start, so a missing one fails the build at once.
     for entry, cell, _ in jobs:
@@ -254,7 +286,7 @@ def build(names, corners=None, cells=None):
             for future in concurrent.futures.as_completed(futures):
                 entry, cell, corner = futures[future]
                 try:
-                    tables, text = future.result()
+                    tables, text, checks = future.result()
                 # Any error of one cell fails the build at the end, after the others are written.
                 except Exception as error:
                     failures.append(f"{cell} at {corner.name}: {type(error).__name__}: {error}")
@@ -263,6 +295,9 @@ def build(names, corners=None, cells=None):
                     continue
                 folder = output_folder(corner.name)
                 folder.mkdir(parents=True, exist_ok=True)
+                temporary = folder / f".{cell}.checks.csv.tmp"
+                checks.to_csv(temporary, index=False)
+                os.replace(temporary, folder / f"{cell}.checks.csv")
                 temporary = folder / f".{cell}.lib.tmp"
                 temporary.write_text(text)
                 os.replace(temporary, folder / f"{cell}.lib")

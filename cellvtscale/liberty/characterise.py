@@ -1,11 +1,11 @@
 import dataclasses
 import itertools
 
-from . import processes
+from . import offgrid, processes
 from .deck import START_NS, pair
 from .grid import REFINEMENT_PASSES, REFINEMENT_POINTS, Grid, refinement
 from .plan import CharacteriseError, Corner, check_ports, edge_of, plan, port_order
-from .states import KINDS, arc_energy, arc_value, slowest_events
+from .states import KINDS, arc_energy, arc_second_energy, arc_value, slowest_events
 
 # The probe runs are long enough for every hd cell at 1.5 V, and a run that has not settled fails.
 PROBE_SETTLE_NS = 40.0
@@ -33,6 +33,15 @@ class CellTables:
     passes: list
     selected: list
     worst_centre: tuple
+    # The own checks: off-grid records, the worst of them, and per state the leakage in nW of the held transient,
+    # and per power table [(arc, event or None, {edge: second-method energies over the slews at the smallest load})]
+    offgrid: list = dataclasses.field(default_factory=list)
+    offgrid_worst: object = None
+    held_leakage: list = dataclasses.field(default_factory=list)
+    second_energy: list = dataclasses.field(default_factory=list)
+    # [(event, the mean of its rising and falling input's whole energy by the second method in pJ)] at the first slew
+    # and load column, for a power tool's reading of the tables
+    event_energy: list = dataclasses.field(default_factory=list)
 
 
 # PREDICTED EDGES
@@ -130,6 +139,18 @@ def characterise(view, corner, grid, netlist, study, views, thresholds, log=prin
                                     f"an axis, worst centre {worst[1]}")
         log(f"{cell} {corner.name}: pass {number} grid {len(slews)} slews by {len(columns)} loads")
 
+    # OFF-GRID WAVE
+    # The grid is final only once the last pass has been read, so its unseen points run as one more wave.
+    targets = offgrid.places(slews, columns)
+    transients = [transient for (index, event), place in itertools.product(enumerate(chosen), targets)
+                  for transient in grid_pair(index, event, place.slew, place.column, predictor, span)]
+    unseen, _, record = processes.run("offgrid", setting, chosen, transients, study, priority=priority)
+    passes.append(record)
+    records = offgrid.compare(arcs, store, unseen, chosen, slews, columns, outputs)
+    miss = offgrid.worst(records)
+    log(f"{cell} {corner.name}: off-grid worst {miss.ratio:.3f} of the allowance, {miss.describe()}")
+    offgrid.judge(cell, corner.name, records)
+
     # TABLES
     tables = []
     for arc in arcs:
@@ -155,6 +176,30 @@ def characterise(view, corner, grid, netlist, study, views, thresholds, log=prin
             raise CharacteriseError(f"{cell}: no simulated event switches {pin}")
         capacitance[pin] = (max(charge[0] for charge in charges) / corner.vdd * 1e12,
                             max(-charge[1] for charge in charges) / corner.vdd * 1e12)
-    leakage_power = [(state, current * corner.vdd * 1e9) for state, current in zip(states, leakage)]
+    leakage_power = [(state, current * corner.vdd * 1e9) for state, (current, _) in zip(states, leakage)]
+    held = [(state, current * corner.vdd * 1e9) for state, (_, current) in zip(states, leakage)]
+
+    # SECOND METHOD OF THE ENERGY
+    # Each power table at its smallest load, with the static power of the event's two states from their operating
+    # points.
+    currents = {tuple(state[pin] for pin in view.inputs): current for state, (current, _) in zip(states, leakage)}
+
+    def static_power(event):
+        side = dict(event.side)
+        levels = [tuple({**side, event.pin: level}.get(pin, 0) for pin in view.inputs) for level in (0, 1)]
+        return sum(currents[key] for key in levels) / 2 * corner.vdd
+
+    second = []
+    for arc, found in tables:
+        for event, _ in found["power"]:
+            part = arc if event is None else dataclasses.replace(arc, events=(event,))
+            energies = {edge: [arc_second_energy(part, store, chosen, slew, columns[0], edge, static_power) for slew in slews]
+                        for edge in ("rise", "fall")}
+            second.append((arc, event, energies))
+    events_at_corner = []
+    for index, event in enumerate(chosen):
+        point = store[(index, slews[0], columns[0])]
+        events_at_corner.append((event, sum(point.second_energy(direction, static_power(event)) for direction in (0, 1)) / 2))
     return CellTables(cell, corner, Grid(slews, columns), tables, capacitance, leakage_power, passes,
-                      [(event.pin, dict(event.side)) for event in chosen], worst)
+                      [(event.pin, dict(event.side)) for event in chosen], worst, records, miss, held, second,
+                      events_at_corner)

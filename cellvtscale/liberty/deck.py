@@ -5,6 +5,9 @@ from .. import kits, spice
 from .plan import CharacteriseError, edge_of
 
 START_NS = 0.2
+# Each leakage state is also held in a transient of this length, and its supply current averaged over the second
+# half.
+HOLD_NS = 20.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -102,10 +105,13 @@ class CellDeck:
             measures.append(f"meas tran {level} find {node} at={self.quiet(transient):.6g}n")
             printed += [charge, level]
         supplied, driven, resting = self.name(number, "s"), self.name(number, "i"), self.name(number, "c")
+        whole = self.name(number, "w")
         measures.append(f"meas tran {supplied} integ i(vsupply) from={begin:.6g}n to={end:.6g}n")
         measures.append(f"meas tran {driven} integ i(vdrive_{event.pin}) from={begin:.6g}n to={end:.6g}n")
         measures.append(f"meas tran {resting} find i(vsupply) at={begin * 0.99:.6g}n")
-        printed += [supplied, driven, resting]
+        # The whole run's supply charge, for the second method of the energy
+        measures.append(f"meas tran {whole} integ i(vsupply) from=0n to={end:.6g}n")
+        printed += [supplied, driven, resting, whole]
         return measures, printed
 
     def text(self, study, name):
@@ -143,8 +149,10 @@ class CellDeck:
         deck_text = spice.render("liberty_cell.sp.j2", cell=self.cell, corner=self.corner.name, title=self.title,
                                  models="\n".join(entry.model_lines(self.corner.process)), netlist=self.netlist,
                                  temperature=f"{self.corner.temperature:g}", supply=f"{supply:g}", start=f"{START_NS:g}",
-                                 inputs=self.inputs, outputs=self.outputs, ports=ports, leakage=leakage, runs=runs)
-        analyses = len(self.leakage) + len(self.transients)
+                                 inputs=self.inputs, outputs=self.outputs, ports=ports, leakage=leakage, runs=runs,
+                                 hold_step=f"{HOLD_NS / 50:g}", hold_stop=f"{HOLD_NS:g}", hold_from=f"{HOLD_NS / 2:g}")
+        # Each leakage state runs an operating point and a held transient.
+        analyses = 2 * len(self.leakage) + len(self.transients)
         outputs = {"measures": spice.MEASURES} if analyses else {}
         return spice.Deck(study=study, name=name, text=deck_text, outputs=outputs,
                           temperatures=(self.corner.temperature,) * analyses, spiceinit=entry.spiceinit_lines())

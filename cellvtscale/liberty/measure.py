@@ -11,20 +11,33 @@ SETTLED_SHARE = 0.01
 @dataclasses.dataclass(frozen=True)
 class Point:
     """The measured values of one event at one slew and load column, delays and slews in ns, energy in pJ, and
-    the input charge in C of the rising and the falling input."""
+    the input charge in C of the rising and the falling input. For the second method of the energy, each run's
+    whole supply charge from time zero and the charge into the loads that it raises, in C, and its length in s."""
     delay: dict
     transition: dict
     energy: tuple
     input_charge: tuple
+    whole_charge: tuple = ()
+    raised_charge: tuple = ()
+    run_seconds: tuple = ()
+    supply: float = 0.0
 
     def get(self, kind, output, edge):
         """kind delay or transition, edge of the output, rise or fall."""
         return getattr(self, kind)[(output, edge)]
 
+    def second_energy(self, direction, static_power):
+        """The whole supply energy of one run less the raised loads' C VDD^2, each C from the load's own charge,
+        less static_power in W over the run, in pJ."""
+        if not self.whole_charge:
+            raise CharacteriseError("the point holds no whole-run charges for the second method of the energy")
+        return ((self.whole_charge[direction] - self.raised_charge[direction]) * self.supply
+                - static_power * self.run_seconds[direction]) * 1e12
+
 
 def read(deck, vectors, deck_path):
-    """{(event index, slew, column): Point} of the deck's pairs of transients, and the leakage currents in A, per
-    state."""
+    """{(event index, slew, column): Point} of the deck's pairs of transients, and per state the leakage current in
+    A from the operating point and from the held transient."""
     table = vectors["measures"]
     values = dict(zip(table.columns, table.data[0]))
 
@@ -54,9 +67,11 @@ def read(deck, vectors, deck_path):
         # tail, up to hundreds of times the static current.
         static = sum(-value(deck.name(number, "c")) for number in numbers) / 2
         delay, transition, energy, charge = {}, {}, [], []
+        whole, raised, seconds = [], [], []
         for direction, number in enumerate(numbers):
             transient = deck.transients[number]
             loads = 0.0
+            rising = 0.0
             for output in deck.outputs:
                 level = value(deck.name(number, "v", output))
                 sense = event.sense(output)
@@ -68,20 +83,26 @@ def read(deck, vectors, deck_path):
                     if abs(level - expected) > SETTLED_SHARE * supply:
                         raise CharacteriseError(f"{output} stood at {level:.4g} V at the end of {deck.describe(number)}, "
                                                 f"not settled at {expected:g} V; see {deck_path}")
+                    if out_edge == "rise":
+                        rising += abs(value(deck.name(number, "q", output)))
                 loads += max(value(deck.name(number, "q", output)), 0.0)
             delivered = -value(deck.name(number, "s"))
             window = (deck.stop(transient) - START_NS) * 1e-9
             energy.append((delivered - loads - static * window) * supply * 1e12)
             charge.append(value(deck.name(number, "i")))
-        points[place] = Point(delay, transition, tuple(energy), tuple(charge))
-    leakage = [value(f"leak{index}") for index in range(len(deck.leakage))]
+            whole.append(-value(deck.name(number, "w")))
+            raised.append(rising)
+            seconds.append(deck.stop(transient) * 1e-9)
+        points[place] = Point(delay, transition, tuple(energy), tuple(charge), tuple(whole), tuple(raised), tuple(seconds),
+                              supply)
+    leakage = [(value(f"leak{index}"), -value(f"hold{index}")) for index in range(len(deck.leakage))]
     return points, leakage
 
 
 def failed_transient(deck, message):
     """The description of the transient whose measurement a failed run's message names, or None."""
     said = message.split("; see ")[0]
-    found = re.search(r"\bm(\d+)[dtqvsic][a-z0-9_]*\b", said, re.IGNORECASE)
+    found = re.search(r"\bm(\d+)[dtqvsicw][a-z0-9_]*\b", said, re.IGNORECASE)
     if not found or int(found[1]) >= len(deck.transients):
         return None
     return deck.describe(int(found[1]))

@@ -34,6 +34,14 @@ def arc_energy(arc, store, events, slew, column, edge):
     return point.energy[direction] / len(event.outputs)
 
 
+def arc_second_energy(arc, store, events, slew, column, edge, static_power):
+    """arc_energy by the second method, for the same event: the whole run's supply energy less the raised loads'
+    C VDD^2 and less static_power(event) in W over the run, shared as arc_energy shares it."""
+    point, event = slowest(arc, store, events, slew, column, edge)
+    direction = 0 if edge_of(event.sense(arc.output), 0) == edge else 1
+    return point.second_energy(direction, static_power(event)) / len(event.outputs)
+
+
 def slowest_events(arcs, probe, events, places):
     """The events of each unate arc with the largest delay or the longest transition of one edge at one of the
     probe places, or all of them."""

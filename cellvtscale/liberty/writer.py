@@ -25,6 +25,20 @@ def _state(values):
     return "&".join(name if level else f"!{name}" for name, level in values)
 
 
+def timing_when(arc):
+    """The `when` of an arc's timing group, empty where it has none."""
+    return arc.state.when() if arc.state is not None and arc.state.values else ""
+
+
+def power_when(arc, event):
+    """The `when` of an internal_power group: the event's side state where the arc's power is written per event."""
+    return _state(event.side) if event is not None else timing_when(arc)
+
+
+def leakage_when(state):
+    return _state(state.items())
+
+
 def templates(slews, loads_count):
     size = f"{len(slews)}x{loads_count}"
     delay, energy = f"delay_{size}", f"energy_{size}"
@@ -57,7 +71,7 @@ def cell_text(view, tables, area, units):
     leakage = tables.leakage
     lines.append(f"    cell_leakage_power : {number(statistics.fmean(power for _, power in leakage) * units.leakage)};")
     for state, power in leakage:
-        lines += ["    leakage_power () {", f'      when : "{_state(state.items())}";',
+        lines += ["    leakage_power () {", f'      when : "{leakage_when(state)}";',
                   f"      value : {number(power * units.leakage)};", "    }"]
     for name, pg_type, voltage in view.pg_pins:
         lines += [f'    pg_pin ("{name}") {{', f'      pg_type : "{pg_type}";', f'      voltage_name : "{voltage}";', "    }"]
@@ -87,8 +101,9 @@ def cell_text(view, tables, area, units):
                 body.append(_table(kind, delay, slews, loads, _scaled(found[kind], units.time), 8).rstrip("\n"))
             body.append("      }")
             for event, energies in found["power"]:
-                when = condition[:1] if event is None else [f'        when : "{_state(event.side)}";']
-                body += ["      internal_power () {", f'        related_pin : "{arc.pin}";', *when]
+                when = power_when(arc, event)
+                body += ["      internal_power () {", f'        related_pin : "{arc.pin}";',
+                         *([f'        when : "{when}";'] if when else [])]
                 for kind in ("rise_power", "fall_power"):
                     body.append(_table(kind, energy, slews, loads, _scaled(energies[kind], units.energy), 8).rstrip("\n"))
                 body.append("      }")

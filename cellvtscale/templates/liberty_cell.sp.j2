@@ -34,6 +34,10 @@ alter @vsource_{{ pin }}[pulse] = [ {{ level }} {{ level }} {{ start }}n 1n 1n 1
 op
 let leak{{ loop.index0 }} = -i(vsupply)
 print leak{{ loop.index0 }} >> measures
+* The same state held in a transient, read as a second method
+tran {{ hold_step }}n {{ hold_stop }}n 0 {{ hold_step }}n
+meas tran hold{{ loop.index0 }} avg i(vsupply) from={{ hold_from }}n to={{ hold_stop }}n
+print hold{{ loop.index0 }} >> measures
 {% endfor %}
 option gmin=1e-12
 {% endif %}

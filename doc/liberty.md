@@ -91,7 +91,25 @@ fa_2 at tt_025C_1v50 was left out after five passes, with the centre of fall_tra
 
 Where the sign-off judges a slew against the event of the largest delay, a table slew can then exceed it by the difference between the states' slews, 2.5 % on fa_2's COUT fall, which lies inside the 5 % allowance.
 
-Centres serve refinement only. The own off-grid check, at 30 % and 70 % of every interval in both axes, is not built yet and stands on `signoff/pending`. So does one weakness of judging centres alone: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen (`review:edge_midpoints`).
+Centres serve refinement only. The own off-grid check of the next section judges other points, at 30 % and 70 % of every interval in both axes. One weakness of judging centres alone stands on `signoff/pending`: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen by refinement (`review:edge_midpoints`). The off-grid points lie on the edges' thirds, not their middles, so they see such a miss only in part.
+
+## Own checks
+
+`signoff` judges each table at one grid point and one point between grid points, and compares capacitance, leakage and energy only within a factor of 1.35. Our own checks hold every library that the build writes to tighter bounds. The build runs their simulations and writes the values of the second methods beside each library as `build/lib/CORNER/CELL.checks.csv`. The bench `own` of each cell configuration, `cellvtscale checks --library L` at each corner, reads the written Liberty with liberty-parser, compares, and prints one figure a check. Its [[spec]] rows bound them, so a miss fails the sign-off and CI.
+
+| check | second method | figure | bound |
+| --- | --- | --- | --- |
+| off-grid delay and slew | direct runs at one checkerboard point a grid cell | worst error of the written table's bilinear value, as a share of 5 % or 2 ps | 1.0 |
+| leakage per state | the state held in a 20 ns transient at gmin 1e-15, its supply current averaged over the second half | worst error of the written value | 5 % |
+| switching energy | the whole run's supply energy from time zero, less C VDD^2 of each load that the edge raises with C from the load's own charge, less the operating points' leakage over the run | worst error of rise plus fall energy at the smallest load, every slew, every power table | 5 % |
+| OpenSTA's power, sky130hd | the same second method for the event of fa_2 | error of OpenSTA's internal power times the period, A toggling once a period | 5 % |
+
+- **Off-grid points.** In each grid cell we take one point, at 30 % of its slew interval and 70 % of its load interval where the cell's two indices add up to an even number, and the other way round where they add up to an odd one. So every interval of both axes, the last included, is seen at 30 % and at 70 % wherever the other axis has two intervals or more. Each point runs every event on the full grid, one copy a transient, in one more wave of processes after the last refinement pass, since the grid is final only once that pass has been read. Refinement never simulates these points. A cell whose worst point misses is left out of the written library by the build, as a cell that misses refinement is, and the bench judges the written files again, which also catches a writer fault.
+- **Leakage.** Both methods run in the probe's first process. The written value is the operating point's current, and the second the mean supply current of the same state held in a transient.
+- **Energy.** The first method subtracts the charge into every load and the static current read before the ramp, over the run from the ramp's start. The second takes the run from time zero, subtracts C VDD^2 only for the loads that the edge raises, and takes the leakage from the operating points of the event's two states. The written tables split an fa_2 event over SUM and COUT, and the second method is split alike.
+- **OpenSTA's power.** `sta/fa2_power.tcl` reads the library of fa_2 and `sta/fa2_power.v`, sets the input slew and both loads at the grid's first entry, and toggles A once a period of 10 ns with B and CIN held, B high and CIN low for an event that switches SUM and COUT, and both high for one that switches SUM alone. It reports the instance's internal power, which times the period is one toggle's energy, the mean of A's two edges. The check names fa_2, so where fa_2 is left out it can't run and fails.
+
+OpenSTA weighs every internal_power group of a related pin alike when the output's function depends on that pin, whatever the group's `when`. So it reads A's power on SUM as the mean of the four side states' tables, and on COUT as the mean of the two, not the table of the state that the side inputs hold. The committed library `tests/cases/fa2_power_by_hand.lib` shows it: with distinct energies per state OpenSTA gives 0.024 and 0.018 pJ, the means, where the held states' own tables give 0.010 plus 0.008 and 0.028. For the built fa_2 the check still holds because an event that switches SUM and COUT costs about twice one that switches SUM alone, so each half written for the two-output states is close to the whole of a SUM-only state, and the means land near the held state's value. The check therefore shows that the split energy is counted once in OpenSTA's sum, and it would catch energy written to both pins, but it is no proof that OpenSTA reads the `when` of a power table (`review:opensta_power_when`).
 
 ## ASAP7 XNOR2
 
