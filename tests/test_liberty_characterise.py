@@ -386,10 +386,11 @@ def test_read_one_point(small_deck):
     assert found.second_energy(1, 1e-7) == pytest.approx(((2.7e-14 - 1.8e-14) * 1.8 - 1e-7 * run) * 1e12, rel=1e-9)
 
 
-def test_a_missing_measurement_names_the_deck(small_deck):
+@pytest.mark.parametrize("name", ["m1s", "m0w", "hold0"])
+def test_a_missing_measurement_names_the_deck(small_deck, name):
     cell_deck, deck = small_deck
-    with pytest.raises(CharacteriseError, match=f"printed no m1s; see {re.escape(str(deck.path))}"):
-        measure.read(cell_deck, vectors(printed(deck), dropped=("m1s",)), deck.path)
+    with pytest.raises(CharacteriseError, match=f"printed no {name}; see {re.escape(str(deck.path))}"):
+        measure.read(cell_deck, vectors(printed(deck), dropped=(name,)), deck.path)
 
 
 def test_a_garbled_measurement_file_raises(tmp_path):
@@ -577,51 +578,63 @@ def charge(time, current, begin, end):
     return np.trapezoid(current[inside], time[inside])
 
 
-def independent_run(folder, netlist, order, vdd, load):
-    """Delays in ns and energies in pJ of the output's fall and rise, from plain ngspice runs of one copy, one run
-    an edge, each from the operating point before its ramp."""
-    ramp = SLEW_NS / 0.6
-    start = 0.2
-    stop = start + ramp + SETTLE_NS
-    nodes = {"A": "input", "B": "0", "C": "0", "VGND": "0", "VNB": "0", "VPB": "supply", "VPWR": "supply", "Y": "output"}
+def run_points(cell_deck, name):
+    found = {}
+
+    def measured(vectors, deck_path):
+        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
+        table = vectors["measures"]
+        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
+
+    spice.run(cell_deck.text("unit", name), measured)
+    return found["points"]
+
+
+def plain_edges(folder, kit, title, netlist, lines, vdd, load, slew, thresholds, settle, step, output_follows):
+    """Delays and slews in ns and energies in pJ of the output's rise and fall, from plain ngspice runs of one copy
+    whose input node is `input` and output node `output`, one run an input edge, each from the operating point
+    before its ramp. lines place the cell and any side source, and output_follows says whether the output rises
+    with the input."""
+    ramp = slew / (thresholds[1] - thresholds[0])
+    start, stop = 0.2, 0.2 + ramp + settle
     folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(f"""* {NOR3}, input A alone
-{chr(10).join(kits.kit("sky130").model_lines("tt"))}
+    (folder / "deck.sp").write_text(f"""* {title}
+{chr(10).join(kits.kit(kit).model_lines("tt"))}
 .include '{netlist}'
 .temp 25
 .option reltol=1e-5 method=gear
 vsupply supply 0 {vdd}
 vinput input 0 pwl(0 0 {start}n 0 {start + ramp}n {vdd})
-xcell {' '.join(nodes[port] for port in order)} {NOR3}
+{chr(10).join(lines)}
 vload output load 0
 cload load 0 {load}p
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1p {stop}n 0 1p
+tran {step} {stop}n 0 {step}
 wrdata rising.txt v(input) v(output) i(vsupply) i(vload)
 alter @vinput[pwl] = [ 0 {vdd} {start}n {vdd} {start + ramp}n 0 ]
-tran 1p {stop}n 0 1p
+tran {step} {stop}n 0 {step}
 wrdata falling.txt v(input) v(output) i(vsupply) i(vload)
 quit
 .endc
 .end
 """)
-    (folder / ".spiceinit").write_text("\n".join(kits.kit("sky130").spiceinit_lines()) + "\n")
+    (folder / ".spiceinit").write_text("\n".join(kits.kit(kit).spiceinit_lines()) + "\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=120)
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    middle = vdd / 2
     waves = {name: np.loadtxt(folder / f"{name}.txt", skiprows=1).T for name in ("rising", "falling")}
     begin, end = start * 1e-9, stop * 1e-9
     # Leakage of both states, each from the operating point before a ramp.
     leakage = -sum(np.interp(begin - 0.01e-9, wave[0], wave[3]) for wave in waves.values()) / 2
     found = {}
-    for name, output_rises in (("rising", False), ("falling", True)):
+    for name, input_rises in (("rising", True), ("falling", False)):
         time, input_voltage, output_voltage, supply_current, load_current = waves[name]
-        delay = (crossing(time, output_voltage, middle, output_rises, 0.0)
-                 - crossing(time, input_voltage, middle, not output_rises, 0.0))
-        low, high = 0.2 * vdd, 0.8 * vdd
+        output_rises = input_rises == output_follows
+        delay = (crossing(time, output_voltage, vdd / 2, output_rises, 0.0)
+                 - crossing(time, input_voltage, vdd / 2, input_rises, 0.0))
+        low, high = thresholds[0] * vdd, thresholds[1] * vdd
         first, second = (low, high) if output_rises else (high, low)
         transition = crossing(time, output_voltage, second, output_rises, 0.0) - crossing(time, output_voltage, first, output_rises, 0.0)
         delivered = -charge(time, supply_current, begin, end)
@@ -629,6 +642,14 @@ quit
         energy = (delivered - loads - leakage * (end - begin)) * vdd * 1e12
         found["rise" if output_rises else "fall"] = (delay * 1e9, energy, transition * 1e9)
     return found
+
+
+def independent_run(folder, netlist, order, vdd, load):
+    """nor3_4's input A alone, by plain_edges."""
+    nodes = {"A": "input", "B": "0", "C": "0", "VGND": "0", "VNB": "0", "VPB": "supply", "VPWR": "supply", "Y": "output"}
+    return plain_edges(folder, "sky130", f"{NOR3}, input A alone", netlist,
+                       [f"xcell {' '.join(nodes[port] for port in order)} {NOR3}"], vdd, load, SLEW_NS, (0.2, 0.8),
+                       SETTLE_NS, "1p", False)
 
 
 @pytest.mark.usefixtures("real_ngspice")
@@ -648,18 +669,10 @@ def test_nor3_arc_agrees_with_an_independent_run(nor3_netlist, tmp_path, shipped
         transients += pair(0, SLEW_NS, column, SETTLE_NS, (stop / 50, stop / 50))
     cell_deck = CellDeck(HD, NOR3, corner, nor3_netlist, order, view.inputs, ["Y"], [event], transients, title="unit test",
                          thresholds=HD_THRESHOLDS)
-    deck = cell_deck.text("unit", f"{corner.name}-{NOR3}-one-arc")
-    assert deck.folder.is_relative_to(tmp_path)
-    found = {}
-
-    def measured(vectors, deck_path):
-        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
-        table = vectors["measures"]
-        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
-
-    spice.run(deck, measured)
+    assert cell_deck.text("unit", f"{corner.name}-{NOR3}-one-arc").folder.is_relative_to(tmp_path)
+    points = run_points(cell_deck, f"{corner.name}-{NOR3}-one-arc")
     for copy, column in enumerate(columns):
-        store = {(0, SLEW_NS, column): found["points"][(0, SLEW_NS, column)]}
+        store = {(0, SLEW_NS, column): points[(0, SLEW_NS, column)]}
         product = {edge: (states.arc_value(arc, store, [event], SLEW_NS, column, "delay", edge),
                           states.arc_energy(arc, store, [event], SLEW_NS, column, edge),
                           states.arc_value(arc, store, [event], SLEW_NS, column, "transition", edge))
@@ -692,54 +705,10 @@ XNOR2_THRESHOLDS = (0.1, 0.9)
 
 
 def independent_xnor2_run(folder, netlist, vdd, side, load):
-    """Delays and slews in ns and energies in pJ of the output's rise and fall with B held at side, from plain
-    ngspice runs of one copy, one run an input edge."""
-    ramp = XNOR2_SLEW_NS / 0.8
-    start, stop = 0.2, 0.2 + ramp + XNOR2_SETTLE_NS
-    folder.mkdir(parents=True)
-    (folder / "deck.sp").write_text(f"""* {XNOR2}, input A with B at {side}
-{chr(10).join(kits.kit("asap7").model_lines("tt"))}
-.include '{netlist}'
-.temp 25
-.option reltol=1e-5 method=gear
-vsupply supply 0 {vdd}
-vside side 0 {vdd * side}
-vinput input 0 pwl(0 0 {start}n 0 {start + ramp}n {vdd})
-xcell 0 supply side input output {XNOR2}
-vload output load 0
-cload load 0 {load}p
-.control
-set wr_singlescale
-set wr_vecnames
-tran 0.1p {stop}n 0 0.1p
-wrdata rising.txt v(input) v(output) i(vsupply) i(vload)
-alter @vinput[pwl] = [ 0 {vdd} {start}n {vdd} {start + ramp}n 0 ]
-tran 0.1p {stop}n 0 0.1p
-wrdata falling.txt v(input) v(output) i(vsupply) i(vload)
-quit
-.endc
-.end
-""")
-    (folder / ".spiceinit").write_text("\n".join(kits.kit("asap7").spiceinit_lines()) + "\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=120)
-    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
-    waves = {name: np.loadtxt(folder / f"{name}.txt", skiprows=1).T for name in ("rising", "falling")}
-    begin, end = start * 1e-9, stop * 1e-9
-    leakage = -sum(np.interp(begin - 0.01e-9, wave[0], wave[3]) for wave in waves.values()) / 2
-    found = {}
-    for name, input_rises in (("rising", True), ("falling", False)):
-        time, input_voltage, output_voltage, supply_current, load_current = waves[name]
-        output_rises = input_rises == bool(side)
-        delay = (crossing(time, output_voltage, vdd / 2, output_rises, 0.0)
-                 - crossing(time, input_voltage, vdd / 2, input_rises, 0.0))
-        first, second = (0.1 * vdd, 0.9 * vdd) if output_rises else (0.9 * vdd, 0.1 * vdd)
-        transition = crossing(time, output_voltage, second, output_rises, 0.0) - crossing(time, output_voltage, first, output_rises, 0.0)
-        delivered = -charge(time, supply_current, begin, end)
-        loads = max(charge(time, load_current, begin, end), 0.0)
-        energy = (delivered - loads - leakage * (end - begin)) * vdd * 1e12
-        found["rise" if output_rises else "fall"] = (delay * 1e9, energy, transition * 1e9)
-    return found
+    """XNOR2's input A with B held at side, by plain_edges."""
+    return plain_edges(folder, "asap7", f"{XNOR2}, input A with B at {side}", netlist,
+                       [f"vside side 0 {vdd * side}", f"xcell 0 supply side input output {XNOR2}"], vdd, load,
+                       XNOR2_SLEW_NS, XNOR2_THRESHOLDS, XNOR2_SETTLE_NS, "0.1p", bool(side))
 
 
 @pytest.mark.usefixtures("real_ngspice")
@@ -757,15 +726,7 @@ def test_xnor2_arc_agrees_with_an_independent_run(tmp_path):
                   for transient in pair(number, XNOR2_SLEW_NS, column, XNOR2_SETTLE_NS, (0.005, 0.005))]
     cell_deck = CellDeck(asap7, XNOR2, corner, netlist, plan.port_order(netlist, XNOR2), view.inputs, ["Y"], chosen,
                          transients, title="unit test", thresholds=XNOR2_THRESHOLDS)
-    found = {}
-
-    def measured(vectors, deck_path):
-        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
-        table = vectors["measures"]
-        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
-
-    spice.run(cell_deck.text("unit", f"{corner.name}-{XNOR2}-input-A"), measured)
-    store = found["points"]
+    store = run_points(cell_deck, f"{corner.name}-{XNOR2}-input-A")
     independent = {side: independent_xnor2_run(tmp_path / f"independent{side}", netlist, corner.vdd, side, XNOR2_LOAD_PF)
                    for side in (0, 1)}
     for arc in (arc for arc in arcs if arc.pin == "A"):
@@ -814,16 +775,8 @@ def one_copy_figures(cell, frame, netlist, shipped):
         transients += pair(0, first.slew_ns, column, stop - 0.2 - first.slew_ns / 0.6, (step, step))
     cell_deck = CellDeck(HD, cell, corner, netlist, plan.port_order(netlist, cell), view.inputs, list(view.outputs),
                          [event], transients, title="one copy a transient", thresholds=HD_THRESHOLDS)
-    found = {}
-
-    def measured(vectors, deck_path):
-        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
-        table = vectors["measures"]
-        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
-
-    spice.run(cell_deck.text("unit", f"{corner.name}-{cell}-one-copy"), measured)
     figures = {}
-    for (_, _, column), point in found["points"].items():
+    for (_, _, column), point in run_points(cell_deck, f"{corner.name}-{cell}-one-copy").items():
         loads = " ".join(f"{load:g}" for load in column)
         for (output, edge), value in point.delay.items():
             figures[(loads, f"delay {output} {edge}")] = value
@@ -866,18 +819,6 @@ def test_one_copy_a_transient_keeps_the_shared_transients_figures(cell, extracte
 # THE STEP LIMIT AGAINST A TEN TIMES FINER ONE
 FULL_ADDER = PREFIX + "fa_2"
 STEP_POINTS = [(0.969, (0.188, 0.188)), (0.0230506, (0.00144638, 0.00144258))]
-
-
-def run_points(cell_deck, name):
-    found = {}
-
-    def measured(vectors, deck_path):
-        found["points"], _ = measure.read(cell_deck, vectors, deck_path)
-        table = vectors["measures"]
-        return pandas.DataFrame({"name": table.columns, "value": table.data[0]})
-
-    spice.run(cell_deck.text("unit", name), measured)
-    return found["points"]
 
 
 @pytest.mark.usefixtures("real_ngspice")

@@ -120,7 +120,7 @@ def slew_thresholds(header):
 
 
 def model_loads(built):
-    """{corner name: CPU seconds of the model load}, timed once a corner and kit on the first cell built there."""
+    """{(kit, corner name): CPU seconds of the model load}, timed once a kit and corner on the first cell built there."""
     loads = {}
     for entry, tables in sorted(built, key=lambda found: (found[0].name, found[1].cell)):
         key = (entry.kit, tables.corner.name)

@@ -186,7 +186,7 @@ def characterise(view, corner, grid, netlist, study, views, thresholds, log=prin
 
     def static_power(event):
         side = dict(event.side)
-        levels = [tuple({**side, event.pin: level}.get(pin, 0) for pin in view.inputs) for level in (0, 1)]
+        levels = [tuple({**side, event.pin: level}[pin] for pin in view.inputs) for level in (0, 1)]
         return sum(currents[key] for key in levels) / 2 * corner.vdd
 
     second = []

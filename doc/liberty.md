@@ -30,8 +30,8 @@ The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A deck holds on
 - The probe runs each event at the grid's four corners and its centre, with 40 ns past the ramp and ngspice's default largest step of a fiftieth of the run. From the probe's delay plus slew of each event and input edge, bilinear between the four corners, every grid point gets its own window and step. The run lasts eight times the predicted delay plus slew past the ramp, and no less than 1 ns, and its largest step is the ramp plus the predicted delay and slew, over ten.
 - Every output must lie within 1 % of its rail at the end of its run. A run that has not settled stops the build.
 - Power runs use reltol 1e-4, with `trtol=3`, Gear integration and a charge tolerance of 1e-16 C.
-- Leakage is taken at gmin 1e-15, by an operating point per input state in the probe's first process. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
-- A pass's transients are split over ngspice processes of at most 1400, keeping each point's two edges together. sky130's models take about 7 s to load and a transient of one copy 0.04 to 0.13 s, so a full process keeps the load near a tenth of its run. A pass with fewer transients pays its load in full.
+- Leakage is taken at gmin 1e-15, by an operating point per input state in the probe's first process, and each state is then held in a 20 ns transient for the own check's second method. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
+- A pass's transients, and the off-grid wave's, are split over ngspice processes of at most 1400, keeping each point's two edges together. sky130's models take about 7 s to load and a transient of one copy 0.04 to 0.13 s, so a full process keeps the load near a tenth of its run. A pass with fewer transients pays its load in full.
 - The run pool records the CPU time of each ngspice process. After the cells are written, the build times one process per corner that loads the models and a cell and runs nothing, because ngspice's own load time is wall-clock and counts the wait for a core. The report gives each cell's core-seconds, the load's share and the cost of a transient with and without its share of the load.
 - Cells run side by side, and every ngspice run takes one of the pool's slots under `build/slots/`, which the device sign-off running beside the build shares. The cells with most events go first.
 
@@ -110,6 +110,43 @@ Centres serve refinement only. The own off-grid check of the next section judges
 - **OpenSTA's power.** `sta/fa2_power.tcl` reads the library of fa_2 and `sta/fa2_power.v`, sets the input slew and both loads at the grid's first entry, and toggles A once a period of 10 ns with B and CIN held, B high and CIN low for an event that switches SUM and COUT, and both high for one that switches SUM alone. It reports the instance's internal power, which times the period is one toggle's energy, the mean of A's two edges. The check names fa_2, so where fa_2 is left out it can't run and fails.
 
 OpenSTA weighs every internal_power group of a related pin alike when the output's function depends on that pin, whatever the group's `when`. So it reads A's power on SUM as the mean of the four side states' tables, and on COUT as the mean of the two, not the table of the state that the side inputs hold. The committed library `tests/cases/fa2_power_by_hand.lib` shows it: with distinct energies per state OpenSTA gives 0.024 and 0.018 pJ, the means, where the held states' own tables give 0.010 plus 0.008 and 0.028. For the built fa_2 the check still holds because an event that switches SUM and COUT costs about twice one that switches SUM alone, so each half written for the two-output states is close to the whole of a SUM-only state, and the means land near the held state's value. The check therefore shows that the split energy is counted once in OpenSTA's sum, and it would catch energy written to both pins, but it is no proof that OpenSTA reads the `when` of a power table (`review:opensta_power_when`).
+
+### Figures
+
+The table comes from the clean-clone CI run of commit 00ab41d on 8 cores, from the bench's log at each corner and each corner's `report.csv`. Each check's figure is the worst over the cell's tables, states or power tables. Slews and loads are in the library's units, ns and pF for sky130hd and ps and fF for ASAP7.
+
+| cell | corner | off-grid worst, of the allowance | where | leakage, % | energy, % | off-grid transients | processes | core-s | load share |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| a221oi_1 | tt_025C_1v80 | 0.186 | cell_fall of C1 to Y at 0.595 and 0.0296 | 0.20 | 0.04 | 2240 | 2 | 204.8 | 0.069 |
+| clkbuf_8 | tt_025C_1v80 | 0.266 | rise_transition of A to X at 1.373 and 0.102 | 0.01 | 0.01 | 180 | 1 | 12.6 | 0.558 |
+| fa_2 | tt_025C_1v80 | 0.274 | fall_transition of CIN to SUM when A&B at 0.411 and 0.00064 | 0.01 | 0.02 | 3456 | 3 | 481.1 | 0.044 |
+| mux2i_1 | tt_025C_1v80 | 0.185 | cell_fall of A0 to Y at 0.595 and 0.0158 | 0.08 | 0.04 | 1920 | 2 | 99.8 | 0.141 |
+| nor3_4 | tt_025C_1v80 | 0.236 | cell_fall of C to Y at 0.937 and 0.00418 | 0.12 | 0.04 | 1680 | 2 | 148.9 | 0.095 |
+| a221oi_1 | tt_025C_1v50 | 0.202 | cell_fall of C1 to Y at 1.373 and 0.00325 | 0.70 | 0.08 | 1764 | 2 | 130.9 | 0.097 |
+| clkbuf_8 | tt_025C_1v50 | 0.250 | fall_transition of A to X at 0.411 and 0.00087 | 0.00 | 0.01 | 144 | 1 | 13.2 | 0.484 |
+| fa_2 | tt_025C_1v50 | 0.211 | fall_transition of A to SUM when B&!CIN at 0.411 and 0.0154 | 0.14 | 0.08 | 1920 | 2 | 281.3 | 0.045 |
+| mux2i_1 | tt_025C_1v50 | 0.202 | fall_transition of A0 to Y at 0.799 and 0.036 | 0.07 | 0.06 | 1800 | 2 | 121.7 | 0.105 |
+| nor3_4 | tt_025C_1v50 | 0.216 | fall_transition of C to Y at 0.0635 and 0.0137 | 0.94 | 0.06 | 900 | 1 | 82.0 | 0.078 |
+| XNOR2 R | tt_025C_0v70 | 0.180 | rise_transition of A to Y when B at 216 and 9.50 | 0.92 | 0.11 | 720 | 1 | 86.2 | 0.000 |
+| XNOR2 L | tt_025C_0v70 | 0.200 | rise_transition of A to Y when !B at 92 and 2.45 | 0.03 | 0.08 | 720 | 1 | 94.9 | 0.000 |
+| XNOR2 SL | tt_025C_0v70 | 0.208 | cell_fall of A to Y when !B at 184 and 4.90 | 0.01 | 0.05 | 576 | 1 | 82.2 | 0.000 |
+| XNOR2 R | tt_025C_0v65 | 0.244 | cell_rise of A to Y when !B at 296 and 15.0 | 0.21 | 0.08 | 648 | 1 | 66.3 | 0.000 |
+| XNOR2 L | tt_025C_0v65 | 0.210 | rise_transition of A to Y when !B at 92 and 2.45 | 0.03 | 0.10 | 648 | 1 | 79.9 | 0.000 |
+| XNOR2 SL | tt_025C_0v65 | 0.194 | cell_fall of A to Y when !B at 296 and 3.74 | 0.00 | 0.05 | 576 | 1 | 68.3 | 0.000 |
+
+OpenSTA's power of the two fa_2 events, at the first slew and both outputs' first load, against the second method:
+
+| corner | event | OpenSTA, pJ a toggle | second method, pJ | error |
+| --- | --- | --- | --- | --- |
+| tt_025C_1v80 | A with B high and CIN low, SUM and COUT | 0.040806 | 0.040975 | 0.41 % |
+| tt_025C_1v80 | A with B and CIN high, SUM alone | 0.020422 | 0.020206 | 1.07 % |
+| tt_025C_1v50 | A with B high and CIN low, SUM and COUT | 0.027103 | 0.027294 | 0.70 % |
+| tt_025C_1v50 | A with B and CIN high, SUM alone | 0.013528 | 0.013399 | 0.96 % |
+
+- Every off-grid point lies within 0.28 of the allowance, so the quarter that refinement drives the centres to holds at the thirds of the intervals too, with room.
+- The leakage methods agree within 0.94 %. The held transient reads up to 0.9 % below the operating point on nor3_4 and a221oi_1 at 1.5 V and on XNOR2 R at 0.7 V. We have not traced that gap.
+- The off-grid waves took 2054 core-seconds, 34.2 core-minutes against the budget's 30, of which fa_2 at tt_025C_1v80 took 481. A process of the wave holds at most 1400 transients, split evenly. clkbuf_8's whole wave is 180 and 144 transients, so its model load is about half of its run, and mux2i_1's two processes at tt_025C_1v80 load for 0.14 of theirs. Both stand on `signoff/pending`.
+- Before the CI run we timed the off-grid wave of XNOR2 R at tt_025C_0v70 on one thread (`CELLVTSCALE_JOBS=1`): 720 transients in one process took 72.2 core-seconds, within the cell's 309 core-seconds and 5 min 22 s of wall time.
 
 ## ASAP7 XNOR2
 

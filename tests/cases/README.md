@@ -11,3 +11,4 @@ Inputs taken from the project's own runs, and small Liberty files written by han
 | sky130_tt_lvt_fo4_training.csv | the stage delays of `runs/fo4_training/sky130-tt-lvt/measured.csv` from `cellvtscale run`, summed per point with `fo4.summarize`, and a first line written by hand with the VT lines and beta of that run's lvt table | the 25 training points of lvt |
 | header_unclosed_group.lib | by hand, after the opening of the shipped `sky130_fd_sc_hd__tt_025C_1v80.lib` | a library header whose operating_conditions group is left open before the first cell |
 | cells_by_hand.lib | by hand | a cell named without quotes, with braces inside a string and a comment, a cell inside a comment, and an output pin without a function |
+| fa2_power_by_hand.lib | by hand | a full adder named as sky130's fa_2, with timing groups on every arc and internal power of A per side state whose first table entries are chosen so that OpenSTA's reading of them can be worked by hand |
