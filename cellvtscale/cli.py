@@ -7,6 +7,8 @@ from . import fit, fo4, inversion, kits, paths, pending, points, samples, spice,
 from .liberty import build as liberty_build
 from .liberty import characterise, views
 from .liberty import checks as liberty_checks
+from .liberty import histograms as liberty_histograms
+from .liberty import timing as liberty_timing
 
 DEFAULT_KIT = "sky130"
 DEFAULT_LIBRARY = "sky130hd"
@@ -131,6 +133,21 @@ def checks_command(arguments):
     for label, finding in liberty_checks.power_findings(arguments.library, corner).items():
         print(f"fa_2 power {label}: {finding.where}")
         print(f"fa2_power_{label}_pct = {finding.figure:.4f}")
+    results = liberty_timing.path_results(arguments.library, corner)
+    for result in results:
+        print(f"path {result.path} {result.edge} input: OpenSTA {result.sta_ns:.6g} ns, ngspice {result.spice_ns:.6g} ns, "
+              f"{result.error_pct:.2f} %; with its SDF {result.sdf_ns:.6g} ns, {result.sdf_pct:.4f} %")
+    print(f"path_worst_pct = {liberty_timing.worst(results, lambda result: result.error_pct).error_pct:.4f}")
+    print(f"sdf_worst_pct = {liberty_timing.worst(results, lambda result: result.sdf_pct).sdf_pct:.4f}")
+
+
+def histograms_command(arguments):
+    """Error histograms of delays and slews against the kits' tables, from the sign-off run's comparison."""
+    for corner, frame in liberty_histograms.histograms(arguments.configuration).items():
+        print(f"{corner}: build/histograms/{arguments.configuration}/{corner}/")
+        for row in frame.itertuples():
+            print(f"  {row.cell} {row.kind}: {row.entries} entries, median {row.median_pct:.2f} %, "
+                  f"90th percentile {row.p90_pct:.2f} %")
 
 
 def predict_command(arguments):
@@ -240,6 +257,9 @@ def parser():
         entry.set_defaults(function=function)
         if name in ("run", "pending"):
             return entry
+        if name == "histograms":
+            entry.add_argument("--configuration", required=True, help="sky130hd_cells or asap7_cells")
+            return entry
         if name == "checks":
             entry.add_argument("--library", required=True, help="sky130hd or asap7")
             entry.add_argument("--corner", help="default: SIGNOFF_CORNER")
@@ -272,6 +292,7 @@ def parser():
     command("inversion", inversion_command, "the supply where the chain delay is the same at -40 and 125 C, direct and fitted")
     command("liberty", liberty_command, "NLDM Liberty of the library's cells, one library a cell and corner")
     command("checks", checks_command, "the own Liberty checks of the libraries just built at one corner")
+    command("histograms", histograms_command, "error histograms against the kits' tables, from the sign-off run")
     command("pending", pending_command, "print the open items; fail where one names an accuracy gate")
     return top
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, and F22 to F24 from the own Liberty checks. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, and F25 from the first timed path. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -372,3 +372,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - minor
      - The deck counts two analyses for each leakage state.
      - ``test_deck_runs_one_copy_an_edge``; every Liberty build
+   * - F25
+     - The hd path first held a221oi_1 with B1 and B2 low and mux2i_1 with A1 low. A unate arc's tables take its slowest side state, so OpenSTA read the falling input's arrival 10.4 % longer than ngspice at tt_025C_1v80 (1.5517 against 1.4053 ns).
+     - moderate
+     - The path holds the states that the tables describe, B1 high and A1 high, where the two agree within 2 %. A tool that knows a faster side state can't get it from these tables, which stands on ``signoff/pending``.
+     - the timed_path rows of ``signoff run signoff/sky130hd_cells.toml``; ``review:unate_side_state_paths``

@@ -148,6 +148,22 @@ OpenSTA's power of the two fa_2 events, at the first slew and both outputs' firs
 - The off-grid waves took 2054 core-seconds, 34.2 core-minutes against the budget's 30, of which fa_2 at tt_025C_1v80 took 481. A process of the wave holds at most 1400 transients, split evenly. clkbuf_8's whole wave is 180 and 144 transients, so its model load is about half of its run, and mux2i_1's two processes at tt_025C_1v80 load for 0.14 of theirs. Both stand on `signoff/pending`.
 - Before the CI run we timed the off-grid wave of XNOR2 R at tt_025C_0v70 on one thread (`CELLVTSCALE_JOBS=1`): 720 transients in one process took 72.2 core-seconds, within the cell's 309 core-seconds and 5 min 22 s of wall time.
 
+## Timed paths, SDF and histograms
+
+The bench `own` also times whole paths through the libraries just built. sky130hd has one path at each corner, clkbuf_8, a221oi_1, nor3_4, mux2i_1 and fa_2 from A to SUM, and ASAP7 a chain of five XNOR2 of each flavour, their B inputs low and high in turn. The paths name their cells, so a cell left out of the build makes the check fail rather than shortening the path.
+
+- **Side inputs.** Each stage's other inputs are held by `set_case_analysis` in OpenSTA and tied to a rail in ngspice. Before any run the levels are checked against the cell's function, and a level that blocks the path fails. A unate arc's tables take its slowest side state, so the hd path holds a221oi_1 with A2 and B1 high and B2 and C1 low, and mux2i_1 with A1 high and S low. With B1 and A1 low instead, the falling input's arrival read 10.4 % long at tt_025C_1v80. fa_2 is held with B high and CIN low, the state where A switches SUM and COUT, and COUT drives the end load as SUM does.
+- **Wires.** Between each pair of cells the project writes a wire into the SPEF under `build/paths/`, one resistor with half its capacitance at each end. The values are the signal wire RC of each platform's `setRC.tcl` in the flow: a 20 um met1 route for sky130hd at 0.893 ohm and 0.172 fF per um, 17.9 ohm and 3.45 fF, and a 5 um route for ASAP7 at 32.3 ohm and 0.173 fF per um, 162 ohm and 0.87 fF.
+- **Drive and load.** The input port has a slew of 0.1 ns on sky130hd and 20 ps on ASAP7, and each end output a load of 10 fF and 2 fF.
+- **OpenSTA.** `sta/path.tcl` reads the path's libraries, the Verilog and the SPEF, and reports the arrival at the end for a rising and for a falling input. It writes the path's SDF, and a second session reads that SDF in place of the SPEF and reports again. A warning or error in either log fails the check.
+- **ngspice.** The same cells, the netlists that the libraries were built from, run with the same wires, a straight ramp of the same slew, the same loads and the side inputs at the rails. The arrival is the time from the input's 50 % to the end's 50 %.
+
+The figures are the worst error of OpenSTA's arrival against ngspice over both edges, bounded at 10 %, and the worst difference of the SDF session's arrival from the first, bounded at 1 %.
+
+After each cell configuration's sign-off, `cellvtscale histograms --configuration NAME` draws the relative error of the written delays and slews against the kit's tables at the shipped corner, from the run's `models/reference.CORNER.csv`, one PNG a cell under `build/histograms/NAME/CORNER/`, and prints the median and 90th percentile per cell.
+
+Mapping a design with Yosys is not built. A probe of `abc -liberty` printed "Library with only 1 cell classes cannot be used" for the XNOR2 libraries, each of which holds one cell, and the same line and a warning of its liberty cache for the five hd libraries of one corner. Both stand on `signoff/pending`.
+
 ## ASAP7 XNOR2
 
 XNOR2x1 is non-unate on both inputs, so it has four events, A and B each with the other input high and low, and each arc is written once per side state with `when`, `sdf_cond` and its sense within that state: positive with the other input high, negative with it low. Every event runs the full grid.

@@ -12,3 +12,4 @@ Inputs taken from the project's own runs, and small Liberty files written by han
 | header_unclosed_group.lib | by hand, after the opening of the shipped `sky130_fd_sc_hd__tt_025C_1v80.lib` | a library header whose operating_conditions group is left open before the first cell |
 | cells_by_hand.lib | by hand | a cell named without quotes, with braces inside a string and a comment, a cell inside a comment, and an output pin without a function |
 | fa2_power_by_hand.lib | by hand | a full adder named as sky130's fa_2, with timing groups on every arc and internal power of A per side state whose first table entries are chosen so that OpenSTA's reading of them can be worked by hand |
+| inverter_by_hand.lib | by hand | an inverter whose delay and slew tables are flat, 0.1 ns rising and 0.2 ns falling, so a chain's arrival can be summed by hand |
