@@ -11,9 +11,6 @@ from .build import held_back, library, netlist, shipped, slew_thresholds, header
 from .checks import CheckError
 from .plan import Corner, port_order
 
-# The bound of a timed path against the direct run, and of the SDF round trip against Liberty and SPEF, in percent.
-PATH_PCT = 10.0
-SDF_PCT = 1.0
 PATH_SCRIPT = paths.ROOT / "sta" / "path.tcl"
 STA_MINUTES = 5
 # The transient after the input ramp, and its largest step, over the path's expected delay.

@@ -59,18 +59,18 @@ Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are
 
 ## Budget
 
-`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. The Liberty build of both libraries and the three device configurations run side by side with the tests and share the pool's 8 slots, and the cell configurations run after the build. In the clean-clone run of 00ab41d with an empty HOME on 8 cores, CI took 1809 s and 208 core-minutes, with these items:
+`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. The Liberty build of both libraries and the three device configurations run side by side with the tests and share the pool's 8 slots, and the cell configurations run after the build. In the clean-clone run of a9bf564 with an empty HOME on 8 cores, CI took 1900 s and 222 core-minutes, with these items:
 
 | item | wall (s) | core-minutes | target |
 | --- | --- | --- | --- |
-| pip install and unit tests | 197 | 3.5 | 3 |
-| sky130 devices and inversion, faults from the cache | 506 | 11.0 | 8 |
-| ASAP7 devices and inversion, 3 processes | 916 | 53.0 | 38 |
-| IHP devices and inversion | 300 | 6.9 | 5 |
-| Liberty build, 10 sky130hd and 6 ASAP7 libraries with their off-grid waves | 1716 | 131.9 | 60, 30 and 30 |
-| `signoff` re-simulation of every cell and corner, and the own checks | 22 | 1.9 | 5 and a share of 10 |
+| pip install and unit tests | 196 | 3.5 | 3 |
+| sky130 devices and inversion, faults from the cache | 534 | 11.3 | 8 |
+| ASAP7 devices and inversion, 3 processes | 895 | 57.6 | 38 |
+| IHP devices and inversion | 402 | 7.5 | 5 |
+| Liberty build, 10 sky130hd and 6 ASAP7 libraries with their off-grid waves | 1715 | 137.2 | 60, 30 and 30 |
+| `signoff` re-simulation of every cell and corner, the own checks with their paths, and the histograms | 108 | 4.7 | 5 and 10 |
 
-The load average was 7.5 on the mean and 10.0 at its peak. The Liberty build set the run's length. Its reports give the hd cells' grid passes 71.8 core-minutes, fa_2 at tt_025C_1v80 a third of them, the ASAP7 cells' 23.4, and the off-grid waves of all sixteen libraries 34.2. With every core busy the same transients cost 10 to 20 % more CPU time than on a quiet machine.
+The load average was 7.4 on the mean and 9.3 at its peak. The Liberty build set the run's length. Its reports give the hd cells' grid passes 73.0 core-minutes, fa_2 at tt_025C_1v80 a third of them, the ASAP7 cells' 25.5, and the off-grid waves of all sixteen libraries 36.0. With every core busy the same transients cost 10 to 20 % more CPU time than on a quiet machine.
 
 ## Packages
 

@@ -162,6 +162,42 @@ The figures are the worst error of OpenSTA's arrival against ngspice over both e
 
 After each cell configuration's sign-off, `cellvtscale histograms --configuration NAME` draws the relative error of the written delays and slews against the kit's tables at the shipped corner, from the run's `models/reference.CORNER.csv`, one PNG a cell under `build/histograms/NAME/CORNER/`, and prints the median and 90th percentile per cell.
 
+In the clean-clone CI run of commit a9bf564 on 8 cores every path held:
+
+| path | corner | input | OpenSTA, ps | ngspice, ps | error | with the SDF |
+| --- | --- | --- | --- | --- | --- | --- |
+| hd | tt_025C_1v80 | rise | 1206.78 | 1219.09 | 1.01 % | 0.0001 % |
+| hd | tt_025C_1v80 | fall | 1551.75 | 1536.09 | 1.02 % | 0.0000 % |
+| hd | tt_025C_1v50 | rise | 1826.14 | 1863.57 | 2.01 % | 0.0001 % |
+| hd | tt_025C_1v50 | fall | 2508.26 | 2470.35 | 1.53 % | 0.0001 % |
+| XNOR2 R | tt_025C_0v70 | rise | 114.94 | 110.53 | 3.99 % | 0 |
+| XNOR2 R | tt_025C_0v70 | fall | 118.79 | 114.27 | 3.96 % | 0 |
+| XNOR2 L | tt_025C_0v70 | rise | 88.56 | 85.13 | 4.03 % | 0 |
+| XNOR2 L | tt_025C_0v70 | fall | 92.75 | 89.09 | 4.11 % | 0 |
+| XNOR2 SL | tt_025C_0v70 | rise | 73.15 | 70.24 | 4.15 % | 0 |
+| XNOR2 SL | tt_025C_0v70 | fall | 77.52 | 74.28 | 4.36 % | 0 |
+| XNOR2 R | tt_025C_0v65 | rise | 131.19 | 126.29 | 3.88 % | 0 |
+| XNOR2 R | tt_025C_0v65 | fall | 135.33 | 130.34 | 3.84 % | 0 |
+| XNOR2 L | tt_025C_0v65 | rise | 97.51 | 93.80 | 3.95 % | 0 |
+| XNOR2 L | tt_025C_0v65 | fall | 101.86 | 97.96 | 3.97 % | 0 |
+| XNOR2 SL | tt_025C_0v65 | rise | 78.28 | 75.21 | 4.08 % | 0 |
+| XNOR2 SL | tt_025C_0v65 | fall | 82.76 | 79.38 | 4.25 % | 0 |
+
+OpenSTA reads every XNOR2 chain about 4 % long, on both edges and in every flavour. Each wire of the chains carries 162 ohm against the hd path's 17.9 ohm, and we have not split the 4 % between the wires' delay and the cells'.
+
+The histograms of the same run give these absolute errors against the kit's tables at the shipped corners, per cell:
+
+| cell | corner | delay entries | delay median | delay 90th percentile | slew median | slew 90th percentile |
+| --- | --- | --- | --- | --- | --- | --- |
+| a221oi_1 | tt_025C_1v80 | 1870 | 7.21 % | 11.36 % | 7.13 % | 12.01 % |
+| clkbuf_8 | tt_025C_1v80 | 220 | 3.75 % | 12.43 % | 8.44 % | 19.54 % |
+| fa_2 | tt_025C_1v80 | 5070 | 2.35 % | 16.49 % | 2.93 % | 10.21 % |
+| mux2i_1 | tt_025C_1v80 | 1496 | 5.11 % | 10.66 % | 6.52 % | 23.82 % |
+| nor3_4 | tt_025C_1v80 | 1890 | 6.68 % | 12.67 % | 8.93 % | 13.52 % |
+| XNOR2 R | tt_025C_0v70 | 880 | 3.90 % | 9.12 % | 2.75 % | 4.60 % |
+| XNOR2 L | tt_025C_0v70 | 880 | 3.66 % | 9.75 % | 2.01 % | 3.31 % |
+| XNOR2 SL | tt_025C_0v70 | 720 | 3.24 % | 9.41 % | 1.65 % | 3.86 % |
+
 Mapping a design with Yosys is not built. A probe of `abc -liberty` printed "Library with only 1 cell classes cannot be used" for the XNOR2 libraries, each of which holds one cell, and the same line and a warning of its liberty cache for the five hd libraries of one corner. Both stand on `signoff/pending`.
 
 ## ASAP7 XNOR2
