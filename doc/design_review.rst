@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, and F25 from the first timed path. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, and F25 and F26 from the first timed paths. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -377,3 +377,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - The path holds the states that the tables describe, B1 high and A1 high, where the two agree within 2 %. A tool that knows a faster side state can't get it from these tables, which stands on ``signoff/pending``.
      - the timed_path rows of ``signoff run signoff/sky130hd_cells.toml``; ``review:unate_side_state_paths``
+   * - F26
+     - Moving the path's end load to another line of its deck made the operating point of the five-cell XNOR2 chain fail in ngspice ("timestep too small", gmin and source stepping failed) at tt_025C_0v65, with the same circuit.
+     - moderate
+     - The path deck is a template like the cell deck, and raises the operating point's iteration limit to 500 with ``itl1``, which changes no converged value: the arrivals of every path came out as in the CI run of a9bf564 to the printed digits.
+     - ``test_the_direct_run_measures_the_end_edge_of_each_input_edge``; the timed_path rows of ``signoff run signoff/asap7_cells.toml``

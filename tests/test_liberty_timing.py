@@ -3,10 +3,13 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pandas
 import pytest
 
+from cellvtscale import spice
 from cellvtscale.liberty import checks, histograms, timing, views
+from cellvtscale.liberty.plan import Corner
 
 CASES = Path(__file__).parent / "cases"
 INVERTER = "inverter_by_hand"
@@ -154,3 +157,28 @@ def test_a_garbled_reference_fails(tmp_path, rows, message):
 def test_a_missing_reference_fails(tmp_path):
     with pytest.raises(checks.CheckError, match="no such file"):
         histograms.read_reference(tmp_path / "reference.tt_025C_1v80.csv")
+
+
+# THE DIRECT RUN'S DECK
+def test_the_direct_run_measures_the_end_edge_of_each_input_edge(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    captured = {}
+
+    def run(deck, measured):
+        captured["text"] = deck.text
+        table = spice.Table(("arrival_rise", "arrival_fall"), np.array([[1.2e-9, 1.5e-9]]))
+        return measured({"measures": table}, tmp_path / "deck.sp")
+
+    monkeypatch.setattr(spice, "run", run)
+    path = chain(3)
+    order = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    found = timing.spice_arrivals(path, Corner.from_name("tt_025C_1v80"), inverter, ["negative_unate"] * 3,
+                                  lambda cell: order, lambda cell: tmp_path / f"{cell}.spice", (0.2, 0.8), "unit")
+    assert found == pytest.approx({"rise": 1.2, "fall": 1.5})
+    text = captured["text"]
+    # Three inverters turn a rising input into a falling end, and each of the two wires is split as the SPEF is.
+    assert "meas tran arrival_rise trig v(in) val=0.9 rise=1 targ v(out) val=0.9 fall=1" in text
+    assert "meas tran arrival_fall trig v(in) val=0.9 fall=1 targ v(out) val=0.9 rise=1" in text
+    assert "xu1 n1_load 0 0 supply supply n2 inverter_by_hand" in text
+    assert text.count("rwire") == 2 and "cwire2b n2_load 0 0.005p" in text
+    assert "vinput in 0 pwl(0 0 0.2n 0 0.366667n 1.8)" in text and "itl1=500" in text

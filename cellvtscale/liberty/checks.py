@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 
-import liberty.parser
 import numpy as np
 import pandas
 
@@ -12,7 +11,7 @@ from .. import paths
 from . import views
 from .build import CHECK_COLUMNS, held_back, library, specification
 from .grid import interpolate
-from .offgrid import ALLOWANCE_NS, ALLOWANCE_SHARE
+from .offgrid import allowance
 
 KINDS = ("offgrid", "leakage", "energy", "event")
 # OpenSTA's power is read for these events of fa_2: A toggling with B high and CIN low, which switches SUM and
@@ -40,17 +39,14 @@ class Finding:
 
 
 # READING
-def _plain(value):
-    return views._plain(value)
+_plain = views._plain
 
 
 def _cell(path, cell):
     try:
-        found = liberty.parser.parse_liberty(path.read_text())
-    except FileNotFoundError:
-        raise CheckError(f"{path}: no such file") from None
-    except (liberty.parser.LibertyParserError, liberty.parser.ExceptionWithLineNum) as error:
-        raise CheckError(f"{path} does not parse: {error}") from None
+        found = views._parse(path, views._read(path), "the library")
+    except views.ViewError as error:
+        raise CheckError(str(error)) from None
     groups = [group for group in found.get_groups("cell") if str(_plain(group.args[0])) == cell]
     if len(groups) != 1:
         raise CheckError(f"{path} holds {len(groups)} cells named {cell}, not one")
@@ -122,11 +118,7 @@ def _number(text, what, path):
 # CHECKS
 def _worst(findings):
     """The finding of the largest figure. The first of equal figures is kept."""
-    found = findings[0]
-    for finding in findings[1:]:
-        if finding.figure > found.figure:
-            found = finding
-    return found
+    return max(findings, key=lambda finding: finding.figure)
 
 
 def cell_findings(library_path, rows_path, cell, time_factor):
@@ -134,7 +126,6 @@ def cell_findings(library_path, rows_path, cell, time_factor):
     methods' values of its build. time_factor is the library's time units in a ns, for the 2 ps floor."""
     group = _cell(library_path, cell)
     frame = _rows(rows_path)
-    floor = ALLOWANCE_NS * time_factor
     found = {"offgrid": [], "leakage": [], "energy": []}
     for number, row in enumerate(frame.itertuples(index=False), 2):
         where = f"{rows_path.name}:{number}"
@@ -157,7 +148,7 @@ def cell_findings(library_path, rows_path, cell, time_factor):
             timing = _only(_related(pin.get_groups("timing"), row.pin, row.when), f"timing of {row.pin}{state}",
                            library_path)
             written = table_value(timing, row.table, slew, load, library_path)
-            ratio = abs(written - value) / max(ALLOWANCE_SHARE * abs(value), floor)
+            ratio = abs(written - value) / allowance(value, time_factor)
             found["offgrid"].append(Finding(cell, "offgrid", ratio, f"{row.table} of {row.pin} to {row.output}{state} at "
                                             f"slew {slew:.5g} and load {load:.5g}: table {written:.5g}, direct {value:.5g}"))
         else:

@@ -5,9 +5,11 @@ import numpy as np
 
 from .states import KINDS, arc_value
 
-# The refinement bound is a quarter of the arcs allowance of 5 % or 2 ps.
-QUARTER_SHARE = 0.05 / 4
-QUARTER_NS = 0.002 / 4
+# The arcs allowance of 5 % or 2 ps, whichever is larger, and the refinement bound of a quarter of it
+ALLOWANCE_SHARE = 0.05
+ALLOWANCE_NS = 0.002
+QUARTER_SHARE = ALLOWANCE_SHARE / 4
+QUARTER_NS = ALLOWANCE_NS / 4
 REFINEMENT_PASSES = 5
 # Points a refinement may add to one axis of a cell's grid, in all its passes.
 REFINEMENT_POINTS = 16

@@ -1,12 +1,9 @@
 import dataclasses
 
-from .grid import interpolate
+from .grid import ALLOWANCE_NS, ALLOWANCE_SHARE, interpolate
 from .plan import CharacteriseError
 from .states import KINDS, arc_value
 
-# The arcs allowance of 5 % or 2 ps, whichever is larger.
-ALLOWANCE_SHARE = 0.05
-ALLOWANCE_NS = 0.002
 # Where each grid cell is judged, as shares of its slew and load intervals. Cells whose indices add up to an odd
 # number take the shares the other way round.
 NEAR, FAR = 0.3, 0.7
@@ -43,8 +40,9 @@ class Record:
                 f"table {self.interpolated:.5g} ns, direct {self.direct:.5g} ns")
 
 
-def allowance(direct):
-    return max(ALLOWANCE_SHARE * abs(direct), ALLOWANCE_NS)
+def allowance(direct, time_factor=1.0):
+    """5 % of direct or 2 ps, whichever is larger, in time units of which a ns holds time_factor."""
+    return max(ALLOWANCE_SHARE * abs(direct), ALLOWANCE_NS * time_factor)
 
 
 def places(slews, columns):
@@ -83,11 +81,7 @@ def worst(records):
     """The record of the largest ratio of error to allowance. The first of equal ratios is kept."""
     if not records:
         raise CharacteriseError("no off-grid point was compared")
-    found = records[0]
-    for record in records[1:]:
-        if record.ratio > found.ratio:
-            found = record
-    return found
+    return max(records, key=lambda record: record.ratio)
 
 
 def judge(cell, corner, records):

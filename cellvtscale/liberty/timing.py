@@ -223,10 +223,7 @@ def spice_arrivals(path, corner, view_of, found_senses, order_of, netlist_of, th
     ramp = path.slew / (thresholds[1] - thresholds[0])
     settle, step = SETTLE_NS[views_entry.kit], STEP_NS[views_entry.kit]
     wires = nets(path)
-    lines = [f"* path {path.name} at {corner.name}", *kit.model_lines(corner.process),
-             *(f".include '{netlist_of(cell)}'" for cell in dict.fromkeys(stage.cell for stage in path.stages)),
-             f".temp {corner.temperature:g}", ".option reltol=1e-4 method=gear", f"vsupply supply 0 {supply:g}",
-             f"vinput in 0 pwl(0 0 0.2n 0 {0.2 + ramp:.6g}n {supply:g})"]
+    instances, end_loads = [], []
     for number, stage in enumerate(path.stages):
         side = dict(stage.side)
         nodes = []
@@ -245,30 +242,25 @@ def spice_arrivals(path, corner, view_of, found_senses, order_of, netlist_of, th
                 nodes.append(f"open{number}_{port}")
             else:
                 raise CheckError(f"{stage.cell} has a port {port} that the path can't place")
-        lines.append(f"xu{number} {' '.join(nodes)} {stage.cell}")
-        extra = [pin for pin in view_of(stage.cell).outputs if pin != stage.output]
+        instances.append(f"xu{number} {' '.join(nodes)} {stage.cell}")
         if number == len(path.stages) - 1:
-            lines += [f"cend_{pin} open{number}_{pin} 0 {path.load:g}p" for pin in extra]
-    for number in range(1, len(path.stages)):
-        net = wires[number]
-        lines += [f"rwire{number} {net} {net}_load {path.wire.ohms:.6g}", f"cwire{number}a {net} 0 {path.wire.pf / 2:.6g}p",
-                  f"cwire{number}b {net}_load 0 {path.wire.pf / 2:.6g}p"]
-    lines.append(f"cend out 0 {path.load:g}p")
-    stop = 0.2 + ramp + settle
-    middle = supply / 2
-    lines += [".control", "set num_threads=1"]
-    printed = []
-    for edge in ("rise", "fall"):
-        if edge == "fall":
-            lines.append(f"alter @vinput[pwl] = [ 0 {supply:g} 0.2n {supply:g} {0.2 + ramp:.6g}n 0 ]")
-        end_edge = output_edge(found_senses, edge)
-        lines += [f"tran {step:g}n {stop:.6g}n 0 {step:g}n",
-                  f"meas tran arrival_{edge} trig v(in) val={middle:g} {edge}=1 targ v(out) val={middle:g} {end_edge}=1",
-                  f"print arrival_{edge} >> measures"]
-        printed.append(f"arrival_{edge}")
-    lines += ["quit", ".endc", ".end", ""]
-    deck = spice.Deck(study=study, name=f"{corner.name}-{path.name}", text="\n".join(lines),
-                      outputs={"measures": spice.MEASURES}, temperatures=(corner.temperature,) * 2, spiceinit=kit.spiceinit_lines())
+            end_loads += [f"cend_{pin} open{number}_{pin} 0 {path.load:g}p"
+                          for pin in view_of(stage.cell).outputs if pin != stage.output]
+    end_loads.append(f"cend out 0 {path.load:g}p")
+    edges = [{"name": "rise", "source": "", "end": output_edge(found_senses, "rise")},
+             {"name": "fall", "source": f"0 {supply:g} 0.2n {supply:g} {0.2 + ramp:.6g}n 0",
+              "end": output_edge(found_senses, "fall")}]
+    text = spice.render("liberty_path.sp.j2", name=path.name, corner=corner.name,
+                        models="\n".join(kit.model_lines(corner.process)),
+                        netlists=[netlist_of(cell) for cell in dict.fromkeys(stage.cell for stage in path.stages)],
+                        temperature=f"{corner.temperature:g}", supply=f"{supply:g}", start="0.2", ramp_end=f"{0.2 + ramp:.6g}",
+                        instances=instances, end_loads=end_loads,
+                        wires=[{"net": wires[number], "ohms": f"{path.wire.ohms:.6g}", "half": f"{path.wire.pf / 2:.6g}"}
+                               for number in range(1, len(path.stages))],
+                        edges=edges, step=f"{step:g}", stop=f"{0.2 + ramp + settle:.6g}", middle=f"{supply / 2:g}")
+    printed = [f"arrival_{edge['name']}" for edge in edges]
+    deck = spice.Deck(study=study, name=f"{corner.name}-{path.name}", text=text, outputs={"measures": spice.MEASURES},
+                      temperatures=(corner.temperature,) * len(edges), spiceinit=kit.spiceinit_lines())
     found = {}
 
     def measured(vectors, deck_path):
@@ -306,11 +298,7 @@ def worst(results, key):
     """The result of the largest figure by key. The first of equal figures is kept."""
     if not results:
         raise CheckError("no timed path was compared")
-    found = results[0]
-    for result in results[1:]:
-        if key(result) > key(found):
-            found = result
-    return found
+    return max(results, key=key)
 
 
 def path_results(name, corner_name):
