@@ -8,6 +8,7 @@ from .liberty import build as liberty_build
 from .liberty import characterise, views
 from .liberty import checks as liberty_checks
 from .liberty import histograms as liberty_histograms
+from .liberty import mapping as liberty_mapping
 from .liberty import timing as liberty_timing
 
 DEFAULT_KIT = "sky130"
@@ -139,6 +140,10 @@ def checks_command(arguments):
               f"{result.error_pct:.2f} %; with its SDF {result.sdf_ns:.6g} ns, {result.sdf_pct:.4f} %")
     print(f"path_worst_pct = {liberty_timing.worst(results, lambda result: result.error_pct).error_pct:.4f}")
     print(f"sdf_worst_pct = {liberty_timing.worst(results, lambda result: result.sdf_pct).sdf_pct:.4f}")
+    mapped = liberty_mapping.mapping_results(arguments.library, corner)
+    for result in mapped:
+        print(f"mapping {result.mapping}: " + ", ".join(f"{count} {kind}" for kind, count in sorted(result.used.items())))
+    print(f"mapping_unmapped = {sum(result.unmapped_count for result in mapped)}")
 
 
 def histograms_command(arguments):

@@ -50,8 +50,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R8
      - Yosys can't map a general design with an XNOR2-only library.
      - serious
-     - Each library maps a small design of its own cells.
-     - not built yet (``liberty:*:own_checks``)
+     - Each library maps a small design of its own cells. ABC refuses a file of one cell and can't map without an inverter, a buffer and a NAND2, so each mapping adds three aid cells of area 1000 that the netlist may not use.
+     - bench ``own`` of both cell configurations, spec row ``mapping``; ``test_the_parity_tree_maps_onto_the_committed_xnor2_alone``, ``test_a_design_that_needs_an_aid_fails``
    * - R9
      - VT from five points came out 0.17 V high and moved with ripple.
      - moderate
@@ -220,8 +220,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R42
      - fa_2 at tt_025C_1v50 was left out, and the five-cell path, its SDF and the OpenSTA power check all need it.
      - moderate
-     - fa_2 at tt_025C_1v50 is built again (F15). The path and power checks will name their cells, and a named cell left out makes them fail.
-     - the liberty check of ``signoff run signoff/sky130hd_cells.toml``; the path checks are not built yet
+     - fa_2 at tt_025C_1v50 is built again (F15). The path, mapping and power checks name their cells, and a named cell left out makes them fail.
+     - the liberty check of ``signoff run signoff/sky130hd_cells.toml``; ``test_a_named_cell_left_out_fails_the_mapping_and_the_path``, ``test_openstas_power_check_fails_where_fa_2_is_left_out``
    * - R43
      - The reviewer read that publication rows are keyed without the process.
      - none

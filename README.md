@@ -51,7 +51,7 @@ The command line covers each step:
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`. `.ci/run` starts `make liberty` and the device configurations `sky130_devices`, `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices` side by side with the tests, all sharing the pool's slots, and then runs `sky130hd_cells` and `asap7_cells`, which judge the ten and six libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. Their bench `own` runs our own Liberty checks on the same files at each corner: delay and slew at unseen off-grid points, leakage and switching energy against second methods, for sky130hd OpenSTA's power of two fa_2 events, and the arrival of five-cell paths with SPEF wires in OpenSTA, with and without the SDF that it writes, against ngspice. Its figures are bounded by [[spec]] rows, which gate like every sign-off check. CI then draws error histograms against the kits' tables with `cellvtscale histograms`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
+The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`. `.ci/run` starts `make liberty` and the device configurations `sky130_devices`, `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices` side by side with the tests, all sharing the pool's slots, and then runs `sky130hd_cells` and `asap7_cells`, which judge the ten and six libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. Their bench `own` runs our own Liberty checks on the same files at each corner: delay and slew at unseen off-grid points, leakage and switching energy against second methods, for sky130hd OpenSTA's power of two fa_2 events, the arrival of five-cell paths with SPEF wires in OpenSTA, with and without the SDF that it writes, against ngspice, and Yosys's mapping of a small design onto the written cells. Its figures are bounded by [[spec]] rows, which gate like every sign-off check. CI then draws error histograms against the kits' tables with `cellvtscale histograms`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
 
 A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR`, or `fit:KIT:FLAVOUR:PROCESS` for one process, with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of the build by a row `sky130hd_cells:liberty:CELL/CORNER/present`, or `asap7_cells:...`, with its measured error and run.
 

@@ -198,7 +198,18 @@ The histograms of the same run give these absolute errors against the kit's tabl
 | XNOR2 L | tt_025C_0v70 | 880 | 3.66 % | 9.75 % | 2.01 % | 3.31 % |
 | XNOR2 SL | tt_025C_0v70 | 720 | 3.24 % | 9.41 % | 1.65 % | 3.86 % |
 
-Mapping a design with Yosys is not built. A probe of `abc -liberty` printed "Library with only 1 cell classes cannot be used" for the XNOR2 libraries, each of which holds one cell, and the same line and a warning of its liberty cache for the five hd libraries of one corner. Both stand on `signoff/pending`.
+## Mapping
+
+The bench `own` also maps a small design onto the libraries just built with Yosys, through `synth/map.tcl`. sky130hd maps `synth/aoi_nor_mux.v`, an AOI221, a three-input NOR and an inverting mux, onto its five cells at each corner, and each ASAP7 flavour maps `synth/parity.v`, a five-input parity tree, onto its XNOR2. The script reads every written library with `read_liberty -lib`, runs `synth -noabc` and maps with `abc -liberty`. It then checks the hierarchy, so a cell that Yosys doesn't know fails, and writes the cells used. The figure is the number of cells in the netlist that are none of the written ones, bounded at zero, and a warning or error anywhere in the Yosys log fails the bench.
+
+ABC can't map onto the written libraries alone, for two reasons that probes on the libraries of the CI run of a9bf564 showed:
+
+- Its `read_lib` refuses a file of fewer than three function classes ("Library with only 1 cell classes cannot be used"), and each written library holds one cell. Yosys merges several `-liberty` files by reading them into ABC in turn, so the same refusal stops the merge.
+- Its mappers need an inverter, a buffer and a two-input NAND or AND. On one file of the five hd cells `&nf` died on a signal, and `map` printed "Could not match both phases of AIG node". Neither library's specification holds those cells.
+
+So each mapping writes one Liberty under `build/mapping/CORNER/NAME/` that holds the named cells, each with its templates renamed after it, and the three cells of `synth/mapping_aids.lib`: an inverter, a buffer and a NAND2 of area 1000 with no timing. The cells must share one header. ABC takes a written cell wherever one fits, and Yosys knows only the written cells, so a netlist that uses an aid fails the hierarchy check. ABC reads the file with `read_lib -s`, which leaves fa_2 out of its library, since it warns on two-output cells. `synth/map.abc` is Yosys's default script for `-liberty` without `scorr` and `dretime`, which warn on a combinational design. This file is an input of the mapping only, and OpenSTA does not read it.
+
+Every written library is read in a mapping at each corner, but the designs use only some of the cells. fa_2 stays out of ABC's library, and the hd design needs no buffer, so clkbuf_8 is read and not used.
 
 ## ASAP7 XNOR2
 
