@@ -3,7 +3,9 @@ import os
 import subprocess
 import sys
 
-from . import fit, fo4, inversion, kits, paths, pending, points, samples, spice, sweep, workers
+import pandas as pd
+
+from . import fit, fo4, inversion, kits, mixvt, paths, pending, points, samples, shortcircuit, spice, sweep, workers
 from .liberty import build as liberty_build
 from .liberty import characterise, views
 from .liberty import checks as liberty_checks
@@ -232,6 +234,53 @@ def inversion_command(arguments):
     print(f"cache_misses = {spice.counts['misses']}")
 
 
+def mixvt_command(arguments):
+    """Equation 7's fingers and the mixed inverters against the single ones. Values print as name = number, for the
+    sign-off bench."""
+    kit, process = arguments.kit, _process(arguments)
+    result = mixvt.study(kit, process, None if arguments.target is None else [arguments.target])
+    for (polarity, temp), law in result.laws.items():
+        print(f"{polarity} unit device at {temp:g} C: VT {law.vt:.4f} V, alpha {law.alpha:.4f}, a shift of "
+              f"{mixvt.SWEEP_SHIFT_V:g} V moves its constant-current VT by {result.sweep_moved[polarity, temp] * 1000:.1f} mV")
+    for match in result.matches:
+        widths = ", ".join(f"{polarity} {found.low_units} VTL and {found.high_units} VTH units (fractions {found.fractions.low:.4f} "
+                           f"and {found.fractions.high:.4f})" for polarity, found in match.fingers.items())
+        differences = ", ".join(f"{figure} {value:.2f} %" for figure, value in match.differences.items())
+        print(f"{match.setting} {match.target:+g} V: {widths}, {match.widths_um[0]:g} um against {match.widths_um[1]:g} um; "
+              f"{differences}")
+    print(f"mixvt_worst_ratio = {mixvt.worst(result.matches).ratio:.4f}")
+    print(f"cache_misses = {spice.counts['misses']}")
+
+
+def shortcircuit_command(arguments):
+    """Short-circuit and switching energy of the lvt and hvt inverters, and the reductions. Values print as
+    name = number, for the sign-off bench."""
+    kit, process = arguments.kit, _process(arguments)
+    frame = shortcircuit.study(kit, process)
+    for row in frame.itertuples():
+        estimated = "none" if row.estimated_reduction is None or pd.isna(row.estimated_reduction) else f"{row.estimated_reduction:.2%}"
+        print(f"{row.vdd_V:g} V, {row.slew_factor}x the chain's ramps: short-circuit share lvt {row.lvt_share:.2%}, "
+              f"hvt {row.hvt_share:.2%}; reduction measured {row.measured_reduction:.2%}, estimated {estimated}"
+              + (f" ({row.estimate})" if row.estimate else "") + f"; second method within {row.lvt_second_agreement_pct:.2f} "
+              f"and {row.hvt_second_agreement_pct:.2f} %")
+    for factor, rows in frame.groupby("slew_factor"):
+        print(f"reduction_measured_x{factor}_pct = {rows.measured_reduction.mean() * 100:.4f}")
+    estimated = frame.drop_duplicates("vdd_V").estimated_reduction.astype(float)
+    if estimated.isna().any():
+        print("the estimate is missing at some supply, where the lvt cube is zero")
+    else:
+        print(f"reduction_estimated_pct = {estimated.mean() * 100:.4f}")
+    worst = max(frame.lvt_second_agreement_pct.max(), frame.hvt_second_agreement_pct.max())
+    print(f"second_method_worst_pct = {worst:.4f}")
+    print(f"cache_misses = {spice.counts['misses']}")
+
+
+def shift_survey_command(arguments):
+    for row in mixvt.survey(arguments.kit, _process(arguments)):
+        print(f"{row.kit} {row.flavour} {row.polarity}: {row.parameter} {row.before:g} to {row.after:g} moves the current "
+              f"from {row.current_before:.4g} to {row.current_after:.4g} A, {row.change_pct:+.2f} %, {row.sense}")
+
+
 def _edge(row, edge):
     def value(source):
         found = row.get(f"{edge}_{source}_V")
@@ -279,6 +328,11 @@ def parser():
             return entry
         entry.add_argument("--kit", required=True)
         entry.add_argument("--process", help="default: SIGNOFF_PROCESS, else the kit's typical process")
+        if name == "mixvt":
+            entry.add_argument("--target", type=float,
+                               help="the target's |VT| shift from the unit device's in volts; default: -0.05, 0 and 0.05")
+        if name in ("mixvt", "shift-survey", "shortcircuit"):
+            return entry
         if name != "bench":
             entry.add_argument("--flavour", action="append", required=one_flavour,
                                help="one flavour" if one_flavour else "repeat for several; default: every flavour")
@@ -295,6 +349,9 @@ def parser():
     command("fo4-point", fo4_point_command, "chain and per-edge sums from a direct ngspice run", point=True, one_flavour=True)
     command("bench", bench_command, "the sign-off bench of a kit's device configuration")
     command("inversion", inversion_command, "the supply where the chain delay is the same at -40 and 125 C, direct and fitted")
+    command("mixvt", mixvt_command, "an intermediate threshold from mixed fingers, against the single target device")
+    command("shortcircuit", shortcircuit_command, "short-circuit energy of the sky130 lvt and hvt inverters against the Veendrick cube")
+    command("shift-survey", shift_survey_command, "whether the kit's threshold shift parameter moves its devices' current")
     command("liberty", liberty_command, "NLDM Liberty of the library's cells, one library a cell and corner")
     command("checks", checks_command, "the own Liberty checks of the libraries just built at one corner")
     command("histograms", histograms_command, "error histograms against the kits' tables, from the sign-off run")
@@ -304,7 +361,7 @@ def parser():
 
 ERRORS = (spice.RunError, fit.FitError, fit.TableError, kits.UnknownName, points.SpecificationError,
           pending.PendingError, liberty_build.BuildError, characterise.CharacteriseError, views.ViewError, workers.SlotError,
-          liberty_checks.CheckError,
+          liberty_checks.CheckError, mixvt.MixvtError, shortcircuit.ShortCircuitError,
           ValueError)
 
 

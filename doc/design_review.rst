@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, and F25 and F26 from the first timed paths. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, and F29 from the first short-circuit runs. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -20,18 +20,18 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R2
      - Leakage is 1e-4 of dynamic power at the paper's setting, so Equation 8 refused every mixed-finger target.
      - serious
-     - Realizability from both width fractions of Equation 7, power at two settings.
-     - not built yet (``mixvt:sky130``)
+     - Realizability from both width fractions of Equation 7, Equations 8 and 9 in the direction that the denominator's sign sets, with power at the paper's setting and at a leakage-weighted one (125 C, activity 1e-4).
+     - ``test_the_window_just_inside_and_past_each_edge`` with both signs of the denominator, ``test_vtl_and_vth_given_in_either_order_swap_the_fractions_and_keep_the_verdict``; the bench ``mixvt`` of ``signoff run signoff/sky130_devices.toml`` at both settings
    * - R3
      - Swapping VTL and VTH in Equation 7 barely moves a midpoint target.
      - serious
-     - Off-centre targets, where the fault is judged.
-     - not built yet (``fault:mixvt_swap``)
+     - Targets at VTL + 0.05 V and VTH - 0.05 V beside the midpoint, and the fault judged over all three.
+     - fault mixvt_swap of ``signoff/sky130_devices.toml`` fails spec mixvt_match
    * - R4
      - A split finger falls under the smallest nfet_01v8 bin, ``reset`` drops the delvto ``alter``, and a positive delvto lowers the pfet's VT.
      - serious
-     - Unit devices, shift on abs(VT) with its sign in one place, ``alter`` after every ``reset``.
-     - not built yet (``mixvt:sky130``)
+     - Unit devices, shift on abs(VT) with its sign in one place, ``alter`` after every ``reset``, and every run checks that each shifted device's VT moved.
+     - ``test_a_positive_shift_lowers_the_drive_of_both_devices_on_the_committed_sweep``, ``test_a_finger_under_one_unit_fails``, ``test_the_moved_check_just_inside_and_past_its_share_and_the_wrong_way``
    * - R5
      - ASAP7 L and SL invert below 0.50 V, so the scan saw no sign change.
      - serious
@@ -90,8 +90,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R16
      - nfet_01v8 is binned by width, so split fingers are not the target with a shifted VT.
      - serious
-     - Parallel 0.5 um unit devices.
-     - not built yet (``mixvt:sky130``)
+     - Parallel 0.5 um unit devices, 20 in an n device and 30 in a p device, the fractions rounded to whole units with the rounding reported, and VT and alpha from the unit device's sweep.
+     - ``build/sky130/tt/mixvt/report.csv`` of the bench ``mixvt``; ``test_the_rounding_keeps_the_pair_of_least_worse_error_and_leaves_a_zero_finger_out``
    * - R17
      - At -40 C the pfet_01v8_hvt has a constant-current VT of 1.03 V, above the fixed window's lower edge (0.975 V), so hvt could not be fitted.
      - serious
@@ -382,3 +382,18 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - The path deck is a template like the cell deck, and raises the operating point's iteration limit to 500 with ``itl1``, which changes no converged value: the arrivals of every path came out as in the CI run of a9bf564 to the printed digits.
      - ``test_the_direct_run_measures_the_end_edge_of_each_input_edge``; the timed_path rows of ``signoff run signoff/asap7_cells.toml``
+   * - F27
+     - Rounding each of Equation 7's fractions to the nearest unit left the mixed inverter 5.4 % over the single one's power at VTH - 0.05 V in the leakage-weighted setting, where two VTL units of the n device carry half the power (ratio 1.07 of the allowance).
+     - moderate
+     - Each fraction is rounded down or up, and the pair whose worse error of Equation 6 by the law and the measured powers is least is kept. The errors it leaves are reported per device.
+     - ``test_the_rounding_keeps_the_pair_of_least_worse_error_and_leaves_a_zero_finger_out``; spec mixvt_match
+   * - F28
+     - The saturation fit's VT of a unit device moved 74 to 90 mV under a delvto of 100 mV, since the fit's window and alpha move with the shift, so a check of the shift by that VT failed on a shift that had taken.
+     - minor
+     - The sweep's check reads the constant-current VT, which moved 88 to 102 mV, and the bound is a quarter of the shift, enough to tell a dropped or reversed alter.
+     - ``test_the_moved_check_just_inside_and_past_its_share_and_the_wrong_way``
+   * - F29
+     - The charge through the drain of the device that turns off holds its drain junction and gate-drain charge beside the short-circuit current: the hvt inverter keeps a short-circuit share of 9 to 12 % at 1.40 V, where the Veendrick cube is zero, and a probe of the lvt inverter at 1.8 V and a 0.1 ns ramp put the channel's charge at 0.77 fC against 2.66 fC through the drains.
+     - moderate
+     - None yet. The split is the one the specification names, and its second method agrees with it within 0.3 %, since both count the same charge. The measured reduction reads low against the cube, which the report says.
+     - ``review:shortcircuit_drain_charge`` on ``signoff/pending``; ``test_the_second_method_within_five_percent_at_one_point_of_a_real_run``

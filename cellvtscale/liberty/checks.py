@@ -23,6 +23,7 @@ POWER_SCRIPT = paths.ROOT / "sta" / "fa2_power.tcl"
 POWER_NETLIST = paths.ROOT / "sta" / "fa2_power.v"
 # A long period keeps the leakage far below the internal power, though only the internal column is read.
 POWER_PERIOD_NS = 10.0
+POWER_MINUTES = 5
 
 
 class CheckError(RuntimeError):
@@ -113,6 +114,22 @@ def _number(text, what, path):
     if not math.isfinite(value):
         raise CheckError(f"{path}: {what} is {text!r}")
     return value
+
+
+# TOOLS
+def run_tool(command, what, minutes, environment, folder=None, log=None):
+    """A tool's exit code and log, written to log where given. A missing tool or a time-out fails."""
+    try:
+        done = subprocess.run(command, capture_output=True, text=True, env=os.environ | environment,
+                              stdin=subprocess.DEVNULL, timeout=60 * minutes, cwd=folder)
+    except FileNotFoundError:
+        raise CheckError(f"{command[0]} is not on PATH, so {what} can't run") from None
+    except subprocess.TimeoutExpired:
+        raise CheckError(f"{what} went past {minutes} minutes") from None
+    text = done.stdout + done.stderr
+    if log:
+        log.write_text(text)
+    return done.returncode, text
 
 
 # CHECKS
@@ -214,19 +231,14 @@ def power_findings(name, corner, folder=None):
         environment = {"LIBRARY": str(library_path), "NETLIST": str(POWER_NETLIST), "PERIOD": f"{period:.10g}",
                        "SLEW": row.slew, "LOAD_SUM": load["SUM"], "LOAD_COUT": load["COUT"],
                        "DUTY_B": str(levels["B"]), "DUTY_CIN": str(levels["CIN"])}
-        try:
-            done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)], capture_output=True, text=True,
-                       env=os.environ | environment, stdin=subprocess.DEVNULL, timeout=300)
-        except FileNotFoundError:
-            raise CheckError("sta is not on PATH, so OpenSTA's power check can't run") from None
-        except subprocess.TimeoutExpired:
-            raise CheckError("OpenSTA's power check ran past 300 s") from None
-        if done.returncode:
-            raise CheckError(f"OpenSTA's power check failed:\n{(done.stdout + done.stderr)[-800:]}")
-        if re.search(r"^(Warning|Error)", done.stdout + done.stderr, re.MULTILINE):
-            raise CheckError(f"OpenSTA warned in the power check:\n{(done.stdout + done.stderr)[-800:]}")
+        code, text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)], "OpenSTA's power check",
+                              POWER_MINUTES, environment)
+        if code:
+            raise CheckError(f"OpenSTA's power check failed:\n{text[-800:]}")
+        if re.search(r"^(Warning|Error)", text, re.MULTILINE):
+            raise CheckError(f"OpenSTA warned in the power check:\n{text[-800:]}")
         # One toggle of A a period, so the internal power times the period is one event's energy.
-        energy = internal_power(done.stdout) * POWER_PERIOD_NS * 1e-9 * 1e12 * units.energy
+        energy = internal_power(text) * POWER_PERIOD_NS * 1e-9 * 1e12 * units.energy
         direct = _number(row.value, "value", f"the event row of {pin} when {when}")
         if direct <= 0:
             raise CheckError(f"the event of {pin} when {when} has an energy of {direct:g}, not above zero")

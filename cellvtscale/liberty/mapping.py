@@ -1,13 +1,11 @@
 import dataclasses
 import json
-import os
 import re
-import subprocess
 
 from .. import paths
 from . import views
 from .build import held_back, library, specification
-from .checks import CheckError
+from .checks import CheckError, run_tool
 
 SYNTH = paths.ROOT / "synth"
 MAP_SCRIPT = SYNTH / "map.tcl"
@@ -147,18 +145,11 @@ def run(mapping, libraries, folder):
                    "DESIGN": str(SYNTH / mapping.design), "TOP": mapping.top, "ABC_SCRIPT": str(ABC_SCRIPT),
                    "STATISTICS": str(stats), "TMPDIR": str(folder)}
     log = folder / "yosys.log"
-    try:
-        done = subprocess.run(["yosys", "-c", str(MAP_SCRIPT)], capture_output=True, text=True, env=os.environ | environment,
-                              stdin=subprocess.DEVNULL, timeout=60 * YOSYS_MINUTES, cwd=folder)
-    except FileNotFoundError:
-        raise CheckError("yosys is not on PATH, so the mapping can't run") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"Yosys's mapping {mapping.name} went past {YOSYS_MINUTES} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode:
-        said = problems(done.stdout + done.stderr)
+    code, text = run_tool(["yosys", "-c", str(MAP_SCRIPT)], f"Yosys's mapping {mapping.name}", YOSYS_MINUTES, environment,
+                          folder, log)
+    said = problems(text)
+    if code:
         raise CheckError(f"Yosys failed on mapping {mapping.name}: {said[-1].strip() if said else 'no message'}; see {log}")
-    said = problems(done.stdout + done.stderr)
     if said:
         raise CheckError(f"Yosys warned on mapping {mapping.name}: {said[0].strip()}; see {log}")
     return MappingResult(mapping.name, mapping.cells, statistics(stats))

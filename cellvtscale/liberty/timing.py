@@ -1,14 +1,12 @@
 import dataclasses
-import os
 import re
-import subprocess
 
 import pandas
 
 from .. import kits, paths, spice
 from . import views
 from .build import held_back, library, netlist, shipped, slew_thresholds, header_of
-from .checks import CheckError
+from .checks import CheckError, run_tool
 from .plan import Corner, port_order
 
 PATH_SCRIPT = paths.ROOT / "sta" / "path.tcl"
@@ -185,20 +183,14 @@ def sta_arrivals(path, folder, libraries, units, cases, sdf_out=None, sdf_in=Non
                    "CASES": " ".join(f"{port} {level}" for port, level in cases), "SPEF": "" if sdf_in else str(folder / "path.spef"),
                    "SDF_OUT": str(sdf_out or ""), "SDF_IN": str(sdf_in or "")}
     log = folder / (f"sta_{'sdf' if sdf_in else 'spef'}.log")
-    try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(PATH_SCRIPT)], capture_output=True, text=True,
-                              env=os.environ | environment, stdin=subprocess.DEVNULL, timeout=60 * STA_MINUTES, cwd=folder)
-    except FileNotFoundError:
-        raise CheckError("sta is not on PATH, so the timed path can't run") from None
-    except subprocess.TimeoutExpired:
-        raise CheckError(f"OpenSTA's run of path {path.name} went past {STA_MINUTES} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    if done.returncode:
+    code, text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(PATH_SCRIPT)], f"OpenSTA's run of path {path.name}",
+                          STA_MINUTES, environment, folder, log)
+    if code:
         raise CheckError(f"OpenSTA failed on path {path.name}; see {log}")
-    said = warnings(done.stdout + done.stderr)
+    said = warnings(text)
     if said:
         raise CheckError(f"OpenSTA warned on path {path.name}: {said[0].strip()}; see {log}")
-    return arrivals(done.stdout, path.name, log, units)
+    return arrivals(text, path.name, log, units)
 
 
 def arrivals(text, name, log, units):

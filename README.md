@@ -25,6 +25,8 @@ For each flavour we sweep the n and p devices, fit one law per edge and check it
 - **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The chain deck measures its crossings with `meas tran`. The pool has as many workers as the least of the process's CPU affinity and its cgroup quota, or `CELLVTSCALE_JOBS`. The measurements of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
 
 - **Liberty.** For five sky130 hd cells (a221oi_1, mux2i_1, fa_2, nor3_4 and clkbuf_8) at tt_025C_1v80 and tt_025C_1v50, we simulate the netlist that `signoff extract` writes, and for ASAP7's XNOR2x1 in R, L and SL at tt_025C_0v70 and tt_025C_0v65 the kit's `.sp`. We write one small library a cell and corner under `build/lib/CORNER/`, with the shipped header of the cell's flavour matched to the corner, in its units. Each transient holds one copy of the cell and one input edge, and an ngspice process runs many of them after one model load. The grid gains points from the shipped indices until every cell centre is within a quarter of 5 % or 2 ps of a direct run. Non-unate arcs are written per side state with `when`, and an fa_2 event that switches SUM and COUT counts its energy once, split over both. `doc/liberty.md` has the details.
+- **Mixed fingers.** On sky130 an inverter of low- and high-threshold unit fingers in parallel, with widths from Equation 7 of the continuous-VT paper, realizes a threshold between the two, set with `delvto`. We simulate it against a single inverter at the target threshold under the same fanout-of-four load, at the paper's activity of 0.05 and at a leakage-weighted setting at 125 C. A survey checks which kits' shift parameters move their devices.
+- **Short-circuit share.** For the sky130 lvt and hvt inverters of the FO4 chain we split the supply energy of each edge into short-circuit energy, from the charge through the device that turns off, and switching energy, at each training supply and at the chain's input ramps and four times them, and set the reduction from lvt to hvt beside the Veendrick cube of the fitted thresholds.
 - **Slots.** Every ngspice run of every cellvtscale process on one build tree holds one of the pool's slots, a lock file under `build/slots/`, so a Liberty build and a sign-off run side by side never start more ngspice processes than the pool has workers.
 
 The operating points are the specification's and live in `spec/operating_points.toml`. The method and its measured figures are in `doc/method.md`, and the design review in `doc/design_review.rst`.
@@ -46,12 +48,15 @@ The command line covers each step:
     cellvtscale fo4-point --kit ihp-sg13g2 --process tt --flavour lv --vdd 1.1 --temp 25
     cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__fa_2 --extract
     cellvtscale liberty --library asap7 --corner tt_025C_0v65
+    cellvtscale mixvt --kit sky130 --target 0.05
+    cellvtscale shift-survey --kit ihp-sg13g2
+    cellvtscale shortcircuit --kit sky130
 
 `liberty` without `--corner` or `--cell` builds every cell at every corner of the library's locked limits, `signoff/sky130hd_cells.limits.toml` or `signoff/asap7_cells.limits.toml`. `--library` may be repeated, so that both libraries share one pool, and `--extract` first runs `signoff extract` for a library that simulates extracted netlists. Each corner's `build/lib/CORNER/report.csv` gives the grid, the worst centre and the run times per cell. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`. `.ci/run` starts `make liberty` and the device configurations `sky130_devices`, `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices` side by side with the tests, all sharing the pool's slots, and then runs `sky130hd_cells` and `asap7_cells`, which judge the ten and six libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. Their bench `own` runs our own Liberty checks on the same files at each corner: delay and slew at unseen off-grid points, leakage and switching energy against second methods, for sky130hd OpenSTA's power of two fa_2 events, the arrival of five-cell paths with SPEF wires in OpenSTA, with and without the SDF that it writes, against ngspice, and Yosys's mapping of a small design onto the written cells. Its figures are bounded by [[spec]] rows, which gate like every sign-off check. CI then draws error histograms against the kits' tables with `cellvtscale histograms`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
+The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`. `.ci/run` starts `make liberty` and the device configurations `sky130_devices`, `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices` side by side with the tests, all sharing the pool's slots (`sky130_devices` also runs the benches `mixvt` and `shortcircuit` and plants the Equation 7 swap as a third fault), and then runs `sky130hd_cells` and `asap7_cells`, which judge the ten and six libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. Their bench `own` runs our own Liberty checks on the same files at each corner: delay and slew at unseen off-grid points, leakage and switching energy against second methods, for sky130hd OpenSTA's power of two fa_2 events, the arrival of five-cell paths with SPEF wires in OpenSTA, with and without the SDF that it writes, against ngspice, and Yosys's mapping of a small design onto the written cells. Its figures are bounded by [[spec]] rows, which gate like every sign-off check. CI then draws error histograms against the kits' tables with `cellvtscale histograms`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
 
 A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR`, or `fit:KIT:FLAVOUR:PROCESS` for one process, with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of the build by a row `sky130hd_cells:liberty:CELL/CORNER/present`, or `asap7_cells:...`, with its measured error and run.
 

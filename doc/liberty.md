@@ -209,7 +209,16 @@ ABC can't map onto the written libraries alone, for two reasons that probes on t
 
 So each mapping writes one Liberty under `build/mapping/CORNER/NAME/` that holds the named cells, each with its templates renamed after it, and the three cells of `synth/mapping_aids.lib`: an inverter, a buffer and a NAND2 of area 1000 with no timing. The cells must share one header. ABC takes a written cell wherever one fits, and Yosys knows only the written cells, so a netlist that uses an aid fails the hierarchy check. ABC reads the file with `read_lib -s`, which leaves fa_2 out of its library, since it warns on two-output cells. `synth/map.abc` is Yosys's default script for `-liberty` without `scorr` and `dretime`, which warn on a combinational design. This file is an input of the mapping only, and OpenSTA does not read it.
 
-Every written library is read in a mapping at each corner, but the designs use only some of the cells. fa_2 stays out of ABC's library, and the hd design needs no buffer, so clkbuf_8 is read and not used.
+Every written library is read in a mapping at each corner, but the designs use only some of the cells. fa_2 stays out of ABC's library, and the hd design needs no buffer, so clkbuf_8 is read and not used. In the clean-clone CI run of commit abbfb93 on 8 cores every mapping used written cells alone, with no warning in any log:
+
+| mapping | corners | cells used |
+| --- | --- | --- |
+| aoi_nor_mux | tt_025C_1v80, tt_025C_1v50 | one each of a221oi_1, nor3_4 and mux2i_1 |
+| parity_R | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_R |
+| parity_L | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_L |
+| parity_SL | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_SL |
+
+The same run gave every path arrival and histogram figure above to the printed digits.
 
 ## ASAP7 XNOR2
 

@@ -261,6 +261,45 @@ From the sign-off runs of the three device configurations (bench logs `build/sig
 
 Every flavour shows one sign change, and the chain is slower cold at the floor and hot at the top. "none" in the edge columns is no crossing up to the top supply. On sky130 svt and hvt the tpLH sum is still slower cold there. The direct supply lies inside the training supplies on sky130 svt and hvt, ASAP7 R and L and IHP lv. sky130 lvt (0.928 V) and ASAP7 SL (about 0.40 V) invert below them. The fitted law lands within 10 mV on sky130 svt and hvt and within 1 mV on IHP lv. On ASAP7 it lands 21 to 62 mV high, the more so the lower the threshold. There the law's shape near threshold, which also limits the held-out playback, sets the fitted crossing. On sky130 lvt the fit extrapolates 0.54 V under its lowest training supply and lands 67 mV low. The architecture's probes put the inversion near 1.7 V for sky130 svt and near 0.52, 0.46 and 0.40 V for ASAP7 R, L and SL at tt, which the direct runs match.
 
+## Mixed fingers
+
+A threshold between sky130's VTL and VTH can be realized by putting low- and high-threshold fingers in parallel, with widths from Equation 7 of "Achieving Continuous VT Performance in a Dual VT Process" (Section 3.2). `cellvtscale mixvt --kit sky130 [--target DVT]` builds such an inverter and simulates it against a single inverter at the target threshold. The device configuration runs it as the bench `mixvt`, and the spec row `mixvt_match` bounds its worst difference at 5 %.
+
+- **Unit devices.** Every device is built from parallel copies of one nfet_01v8 or pfet_01v8 of 0.5 um by 0.15 um, placed as one instance with `m`, 20 units in an n device and 30 in a p device. So every finger and the target share one model card and one bin, since the card is binned by width.
+- **Shift.** A threshold is set with `delvto` on the BSIM4 instance inside the kit's subcircuit, added to the kit's own value by `alter`. The shift is defined on |VT|, and `RAISES_VT` in `cellvtscale/mixvt.py` holds its sign per polarity: a positive delvto raises the nfet's |VT| and lowers the pfet's. `reset` drops every alter, so the sweep deck sets the shifts again after each one. VTL and VTH are the unit device's |VT| shifted by -0.10 and +0.10 V, and the targets lie at VTL + 0.05 V, the midpoint and VTH - 0.05 V.
+- **Checks that the shift took.** The unit sweep holds each device at no shift and at +0.1 V, and its constant-current VT must move by the shift within a quarter of it. Every inverter run reads BSIM4's `vth` of each finger where the finger is off, the n fingers with the input low and the p fingers with it high, and each must lie its shift away from the unshifted inverter's of the same run, within the same quarter. The pfet's constant-current VT moves 12 % short of the delvto at 125 C, so the check tells a shift that took from one that did not, and no more.
+- **Law.** VT and alpha of Equation 7 come from the saturation fit of the unshifted unit device's diode sweep at each setting's temperature, over the window that the flavour fits use. Each device gets its own fractions from its own law, and both use the inverter's power.
+- **Power.** Each single inverter drives a fanout-of-four load of four unshifted inverters of the same size. Leakage is the supply current of two operating points, input low and input high, and we take the input to rest half the time in each state. The switching energy is the supply energy of one transient with one rise and one fall, less the charge that the load took on the rising output times VDD and less the leakage over the run. Power is activity times frequency times that energy, plus leakage, where activity is the share of clock cycles in which the output rises and falls once. Equation 7 reads power per unit width, and since every single inverter has the same width the ratios are those of the inverters' power.
+- **Settings.** The paper's setting is activity 0.05 at 1 GHz and 25 C. There sky130's power is almost all switching, VTL's and VTH's powers differ by about 6 %, Equation 7's denominator is negative, and the fractions come close to a plain split of the width. The leakage-weighted setting is activity 1e-4 at 1 GHz and 125 C, where leakage sets the power and the denominator is positive.
+- **Window.** A target is realizable when both fractions are zero or more. With a positive denominator this is Equations 8 and 9 of Section 3.3 as written, and with a negative one they read the other way round. A target outside VTL to VTH, or outside the window, is refused with its reason before any run of the match.
+- **Rounding.** Each fraction of a device's units is rounded down or up, and of the candidate pairs we keep the one whose worse error of Equation 6, drive or power against the single device's, is least, the nearest rounding first among equals. A finger of zero units is left out. In a probe before this rule, nearest rounding alone left 5.4 % of power at VTH - 0.05 V in the leakage setting, where two VTL units of the n device carry half the power. The report `build/sky130/tt/mixvt/report.csv` gives each fraction, the units, the rounding and the errors it leaves.
+- **Match.** The mixed inverter and the single inverter at the target run in the same transient with the same load, the same input ramp of 0.1 ns and the same supply. The figure is the worst of the tpHL, tpLH and power differences over the targets and settings, as a share of 5 %.
+
+The threshold shift survey, `cellvtscale shift-survey --kit KIT`, alters each kit's shift parameter on one n and one p device of the base flavour by +0.1 at VGS = VDS = VDD and reads the current before and after. Each kit's parameter moves both devices' current, with its own sign convention:
+
+| kit | device | parameter | current before (uA) | after (uA) | change | sense of +0.1 |
+| --- | --- | --- | --- | --- | --- | --- |
+| sky130 | svt n | delvto | 295.3 | 256.9 | -13.00 % | raises abs(VT) |
+| sky130 | svt p | delvto | 183.3 | 204.5 | +11.56 % | lowers abs(VT) |
+| asap7 | R n | delvtrand | 107.4 | 136.4 | +26.96 % | lowers abs(VT) |
+| asap7 | R p | delvtrand | 95.3 | 122.1 | +28.06 % | lowers abs(VT) |
+| ihp-sg13g2 | lv n | delvto | 289.5 | 227.6 | -21.40 % | raises abs(VT) |
+| ihp-sg13g2 | lv p | delvto | 236.4 | 186.9 | -20.96 % | raises abs(VT) |
+
+IHP's subcircuit sets the PSP instance's delvto to 0, and an `alter` after the load overrides it. So every kit on this machine has a usable shift, though the study itself runs on sky130 alone. These figures are from our runs of the survey on the tree of this change, one per kit.
+
+## Short-circuit share
+
+`cellvtscale shortcircuit --kit sky130` separates the short-circuit energy of the lvt and hvt inverters of the FO4 chain from their switching energy, and sets the measured reduction from lvt to hvt beside the Veendrick cube of "Short-circuit power dependency on threshold voltage in multi-threshold processes" (Sections 3 and 4). The device configuration runs it as the bench `shortcircuit`, and its stretch rows gate nothing.
+
+- **Inverters.** Each flavour's inverter is the chain's: lvt pairs nfet_01v8_lvt with the 0.35 um pfet_01v8_lvt, and hvt pairs the svt nfet with pfet_01v8_hvt. It drives four copies of itself, as a chain stage does, at each training supply at 25 C.
+- **Input ramps.** The ramps are the chain's own: the mean full-swing input ramp of the flavour's training chain at that supply and 25 C, taken apart for the stages whose input rises and those whose input falls, and four times those. The training chains come from the run cache where another bench has run them already. So each flavour sees its own ramps, as it would in place, and the report gives them.
+- **Split.** Each device's drain meets the output through its own 0 V source. On the rising input the p device turns off, and the short-circuit energy is VDD times the charge through its drain over the edge's window, less the leakage through it before the edge over the same time. The falling input does the same with the n device. The window runs from the start of the ramp for the longer of 2 ns and four ramps after it. Switching energy is the supply energy of both windows less the leakage and less both short-circuit energies, and the share is short-circuit over short-circuit plus switching.
+- **Second method.** The supply energy of both windows, less the leakage, less C VDD^2 with C VDD the charge that the load took through its own 0 V source as the output rose.
+- **Estimate.** The Veendrick cube (VDD - VTn - |VTp|)^3 takes both thresholds from the look-up tables that the study fits from the same runs, at the supply and 25 C. Where VDD - VTn - |VTp| is zero or less the cube is zero, and the report says so. The estimated reduction is one less the ratio of the hvt cube to the lvt cube, and the measured one is one less the ratio of the short-circuit energies.
+
+The drain charge of the device that turns off holds its drain junction and gate-drain charge beside the channel's short-circuit current, so the split reads more short-circuit energy than the channel carries, and the more so the faster the ramp. This stands on `signoff/pending` as `review:shortcircuit_drain_charge`.
+
 ## Run times
 
 We timed single decks on one core with an empty run cache, by `CELLVTSCALE_JOBS=1 taskset -c N cellvtscale fo4 --kit KIT --process tt [--flavour F]` on a copy of the tree. One flavour still runs the training chains of all base flavours, because beta needs them. Two ASAP7 training decks, L and SL, were run again alone with ngspice under `taskset`, and took 133 and 44 s.
