@@ -242,6 +242,10 @@ def mixvt_command(arguments):
     for (polarity, temp), law in result.laws.items():
         print(f"{polarity} unit device at {temp:g} C: VT {law.vt:.4f} V, alpha {law.alpha:.4f}, a shift of "
               f"{mixvt.SWEEP_SHIFT_V:g} V moves its constant-current VT by {result.sweep_moved[polarity, temp] * 1000:.1f} mV")
+    width = sum(mixvt.UNITS.values()) * mixvt.UNIT_WIDTH_UM
+    for setting, powers in result.powers.items():
+        print(f"{setting} power per um of width: " + ", ".join(f"{power / width * 1e9:.4g} nW at {shift:+g} V"
+                                                               for shift, power in sorted(powers.items())))
     for match in result.matches:
         widths = ", ".join(f"{polarity} {found.low_units} VTL and {found.high_units} VTH units (fractions {found.fractions.low:.4f} "
                            f"and {found.fractions.high:.4f})" for polarity, found in match.fingers.items())

@@ -64,18 +64,18 @@ Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are
 
 ## Budget
 
-`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. The Liberty build of both libraries and the three device configurations run side by side with the tests and share the pool's 8 slots, and the cell configurations run after the build. In the clean-clone run of a9bf564 with an empty HOME on 8 cores, CI took 1900 s and 222 core-minutes, with these items:
+`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. The Liberty build of both libraries and the three device configurations run side by side with the tests and share the pool's 8 slots, and the cell configurations run after the build. In the clean-clone run of 509c796 with an empty HOME on 8 cores, CI took 2159 s and 234 core-minutes, with these items:
 
 | item | wall (s) | core-minutes | target |
 | --- | --- | --- | --- |
-| pip install and unit tests | 196 | 3.5 | 3 |
-| sky130 devices and inversion, faults from the cache | 534 | 11.3 | 8 |
-| ASAP7 devices and inversion, 3 processes | 895 | 57.6 | 38 |
-| IHP devices and inversion | 402 | 7.5 | 5 |
-| Liberty build, 10 sky130hd and 6 ASAP7 libraries with their off-grid waves | 1715 | 137.2 | 60, 30 and 30 |
-| `signoff` re-simulation of every cell and corner, the own checks with their paths, and the histograms | 108 | 4.7 | 5 and 10 |
+| pip install and unit tests | 225 | 4.0 | 3 |
+| sky130 devices and inversion, faults from the cache, with mixed fingers and short-circuit share | 627 | 12.4 | 8 and 6 |
+| ASAP7 devices and inversion, 3 processes | 827 | 58.7 | 38 |
+| IHP devices and inversion | 652 | 8.4 | 5 |
+| Liberty build, 10 sky130hd and 6 ASAP7 libraries with their off-grid waves | 1944 | 145.0 | 60, 30 and 30 |
+| `signoff` re-simulation of every cell and corner, the own checks with their paths and mappings, and the histograms | 134 | 5.9 | 5 and 10 |
 
-The load average was 7.4 on the mean and 9.3 at its peak. The Liberty build set the run's length. Its reports give the hd cells' grid passes 73.0 core-minutes, fa_2 at tt_025C_1v80 a third of them, the ASAP7 cells' 25.5, and the off-grid waves of all sixteen libraries 36.0. With every core busy the same transients cost 10 to 20 % more CPU time than on a quiet machine.
+The load average was 7.0 on the mean and 10.2 at its peak. The Liberty build set the run's length. Its reports give the hd cells' grid passes 73.4 core-minutes, fa_2 at tt_025C_1v80 a third of them, the ASAP7 cells' 28.3, and the off-grid waves of all sixteen libraries 40.4. The same build took 128.8 core-minutes in the run of a57a0e3, so its transients cost 12 % more CPU time here. The ngspice runs of the benches mixvt and shortcircuit and of the third fault took 1.2 core-minutes of the sky130 item. With every core busy the same transients cost 10 to 20 % more CPU time than on a quiet machine.
 
 ## Packages
 

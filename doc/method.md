@@ -209,12 +209,21 @@ Every interior temperature stays inside the allowance. The misses are all at the
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/`, planted by `signoff run signoff/sky130_devices.toml` in a copy of the project with the same pending list. The figures are each fault run's own bench log (`build/signoff/sky130_devices/faults/NAME/run/spec/fo4/tt/command.log`) in the sign-off run of `.ci/run` on a clean clone. Both copies refit from the run cache and printed `cache_misses = 0`.
+Each fault is a patch in `tests/faults/`, planted by `signoff run signoff/sky130_devices.toml` in a copy of the project with the same pending list. The figures are each fault run's own bench log (`build/signoff/sky130_devices/faults/NAME/run/spec/fo4/tt/command.log`) in the sign-off run of `.ci/run` on a clean clone. The copies of the first two refit from the run cache and printed `cache_misses = 0`.
 
 | patch | svt | lvt | hvt | caught by spec fo4_heldout |
 | --- | --- | --- | --- | --- |
 | kvt_sign (kVT sign flipped) | 2.573 | 1.404 | 3.769 | yes, at 3.769 |
 | alpha_against_vdd (alpha against VDD in the step term) | 1.373 | 1.417 | 2.839 | yes, at 2.839 |
+
+The third patch, mixvt_swap, puts VTL and VTH with their powers in each other's place in the call of Equation 7, so each device's VTL units get the VTH fraction. Spec mixvt_match must fail. In the sign-off run of commit 509c796 (`faults/mixvt_swap/run/spec/mixvt/tt/command.log`, two match runs simulated afresh and the rest from the cache) it failed at 81.5 of the allowance, with these worst differences per target, and the midpoint of the paper's setting, where the two fractions lie close, moved only 2.28 %:
+
+| setting | -0.05 V | midpoint | +0.05 V |
+| --- | --- | --- | --- |
+| paper | tpHL 15.95 % | tpLH 2.28 % | tpHL 8.69 % |
+| leakage | tpHL 2.59 % | power 144.37 % | power 407.53 % |
+
+At -0.05 V in the leakage setting the fractions are 0.54 and 0.51 or so, so the swap barely moves that target either.
 
 Every flavour catches both faults on its own. The lowest catch ratio is svt's 1.373 under alpha_against_vdd.
 
@@ -275,6 +284,30 @@ A threshold between sky130's VTL and VTH can be realized by putting low- and hig
 - **Rounding.** Each fraction of a device's units is rounded down or up, and of the candidate pairs we keep the one whose worse error of Equation 6, drive or power against the single device's, is least, the nearest rounding first among equals. A finger of zero units is left out. In a probe before this rule, nearest rounding alone left 5.4 % of power at VTH - 0.05 V in the leakage setting, where two VTL units of the n device carry half the power. The report `build/sky130/tt/mixvt/report.csv` gives each fraction, the units, the rounding and the errors it leaves.
 - **Match.** The mixed inverter and the single inverter at the target run in the same transient with the same load, the same input ramp of 0.1 ns and the same supply. The figure is the worst of the tpHL, tpLH and power differences over the targets and settings, as a share of 5 %.
 
+The bench `mixvt` of the sign-off run of `sky130_devices` in the clean-clone CI run of commit 509c796 gave these matches. Delays are tpHL and tpLH under the fanout-of-four load, power is per inverter at the setting, and the width is the mixed inverter's total against the single one's 25 um:
+
+| setting | target | n units VTL + VTH | p units VTL + VTH | width (um) | tpHL mixed, single (ps) | tpLH mixed, single (ps) | power mixed, single (nW) | worst difference | ratio |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| paper | -0.05 V | 17 + 2 | 25 + 4 | 24 | 47.55, 48.21 | 71.87, 72.16 | 2445.64, 2479.90 | power 1.38 % | 0.276 |
+| paper | +0.00 V | 12 + 7 | 17 + 12 | 24 | 50.61, 51.33 | 76.29, 76.34 | 2387.84, 2429.83 | power 1.73 % | 0.346 |
+| paper | +0.05 V | 6 + 14 | 9 + 20 | 24.5 | 53.58, 54.68 | 81.65, 81.14 | 2394.04, 2413.31 | tpHL 2.02 % | 0.404 |
+| leakage | -0.05 V | 11 + 10 | 16 + 16 | 26.5 | 54.04, 52.68 | 65.82, 65.42 | 287.57, 289.55 | tpHL 2.59 % | 0.518 |
+| leakage | +0.00 V | 5 + 16 | 8 + 24 | 26.5 | 58.25, 56.07 | 69.07, 68.48 | 169.47, 165.35 | tpHL 3.88 % | 0.775 |
+| leakage | +0.05 V | 2 + 18 | 3 + 28 | 25.5 | 62.19, 59.82 | 72.71, 71.98 | 94.15, 90.89 | tpHL 3.98 % | 0.795 |
+
+Its worst ratio was 0.795, where the mixed inverter's tpHL at VTH - 0.05 V in the leakage setting is 3.98 % slow, against the bound of 1.0. The same run's fractions of Equation 7, the rounding of each in units, and the errors of Equation 6 that the rounding leaves by the law:
+
+| setting | target | n fractions VTL, VTH | n rounding (units) | p fractions VTL, VTH | p rounding (units) | n drive, power error | p drive, power error |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| paper | -0.05 V | 0.8451, 0.1276 | +0.10, -0.55 | 0.8105, 0.1645 | +0.69, -0.94 | -1.78, -2.18 % | -0.02, -0.67 % |
+| paper | +0.00 V | 0.6151, 0.3517 | -0.30, -0.03 | 0.5720, 0.3977 | -0.16, +0.07 | -1.85, -1.77 % | -0.42, -0.33 % |
+| paper | +0.05 V | 0.3224, 0.6565 | -0.45, +0.87 | 0.2938, 0.6870 | +0.19, -0.61 | +1.39, +1.96 % | -1.10, -1.37 % |
+| leakage | -0.05 V | 0.5390, 0.5145 | +0.22, -0.29 | 0.5382, 0.5223 | -0.15, +0.33 | -0.05, +1.63 % | +0.39, -0.64 % |
+| leakage | +0.00 V | 0.2575, 0.8037 | -0.15, -0.07 | 0.2567, 0.8123 | +0.30, -0.37 | -1.17, -2.34 % | +0.06, +2.61 % |
+| leakage | +0.05 V | 0.0916, 0.9483 | +0.17, -0.97 | 0.0911, 0.9536 | +0.27, -0.61 | -3.55, +1.95 % | -0.81, +3.73 % |
+
+The paper's setting gives negative denominators and the leakage-weighted one positive ones, as the architecture expected. At the paper's setting the mixed devices are 0.5 to 1 um narrower than the single one, and at the leakage setting 0.5 to 1.5 um wider. The unit devices' VT and alpha in the same run were n 0.8013 V and 1.210 at 25 C, 0.7573 V and 1.191 at 125 C, p 0.7505 V and 1.583 at 25 C, 0.5929 V and 1.571 at 125 C. The +0.1 V shift moved the constant-current VT by 102.0 and 102.3 mV on the n device and by 92.1 and 88.1 mV on the p device.
+
 The threshold shift survey, `cellvtscale shift-survey --kit KIT`, alters each kit's shift parameter on one n and one p device of the base flavour by +0.1 at VGS = VDS = VDD and reads the current before and after. Each kit's parameter moves both devices' current, with its own sign convention:
 
 | kit | device | parameter | current before (uA) | after (uA) | change | sense of +0.1 |
@@ -286,7 +319,7 @@ The threshold shift survey, `cellvtscale shift-survey --kit KIT`, alters each ki
 | ihp-sg13g2 | lv n | delvto | 289.5 | 227.6 | -21.40 % | raises abs(VT) |
 | ihp-sg13g2 | lv p | delvto | 236.4 | 186.9 | -20.96 % | raises abs(VT) |
 
-IHP's subcircuit sets the PSP instance's delvto to 0, and an `alter` after the load overrides it. So every kit on this machine has a usable shift, though the study itself runs on sky130 alone. These figures are from our runs of the survey on the tree of this change, one per kit.
+IHP's subcircuit sets the PSP instance's delvto to 0, and an `alter` after the load overrides it. So every kit on this machine has a usable shift, though the study itself runs on sky130 alone. The figures are from one run of `cellvtscale shift-survey` a kit on the tree of commit 509c796, which CI does not run.
 
 ## Short-circuit share
 
@@ -299,6 +332,23 @@ IHP's subcircuit sets the PSP instance's delvto to 0, and an `alter` after the l
 - **Estimate.** The Veendrick cube (VDD - VTn - |VTp|)^3 takes both thresholds from the look-up tables that the study fits from the same runs, at the supply and 25 C. Where VDD - VTn - |VTp| is zero or less the cube is zero, and the report says so. The estimated reduction is one less the ratio of the hvt cube to the lvt cube, and the measured one is one less the ratio of the short-circuit energies.
 
 The drain charge of the device that turns off holds its drain junction and gate-drain charge beside the channel's short-circuit current, so the split reads more short-circuit energy than the channel carries, and the more so the faster the ramp. This stands on `signoff/pending` as `review:shortcircuit_drain_charge`.
+
+The bench `shortcircuit` of the sign-off run of `sky130_devices` in the clean-clone CI run of commit 509c796 gave, per supply and ramp, with each flavour's chain ramps at 25 C:
+
+| supply | ramps | lvt ramps rise, fall (ps) | lvt short-circuit, switching (fJ) | lvt share | hvt ramps rise, fall (ps) | hvt short-circuit, switching (fJ) | hvt share | reduction measured | reduction by the cube |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| 1.40 V | 1x | 314, 148 | 2.441, 24.06 | 9.2 % | 294, 108 | 1.953, 15.01 | 11.5 % | 20.0 % | 100.0 % (the hvt cube is zero) |
+| 1.40 V | 4x | 1257, 591 | 3.736, 24.06 | 13.4 % | 1175, 432 | 1.600, 15.01 | 9.6 % | 57.2 % | 100.0 % (the hvt cube is zero) |
+| 1.55 V | 1x | 281, 137 | 3.236, 30.32 | 9.6 % | 229, 94 | 2.370, 18.98 | 11.1 % | 26.8 % | 98.9 % |
+| 1.55 V | 4x | 1124, 549 | 6.330, 30.31 | 17.3 % | 915, 375 | 1.918, 18.98 | 9.2 % | 69.7 % | 98.9 % |
+| 1.70 V | 1x | 258, 131 | 4.260, 37.30 | 10.3 % | 193, 86 | 2.813, 23.42 | 10.7 % | 34.0 % | 94.3 % |
+| 1.70 V | 4x | 1032, 522 | 10.238, 37.30 | 21.5 % | 770, 344 | 2.343, 23.42 | 9.1 % | 77.1 % | 94.3 % |
+| 1.85 V | 1x | 243, 126 | 5.577, 45.01 | 11.0 % | 171, 82 | 3.304, 28.34 | 10.4 % | 40.8 % | 88.2 % |
+| 1.85 V | 4x | 970, 503 | 15.833, 45.02 | 26.0 % | 685, 327 | 3.047, 28.34 | 9.7 % | 80.8 % | 88.2 % |
+| 1.95 V | 1x | 235, 123 | 6.659, 50.56 | 11.6 % | 162, 80 | 3.676, 31.87 | 10.3 % | 44.8 % | 84.0 % |
+| 1.95 V | 4x | 942, 493 | 20.704, 50.57 | 29.0 % | 647, 320 | 3.821, 31.87 | 10.7 % | 81.5 % | 84.0 % |
+
+The second method agreed with the split within 0.25 % at every point of both flavours. The measured reduction grows with the supply and with the ramp, from 20 % at 1.40 V to 45 % at 1.95 V at the chain's ramps and from 57 to 82 % at four times them, while the cube gives 84 to 100 %. At 1.40 V the hvt cube is zero, since VTn + |VTp| lies above the supply, yet the split reads an hvt share of 11.5 %. The hvt inverter's share stays between 9 and 12 % at every supply and ramp, while lvt's grows from 9 to 29 %, which is the drain charge that the split counts beside the channel's. The paper's 36 % measured against its 40 % estimate compares a long-length device with a high-threshold one, and ours compares two threshold flavours in place, each at its own chain's ramps, so the hvt inverter sees ramps 6 to 35 % shorter than lvt's.
 
 ## Run times
 
