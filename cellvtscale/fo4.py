@@ -366,6 +366,8 @@ class Fits:
     spread: pd.DataFrame
     held_out: dict
     sweeps: dict
+    # The training chains' stage rows, with each stage's input ramp
+    training_stages: dict
 
 
 @dataclasses.dataclass
@@ -429,7 +431,8 @@ def fits(kit, process, flavours, held_out=False):
             continue
         fit.write_table(tables[flavour])
     chains = {flavour: frames["fo4_held_out", flavour] for flavour in tables if held_out}
-    return Fits(kit, process, extracted, training, tables, failures, beta, spread, chains, sweeps)
+    stages = {flavour: frame for (study, flavour), frame in frames.items() if study == "fo4_training"}
+    return Fits(kit, process, extracted, training, tables, failures, beta, spread, chains, sweeps, stages)
 
 
 def devices(kit, process, flavours):

@@ -65,6 +65,11 @@ class Fractions:
     denominator: float
 
 
+def drive(vdd, vt, alpha):
+    """(VDD - VT)^alpha, the drive per unit of width of the alpha-power law."""
+    return (vdd - vt) ** alpha
+
+
 def equation7(vdd, alpha, vt_low, vt_high, vt_target, power_low, power_high, power_target):
     """The widths that give the delay and the power of a single device at vt_target (Equations 6 and 7 of
     "Achieving Continuous VT Performance in a Dual VT Process", Section 3.2)."""
@@ -76,14 +81,12 @@ def equation7(vdd, alpha, vt_low, vt_high, vt_target, power_low, power_high, pow
         if vdd - vt <= 0:
             raise MixvtError(f"VDD - VT is {vdd - vt:.4f} V at VT {vt:.4f} V, and the law holds only above threshold")
 
-    def drive(vt):
-        return (vdd - vt) ** alpha
-
-    denominator = drive(vt_high) * power_low - drive(vt_low) * power_high
+    low_drive, high_drive, target_drive = (drive(vdd, vt, alpha) for vt in (vt_low, vt_high, vt_target))
+    denominator = high_drive * power_low - low_drive * power_high
     if denominator == 0:
         raise MixvtError("Equation 7's denominator is zero, so the two thresholds give no independent widths")
-    high = (drive(vt_target) * power_low - drive(vt_low) * power_target) / denominator
-    low = (drive(vt_high) * power_target - drive(vt_target) * power_high) / denominator
+    high = (target_drive * power_low - low_drive * power_target) / denominator
+    low = (high_drive * power_target - target_drive * power_high) / denominator
     return Fractions(high, low, denominator)
 
 
@@ -309,14 +312,17 @@ def _value(values, name, deck_path):
     return values[name]
 
 
-def measure_inverters(inverters, vdd):
+def measure_inverters(inverters, vdd, where):
+    """A frame of each inverter's Measured figures. Every finger's VT must lie its shift away from the unshifted
+    single inverter's of the same run, so a run whose alter did not take fails before it is cached."""
     high_time = (FALL_START_NS - RISE_START_NS) * 1e-9
     low_time = STOP_NS * 1e-9 - high_time
+    reference = single(0.0).name
 
     def measured(vectors, deck_path):
         table = vectors["measures"]
         values = dict(zip(table.columns, table.data[0]))
-        found = {}
+        rows = []
         for inverter in inverters:
             name = inverter.name
             low, high = (_value(values, f"leakage_{state}_{name}", deck_path) for state in ("low", "high"))
@@ -330,36 +336,21 @@ def measure_inverters(inverters, vdd):
             delays = [_value(values, f"{edge}_{name}", deck_path) for edge in ("tphl", "tplh")]
             if min(delays) <= 0:
                 raise spice.MeasurementError(f"{name} has delays {delays[0]:g} and {delays[1]:g} s; see {deck_path}")
-            found[name] = Measured(*delays, vdd * (low + high) / 2, energy)
-        thresholds = {key[4:]: abs(value) for key, value in values.items() if key.startswith("vth_")}
-        return found, thresholds
+            for group in inverter.groups:
+                moved = (abs(_value(values, f"vth_{group.name}", deck_path))
+                         - abs(_value(values, f"vth_{reference}_{group.polarity}", deck_path)))
+                check_moved(moved, group.shift, f"{group.name} at {where}")
+            rows.append({"inverter": name, **dataclasses.asdict(Measured(*delays, vdd * (low + high) / 2, energy))})
+        return pd.DataFrame(rows)
 
     return measured
 
 
 def run_inverters(process, setting, inverters, phase):
-    """{inverter: Measured} of one run, after checking that every shifted finger's VT moved against the unshifted
-    single inverter of the same run."""
+    """{inverter: Measured} of one run."""
     vdd = kits.kit(KIT).nominal_vdd
-    deck = inverter_deck(process, setting, inverters, phase)
-    measure = measure_inverters(inverters, vdd)
-    result = {}
-
-    def kept(vectors, deck_path):
-        found, thresholds = measure(vectors, deck_path)
-        result.update(found=found, thresholds=thresholds, deck=deck_path)
-        return pd.DataFrame([{"inverter": name, **dataclasses.asdict(value)} for name, value in found.items()])
-
-    spice.run(deck, kept)
-    base = single(0.0)
-    for inverter in inverters:
-        for group in inverter.groups:
-            reference = f"{base.name}_{group.polarity}"
-            if group.name not in result["thresholds"] or reference not in result["thresholds"]:
-                raise spice.MeasurementError(f"the run printed no VT of {group.name} or {reference}; see {result['deck']}")
-            moved = result["thresholds"][group.name] - result["thresholds"][reference]
-            check_moved(moved, group.shift, f"{group.name} at {setting.name}")
-    return result["found"]
+    frame = spice.run(inverter_deck(process, setting, inverters, phase), measure_inverters(inverters, vdd, setting.name))
+    return {row.inverter: Measured(row.tphl, row.tplh, row.leakage, row.energy) for row in frame.itertuples()}
 
 
 # THE STUDY
@@ -448,7 +439,7 @@ def study(kit, process, targets=None):
                 fractions = equation7(vdd, law.alpha, law.vt - SPREAD_V, law.vt + SPREAD_V, law.vt + target,
                                       power[-SPREAD_V], power[SPREAD_V], power[target])
                 check_window(fractions, f"the {polarity} device at a target of {target:+g} V at {setting.name}")
-                drives = tuple((vdd - vt) ** law.alpha for vt in (law.vt + SPREAD_V, law.vt - SPREAD_V, law.vt + target))
+                drives = tuple(drive(vdd, vt, law.alpha) for vt in (law.vt + SPREAD_V, law.vt - SPREAD_V, law.vt + target))
                 chosen[polarity] = fingers(polarity, fractions, drives,
                                            (power[SPREAD_V], power[-SPREAD_V], power[target]))
             plans.append((setting, target, chosen))

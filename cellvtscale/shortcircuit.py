@@ -183,10 +183,9 @@ def study(kit, process):
     tables = {flavour: fit.table_path(KIT, process, flavour) for flavour in FLAVOURS}
     cubes = estimates(process, tables)
     spec = points.load(KIT)
-    chains = fo4.direct(KIT, process, [("fo4_training", flavour, spec.training) for flavour in FLAVOURS], found.sweeps)
     plans = {}
     for flavour in FLAVOURS:
-        ramps = chain_ramps(chains["fo4_training", flavour])
+        ramps = chain_ramps(found.training_stages[flavour])
         plans[flavour] = [Point(vdd, factor, ramps[vdd][0] * factor, ramps[vdd][1] * factor)
                           for vdd in spec.training_supplies for factor in SLEW_FACTORS]
     decks = {flavour: deck(process, flavour, plans[flavour]) for flavour in FLAVOURS}

@@ -31,7 +31,7 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - A split finger falls under the smallest nfet_01v8 bin, ``reset`` drops the delvto ``alter``, and a positive delvto lowers the pfet's VT.
      - serious
      - Unit devices, shift on abs(VT) with its sign in one place, ``alter`` after every ``reset``, and every run checks that each shifted device's VT moved.
-     - ``test_a_positive_shift_lowers_the_drive_of_both_devices_on_the_committed_sweep``, ``test_a_finger_under_one_unit_fails``, ``test_the_moved_check_just_inside_and_past_its_share_and_the_wrong_way``
+     - ``test_a_positive_shift_lowers_the_drive_of_both_devices_on_the_committed_sweep``, ``test_a_finger_under_one_unit_fails``, ``test_the_moved_check_just_inside_and_past_its_share_and_the_wrong_way``, ``test_a_run_whose_shift_did_not_take_fails_in_its_measurement``
    * - R5
      - ASAP7 L and SL invert below 0.50 V, so the scan saw no sign change.
      - serious

@@ -128,11 +128,17 @@ def _table(values):
     return {"measures": spice.Table(tuple(values), np.array([list(values.values())]))}
 
 
+def _inverter(name, vth_n=0.78, vth_p=-0.71):
+    return {f"leakage_low_{name}": 2e-9, f"leakage_high_{name}": 4e-9, f"charge_{name}": -100e-15,
+            f"load_charge_{name}": 40e-15, f"tphl_{name}": 30e-12, f"tplh_{name}": 40e-12, f"vth_{name}_n": vth_n,
+            f"vth_{name}_p": vth_p}
+
+
 def test_the_inverter_power_against_a_hand_calculation():
-    values = {"leakage_low_single_p000": 2e-9, "leakage_high_single_p000": 4e-9, "charge_single_p000": -100e-15,
-              "load_charge_single_p000": 40e-15, "tphl_single_p000": 30e-12, "tplh_single_p000": 40e-12}
-    found, _ = mixvt.measure_inverters([mixvt.single(0.0)], 1.8)(_table(values), "deck.sp")
-    measured = found["single_p000"]
+    frame = mixvt.measure_inverters([mixvt.single(0.0)], 1.8, "paper")(_table(_inverter("single_p000")), "deck.sp")
+    row = frame.iloc[0]
+    measured = mixvt.Measured(row.tphl, row.tplh, row.leakage, row.energy)
+    assert row.inverter == "single_p000"
     # 1.8 * 100 fC - 1.8 * 40 fC - 1.8 * (2 nA * 2.2 ns + 4 nA * 2.0 ns) = 108 fJ - 0.02232 fJ
     assert measured.energy == pytest.approx(108e-15 - 1.8 * (2e-9 * 2.2e-9 + 4e-9 * 2.0e-9), rel=1e-9)
     assert measured.leakage == pytest.approx(1.8 * 3e-9)
@@ -142,13 +148,23 @@ def test_the_inverter_power_against_a_hand_calculation():
 
 
 def test_a_missing_or_unphysical_measurement_fails():
-    values = {"leakage_low_single_p000": 2e-9, "charge_single_p000": -100e-15, "load_charge_single_p000": 40e-15,
-              "tphl_single_p000": 30e-12, "tplh_single_p000": 40e-12}
+    values = _inverter("single_p000")
+    del values["leakage_high_single_p000"]
     with pytest.raises(spice.MeasurementError, match="printed no leakage_high_single_p000"):
-        mixvt.measure_inverters([mixvt.single(0.0)], 1.8)(_table(values), "deck.sp")
+        mixvt.measure_inverters([mixvt.single(0.0)], 1.8, "paper")(_table(values), "deck.sp")
     values["leakage_high_single_p000"] = -1e-12
     with pytest.raises(spice.MeasurementError, match="not above zero"):
-        mixvt.measure_inverters([mixvt.single(0.0)], 1.8)(_table(values), "deck.sp")
+        mixvt.measure_inverters([mixvt.single(0.0)], 1.8, "paper")(_table(values), "deck.sp")
+
+
+def test_a_run_whose_shift_did_not_take_fails_in_its_measurement():
+    inverters = [mixvt.single(0.0), mixvt.single(0.05)]
+    moved = _inverter("single_p000") | _inverter("single_p050", vth_n=0.829, vth_p=-0.757)
+    frame = mixvt.measure_inverters(inverters, 1.8, "paper")(_table(moved), "deck.sp")
+    assert list(frame.inverter) == ["single_p000", "single_p050"]
+    still = _inverter("single_p000") | _inverter("single_p050", vth_n=0.829, vth_p=-0.71)
+    with pytest.raises(mixvt.MixvtError, match="single_p050_p at paper: VT moved by 0.0 mV where the shift asks 50.0 mV"):
+        mixvt.measure_inverters(inverters, 1.8, "paper")(_table(still), "deck.sp")
 
 
 # MATCH

@@ -326,7 +326,7 @@ IHP's subcircuit sets the PSP instance's delvto to 0, and an `alter` after the l
 `cellvtscale shortcircuit --kit sky130` separates the short-circuit energy of the lvt and hvt inverters of the FO4 chain from their switching energy, and sets the measured reduction from lvt to hvt beside the Veendrick cube of "Short-circuit power dependency on threshold voltage in multi-threshold processes" (Sections 3 and 4). The device configuration runs it as the bench `shortcircuit`, and its stretch rows gate nothing.
 
 - **Inverters.** Each flavour's inverter is the chain's: lvt pairs nfet_01v8_lvt with the 0.35 um pfet_01v8_lvt, and hvt pairs the svt nfet with pfet_01v8_hvt. It drives four copies of itself, as a chain stage does, at each training supply at 25 C.
-- **Input ramps.** The ramps are the chain's own: the mean full-swing input ramp of the flavour's training chain at that supply and 25 C, taken apart for the stages whose input rises and those whose input falls, and four times those. The training chains come from the run cache where another bench has run them already. So each flavour sees its own ramps, as it would in place, and the report gives them.
+- **Input ramps.** The ramps are the chain's own: the mean full-swing input ramp of the flavour's training chain at that supply and 25 C, taken apart for the stages whose input rises and those whose input falls, and four times those. The study fits the look-up tables from the same sweeps and training chains as the fo4 bench, svt's chain included since beta needs it, and reads the ramps from those chains' stages, so in a sign-off run the run cache serves them where that bench has run them already. So each flavour sees its own ramps, as it would in place, and the report gives them.
 - **Split.** Each device's drain meets the output through its own 0 V source. On the rising input the p device turns off, and the short-circuit energy is VDD times the charge through its drain over the edge's window, less the leakage through it before the edge over the same time. The falling input does the same with the n device. The window runs from the start of the ramp for the longer of 2 ns and four ramps after it. Switching energy is the supply energy of both windows less the leakage and less both short-circuit energies, and the share is short-circuit over short-circuit plus switching.
 - **Second method.** The supply energy of both windows, less the leakage, less C VDD^2 with C VDD the charge that the load took through its own 0 V source as the output rose.
 - **Estimate.** The Veendrick cube (VDD - VTn - |VTp|)^3 takes both thresholds from the look-up tables that the study fits from the same runs, at the supply and 25 C. Where VDD - VTn - |VTp| is zero or less the cube is zero, and the report says so. The estimated reduction is one less the ratio of the hvt cube to the lvt cube, and the measured one is one less the ratio of the short-circuit energies.
