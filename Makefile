@@ -1,7 +1,8 @@
 PYTHON := .venv/bin/python
-CONFIGURATIONS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# Every configuration under signoff/, or those named on the command line
+CONFIGURATIONS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 
-.PHONY: run test liberty liberty-samples signoff release samples
+.PHONY: run test full release liberty liberty-samples samples
 
 .venv/ready: pyproject.toml
 	python3 -m venv .venv
@@ -14,38 +15,44 @@ run: .venv/ready
 test: .venv/ready
 	$(PYTHON) -m pytest -q
 
-# Every cell library of both libraries at every corner, in one pool of ngspice slots. The sky130 hd cells are
-# extracted afresh by signoff, and the asap7 cells simulate the kit's netlists.
-liberty: .venv/ready
-	$(PYTHON) -m cellvtscale liberty --library sky130hd --library asap7 --extract
-
-# The committed samples, copied from the libraries that `make liberty` has just built.
-LIBERTY_SAMPLES := tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8 tt_025C_1v50/sky130_fd_sc_hd__clkbuf_8 \
-	tt_025C_0v70/XNOR2x1_ASAP7_75t_R tt_025C_0v65/XNOR2x1_ASAP7_75t_R
-liberty-samples:
-	for sample in $(LIBERTY_SAMPLES); do \
-	  mkdir -p lib/$$(dirname $$sample); \
-	  cp build/lib/$$sample.lib lib/$$sample.lib || exit 1; \
-	done
-
-signoff: .venv/ready
-	for configuration in $(CONFIGURATIONS); do signoff run $$configuration || exit 1; done
+# Every library of every cell configuration and every fit of every device configuration on one pool of ngspice
+# slots, each configuration signed off, with its verdict and the budget items. `make full CONFIGURATIONS="..."`
+# runs the named ones alone.
+full: .venv/ready
+	rm -rf build/ci-times
+	status=0; .ci/flow $(CONFIGURATIONS) || status=$$?; .ci/budget; exit $$status
 
 # A release is cut only from an empty pending list.
 release: .venv/ready
 	$(PYTHON) -m cellvtscale pending
 	test -z "$$(grep -v '^\s*\(#\|$$\)' signoff/pending)" || { echo "release: signoff/pending still holds rows"; exit 1; }
 	$(PYTHON) -m pytest -q
-	for configuration in $(CONFIGURATIONS); do signoff run $$configuration --release || exit 1; done
+	rm -rf build/ci-times
+	status=0; .ci/flow --release $(CONFIGURATIONS) || status=$$?; .ci/budget; exit $$status
 
-# The look-up tables of the published flavours only, at each kit's sign-off processes.
+# Every cell library of both full configurations, in one pool of ngspice slots. The sky130 hd cells are extracted
+# afresh by signoff, and the asap7 cells simulate the kit's netlists.
+liberty: .venv/ready
+	$(PYTHON) -m cellvtscale liberty --library sky130hd --library asap7 --extract
+
+# The committed samples, copied from the libraries that the build has just written.
+LIBERTY_SAMPLES := sky130hd/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8 sky130hd/tt_025C_1v50/sky130_fd_sc_hd__clkbuf_8 \
+	asap7/tt_025C_0v70/XNOR2x1_ASAP7_75t_R asap7/tt_025C_0v65/XNOR2x1_ASAP7_75t_R
+liberty-samples:
+	for sample in $(LIBERTY_SAMPLES); do \
+	  target=lib/$${sample#*/}; \
+	  mkdir -p $$(dirname $$target); \
+	  cp build/lib/$$sample.lib $$target.lib || exit 1; \
+	done
+
+# The look-up tables of the published base flavours only, at each kit's sign-off processes.
 SAMPLES := sky130:tt asap7:tt asap7:ff asap7:ss ihp-sg13g2:tt
 samples: .venv/ready
 	for pair in $(SAMPLES); do \
 	  kit=$${pair%%:*}; process=$${pair##*:}; \
 	  $(PYTHON) -m cellvtscale fit --kit $$kit --process $$process || exit 1; \
 	  mkdir -p samples/$$kit/$$process; \
-	  for flavour in $$($(PYTHON) -c 'import sys; from cellvtscale import kits, pending; kit, process = sys.argv[1:]; held = pending.unpublished(kit, process); print(*[name for name in kits.kit(kit).flavours if name not in held])' $$kit $$process); do \
+	  for flavour in $$($(PYTHON) -c 'import sys; from cellvtscale import kits, pending; kit, process = sys.argv[1:]; held = pending.unpublished(kit, process); print(*[name for name in kits.kit(kit).base_flavours if name not in held])' $$kit $$process); do \
 	    cp build/$$kit/$$process/fit/$$flavour.csv samples/$$kit/$$process/; \
 	  done; \
 	done

@@ -1,4 +1,5 @@
 import argparse
+import concurrent.futures
 import os
 import subprocess
 import sys
@@ -24,8 +25,9 @@ def _process(arguments):
 
 
 def _flavours(arguments):
+    """The flavours named, else the kit's base flavours, so a flavour added to a kit entry joins no run by itself."""
     entry = kits.kit(arguments.kit)
-    chosen = arguments.flavour or list(entry.flavours)
+    chosen = arguments.flavour or list(entry.base_flavours)
     for flavour in chosen:
         entry.flavour(flavour)
     return chosen
@@ -78,6 +80,7 @@ def _devices(kit, process, flavours):
     _left_out(result)
     flavour, ratio = result.worst
     print(f"worst over the published flavours: {ratio:.3f} ({flavour})")
+    return result
 
 
 def fo4_command(arguments):
@@ -85,21 +88,62 @@ def fo4_command(arguments):
 
 
 def run_command(arguments):
-    """The whole flow for the embedded default: sky130, every flavour at the kit's default process, and the hd cells
-    at the target corner."""
+    """The whole flow for the embedded default: sky130 at its typical process, with each base flavour's fit, held-out
+    playback and temperature inversion, the mixed fingers and the short-circuit split, and the five hd cells at the
+    target corner. It ends with each output and its headline figure."""
     entry = kits.kit(DEFAULT_KIT)
-    _devices(DEFAULT_KIT, entry.default_process, list(entry.flavours))
-    extract(DEFAULT_LIBRARY)
-    liberty_build.build(DEFAULT_LIBRARY, corners=[TARGET_CORNER])
+    process, flavours = entry.default_process, list(entry.base_flavours)
+    configuration = liberty_build.FULL[DEFAULT_LIBRARY]
+    extract(configuration)
+    # The Liberty build shares the pool's slots with the device studies, so both go on at once.
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        libraries = pool.submit(liberty_build.build, configuration, [TARGET_CORNER])
+        devices = _devices(DEFAULT_KIT, process, flavours)
+        inversions = inversion.study(DEFAULT_KIT, process, flavours)
+        mixed = mixvt.study(DEFAULT_KIT, process)
+        shares = shortcircuit.study(DEFAULT_KIT, process)
+        rows = libraries.result()
+    print()
+    for line in summary(DEFAULT_KIT, process, devices, inversions, mixed, shares, rows):
+        print(line)
+
+
+def summary(kit, process, devices, inversions, mixed, shares, rows):
+    """One line an output file of the run, with its headline figure."""
+    def shown(path):
+        return os.path.relpath(path, paths.ROOT)
+
+    folder = paths.kit_folder(kit, process)
+    lines = [f"summary of {kit} at {process} and the {DEFAULT_LIBRARY} cells at {TARGET_CORNER}:"]
+    for flavour in devices.ratios:
+        state = "" if flavour in devices.published else ", not published by signoff/pending"
+        lines.append(f"{shown(fit.table_path(kit, process, flavour))}: {flavour} worst held-out ratio "
+                     f"{devices.ratios[flavour]:.3f} of the allowance{state}")
+    lines.append(f"{shown(folder / 'fo4' / 'report.csv')}: the held-out points of every flavour")
+    for flavour, found in inversions.items():
+        row = found.row
+        direct = "none" if row.get("direct_V") is None else f"{row['direct_V']:.4f} V"
+        fitted = "none" if row.get("fit_V") is None else f"{row['fit_V']:.4f} V" + (
+            " (extrapolated)" if row.get("extrapolated") else "")
+        lines.append(f"{shown(folder / 'inversion.csv')}: {flavour} inversion supply direct {direct}, fitted {fitted}")
+    lines.append(f"{shown(folder / 'mixvt' / 'report.csv')}: mixed fingers, worst ratio {mixvt.worst(mixed.matches).ratio:.3f} "
+                 "of the allowance")
+    for factor, group in shares.groupby("slew_factor"):
+        lines.append(f"{shown(folder / 'shortcircuit.csv')}: short-circuit energy from lvt to hvt reduced by "
+                     f"{group.measured_reduction.mean() * 100:.1f} % at {factor}x the chain's ramps")
+    for row in rows:
+        path = liberty_build.output_folder(row["library"], row["corner"]) / f"{row['cell']}.lib"
+        lines.append(f"{shown(path)}: off-grid worst {row['offgrid_worst_ratio']:.3f} of the allowance")
+    return lines
 
 
 def extract(name):
-    """The cells' netlists, extracted by signoff as its own re-simulation reads them. A library that simulates the
-    kit's netlists has none to extract."""
-    entry = liberty_build.library(name)
-    if entry.views.netlist:
+    """The cells' netlists of a cell configuration, extracted by signoff as its own re-simulation reads them. A
+    library that simulates the kit's netlists has none to extract."""
+    chosen = liberty_build.configuration(name)
+    if chosen.library.views.netlist:
         return
-    configuration = f"signoff/{entry.configuration}.toml"
+    configuration = f"signoff/{name}.toml"
     try:
         done = subprocess.run(["signoff", "extract", configuration], cwd=paths.ROOT, capture_output=True, text=True)
     except FileNotFoundError:
@@ -108,15 +152,28 @@ def extract(name):
         raise liberty_build.BuildError(f"signoff extract {configuration} failed: {(done.stdout + done.stderr).strip()[-400:]}")
 
 
+def _configurations(arguments):
+    """The cell configurations named, each library standing for its full configuration."""
+    names = list(arguments.configuration or [])
+    for name in arguments.library or []:
+        if name not in liberty_build.FULL:
+            raise liberty_build.BuildError(f"unknown library {name!r}; the libraries are {', '.join(liberty_build.FULL)}")
+        names.append(liberty_build.FULL[name])
+    if not names:
+        raise liberty_build.BuildError("name a cell configuration with --configuration, or a library with --library")
+    return list(dict.fromkeys(names))
+
+
 def liberty_command(arguments):
+    names = _configurations(arguments)
     if arguments.extract:
-        for name in arguments.library:
+        for name in names:
             extract(name)
-    rows = liberty_build.build(arguments.library, arguments.corner, arguments.cell)
+    rows = liberty_build.build(names, arguments.corner, arguments.cell)
     for row in rows:
         print(f"{row['cell']} {row['corner']}: {row['slews']} slews by {row['loads']} loads, {row['events']} events, "
-              f"{row['passes']} passes, worst centre {row['worst_centre_of_quarter']} of the quarter"
-              + (", extrapolated" if row["extrapolated"] else ""))
+              f"{row['passes']} passes, worst centre {row['worst_centre_of_quarter']} of the quarter, off-grid worst "
+              f"{row['offgrid_worst_ratio']} of the allowance" + (", extrapolated" if row["extrapolated"] else ""))
 
 
 def checks_command(arguments):
@@ -124,27 +181,29 @@ def checks_command(arguments):
     corner = arguments.corner or os.environ.get("SIGNOFF_CORNER")
     if not corner:
         raise liberty_checks.CheckError("no corner given, and SIGNOFF_CORNER is not set")
-    findings, left_out = liberty_checks.corner_findings(arguments.library, corner)
+    name = arguments.configuration
+    findings, left_out = liberty_checks.corner_findings(name, corner)
     for cell, found in findings.items():
         for check, finding in found.items():
             print(f"{cell} {check}: {finding.figure:.4g} at {finding.where}")
     for cell in left_out:
         print(f"{cell}: left out at {corner} by the pending list")
-    for check, name in (("offgrid", "offgrid_worst_ratio"), ("leakage", "leakage_worst_pct"), ("energy", "energy_worst_pct")):
+    for check, figure in (("offgrid", "offgrid_worst_ratio"), ("leakage", "leakage_worst_pct"), ("energy", "energy_worst_pct")):
         worst = max((found[check] for found in findings.values()), key=lambda finding: finding.figure)
-        print(f"{name} = {worst.figure:.4f}")
-    for label, finding in liberty_checks.power_findings(arguments.library, corner).items():
+        print(f"{figure} = {worst.figure:.4f}")
+    for label, finding in liberty_checks.power_findings(name, corner).items():
         print(f"fa_2 power {label}: {finding.where}")
         print(f"fa2_power_{label}_pct = {finding.figure:.4f}")
-    results = liberty_timing.path_results(arguments.library, corner)
+    results = liberty_timing.path_results(name, corner)
     for result in results:
         print(f"path {result.path} {result.edge} input: OpenSTA {result.sta_ns:.6g} ns, ngspice {result.spice_ns:.6g} ns, "
               f"{result.error_pct:.2f} %; with its SDF {result.sdf_ns:.6g} ns, {result.sdf_pct:.4f} %")
     print(f"path_worst_pct = {liberty_timing.worst(results, lambda result: result.error_pct).error_pct:.4f}")
     print(f"sdf_worst_pct = {liberty_timing.worst(results, lambda result: result.sdf_pct).sdf_pct:.4f}")
-    mapped = liberty_mapping.mapping_results(arguments.library, corner)
+    mapped = liberty_mapping.mapping_results(name, corner)
     for result in mapped:
         print(f"mapping {result.mapping}: " + ", ".join(f"{count} {kind}" for kind, count in sorted(result.used.items())))
+    print(f"mapping_written = {sum(result.written_count for result in mapped)}")
     print(f"mapping_unmapped = {sum(result.unmapped_count for result in mapped)}")
 
 
@@ -185,7 +244,7 @@ def fo4_point_command(arguments):
 def bench_command(arguments):
     """The sign-off bench: one figure a line, as name = number."""
     kit, process = arguments.kit, _process(arguments)
-    flavours = list(kits.kit(kit).flavours)
+    flavours = _flavours(arguments)
     result = fo4.devices(kit, process, flavours)
     _beta(result.fits)
     for flavour in flavours:
@@ -316,15 +375,17 @@ def parser():
         if name in ("run", "pending"):
             return entry
         if name == "histograms":
-            entry.add_argument("--configuration", required=True, help="sky130hd_cells or asap7_cells")
+            entry.add_argument("--configuration", required=True, help="a cell configuration, such as sky130hd_cells")
             return entry
         if name == "checks":
-            entry.add_argument("--library", required=True, help="sky130hd or asap7")
+            entry.add_argument("--configuration", required=True, help="a cell configuration, such as asap7_sample")
             entry.add_argument("--corner", help="default: SIGNOFF_CORNER")
             return entry
         if name == "liberty":
-            entry.add_argument("--library", action="append", required=True,
-                               help="sky130hd or asap7; repeat for several, built in one pool")
+            entry.add_argument("--configuration", action="append",
+                               help="a cell configuration; repeat for several, built in one pool")
+            entry.add_argument("--library", action="append",
+                               help="sky130hd or asap7, for the library's full configuration; repeat for several")
             entry.add_argument("--corner", action="append", help="repeat for several; default: every corner")
             entry.add_argument("--cell", action="append", help="repeat for several; default: every cell")
             entry.add_argument("--extract", action="store_true",
@@ -337,9 +398,8 @@ def parser():
                                help="the target's |VT| shift from the unit device's in volts; default: -0.05, 0 and 0.05")
         if name in ("mixvt", "shift-survey", "shortcircuit"):
             return entry
-        if name != "bench":
-            entry.add_argument("--flavour", action="append", required=one_flavour,
-                               help="one flavour" if one_flavour else "repeat for several; default: every flavour")
+        entry.add_argument("--flavour", action="append", required=one_flavour,
+                           help="one flavour" if one_flavour else "repeat for several; default: the kit's base flavours")
         if point:
             entry.add_argument("--vdd", type=float, required=True, help="supply in volts")
             entry.add_argument("--temp", type=float, required=True, help="temperature in Celsius")

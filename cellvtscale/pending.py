@@ -21,27 +21,28 @@ def rows(path=None):
         key, reason = (line.split(None, 1) + [""])[:2]
         if not reason.strip():
             raise PendingError(f"{path}:{number}: {key} has no reason")
+        # A fit row without its process would hold the flavour back at every process.
+        if key.startswith("fit:") and len(key.split(":")) != 4:
+            raise PendingError(f"{path}:{number}: {key} is not fit:KIT:FLAVOUR:PROCESS")
         found[key] = reason.strip()
     return found
 
 
 def unpublished(kit, process, path=None):
-    """Flavours held back by a row fit:KIT:FLAVOUR, or fit:KIT:FLAVOUR:PROCESS for one process."""
+    """Flavours held back at a process by a row fit:KIT:FLAVOUR:PROCESS."""
     flavours = set()
     for key in rows(path):
         parts = key.split(":")
-        if parts[0] == "fit" and len(parts) in (3, 4) and parts[1] == kit and (len(parts) == 3 or parts[3] == process):
+        if parts[0] == "fit" and parts[1] == kit and parts[3] == process:
             flavours.add(parts[2])
     return flavours
 
 
 def held_back(kit, flavour, process, path=None):
     """(key, reason) of the row that holds a flavour back at a process, or None where it is published."""
-    found = rows(path)
-    for key in (f"fit:{kit}:{flavour}:{process}", f"fit:{kit}:{flavour}"):
-        if key in found:
-            return key, found[key]
-    return None
+    key = f"fit:{kit}:{flavour}:{process}"
+    reason = rows(path).get(key)
+    return None if reason is None else (key, reason)
 
 
 ACCURACY_GATES = ("fo4_heldout", "offgrid", "off_grid", "paths", "kit_median", "reference", "arcs")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, and F29 from the first short-circuit runs. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release, We entered R46 to R56, R58, R59, R61 and R66 with the sample, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, and F29 from the first short-circuit runs. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -237,6 +237,81 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - Each transient gives its largest step from its own predicted edge. The step moved that slew by 2 ps, smoothly, and was not the cause of the miss (F15).
      - ``test_the_edge_step_limit_against_a_step_ten_times_finer`` (a listed miss on slews, ``review:slew_truncation_error``)
+   * - R46
+     - ABC refuses a library of fewer than three function classes, so the one- and two-cell sample libraries can't be mapped at all, and ABC can't place fa_2's two outputs or a buffer.
+     - serious
+     - Every ABC mapping adds the three aid cells, which the netlist may not use. Yosys's ``extract_fa`` and a techmap put a ripple adder onto fa_2, and ``insbuf`` puts a fan-out onto clkbuf_8.
+     - ``test_the_parity_tree_maps_onto_the_committed_xnor2_alone``, ``test_the_ripple_adder_maps_onto_four_full_adders_by_the_techmap``, ``test_the_fanout_maps_onto_the_committed_buffer_by_insbuf``; the mapping rows of the three sample configurations in CI
+   * - R47
+     - The ASAP7 device bench at tt gets about half a core when it shares two cores with the Liberty sample and the other sign-offs, so a limit set on eight cores cuts it off.
+     - serious
+     - Each bench's ``minutes`` comes from its time in the 2-core CI run with a margin of two.
+     - the 2-core CI run, whose bench times set the limits; its budget items in the README
+   * - R48
+     - CI fits only tt and characterises only at 25 C, so a deck that always loads the tt model section passes CI while every other process is simulated wrong.
+     - serious
+     - A unit test per kit runs one point of the sweep deck at tt and at another process, checks the model line that ran and that the current moves the way the corner names. clkbuf_8 at ss_100C_1v60 joins the sample with the SS and FF Liberty corners, which are not built yet.
+     - ``test_one_sweep_point_loads_each_process_and_drives_its_way`` for each kit, ``test_a_process_the_kit_lacks_is_refused``; ``release:sky130hd_sample_slow`` on ``signoff/pending``
+   * - R49
+     - Sample and full configurations that glob one corner's folder read each other's extra cells, and hd and hdll would share the tt folders.
+     - moderate
+     - Libraries are written under ``build/lib/LIBRARY/CORNER/``, each configuration's ``lib`` names its own cells' files, and a cell and corner that several configurations hold is built once.
+     - ``test_a_cell_that_two_configurations_hold_is_built_once_for_both``, ``test_the_sample_configurations_hold_the_fixed_sample``, ``test_a_cell_left_out_of_one_configuration_stays_in_another``; ``make full`` with every configuration
+   * - R50
+     - A fit row without its process, ``fit:sky130:hvt``, would hold a flavour back at every process once ss and ff are fitted.
+     - moderate
+     - Every fit row is ``fit:KIT:FLAVOUR:PROCESS``, and a row of another form is refused when the list is read.
+     - ``test_a_fit_row_without_one_process_fails``, ``test_a_row_at_one_process_leaves_the_flavour_published_at_another``
+   * - R51
+     - An hv-only configuration can't measure beta, and a miss of its only flavour leaves nothing published.
+     - moderate
+     - The hv configurations fit the base flavours at tt as well. Not built yet.
+     - ``release:sky130_hv_devices`` and ``release:sg13g2_hv_devices`` on ``signoff/pending``
+   * - R52
+     - hdll has no full adder, so a path that names fa_2 could never run there.
+     - moderate
+     - hdll's path is clkbuf_8, a221oi_1, nor3_4 and mux2i_1, with no two-output power check. Not built yet.
+     - ``release:sky130hdll_cells`` on ``signoff/pending``
+   * - R53
+     - The full build takes most of a day on two cores, too long to run after every change.
+     - moderate
+     - ``make full CONFIGURATIONS=...`` runs the named configurations alone, with their verdicts and budget items, and a closing note names what was not run.
+     - the ``make full`` runs named in the README's budget section
+   * - R54
+     - Adopting an ASAP7 temperature law because all nine pairs pass would select on the held-out points.
+     - moderate
+     - Candidates are to be ranked by the training error with one temperature left out, and the held-out points give only the verdict. The temperature law is not built yet.
+     - ``fit:asap7:*`` rows and ``review:asap7_alpha_fault`` on ``signoff/pending``
+   * - R55
+     - No tt corner of hd ships below 1.80 V, so a target can't lie between two shipped corners of the same process and temperature.
+     - minor
+     - The plan brackets each target by supply among the shipped hd corners and says which pair. No check enforces the bracketing.
+     - none needed
+   * - R56
+     - A reader took an uncopied lock to go unseen in CI.
+     - none
+     - None needed: ``signoff run`` compares the project's copies with the lock beside the clone, and its lock check fails.
+     - the lock check of every configuration that CI runs
+   * - R58
+     - Five tests held an ngspice or OpenSTA run to 60 or 120 s, and under ``taskset -c 0,1`` with the build and the sign-offs on the same cores one was killed and CI failed.
+     - serious
+     - No test or check holds a simulation to a wall-clock limit. The tool runner of the own checks has one hang guard of an hour, whose expiry fails naming the command.
+     - ``test_a_tool_that_hangs_fails_naming_its_command``; the 2-core CI run
+   * - R59
+     - A buffer tree through ``synth -noabc`` and ``abc -liberty`` came out with no cell at all, so a clkbuf_8 sample would pass with nothing mapped.
+     - serious
+     - The fan-out maps through ``insbuf`` onto the written buffer, and a mapping fails when its netlist leaves out any cell that it names. The bench prints the written cells used beside the others.
+     - ``test_a_buffer_netlist_mapped_by_abc_alone_holds_no_cell_and_fails``, ``test_a_named_cell_that_the_netlist_does_not_use_fails``, ``test_every_cell_configuration_maps_every_cell_it_holds``
+   * - R61
+     - The fo4 bench fitted every flavour of a kit entry and CI signed off every device configuration by a glob, so an hv flavour or configuration added later would join CI and break its budget.
+     - serious
+     - Device benches name their flavours, a device command without ``--flavour`` takes the base flavours, and ``.ci/run`` names its six configurations in a fixed list.
+     - ``test_each_device_configuration_names_its_flavours``, ``test_the_device_flavours_default_to_the_base_flavours``, ``test_ci_names_its_configurations_in_a_fixed_list``
+   * - R66
+     - The first 2-core run could be cut off by limits set on eight cores before anything was measured.
+     - serious
+     - Every bench limit was 180 minutes for the first 2-core run, and each was then set from its time there with a margin of two.
+     - the 2-core CI run; the ``minutes`` of each configuration
    * - S1
      - fa_2 switches SUM and COUT in one event, so writing the whole event's energy on both arcs counts it twice, and a second method of the whole event agrees with each.
      - serious

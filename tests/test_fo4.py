@@ -404,7 +404,7 @@ def failing_hvt(tmp_path, monkeypatch):
 
 def test_held_back_base_flavour_may_fail_its_fit_and_still_runs_beta_chains(failing_hvt):
     listing, chains = failing_hvt
-    listing.write_text("fit:sky130:hvt  no fit, the window holds VT at -40 C\n")
+    listing.write_text("fit:sky130:hvt:tt  no fit, the window holds VT at -40 C\n")
     found = fo4.fits("sky130", "tt", ["svt", "hvt"], held_out=True)
     assert list(found.tables) == ["svt"]
     assert "lower edge" in found.failures["hvt"]
@@ -417,7 +417,7 @@ def test_flavour_outside_the_base_runs_no_chain_without_thresholds(failing_hvt, 
     from cellvtscale import kits
 
     listing, chains = failing_hvt
-    listing.write_text("fit:sky130:hvt  no fit, the window holds VT at -40 C\n")
+    listing.write_text("fit:sky130:hvt:tt  no fit, the window holds VT at -40 C\n")
     narrowed = dataclasses.replace(kits.KITS["sky130"], base_flavours=("svt", "lvt"))
     monkeypatch.setitem(kits.KITS, "sky130", narrowed)
     found = fo4.fits("sky130", "tt", ["svt", "hvt"])
@@ -428,7 +428,7 @@ def test_flavour_outside_the_base_runs_no_chain_without_thresholds(failing_hvt, 
 def test_published_flavour_that_fails_its_fit_stops_the_flow(failing_hvt):
     from cellvtscale import fit
 
-    failing_hvt[0].write_text("fit:sky130:lvt  held back for another reason\n")
+    failing_hvt[0].write_text("fit:sky130:lvt:tt  held back for another reason\n")
     with pytest.raises(fit.FitError, match="lower edge"):
         fo4.fits("sky130", "tt", ["svt", "hvt"])
 

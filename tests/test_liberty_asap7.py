@@ -220,16 +220,28 @@ def test_slew_thresholds_out_of_order_or_range_fail(thresholds, tmp_path):
         small_deck(thresholds, tmp_path)
 
 
-# BOTH LIBRARIES IN ONE BUILD
+# SEVERAL CONFIGURATIONS IN ONE BUILD
 def test_the_filters_choose_across_libraries():
-    chosen = {entry.name: ([*cells], [corner.name for corner in corners])
-              for entry, cells, corners in build._chosen(["sky130hd", "asap7"], ["tt_025C_0v65"], None)}
-    assert chosen["asap7"] == (["XNOR2x1_ASAP7_75t_R", "XNOR2x1_ASAP7_75t_L", "XNOR2x1_ASAP7_75t_SL"], ["tt_025C_0v65"])
-    assert chosen["sky130hd"][1] == []
+    _, pairs = build._chosen(["sky130hd_cells", "asap7_cells"], ["tt_025C_0v65"], None)
+    assert list(pairs) == [("asap7", f"XNOR2x1_ASAP7_75t_{flavour}", "tt_025C_0v65") for flavour in ("R", "L", "SL")]
 
 
-def test_a_corner_of_no_library_stops_the_build():
-    with pytest.raises(build.BuildError, match="libraries sky130hd and asap7 have no corner or cell tt_025C_1v65"):
-        build.build(["sky130hd", "asap7"], corners=["tt_025C_1v65"])
-    with pytest.raises(build.BuildError, match="library asap7 has no corner or cell XNOR2x1_ASAP7_75t_nokit"):
-        build.build(["asap7"], cells=["XNOR2x1_ASAP7_75t_nokit"])
+def test_a_cell_that_two_configurations_hold_is_built_once_for_both():
+    _, pairs = build._chosen(["asap7_sample", "asap7_cells"], ["tt_025C_0v70"], None)
+    assert list(pairs) == [("asap7", f"XNOR2x1_ASAP7_75t_{flavour}", "tt_025C_0v70") for flavour in ("R", "L", "SL")]
+    assert [holder.name for holder in pairs["asap7", "XNOR2x1_ASAP7_75t_R", "tt_025C_0v70"]] == ["asap7_sample", "asap7_cells"]
+
+
+def test_the_sample_configurations_hold_the_fixed_sample():
+    _, pairs = build._chosen(["sky130hd_sample_shipped", "sky130hd_sample_target", "asap7_sample"], None, None)
+    assert sorted(pairs) == sorted([
+        ("sky130hd", "sky130_fd_sc_hd__clkbuf_8", "tt_025C_1v80"), ("sky130hd", "sky130_fd_sc_hd__mux2i_1", "tt_025C_1v80"),
+        ("sky130hd", "sky130_fd_sc_hd__clkbuf_8", "tt_025C_1v50"), ("sky130hd", "sky130_fd_sc_hd__fa_2", "tt_025C_1v50"),
+        ("asap7", "XNOR2x1_ASAP7_75t_R", "tt_025C_0v70")])
+
+
+def test_a_corner_of_no_configuration_stops_the_build():
+    with pytest.raises(build.BuildError, match="configurations sky130hd_cells and asap7_cells have no corner or cell tt_025C_1v65"):
+        build.build(["sky130hd_cells", "asap7_cells"], corners=["tt_025C_1v65"])
+    with pytest.raises(build.BuildError, match="configuration asap7_cells has no corner or cell XNOR2x1_ASAP7_75t_nokit"):
+        build.build(["asap7_cells"], cells=["XNOR2x1_ASAP7_75t_nokit"])

@@ -622,7 +622,7 @@ quit
 """)
     (folder / ".spiceinit").write_text("\n".join(kits.kit(kit).spiceinit_lines()) + "\n")
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL,
-                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)}, timeout=120)
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
     assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
     waves = {name: np.loadtxt(folder / f"{name}.txt", skiprows=1).T for name in ("rising", "falling")}
     begin, end = start * 1e-9, stop * 1e-9

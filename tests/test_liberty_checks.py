@@ -175,7 +175,7 @@ def test_openstas_power_against_a_hand_calculation(power_folder):
     # OpenSTA weighs every internal_power group of a related pin alike, whatever its when, so A's four SUM groups
     # give (0.020 + 0.014 + 0.010 + 0.028) / 4 = 0.018 pJ a toggle, the mean of rise and fall at the first entry.
     # COUT's two groups give (0.008 + 0.004) / 2 = 0.006 where B and CIN differ, and nothing where COUT can't switch.
-    found = checks.power_findings("sky130hd", "tt_025C_1v80", power_folder)
+    found = checks.power_findings("sky130hd_cells", "tt_025C_1v80", power_folder)
     assert found["sum_cout"].figure == pytest.approx(0.0, abs=1e-3)
     assert found["sum_alone"].figure == pytest.approx(0.0, abs=1e-3)
     assert "OpenSTA 0.024" in found["sum_cout"].where and "OpenSTA 0.018" in found["sum_alone"].where
@@ -185,7 +185,7 @@ def test_openstas_power_catches_a_factor_of_two(power_folder):
     frame = pandas.read_csv(power_folder / f"{FULL_ADDER}.checks.csv", keep_default_na=False, dtype=str)
     frame.loc[frame.check == "event", "value"] = ["0.048", "0.009"]
     frame.to_csv(power_folder / f"{FULL_ADDER}.checks.csv", index=False)
-    found = checks.power_findings("sky130hd", "tt_025C_1v80", power_folder)
+    found = checks.power_findings("sky130hd_cells", "tt_025C_1v80", power_folder)
     assert found["sum_cout"].figure == pytest.approx(50.0, abs=0.1)
     assert found["sum_alone"].figure == pytest.approx(100.0, abs=0.1)
 
@@ -195,13 +195,27 @@ def test_openstas_power_check_fails_where_fa_2_is_left_out(tmp_path, monkeypatch
     path.write_text(f"sky130hd_cells:liberty:{FULL_ADDER}/tt_025C_1v80/present  1.2 of allowance in a probe\n")
     monkeypatch.setattr(pending, "PENDING", path)
     with pytest.raises(checks.CheckError, match="left out at tt_025C_1v80, so OpenSTA's power check"):
-        checks.power_findings("sky130hd", "tt_025C_1v80", tmp_path)
+        checks.power_findings("sky130hd_cells", "tt_025C_1v80", tmp_path)
 
 
-def test_the_power_check_names_no_asap7_cell():
-    assert checks.power_findings("asap7", "tt_025C_0v70") == {}
+@pytest.mark.parametrize("name, corner", [("asap7_cells", "tt_025C_0v70"), ("asap7_sample", "tt_025C_0v70"),
+                                          ("sky130hd_sample_shipped", "tt_025C_1v80")])
+def test_a_configuration_without_fa_2_has_no_power_check(name, corner):
+    assert checks.power_findings(name, corner) == {}
 
 
 def test_a_report_without_the_instance_line_fails():
     with pytest.raises(checks.CheckError, match="no single power line"):
         checks.internal_power("Group Internal Switching\nTotal 1e-6 1e-7 1e-9 1.1e-6 100.0%\n")
+
+
+# TOOLS
+def test_a_tool_that_hangs_fails_naming_its_command(monkeypatch):
+    monkeypatch.setattr(checks, "HANG_MINUTES", 0.01)
+    with pytest.raises(checks.CheckError, match="the sleeper ran for 0.01 minutes and was stopped as hung: sleep 30"):
+        checks.run_tool(["sleep", "30"], "the sleeper", {})
+
+
+def test_a_missing_tool_fails():
+    with pytest.raises(checks.CheckError, match="nokit is not on PATH, so the probe can't run"):
+        checks.run_tool(["nokit"], "the probe", {})

@@ -12,6 +12,8 @@ XNOR2_R = "XNOR2x1_ASAP7_75t_R"
 CLKBUF = "sky130_fd_sc_hd__clkbuf_8"
 SAMPLE_XNOR2 = ROOT / "lib" / "tt_025C_0v70" / f"{XNOR2_R}.lib"
 SAMPLE_CLKBUF = ROOT / "lib" / "tt_025C_1v80" / f"{CLKBUF}.lib"
+FULL_ADDER = "sky130_fd_sc_hd__fa_2"
+FULL_ADDER_BY_HAND = ROOT / "tests" / "cases" / "fa2_power_by_hand.lib"
 
 
 @pytest.fixture
@@ -34,6 +36,34 @@ def test_the_parity_tree_maps_onto_the_committed_xnor2_alone(yosys, tmp_path):
     assert result.used == {XNOR2_R: 4}
     assert result.unmapped_count == 0
     assert "mapping_aid" in (tmp_path / "parity" / "mapping.lib").read_text()
+
+
+def test_the_ripple_adder_maps_onto_four_full_adders_by_the_techmap(yosys, tmp_path):
+    result = mapping.run(mapping.ADDER, [FULL_ADDER_BY_HAND], tmp_path / "adder")
+    assert result.used == {FULL_ADDER: 4}
+    assert result.written_count == 4 and result.unmapped_count == 0
+
+
+def test_the_fanout_maps_onto_the_committed_buffer_by_insbuf(yosys, tmp_path):
+    result = mapping.run(mapping.FANOUT, [SAMPLE_CLKBUF], tmp_path / "fanout")
+    assert result.used == {CLKBUF: 4}
+    assert result.written_count == 4 and result.unmapped_count == 0
+
+
+def test_a_buffer_netlist_mapped_by_abc_alone_holds_no_cell_and_fails(yosys, tmp_path):
+    # ABC removes buffers, so without insbuf the fan-out maps to no cell at all.
+    plain = mapping.Mapping("clock_fanout", "clock_fanout.v", "clock_fanout", (CLKBUF,))
+    with pytest.raises(checks.CheckError, match="lists no cells"):
+        mapping.run(plain, [SAMPLE_CLKBUF], tmp_path / "plain")
+
+
+def test_a_named_cell_that_the_netlist_does_not_use_fails(yosys, tmp_path):
+    text = SAMPLE_CLKBUF.read_text()
+    copy = tmp_path / "copy.lib"
+    copy.write_text(text.replace(f'cell ("{CLKBUF}")', 'cell ("copy_8")'))
+    both = mapping.Mapping("clock_fanout", "clock_fanout.v", "clock_fanout", (CLKBUF, "copy_8"), buffer=CLKBUF)
+    with pytest.raises(checks.CheckError, match="netlist of mapping clock_fanout holds no copy_8"):
+        mapping.run(both, [SAMPLE_CLKBUF, copy], tmp_path / "both")
 
 
 def test_a_design_that_needs_an_aid_fails(yosys, tmp_path):
@@ -110,17 +140,37 @@ def test_one_warning_line_of_yosys_or_abc_is_a_problem():
 
 # COVERAGE
 def test_a_cell_of_the_specification_that_no_mapping_reads_fails(monkeypatch):
-    short = {"asap7": tuple(entry for entry in mapping.MAPPINGS["asap7"] if entry.name != "parity_SL")}
+    short = {"asap7_cells": tuple(entry for entry in mapping.MAPPINGS["asap7_cells"] if entry.name != "parity_SL")}
     monkeypatch.setattr(mapping, "MAPPINGS", short)
-    with pytest.raises(checks.CheckError, match="no mapping of asap7 reads XNOR2x1_ASAP7_75t_SL"):
-        mapping.mapping_results("asap7", "tt_025C_0v70")
+    with pytest.raises(checks.CheckError, match="no mapping of asap7_cells reads XNOR2x1_ASAP7_75t_SL"):
+        mapping.mapping_results("asap7_cells", "tt_025C_0v70")
 
 
-def test_a_named_cell_left_out_fails_the_mapping_and_the_path(tmp_path, monkeypatch):
+def test_every_cell_configuration_maps_every_cell_it_holds():
+    from cellvtscale.liberty import build
+
+    for name in build.CONFIGURATIONS:
+        named = {cell for entry in mapping.MAPPINGS[name] for cell in entry.cells}
+        assert named == set(build.configuration(name).cells), name
+
+
+@pytest.mark.parametrize("name, path_name", [("sky130hd_cells", "hd"), ("sky130hd_sample_target", "hd_carry")])
+def test_a_named_cell_left_out_fails_the_mapping_and_the_path(tmp_path, monkeypatch, name, path_name):
+    path = tmp_path / "pending"
+    path.write_text(f"{name}:liberty:sky130_fd_sc_hd__fa_2/tt_025C_1v50/present  1.2 of allowance in a probe\n")
+    monkeypatch.setattr(pending, "PENDING", path)
+    with pytest.raises(checks.CheckError, match="mapping ripple_adder names sky130_fd_sc_hd__fa_2, left out at tt_025C_1v50"):
+        mapping.mapping_results(name, "tt_025C_1v50")
+    with pytest.raises(checks.CheckError, match=f"path {path_name} names sky130_fd_sc_hd__fa_2, left out at tt_025C_1v50"):
+        timing.path_results(name, "tt_025C_1v50")
+
+
+def test_a_cell_left_out_of_one_configuration_stays_in_another(tmp_path, monkeypatch):
+    from cellvtscale.liberty import build
+
     path = tmp_path / "pending"
     path.write_text("sky130hd_cells:liberty:sky130_fd_sc_hd__fa_2/tt_025C_1v50/present  1.2 of allowance in a probe\n")
     monkeypatch.setattr(pending, "PENDING", path)
-    with pytest.raises(checks.CheckError, match="mapping aoi_nor_mux names sky130_fd_sc_hd__fa_2, left out at tt_025C_1v50"):
-        mapping.mapping_results("sky130hd", "tt_025C_1v50")
-    with pytest.raises(checks.CheckError, match="path hd names sky130_fd_sc_hd__fa_2, left out at tt_025C_1v50"):
-        timing.path_results("sky130hd", "tt_025C_1v50")
+    fa_2 = "sky130_fd_sc_hd__fa_2"
+    assert build.held_back(build.configuration("sky130hd_cells"), fa_2, "tt_025C_1v50").startswith("1.2 of allowance")
+    assert build.held_back(build.configuration("sky130hd_sample_target"), fa_2, "tt_025C_1v50") is None

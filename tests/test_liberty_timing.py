@@ -52,6 +52,23 @@ def test_a_side_value_that_blocks_the_path_fails():
         timing.senses(short, lambda cell: AOI)
 
 
+@pytest.mark.parametrize("name", sorted(timing.PATHS))
+def test_every_named_path_is_open_and_holds_only_its_configurations_cells(name):
+    from cellvtscale.liberty import build
+
+    chosen = build.configuration(name)
+    for path in timing.PATHS[name]:
+        cells = {stage.cell for stage in path.stages}
+        assert cells <= set(chosen.cells)
+        found = timing.senses(path, lambda cell: views.read_cell(build.shipped(chosen.library, cell), cell))
+        assert len(found) == len(path.stages)
+
+
+def test_the_carry_path_takes_cout_through_each_full_adder():
+    (path,) = timing.PATHS["sky130hd_sample_target"]
+    assert [(stage.pin, stage.output) for stage in path.stages[1:4]] == [("A", "COUT"), ("CIN", "COUT"), ("CIN", "COUT")]
+
+
 def test_the_end_edge_follows_the_inverting_stages():
     assert timing.output_edge(["negative_unate"] * 5, "rise") == "fall"
     assert timing.output_edge(["negative_unate", "positive_unate"], "rise") == "fall"
@@ -73,7 +90,7 @@ report_net -digits 6 n1
 report_net -digits 6 n2
 """)
     done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "nets.tcl"], cwd=sta_folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL, timeout=120)
+                          stdin=subprocess.DEVNULL)
     output = done.stdout + done.stderr
     assert done.returncode == 0 and not timing.warnings(output), output
     # Each net's wire capacitance is the written one, and its pin the inverter's 2 fF.

@@ -290,7 +290,8 @@ def test_opensta_reads_the_header_with_a_cell(header, tmp_path, temperature):
                                             "cellvtscale liberty") + TINY_CELL)
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {library}\nreport_lib_cell cellvtscale_tiny/tiny_inverter\n")
-    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60)
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True,
+                         stdin=subprocess.DEVNULL)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     assert "Warning" not in output and "Error" not in output, output

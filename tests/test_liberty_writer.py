@@ -98,7 +98,7 @@ def test_opensta_reads_the_written_library(header, units, tmp_path, corner, cell
     path.write_text(writer.library_text(header, view, made_up_tables(view, corner), 10.0, command(corner, cell), 1.0, units))
     script = tmp_path / "read.tcl"
     script.write_text(f"read_liberty {path}\n")
-    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True, timeout=60,
+    run = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True, text=True,
                          stdin=subprocess.DEVNULL)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
@@ -232,27 +232,42 @@ def pending_rows(tmp_path, monkeypatch):
     (PREFIX + "nor3_4", "tt_025C_1v80", None),
 ])
 def test_held_back(cell, corner, reason):
-    assert build.held_back(build.library("sky130hd"), cell, corner) == reason
+    assert build.held_back(build.configuration("sky130hd_cells"), cell, corner) == reason
 
 
 # LIBRARIES
-def test_an_unknown_library_raises():
+def test_an_unknown_library_or_configuration_raises():
     with pytest.raises(build.BuildError, match="unknown library 'nokit'; the libraries are sky130hd, asap7"):
         build.library("nokit")
+    with pytest.raises(build.BuildError, match="unknown cell configuration 'nokit_cells'"):
+        build.configuration("nokit_cells")
+    # A device configuration names no cells, so the build does not serve it.
+    with pytest.raises(build.BuildError, match="unknown cell configuration 'sky130_devices'"):
+        build.configuration("sky130_devices")
+
+
+def test_a_limits_file_of_a_kit_that_is_no_cell_library_fails(tmp_path, monkeypatch):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "sky130hd_cells.limits.toml").write_text(
+        'kit = "nokit"\n[library]\ncells = ["sky130_fd_sc_hd__nor3_4"]\n'
+        '[[corner]]\nname = "tt_025C_1v50"\nprocess = "tt"\nvdd = 1.5\ntemp = 25\n')
+    monkeypatch.setattr(build.paths, "ROOT", tmp_path)
+    with pytest.raises(build.BuildError, match="unknown library 'nokit'"):
+        build.configuration("sky130hd_cells")
 
 
 def test_a_missing_netlist_stops_the_build(tmp_path, monkeypatch):
     monkeypatch.setattr(build, "netlist", lambda entry, cell: tmp_path / f"{cell}.spice")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "build"))
     with pytest.raises(build.BuildError, match="no netlist for sky130_fd_sc_hd__nor3_4 at .*; run `signoff extract"):
-        build.build("sky130hd", corners=["tt_025C_1v50"], cells=["sky130_fd_sc_hd__nor3_4"])
+        build.build("sky130hd_cells", corners=["tt_025C_1v50"], cells=["sky130_fd_sc_hd__nor3_4"])
 
 
 def test_an_unknown_corner_or_cell_stops_the_build():
     with pytest.raises(build.BuildError, match="has no corner or cell tt_025C_1v65"):
-        build.build("sky130hd", corners=["tt_025C_1v65"])
+        build.build("sky130hd_cells", corners=["tt_025C_1v65"])
     with pytest.raises(build.BuildError, match="has no corner or cell sky130_fd_sc_hd__nokit_1"):
-        build.build("sky130hd", cells=["sky130_fd_sc_hd__nokit_1"])
+        build.build("sky130hd_cells", cells=["sky130_fd_sc_hd__nokit_1"])
 
 
 def test_a_garbled_limits_file_stops_the_build(tmp_path, monkeypatch):
@@ -260,14 +275,14 @@ def test_a_garbled_limits_file_stops_the_build(tmp_path, monkeypatch):
     (tmp_path / "signoff" / "sky130hd_cells.limits.toml").write_text('kind = "models"\n[library\n')
     monkeypatch.setattr(build.paths, "ROOT", tmp_path)
     with pytest.raises(build.BuildError, match="sky130hd_cells.limits.toml can't be read"):
-        build.build("sky130hd")
+        build.build("sky130hd_cells")
 
 
 def test_a_corner_whose_name_disagrees_with_its_supply_stops_the_build(tmp_path, monkeypatch):
     (tmp_path / "signoff").mkdir()
     (tmp_path / "signoff" / "sky130hd_cells.limits.toml").write_text(
-        '[library]\ncells = ["sky130_fd_sc_hd__nor3_4"]\n'
+        'kit = "sky130hd"\n[library]\ncells = ["sky130_fd_sc_hd__nor3_4"]\n'
         '[[corner]]\nname = "tt_025C_1v50"\nprocess = "tt"\nvdd = 1.55\ntemp = 25\n')
     monkeypatch.setattr(build.paths, "ROOT", tmp_path)
     with pytest.raises(build.BuildError, match="corner tt_025C_1v50 says tt, 1.55 V and 25 C, which its name does not"):
-        build.build("sky130hd")
+        build.build("sky130hd_cells")

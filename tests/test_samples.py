@@ -7,7 +7,7 @@ import pytest
 from cellvtscale import fit, paths, samples
 
 FILES = sorted(samples.FOLDER.glob("*/*/*.csv"))
-CONFIGURATIONS = ("sky130_devices", "asap7_devices", "sg13g2_devices")
+CONFIGURATIONS = ("sky130_devices", "asap7_devices", "asap7_corners", "sg13g2_devices")
 
 
 def _name(path):

@@ -19,7 +19,6 @@ class BuildError(RuntimeError):
 @dataclasses.dataclass(frozen=True)
 class Library:
     name: str
-    configuration: str
 
     @property
     def views(self):
@@ -30,7 +29,26 @@ class Library:
         return self.views.kit
 
 
-LIBRARIES = {"sky130hd": Library("sky130hd", "sky130hd_cells"), "asap7": Library("asap7", "asap7_cells")}
+LIBRARIES = {"sky130hd": Library("sky130hd"), "asap7": Library("asap7")}
+# The cell configurations that the build serves, the samples that CI builds first. Each names its cells and corners
+# in its locked limits, and its library by the limits' kit.
+CONFIGURATIONS = ("sky130hd_sample_shipped", "sky130hd_sample_target", "asap7_sample", "sky130hd_cells", "asap7_cells")
+# The configuration that holds every cell and corner of a library
+FULL = {"sky130hd": "sky130hd_cells", "asap7": "asap7_cells"}
+
+
+@dataclasses.dataclass(frozen=True)
+class Configuration:
+    name: str
+    library: Library
+    cells: tuple
+    corners: tuple
+
+    def corner(self, name):
+        for corner in self.corners:
+            if corner.name == name:
+                return corner
+        raise BuildError(f"configuration {self.name} has no corner {name}")
 
 
 def library(name):
@@ -39,9 +57,11 @@ def library(name):
     return LIBRARIES[name]
 
 
-def specification(entry):
-    """The cells and corners of the library's locked limits."""
-    path = paths.ROOT / "signoff" / f"{entry.configuration}.limits.toml"
+def configuration(name, folder=None):
+    """The library, cells and corners of a cell configuration's locked limits."""
+    if name not in CONFIGURATIONS:
+        raise BuildError(f"unknown cell configuration {name!r}; the cell configurations are {', '.join(CONFIGURATIONS)}")
+    path = (folder or paths.ROOT / "signoff") / f"{name}.limits.toml"
     try:
         found = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -52,6 +72,7 @@ def specification(entry):
     corners = found.get("corner")
     if not cells or not corners:
         raise BuildError(f"{path} names no cells or no corners")
+    entry = library(found.get("kit"))
     chosen = []
     for corner in corners:
         parsed = characteriser_corner(corner["name"])
@@ -59,7 +80,7 @@ def specification(entry):
             raise BuildError(f"{path}: corner {corner['name']} says {corner['process']}, {corner['vdd']} V and "
                              f"{corner['temp']} C, which its name does not")
         chosen.append(parsed)
-    return cells, chosen
+    return Configuration(name, entry, tuple(cells), tuple(chosen))
 
 
 def characteriser_corner(name):
@@ -69,9 +90,9 @@ def characteriser_corner(name):
         raise BuildError(str(error)) from None
 
 
-def held_back(entry, cell, corner):
-    """The reason of a pending row that leaves this cell at this corner out of the build, or None."""
-    reason = pending.rows().get(f"{entry.configuration}:liberty:{cell}/{corner}/present")
+def held_back(chosen, cell, corner):
+    """The reason of a pending row that leaves this cell at this corner out of the configuration, or None."""
+    reason = pending.rows().get(f"{chosen.name}:liberty:{cell}/{corner}/present")
     if reason is None or reason.startswith("not built yet"):
         return None
     return reason
@@ -93,8 +114,14 @@ def header_of(path):
     return views.read_header(path)
 
 
-def output_folder(corner):
-    return paths.build_root() / "lib" / corner
+def output_folder(name, corner):
+    """Where the build writes a library's cells at a corner."""
+    return paths.build_root() / "lib" / name / corner
+
+
+def library_folder(name, corner):
+    """Where the own checks read a library's cells at a corner, the build's folder outside signoff."""
+    return paths.ROOT / "build" / "lib" / name / corner
 
 
 def command_text(entry, corner, cell):
@@ -232,47 +259,51 @@ def priorities(jobs):
 
 
 def _chosen(names, corners, cells):
-    """[(library entry, its cells, its corners)] after the filters, each of which must name something."""
-    chosen, known_corners, known_cells = [], set(), set()
+    """[configuration] of the names, and {(library, cell, corner name)} of every pair that they hold after the
+    filters, each of which must name something."""
+    chosen, known_corners, known_cells, pairs = [], set(), set(), {}
     for name in dict.fromkeys(names):
-        entry = library(name)
-        all_cells, all_corners = specification(entry)
-        known_corners |= {corner.name for corner in all_corners}
-        known_cells |= set(all_cells)
-        chosen.append((entry, [cell for cell in all_cells if not cells or cell in cells],
-                       [corner for corner in all_corners if not corners or corner.name in corners]))
+        found = configuration(name)
+        known_corners |= {corner.name for corner in found.corners}
+        known_cells |= set(found.cells)
+        chosen.append(found)
+        for corner in found.corners:
+            for cell in found.cells:
+                if (not corners or corner.name in corners) and (not cells or cell in cells):
+                    pairs.setdefault((found.library.name, cell, corner.name), []).append(found)
     unknown = (set(corners or ()) - known_corners) | (set(cells or ()) - known_cells)
     if unknown:
         named = " and ".join(dict.fromkeys(names))
-        said = f"library {named} has" if len(set(names)) == 1 else f"libraries {named} have"
+        said = f"configuration {named} has" if len(set(names)) == 1 else f"configurations {named} have"
         raise BuildError(f"{said} no corner or cell {', '.join(sorted(unknown))}")
-    return chosen
+    return chosen, pairs
 
 
 def build(names, corners=None, cells=None):
-    """Every cell library of the named libraries at their corners, all in one pool of ngspice slots."""
+    """Every cell library of the named cell configurations at their corners, all in one pool of ngspice slots. A
+    cell and corner that several configurations hold is built once, unless every one of them leaves it out."""
     if isinstance(names, str):
         names = [names]
+    chosen, pairs = _chosen(names, corners, cells)
     jobs, touched = [], []
-    for entry, chosen_cells, chosen_corners in _chosen(names, corners, cells):
-        for corner in chosen_corners:
-            for cell in chosen_cells:
-                reason = held_back(entry, cell, corner.name)
-                targets = [output_folder(corner.name) / f"{cell}{suffix}" for suffix in (".lib", ".checks.csv")]
-                touched.append((cell, corner.name))
-                # A stale library must not stand in for one that fails now or is left out.
-                for target in targets:
-                    target.unlink(missing_ok=True)
-                if reason:
-                    print(f"{cell} at {corner.name}: left out, {reason}", file=sys.stderr)
-                    continue
-                jobs.append((entry, cell, corner))
+    for (name, cell, corner_name), holders in pairs.items():
+        entry = library(name)
+        corner = holders[0].corner(corner_name)
+        touched.append((name, cell, corner_name))
+        # A stale library must not stand in for one that fails now or is left out.
+        for suffix in (".lib", ".checks.csv"):
+            (output_folder(name, corner_name) / f"{cell}{suffix}").unlink(missing_ok=True)
+        reasons = [held_back(holder, cell, corner_name) for holder in holders]
+        if all(reasons):
+            print(f"{cell} at {corner_name}: left out, {reasons[0]}", file=sys.stderr)
+            continue
+        jobs.append((entry, cell, corner))
     # Every netlist is in place before the threads start, so a missing one fails the build at once.
     for entry, cell, _ in jobs:
         path = netlist(entry, cell)
         if not path.is_file():
-            raise BuildError(f"no netlist for {cell} at {path}; run `signoff extract signoff/{entry.configuration}.toml` "
-                             "first")
+            holder = next(found.name for found in chosen if found.library == entry and cell in found.cells)
+            raise BuildError(f"no netlist for {cell} at {path}; run `signoff extract signoff/{holder}.toml` first")
     # Every cell runs in its own thread, and their ngspice processes share the pool's slots. A cell that fails
     # leaves the others to finish and be written, and the build fails at the end naming it.
     label = " and ".join(dict.fromkeys(names))
@@ -293,7 +324,7 @@ def build(names, corners=None, cells=None):
                     print(f"liberty {label}: {cell} at {corner.name} failed: {type(error).__name__}: {error}",
                           file=sys.stderr, flush=True)
                     continue
-                folder = output_folder(corner.name)
+                folder = output_folder(entry.name, corner.name)
                 folder.mkdir(parents=True, exist_ok=True)
                 temporary = folder / f".{cell}.checks.csv.tmp"
                 checks.to_csv(temporary, index=False)
@@ -305,15 +336,15 @@ def build(names, corners=None, cells=None):
                 print(f"liberty {label}: wrote {folder / f'{cell}.lib'}, {len(built)} of {len(jobs)}", file=sys.stderr,
                       flush=True)
     loads = model_loads(built)
-    rows = [report_row(tables, loads[(entry.kit, tables.corner.name)]) for entry, tables in built]
-    for corner in dict.fromkeys(name for _, name in touched):
-        written = [row for row in rows if row["corner"] == corner]
-        report = output_folder(corner) / "report.csv"
+    rows = [{"library": entry.name, **report_row(tables, loads[(entry.kit, tables.corner.name)])} for entry, tables in built]
+    for name, corner in dict.fromkeys((name, corner) for name, _, corner in touched):
+        written = [row for row in rows if (row["library"], row["corner"]) == (name, corner)]
+        report = output_folder(name, corner) / "report.csv"
         kept = pandas.DataFrame()
         if report.exists():
             kept = pandas.read_csv(report)
             # A cell that failed or was left out loses its old row with its library.
-            kept = kept[~kept["cell"].isin([cell for cell, name in touched if name == corner])]
+            kept = kept[~kept["cell"].isin([cell for other, cell, at in touched if (other, at) == (name, corner)])]
         frame = pandas.concat([kept, pandas.DataFrame(written)], ignore_index=True) if written else kept
         if not frame.empty:
             report.parent.mkdir(parents=True, exist_ok=True)

@@ -9,21 +9,19 @@ import pandas
 
 from .. import paths
 from . import views
-from .build import CHECK_COLUMNS, held_back, library, specification
+from .build import CHECK_COLUMNS, configuration, held_back, library_folder
 from .grid import interpolate
 from .offgrid import allowance
 
 KINDS = ("offgrid", "leakage", "energy", "event")
 # OpenSTA's power is read for these events of fa_2: A toggling with B high and CIN low, which switches SUM and
-# COUT, and with both high, which switches SUM alone. The libraries whose specification names the check:
-POWER_LIBRARIES = ("sky130hd",)
+# COUT, and with both high, which switches SUM alone, in every configuration that holds fa_2.
 POWER_CELL = "sky130_fd_sc_hd__fa_2"
 POWER_EVENTS = (("sum_cout", "A", "B&!CIN"), ("sum_alone", "A", "B&CIN"))
 POWER_SCRIPT = paths.ROOT / "sta" / "fa2_power.tcl"
 POWER_NETLIST = paths.ROOT / "sta" / "fa2_power.v"
 # A long period keeps the leakage far below the internal power, though only the internal column is read.
 POWER_PERIOD_NS = 10.0
-POWER_MINUTES = 5
 
 
 class CheckError(RuntimeError):
@@ -117,15 +115,19 @@ def _number(text, what, path):
 
 
 # TOOLS
-def run_tool(command, what, minutes, environment, folder=None, log=None):
-    """A tool's exit code and log, written to log where given. A missing tool or a time-out fails."""
+# A tool that runs for an hour has hung. The guard is far past any run's length, even on two shared cores.
+HANG_MINUTES = 60
+
+
+def run_tool(command, what, environment, folder=None, log=None):
+    """A tool's exit code and log, written to log where given. A missing tool or a hang fails, naming the command."""
     try:
         done = subprocess.run(command, capture_output=True, text=True, env=os.environ | environment,
-                              stdin=subprocess.DEVNULL, timeout=60 * minutes, cwd=folder)
+                              stdin=subprocess.DEVNULL, timeout=60 * HANG_MINUTES, cwd=folder)
     except FileNotFoundError:
         raise CheckError(f"{command[0]} is not on PATH, so {what} can't run") from None
     except subprocess.TimeoutExpired:
-        raise CheckError(f"{what} went past {minutes} minutes") from None
+        raise CheckError(f"{what} ran for {HANG_MINUTES} minutes and was stopped as hung: {' '.join(command)}") from None
     text = done.stdout + done.stderr
     if log:
         log.write_text(text)
@@ -205,16 +207,16 @@ def internal_power(output):
 
 def power_findings(name, corner, folder=None):
     """OpenSTA's internal power of each named fa_2 event against the event's energy by the second method, in percent.
-    fa_2 is named, so where it is left out the check can't run and fails. A library that the check does not name
-    gives no findings."""
-    entry = library(name)
-    if name not in POWER_LIBRARIES:
+    fa_2 is named, so where it is left out the check can't run and fails. A configuration without fa_2 gives no
+    findings."""
+    chosen = configuration(name)
+    if POWER_CELL not in chosen.cells:
         return {}
-    if held_back(entry, POWER_CELL, corner):
+    if held_back(chosen, POWER_CELL, corner):
         raise CheckError(f"{POWER_CELL} is left out at {corner}, so OpenSTA's power check of its events can't run")
-    folder = folder or paths.ROOT / "build" / "lib" / corner
+    folder = folder or library_folder(chosen.library.name, corner)
     library_path = folder / f"{POWER_CELL}.lib"
-    units = views.units(views.read_header(library_path), entry.views)
+    units = views.units(views.read_header(library_path), chosen.library.views)
     frame = _rows(folder / f"{POWER_CELL}.checks.csv")
     findings = {}
     for label, pin, when in POWER_EVENTS:
@@ -232,7 +234,7 @@ def power_findings(name, corner, folder=None):
                        "SLEW": row.slew, "LOAD_SUM": load["SUM"], "LOAD_COUT": load["COUT"],
                        "DUTY_B": str(levels["B"]), "DUTY_CIN": str(levels["CIN"])}
         code, text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(POWER_SCRIPT)], "OpenSTA's power check",
-                              POWER_MINUTES, environment)
+                              environment)
         if code:
             raise CheckError(f"OpenSTA's power check failed:\n{text[-800:]}")
         if re.search(r"^(Warning|Error)", text, re.MULTILINE):
@@ -249,21 +251,20 @@ def power_findings(name, corner, folder=None):
 
 
 def corner_findings(name, corner):
-    """{cell: findings} of every cell of the library at the corner that the build wrote, and the cells left out by
-    the pending list. A cell neither written nor left out fails."""
-    entry = library(name)
-    cells, corners = specification(entry)
-    if corner not in [known.name for known in corners]:
-        raise CheckError(f"library {name} has no corner {corner}")
-    folder = paths.ROOT / "build" / "lib" / corner
+    """{cell: findings} of every cell of the configuration at the corner that the build wrote, and the cells left out
+    by the pending list. A cell neither written nor left out fails."""
+    chosen = configuration(name)
+    if corner not in [known.name for known in chosen.corners]:
+        raise CheckError(f"configuration {name} has no corner {corner}")
+    folder = library_folder(chosen.library.name, corner)
     findings, left_out = {}, []
-    for cell in cells:
-        if held_back(entry, cell, corner):
+    for cell in chosen.cells:
+        if held_back(chosen, cell, corner):
             left_out.append(cell)
             continue
         library_path = folder / f"{cell}.lib"
         header = views.read_header(library_path)
-        units = views.units(header, entry.views)
+        units = views.units(header, chosen.library.views)
         findings[cell] = cell_findings(library_path, folder / f"{cell}.checks.csv", cell, units.time)
     if not findings:
         raise CheckError(f"no cell of {name} was built at {corner}, so no own check can run")

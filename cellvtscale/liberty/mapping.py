@@ -4,32 +4,41 @@ import re
 
 from .. import paths
 from . import views
-from .build import held_back, library, specification
+from .build import configuration, held_back, library_folder
 from .checks import CheckError, run_tool
 
 SYNTH = paths.ROOT / "synth"
 MAP_SCRIPT = SYNTH / "map.tcl"
 ABC_SCRIPT = SYNTH / "map.abc"
 AIDS = SYNTH / "mapping_aids.lib"
-YOSYS_MINUTES = 5
 HD = "sky130_fd_sc_hd__"
 TEMPLATE = re.compile(r'\b(?:lu_table_template|power_lut_template)\s*\(\s*"?([^"\s)]+)"?\s*\)')
 
 
 @dataclasses.dataclass(frozen=True)
 class Mapping:
-    """A small design under synth/ and the written cells that it is mapped onto."""
+    """A small design under synth/ and the written cells that its mapped netlist must use. A full adder cell takes
+    the full adders that Yosys finds through a techmap, and a buffer cell is put on each output port that another
+    port drives, since ABC places neither."""
     name: str
     design: str
     top: str
     cells: tuple
+    full_adder: str = ""
+    buffer: str = ""
 
 
+ADDER = Mapping("ripple_adder", "ripple_adder.v", "ripple_adder", (HD + "fa_2",), full_adder=HD + "fa_2")
+FANOUT = Mapping("clock_fanout", "clock_fanout.v", "clock_fanout", (HD + "clkbuf_8",), buffer=HD + "clkbuf_8")
 MAPPINGS = {
-    "sky130hd": (Mapping("aoi_nor_mux", "aoi_nor_mux.v", "aoi_nor_mux",
-                         tuple(HD + cell for cell in ("clkbuf_8", "a221oi_1", "nor3_4", "mux2i_1", "fa_2"))),),
-    "asap7": tuple(Mapping(f"parity_{flavour}", "parity.v", "parity", (f"XNOR2x1_ASAP7_75t_{flavour}",))
-                   for flavour in ("R", "L", "SL")),
+    "sky130hd_cells": (Mapping("aoi_nor_mux", "aoi_nor_mux.v", "aoi_nor_mux",
+                               tuple(HD + cell for cell in ("a221oi_1", "nor3_4", "mux2i_1"))), ADDER, FANOUT),
+    "sky130hd_sample_shipped": (Mapping("inverting_mux_tree", "inverting_mux_tree.v", "inverting_mux_tree",
+                                        (HD + "mux2i_1",)), FANOUT),
+    "sky130hd_sample_target": (ADDER, FANOUT),
+    "asap7_cells": tuple(Mapping(f"parity_{flavour}", "parity.v", "parity", (f"XNOR2x1_ASAP7_75t_{flavour}",))
+                         for flavour in ("R", "L", "SL")),
+    "asap7_sample": (Mapping("parity_R", "parity.v", "parity", ("XNOR2x1_ASAP7_75t_R",)),),
 }
 
 
@@ -48,6 +57,10 @@ class MappingResult:
     @property
     def unmapped_count(self):
         return sum(self.unmapped.values())
+
+    @property
+    def written_count(self):
+        return sum(count for kind, count in self.used.items() if kind in self.cells)
 
 
 # MAPPING LIBRARY
@@ -141,39 +154,45 @@ def run(mapping, libraries, folder):
     mapping_path.write_text(mapping_library([(path, cell) for cell, path in zip(mapping.cells, libraries)], mapping.name))
     stats = folder / "stat.json"
     stats.unlink(missing_ok=True)
+    # Yosys's abc can hang where TMPDIR is long and TERM unset, as in CI, so its files go to /tmp.
     environment = {"LIBERTIES": " ".join(str(path) for path in libraries), "MAPPING_LIBRARY": str(mapping_path),
                    "DESIGN": str(SYNTH / mapping.design), "TOP": mapping.top, "ABC_SCRIPT": str(ABC_SCRIPT),
-                   "STATISTICS": str(stats), "TMPDIR": str(folder)}
+                   "STATISTICS": str(stats), "TMPDIR": "/tmp", "FULL_ADDER": mapping.full_adder,
+                   "BUFFER": mapping.buffer}
     log = folder / "yosys.log"
-    code, text = run_tool(["yosys", "-c", str(MAP_SCRIPT)], f"Yosys's mapping {mapping.name}", YOSYS_MINUTES, environment,
-                          folder, log)
+    code, text = run_tool(["yosys", "-c", str(MAP_SCRIPT)], f"Yosys's mapping {mapping.name}", environment, folder, log)
     said = problems(text)
     if code:
         raise CheckError(f"Yosys failed on mapping {mapping.name}: {said[-1].strip() if said else 'no message'}; see {log}")
     if said:
         raise CheckError(f"Yosys warned on mapping {mapping.name}: {said[0].strip()}; see {log}")
-    return MappingResult(mapping.name, mapping.cells, statistics(stats))
+    result = MappingResult(mapping.name, mapping.cells, statistics(stats))
+    # ABC removes buffers, so a mapping can come out with no cell of the library and nothing left to flag.
+    idle = [cell for cell in mapping.cells if cell not in result.used]
+    if idle:
+        raise CheckError(f"Yosys's netlist of mapping {mapping.name} holds no {', '.join(idle)}; see {log}")
+    return result
 
 
 # THE CHECK
 def mapping_results(name, corner):
-    """Each mapping of the library at the corner. Every cell of the specification is mapped onto at least once, and a
-    named cell left out of the build makes the check fail."""
-    entry = library(name)
-    cells, _ = specification(entry)
+    """Each mapping of the configuration at the corner. Every cell of the configuration is mapped onto at least once,
+    and a named cell left out of the build makes the check fail."""
+    chosen = configuration(name)
     named = {cell for mapping in MAPPINGS[name] for cell in mapping.cells}
-    missing = [cell for cell in cells if cell not in named]
+    missing = [cell for cell in chosen.cells if cell not in named]
     if missing:
         raise CheckError(f"no mapping of {name} reads {', '.join(missing)}")
-    folder = paths.ROOT / "build" / "lib" / corner
-    results = []
     for mapping in MAPPINGS[name]:
-        left = [cell for cell in mapping.cells if held_back(entry, cell, corner)]
+        left = [cell for cell in mapping.cells if held_back(chosen, cell, corner)]
         if left:
             raise CheckError(f"mapping {mapping.name} names {', '.join(left)}, left out at {corner}, so it can't run")
+    folder = library_folder(chosen.library.name, corner)
+    results = []
+    for mapping in MAPPINGS[name]:
         libraries = [folder / f"{cell}.lib" for cell in mapping.cells]
         absent = [str(path) for path in libraries if not path.is_file()]
         if absent:
             raise CheckError(f"mapping {mapping.name} has no library at {', '.join(absent)}")
-        results.append(run(mapping, libraries, paths.build_root() / "mapping" / corner / mapping.name))
+        results.append(run(mapping, libraries, paths.build_root() / "mapping" / name / corner / mapping.name))
     return results

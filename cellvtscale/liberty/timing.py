@@ -5,12 +5,11 @@ import pandas
 
 from .. import kits, paths, spice
 from . import views
-from .build import held_back, library, netlist, shipped, slew_thresholds, header_of
+from .build import configuration, header_of, held_back, library_folder, netlist, shipped, slew_thresholds
 from .checks import CheckError, run_tool
-from .plan import Corner, port_order
+from .plan import port_order
 
 PATH_SCRIPT = paths.ROOT / "sta" / "path.tcl"
-STA_MINUTES = 5
 # The transient after the input ramp, and its largest step, over the path's expected delay.
 SETTLE_NS = {"sky130": 20.0, "asap7": 2.0}
 STEP_NS = {"sky130": 0.005, "asap7": 0.0005}
@@ -64,17 +63,38 @@ def _xnor2_chain(flavour):
                 tuple(Stage(cell, "A", "Y", (("B", number % 2),)) for number in range(5)), ASAP7_WIRE, 0.02, 0.002)
 
 
-# A unate arc's tables take its slowest side state, so the path holds a221oi_1 and mux2i_1 in theirs: one of B1
-# and B2 high, and A1 high. With B1, B2 and A1 low the fall arrival read 10.4 % long at tt_025C_1v80.
+# A unate arc's tables take its slowest side state, so the paths hold a221oi_1, mux2i_1 and fa_2 in theirs: one of B1
+# and B2 high, A1 high on A0 and A0 high on A1, and B high with CIN low on A to COUT. With B1, B2 and A1 low the
+# fall arrival of the hd path read 10.4 % long at tt_025C_1v80.
+HD_PATH = Path("hd", "sky130hd", (
+    Stage(HD + "clkbuf_8", "A", "X", ()),
+    Stage(HD + "a221oi_1", "A1", "Y", (("A2", 1), ("B1", 1), ("B2", 0), ("C1", 0))),
+    Stage(HD + "nor3_4", "A", "Y", (("B", 0), ("C", 0))),
+    Stage(HD + "mux2i_1", "A0", "Y", (("A1", 1), ("S", 0))),
+    Stage(HD + "fa_2", "A", "SUM", (("B", 1), ("CIN", 0))),
+), SKY130_WIRE, 0.1, 0.01)
+# The three mux2i_1 take the path through A0, A1 and S, the last a non-unate arc in the state where Y follows S.
+MUX_PATH = Path("hd_mux", "sky130hd", (
+    Stage(HD + "clkbuf_8", "A", "X", ()),
+    Stage(HD + "mux2i_1", "A0", "Y", (("A1", 1), ("S", 0))),
+    Stage(HD + "mux2i_1", "A1", "Y", (("A0", 1), ("S", 1))),
+    Stage(HD + "mux2i_1", "S", "Y", (("A0", 1), ("A1", 0))),
+    Stage(HD + "clkbuf_8", "A", "X", ()),
+), SKY130_WIRE, 0.1, 0.01)
+# A ripple carry: the carry enters the first fa_2 on A and the next two on CIN, each SUM left open.
+CARRY_PATH = Path("hd_carry", "sky130hd", (
+    Stage(HD + "clkbuf_8", "A", "X", ()),
+    Stage(HD + "fa_2", "A", "COUT", (("B", 1), ("CIN", 0))),
+    Stage(HD + "fa_2", "CIN", "COUT", (("A", 1), ("B", 0))),
+    Stage(HD + "fa_2", "CIN", "COUT", (("A", 1), ("B", 0))),
+    Stage(HD + "clkbuf_8", "A", "X", ()),
+), SKY130_WIRE, 0.1, 0.01)
 PATHS = {
-    "sky130hd": (Path("hd", "sky130hd", (
-        Stage(HD + "clkbuf_8", "A", "X", ()),
-        Stage(HD + "a221oi_1", "A1", "Y", (("A2", 1), ("B1", 1), ("B2", 0), ("C1", 0))),
-        Stage(HD + "nor3_4", "A", "Y", (("B", 0), ("C", 0))),
-        Stage(HD + "mux2i_1", "A0", "Y", (("A1", 1), ("S", 0))),
-        Stage(HD + "fa_2", "A", "SUM", (("B", 1), ("CIN", 0))),
-    ), SKY130_WIRE, 0.1, 0.01),),
-    "asap7": tuple(_xnor2_chain(flavour) for flavour in ("R", "L", "SL")),
+    "sky130hd_cells": (HD_PATH,),
+    "sky130hd_sample_shipped": (MUX_PATH,),
+    "sky130hd_sample_target": (CARRY_PATH,),
+    "asap7_cells": tuple(_xnor2_chain(flavour) for flavour in ("R", "L", "SL")),
+    "asap7_sample": (_xnor2_chain("R"),),
 }
 
 
@@ -184,7 +204,7 @@ def sta_arrivals(path, folder, libraries, units, cases, sdf_out=None, sdf_in=Non
                    "SDF_OUT": str(sdf_out or ""), "SDF_IN": str(sdf_in or "")}
     log = folder / (f"sta_{'sdf' if sdf_in else 'spef'}.log")
     code, text = run_tool(["sta", "-no_init", "-no_splash", "-exit", str(PATH_SCRIPT)], f"OpenSTA's run of path {path.name}",
-                          STA_MINUTES, environment, folder, log)
+                          environment, folder, log)
     if code:
         raise CheckError(f"OpenSTA failed on path {path.name}; see {log}")
     said = warnings(text)
@@ -294,15 +314,19 @@ def worst(results, key):
 
 
 def path_results(name, corner_name):
-    """Each path of the library at the corner, timed by OpenSTA from Liberty and SPEF, by OpenSTA from the SDF that
-    it wrote, and by ngspice. A named cell left out of the build makes the check fail."""
-    entry = library(name)
-    corner = Corner.from_name(corner_name)
-    folder = paths.ROOT / "build" / "lib" / corner_name
+    """Each path of the configuration at the corner, timed by OpenSTA from Liberty and SPEF, by OpenSTA from the SDF
+    that it wrote, and by ngspice. A named cell left out of the build makes the check fail."""
+    chosen = configuration(name)
+    entry = chosen.library
+    corner = chosen.corner(corner_name)
+    folder = library_folder(entry.name, corner_name)
     results = []
     for path in PATHS[name]:
         cells = list(dict.fromkeys(stage.cell for stage in path.stages))
-        left = [cell for cell in cells if held_back(entry, cell, corner_name)]
+        foreign = [cell for cell in cells if cell not in chosen.cells]
+        if foreign:
+            raise CheckError(f"path {path.name} names {', '.join(foreign)}, which configuration {name} does not hold")
+        left = [cell for cell in cells if held_back(chosen, cell, corner_name)]
         if left:
             raise CheckError(f"path {path.name} names {', '.join(left)}, left out at {corner_name}, so it can't be timed")
         libraries = [folder / f"{cell}.lib" for cell in cells]
@@ -313,7 +337,7 @@ def path_results(name, corner_name):
         found_senses = senses(path, view_cache.__getitem__)
         header = header_of(shipped(entry, cells[0]))
         units = views.units(header, entry.views)
-        work = paths.build_root() / "paths" / corner_name / path.name
+        work = paths.build_root() / "paths" / name / corner_name / path.name
         work.mkdir(parents=True, exist_ok=True)
         (work / "path.v").write_text(verilog(path, view_cache.__getitem__))
         (work / "path.spef").write_text(spef(path, units))

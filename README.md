@@ -24,7 +24,7 @@ For each flavour we sweep the n and p devices, fit one law per edge and check it
 - **Temperature inversion.** For each flavour we find the supply where the chain is as fast at -40 C as at 125 C, by a scan of eight supplies and ten bisection steps on direct runs inside one ngspice process, and by solving the fitted law for the same equation. Both are reported side by side in `build/KIT/PROCESS/inversion.csv`, with a plot beside it.
 - **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The chain deck measures its crossings with `meas tran`. The pool has as many workers as the least of the process's CPU affinity and its cgroup quota, or `CELLVTSCALE_JOBS`. The measurements of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
 
-- **Liberty.** For five sky130 hd cells (a221oi_1, mux2i_1, fa_2, nor3_4 and clkbuf_8) at tt_025C_1v80 and tt_025C_1v50, we simulate the netlist that `signoff extract` writes, and for ASAP7's XNOR2x1 in R, L and SL at tt_025C_0v70 and tt_025C_0v65 the kit's `.sp`. We write one small library a cell and corner under `build/lib/CORNER/`, with the shipped header of the cell's flavour matched to the corner, in its units. Each transient holds one copy of the cell and one input edge, and an ngspice process runs many of them after one model load. The grid gains points from the shipped indices until every cell centre is within a quarter of 5 % or 2 ps of a direct run. Non-unate arcs are written per side state with `when`, and an fa_2 event that switches SUM and COUT counts its energy once, split over both. `doc/liberty.md` has the details.
+- **Liberty.** For five sky130 hd cells (a221oi_1, mux2i_1, fa_2, nor3_4 and clkbuf_8) at tt_025C_1v80 and tt_025C_1v50, we simulate the netlist that `signoff extract` writes, and for ASAP7's XNOR2x1 in R, L and SL at tt_025C_0v70 and tt_025C_0v65 the kit's `.sp`. We write one small library a cell and corner under `build/lib/LIBRARY/CORNER/`, with the shipped header of the cell's flavour matched to the corner, in its units. Each transient holds one copy of the cell and one input edge, and an ngspice process runs many of them after one model load. The grid gains points from the shipped indices until every cell centre is within a quarter of 5 % or 2 ps of a direct run. Non-unate arcs are written per side state with `when`, and an fa_2 event that switches SUM and COUT counts its energy once, split over both. `doc/liberty.md` has the details.
 - **Mixed fingers.** On sky130 an inverter of low- and high-threshold unit fingers in parallel, with widths from Equation 7 of the continuous-VT paper, realizes a threshold between the two, set with `delvto`. We simulate it against a single inverter at the target threshold under the same fanout-of-four load, at the paper's activity of 0.05 and at a leakage-weighted setting at 125 C. A survey checks which kits' shift parameters move their devices.
 - **Short-circuit share.** For the sky130 lvt and hvt inverters of the FO4 chain we split the supply energy of each edge into short-circuit energy, from the charge through the device that turns off, and switching energy, at each training supply and at the chain's input ramps and four times them, and set the reduction from lvt to hvt beside the Veendrick cube of the fitted thresholds.
 - **Slots.** Every ngspice run of every cellvtscale process on one build tree holds one of the pool's slots, a lock file under `build/slots/`, so a Liberty build and a sign-off run side by side never start more ngspice processes than the pool has workers.
@@ -35,8 +35,15 @@ The operating points are the specification's and live in `spec/operating_points.
 
 Both commands do all set-up on a fresh machine with ngspice and the kits under `$PDK_ROOT`. They build a virtual environment in `.venv` and install the package there.
 
-    make run     # the whole flow on the embedded default: sky130 svt, lvt and hvt at tt, and the hd cells at tt_025C_1v50
+    make run     # the whole flow on the embedded default, sky130 at tt: fits, held-out playback, temperature
+                 # inversion, mixed fingers, short-circuit share, and the five hd cells at tt_025C_1v50
     make test    # the unit tests
+
+`make run` ends with a summary, one line an output file with its headline figure: each flavour's worst held-out ratio, each inversion supply direct and fitted, the mixed fingers' worst ratio, the short-circuit reduction from lvt to hvt, and each library's worst off-grid ratio. Beside them, two commands build and sign off more than the default:
+
+    make full                                   # every library and fit of every configuration, each signed off
+    make full CONFIGURATIONS="asap7_corners"    # the named configurations alone
+    make release                                # make full with signoff run --release, refused while signoff/pending holds a row
 
 The command line covers each step:
 
@@ -46,21 +53,48 @@ The command line covers each step:
     cellvtscale inversion --kit sky130 --flavour svt
     cellvtscale predict --kit sky130 --process tt --flavour svt --vdd 1.5 --temp 25
     cellvtscale fo4-point --kit ihp-sg13g2 --process tt --flavour lv --vdd 1.1 --temp 25
+    cellvtscale liberty --configuration sky130hd_sample_target --extract
     cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__fa_2 --extract
-    cellvtscale liberty --library asap7 --corner tt_025C_0v65
+    cellvtscale checks --configuration asap7_sample --corner tt_025C_0v70
     cellvtscale mixvt --kit sky130 --target 0.05
     cellvtscale shift-survey --kit ihp-sg13g2
     cellvtscale shortcircuit --kit sky130
 
-`liberty` without `--corner` or `--cell` builds every cell at every corner of the library's locked limits, `signoff/sky130hd_cells.limits.toml` or `signoff/asap7_cells.limits.toml`. `--library` may be repeated, so that both libraries share one pool, and `--extract` first runs `signoff extract` for a library that simulates extracted netlists. Each corner's `build/lib/CORNER/report.csv` gives the grid, the worst centre and the run times per cell. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
+A device command without `--flavour` takes the kit's base flavours. `liberty` builds the cells and corners of each cell configuration that `--configuration` names, from its locked limits under `signoff/`, and `--library sky130hd` or `--library asap7` names the library's full configuration, `sky130hd_cells` or `asap7_cells`. `--corner` and `--cell` narrow the build, several configurations share one pool, and a cell and corner that two of them hold is built once. `--extract` first runs `signoff extract` for a configuration whose cells are extracted. Each library's `build/lib/LIBRARY/CORNER/report.csv` gives the grid, the worst centre, the worst off-grid ratio and the run times per cell. `checks` runs the own Liberty checks of one configuration at one corner, as its sign-off bench does. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. `make signoff` runs every configuration under `signoff/`. `.ci/run` starts `make liberty` and the device configurations `sky130_devices`, `asap7_devices` (corners tt, ff and ss, each fitting its own model file) and `sg13g2_devices` side by side with the tests, all sharing the pool's slots (`sky130_devices` also runs the benches `mixvt` and `shortcircuit` and plants the Equation 7 swap as a third fault), and then runs `sky130hd_cells` and `asap7_cells`, which judge the ten and six libraries just built, each corner's `lib` a glob over `build/lib/CORNER/`. Their bench `own` runs our own Liberty checks on the same files at each corner: delay and slew at unseen off-grid points, leakage and switching energy against second methods, for sky130hd OpenSTA's power of two fa_2 events, the arrival of five-cell paths with SPEF wires in OpenSTA, with and without the SDF that it writes, against ngspice, and Yosys's mapping of a small design onto the written cells. Its figures are bounded by [[spec]] rows, which gate like every sign-off check. CI then draws error histograms against the kits' tables with `cellvtscale histograms`. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints.
+The project needs `signoff`, the machine's sign-off command. The last line of a run is its verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that all that failed stands on `signoff/pending`, the one list of open items, which CI prints. Each configuration under `signoff/` includes the locked limits of its name.
 
-A flavour is published unless `signoff/pending` holds a row `fit:KIT:FLAVOUR`, or `fit:KIT:FLAVOUR:PROCESS` for one process, with its measured error and the run that measured it. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of the build by a row `sky130hd_cells:liberty:CELL/CORNER/present`, or `asap7_cells:...`, with its measured error and run.
+| configuration | judges | run by |
+| --- | --- | --- |
+| `sky130_devices` | svt, lvt and hvt at tt: fits, FO4 playback, inversion, mixed fingers, short-circuit share, three planted faults | CI and `make full` |
+| `asap7_devices` | R, L and SL at tt: fits, FO4 playback, inversion | CI and `make full` |
+| `sg13g2_devices` | lv at tt: fits, FO4 playback, inversion | CI and `make full` |
+| `sky130hd_sample_shipped` | clkbuf_8 and mux2i_1 at tt_025C_1v80, with the kit median | CI and `make full` |
+| `sky130hd_sample_target` | clkbuf_8 and fa_2 at tt_025C_1v50, with OpenSTA's power of two fa_2 events and a planted writer fault | CI and `make full` |
+| `asap7_sample` | XNOR2x1 R at tt_025C_0v70, with the kit median | CI and `make full` |
+| `asap7_corners` | R, L and SL at ff and ss: fits, FO4 playback, inversion | `make full` |
+| `sky130hd_cells` | the five hd cells at both tt corners | `make full` |
+| `asap7_cells` | XNOR2x1 R, L and SL at both corners | `make full` |
 
-Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are committed under `lib/CORNER/`, copied by `make liberty-samples` after `make liberty`, and each cell configuration's [[rebuilt]] entry holds them to the files just built. The look-up table samples under `samples/` are held likewise by [[rebuilt]] entries of each device configuration. signoff 1.6c runs that check before the fo4 bench has written its tables, so the bench compares the samples itself, the spec row `samples_rebuilt` judges that, and the rebuilt items stand on `signoff/pending` with a `tool:` reason.
+`.ci/run` installs, reads every configuration and locked limits file that it does not run with `signoff validate`, and starts `.ci/flow` on its fixed list of six configurations beside the tests. The flow builds the sample's five libraries with `cellvtscale liberty` while the three device configurations sign off, all sharing the pool's slots, then runs `signoff run` on each sample configuration, which judges the libraries just built, and draws the error histograms against the kits' tables with `cellvtscale histograms`. `make full` runs the same flow on every configuration. The device benches name their flavours, so a flavour added to a kit entry joins no sign-off by itself.
+
+The bench `own` of each cell configuration runs our own Liberty checks on the same files at each corner: delay and slew at unseen off-grid points, leakage and switching energy against second methods, OpenSTA's power of two fa_2 events where the configuration holds fa_2, the arrival of a path of its own cells with SPEF wires in OpenSTA, with and without the SDF that it writes, against ngspice, and Yosys's mapping of small designs onto its written cells. The paths and mappings are these:
+
+| configuration | timed path | mapping designs |
+| --- | --- | --- |
+| `sky130hd_cells` | clkbuf_8, a221oi_1, nor3_4, mux2i_1, fa_2 | AOI, NOR and mux logic onto a221oi_1, nor3_4 and mux2i_1, a ripple adder onto fa_2, a fan-out onto clkbuf_8 |
+| `sky130hd_sample_shipped` | clkbuf_8, mux2i_1 through A0, A1 and S, clkbuf_8 | an inverting multiplexer tree onto mux2i_1, a fan-out onto clkbuf_8 |
+| `sky130hd_sample_target` | clkbuf_8, three fa_2 as a ripple carry, clkbuf_8 | a ripple adder onto fa_2, a fan-out onto clkbuf_8 |
+| `asap7_cells` | five XNOR2x1 of each flavour | a parity tree onto each flavour |
+| `asap7_sample` | five XNOR2x1 R | a parity tree onto R |
+
+Each ABC mapping adds three aid cells that the netlist may not use, since ABC refuses a library of fewer than three function classes. Yosys's `extract_fa` and a techmap put the full adders onto fa_2, and `insbuf` puts the buffers onto clkbuf_8, since ABC removes buffers. A mapping fails when its netlist holds a cell that is not written or leaves out a cell that it names. The own figures are bounded by [[spec]] rows, which gate like every sign-off check.
+
+A flavour is published at a process unless `signoff/pending` holds a row `fit:KIT:FLAVOUR:PROCESS` with its measured error and the run that measured it, and a fit row without its process is refused. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of a configuration by a row `CONFIGURATION:liberty:CELL/CORNER/present` with its measured error and run, and the paths, mappings and power check that name it then fail.
+
+Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are committed under `lib/CORNER/`, copied by `make liberty-samples` after `make liberty`. The [[rebuilt]] entries of the sample configurations hold clkbuf_8 at both hd corners and XNOR2x1 R at tt_025C_0v70 to the files just built in CI, and those of the full configurations hold all four in `make full`. The look-up table samples under `samples/` are held likewise by [[rebuilt]] entries of each device configuration. signoff 1.6c runs that check before the fo4 bench has written its tables, so the bench compares the samples itself, the spec row `samples_rebuilt` judges that, and the rebuilt items stand on `signoff/pending` with a `tool:` reason.
 
 ## Budget
 
