@@ -2,7 +2,7 @@
 
 ## Design
 
-We write NLDM Liberty for two libraries. Each cell at each corner is its own small library, written to `build/lib/CORNER/CELL.lib`.
+We write NLDM Liberty for two libraries. Each cell at each corner is its own small library, written to `build/lib/LIBRARY/CORNER/CELL.lib`. A cell configuration of `signoff/` names its cells and corners in its locked limits: the full configurations `sky130hd_cells` and `asap7_cells` hold every cell and corner below, and the three sample configurations that CI builds hold five of the sixteen libraries.
 
 | library | cells | corners | netlist | units |
 | --- | --- | --- | --- | --- |
@@ -12,10 +12,11 @@ We write NLDM Liberty for two libraries. Each cell at each corner is its own sma
 The first corner of each is shipped, so the kit's own tables give the reference there. The second is a supply that no shipped corner has, between the shipped 1.44 V and 1.56 V corners for sky130 and between 0.63 V and 0.70 V for ASAP7.
 
     make liberty                                         # extracts the hd cells, then builds all sixteen libraries
+    cellvtscale liberty --configuration sky130hd_sample_target --extract
     cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__nor3_4
     cellvtscale liberty --library asap7 --cell XNOR2x1_ASAP7_75t_SL
 
-`make liberty` names both libraries in one command, so all their cells share one pool of ngspice slots, and the cells with most events go first. The characteriser simulates the netlist that `signoff` simulates again, so the two differ only by their decks. For sky130hd that is the netlist that `signoff extract signoff/sky130hd_cells.toml` writes, with the models of `libs.tech/combined`. For ASAP7 it is the cell's subcircuit in the kit's `.sp` of its flavour, with every subcircuit that it places, run with BSIM-CMG through `bsimcmg.osdi` and `7nm_TT.pm` as the asap7 kit entry loads them for the device fits. The kit entry of each library names its shipped Liberty, LEF and netlists, its rails and the units of its Liberty. No other module names these files.
+`make liberty` names both full configurations in one command, so all their cells share one pool of ngspice slots, and the cells with most events go first. A cell and corner that several named configurations hold is built once. The characteriser simulates the netlist that `signoff` simulates again, so the two differ only by their decks. For sky130hd that is the netlist that `signoff extract signoff/sky130hd_cells.toml` writes, with the models of `libs.tech/combined`. For ASAP7 it is the cell's subcircuit in the kit's `.sp` of its flavour, with every subcircuit that it places, run with BSIM-CMG through `bsimcmg.osdi` and `7nm_TT.pm` as the asap7 kit entry loads them for the device fits. The kit entry of each library names its shipped Liberty, LEF and netlists, its rails and the units of its Liberty. No other module names these files.
 
 - **Header.** The shipped header of the cell's own library is read with liberty-parser: sky130's tt_025C_1v80, and ASAP7's TT NLDM library of the cell's threshold flavour. Units, thresholds, the slew derate and the voltage map are kept, and the operating conditions are renamed for the corner with its supply and temperature. The units must be those that the kit entry gives, and the characteriser, which works in ns, pF, nW and pJ, writes its tables in them. A comment names the command that wrote the file. A temperature outside -40 to 125 C is accepted and marks the library extrapolated, in an `extrapolated` attribute of the header and in the report.
 - **Cells.** Functions and pin directions come from the shipped Liberty's function attributes, the area from the kit's LEF, and timing_sense from the function. Each input pin has `related_power_pin` and `related_ground_pin`, and the cell keeps its pg pins, VPWR, VGND, VPB and VNB on sky130 and VDD and VSS on ASAP7.
@@ -83,7 +84,7 @@ The grid starts from the shipped template's indices, seven slews from 0.01 to 1.
 
 The shipped grid is far from the quarter. In a build before the first Liberty commit, with both edges in one transient, nor3_4's centres at tt_025C_1v80 on the shipped grid missed by up to 8.5 quarters, 10.6 %, on the fall delay from C at 1.075 ns, which is twice the whole allowance.
 
-Each corner's `build/lib/CORNER/report.csv` gives per cell the grid, the events on the full grid, the passes and points, the worst centre as a share of the quarter, the transients and processes, and the core-seconds of its ngspice processes with the model load's share and the cost of one transient with and without it. `signoff run signoff/sky130hd_cells.toml` gives the kit median at tt_025C_1v80 and each arcs item. The closing note of each issue gives these figures with the CI run that made them.
+Each library's `build/lib/LIBRARY/CORNER/report.csv` gives per cell the grid, the events on the full grid, the passes and points, the worst centre as a share of the quarter, the transients and processes, and the core-seconds of its ngspice processes with the model load's share and the cost of one transient with and without it. `signoff run signoff/sky130hd_cells.toml` gives the kit median at tt_025C_1v80 and each arcs item. The closing note of each issue gives these figures with the CI run that made them.
 
 ### The slowest event of a unate arc
 
@@ -95,14 +96,14 @@ Centres serve refinement only. The own off-grid check of the next section judges
 
 ## Own checks
 
-`signoff` judges each table at one grid point and one point between grid points, and compares capacitance, leakage and energy only within a factor of 1.35. Our own checks hold every library that the build writes to tighter bounds. The build runs their simulations and writes the values of the second methods beside each library as `build/lib/CORNER/CELL.checks.csv`. The bench `own` of each cell configuration, `cellvtscale checks --library L` at each corner, reads the written Liberty with liberty-parser, compares, and prints one figure a check. Its [[spec]] rows bound them, so a miss fails the sign-off and CI.
+`signoff` judges each table at one grid point and one point between grid points, and compares capacitance, leakage and energy only within a factor of 1.35. Our own checks hold every library that the build writes to tighter bounds. The build runs their simulations and writes the values of the second methods beside each library as `build/lib/LIBRARY/CORNER/CELL.checks.csv`. The bench `own` of each cell configuration, `cellvtscale checks --configuration NAME` at each corner, reads the written Liberty with liberty-parser, compares, and prints one figure a check. Its [[spec]] rows bound them, so a miss fails the sign-off and CI.
 
 | check | second method | figure | bound |
 | --- | --- | --- | --- |
 | off-grid delay and slew | direct runs at one checkerboard point a grid cell | worst error of the written table's bilinear value, as a share of 5 % or 2 ps | 1.0 |
 | leakage per state | the state held in a 20 ns transient at gmin 1e-15, its supply current averaged over the second half | worst error of the written value | 5 % |
 | switching energy | the whole run's supply energy from time zero, less C VDD^2 of each load that the edge raises with C from the load's own charge, less the operating points' leakage over the run | worst error of rise plus fall energy at the smallest load, every slew, every power table | 5 % |
-| OpenSTA's power, sky130hd | the same second method for the event of fa_2 | error of OpenSTA's internal power times the period, A toggling once a period | 5 % |
+| OpenSTA's power, where the configuration holds fa_2 | the same second method for the event of fa_2 | error of OpenSTA's internal power times the period, A toggling once a period | 5 % |
 
 - **Off-grid points.** In each grid cell we take one point, at 30 % of its slew interval and 70 % of its load interval where the cell's two indices add up to an even number, and the other way round where they add up to an odd one. So every interval of both axes, the last included, is seen at 30 % and at 70 % wherever the other axis has two intervals or more. Each point runs every event on the full grid, one copy a transient, in one more wave of processes after the last refinement pass, since the grid is final only once that pass has been read. Refinement never simulates these points. A cell whose worst point misses is left out of the written library by the build, as a cell that misses refinement is, and the bench judges the written files again, which also catches a writer fault.
 - **Leakage.** Both methods run in the probe's first process. The written value is the operating point's current, and the second the mean supply current of the same state held in a transient.
@@ -150,9 +151,19 @@ OpenSTA's power of the two fa_2 events, at the first slew and both outputs' firs
 
 ## Timed paths, SDF and histograms
 
-The bench `own` also times whole paths through the libraries just built. sky130hd has one path at each corner, clkbuf_8, a221oi_1, nor3_4, mux2i_1 and fa_2 from A to SUM, and ASAP7 a chain of five XNOR2 of each flavour, their B inputs low and high in turn. The paths name their cells, so a cell left out of the build makes the check fail rather than shortening the path.
+The bench `own` also times whole paths through the libraries just built, each of its configuration's own cells:
 
-- **Side inputs.** Each stage's other inputs are held by `set_case_analysis` in OpenSTA and tied to a rail in ngspice. Before any run the levels are checked against the cell's function, and a level that blocks the path fails. A unate arc's tables take its slowest side state, so the hd path holds a221oi_1 with A2 and B1 high and B2 and C1 low, and mux2i_1 with A1 high and S low. With B1 and A1 low instead, the falling input's arrival read 10.4 % long at tt_025C_1v80. fa_2 is held with B high and CIN low, the state where A switches SUM and COUT, and COUT drives the end load as SUM does.
+| configuration | path |
+| --- | --- |
+| `sky130hd_cells` | clkbuf_8, a221oi_1, nor3_4, mux2i_1 and fa_2 from A to SUM, at each corner |
+| `sky130hd_sample_shipped` | clkbuf_8, mux2i_1 through A0, A1 and S in turn, clkbuf_8 |
+| `sky130hd_sample_target` | clkbuf_8, three fa_2 as a ripple carry to COUT, the first from A and the next two from CIN, clkbuf_8 |
+| `asap7_cells` | five XNOR2 of each flavour, their B inputs low and high in turn, at each corner |
+| `asap7_sample` | five XNOR2 R |
+
+The paths name their cells, so a cell left out of the build makes the check fail rather than shortening the path.
+
+- **Side inputs.** Each stage's other inputs are held by `set_case_analysis` in OpenSTA and tied to a rail in ngspice. Before any run the levels are checked against the cell's function, and a level that blocks the path fails. A unate arc's tables take its slowest side state, so the hd path holds a221oi_1 with A2 and B1 high and B2 and C1 low, and mux2i_1 with A1 high and S low. With B1 and A1 low instead, the falling input's arrival read 10.4 % long at tt_025C_1v80. fa_2 is held with B high and CIN low, the state where A switches SUM and COUT, and COUT drives the end load as SUM does. In the ripple carry each fa_2 after the first is held with A high and B low, and each SUM is left open. The sample's mux2i_1 on S is held with A0 high and A1 low, where Y follows S, a state of the non-unate arc that is written with `when`.
 - **Wires.** Between each pair of cells the project writes a wire into the SPEF under `build/paths/`, one resistor with half its capacitance at each end. The values are the signal wire RC of each platform's `setRC.tcl` in the flow: a 20 um met1 route for sky130hd at 0.893 ohm and 0.172 fF per um, 17.9 ohm and 3.45 fF, and a 5 um route for ASAP7 at 32.3 ohm and 0.173 fF per um, 162 ohm and 0.87 fF.
 - **Drive and load.** The input port has a slew of 0.1 ns on sky130hd and 20 ps on ASAP7, and each end output a load of 10 fF and 2 fF.
 - **OpenSTA.** `sta/path.tcl` reads the path's libraries, the Verilog and the SPEF, and reports the arrival at the end for a rising and for a falling input. It writes the path's SDF, and a second session reads that SDF in place of the SPEF and reports again. A warning or error in either log fails the check.
@@ -200,16 +211,26 @@ The histograms of the same run give these absolute errors against the kit's tabl
 
 ## Mapping
 
-The bench `own` also maps a small design onto the libraries just built with Yosys, through `synth/map.tcl`. sky130hd maps `synth/aoi_nor_mux.v`, an AOI221, a three-input NOR and an inverting mux, onto its five cells at each corner, and each ASAP7 flavour maps `synth/parity.v`, a five-input parity tree, onto its XNOR2. The script reads every written library with `read_liberty -lib`, runs `synth -noabc` and maps with `abc -liberty`. It then checks the hierarchy, so a cell that Yosys doesn't know fails, and writes the cells used. The figure is the number of cells in the netlist that are none of the written ones, bounded at zero, and a warning or error anywhere in the Yosys log fails the bench.
+The bench `own` also maps small designs onto the libraries just built with Yosys, through `synth/map.tcl`. Each cell configuration names its designs and the written cells that each must use:
+
+| configuration | design | cells |
+| --- | --- | --- |
+| `sky130hd_cells` | `synth/aoi_nor_mux.v`, an AOI221, a three-input NOR and an inverting mux | a221oi_1, nor3_4, mux2i_1 |
+| `sky130hd_cells`, `sky130hd_sample_target` | `synth/ripple_adder.v`, a four-bit ripple adder with carry in and out | fa_2 |
+| `sky130hd_cells`, both hd samples | `synth/clock_fanout.v`, one input driving four outputs | clkbuf_8 |
+| `sky130hd_sample_shipped` | `synth/inverting_mux_tree.v`, an eight-to-one tree of seven inverting muxes | mux2i_1 |
+| `asap7_cells`, `asap7_sample` | `synth/parity.v`, a five-input parity tree, once a flavour | XNOR2x1 of the flavour |
+
+The script reads every written library with `read_liberty -lib`, runs `synth -noabc` and maps with `abc -liberty`. For the adder, `extract_fa` finds the full adders first and `synth/full_adder_map.v` puts each onto fa_2, since ABC leaves two-output cells out of its library. The adder is written as a ripple of sum and majority equations, because Yosys turns `a + b + cin` into a lookahead carry where `extract_fa` found three of the four full adders. For the fan-out, `insbuf` puts the buffer cell on each output port that another port drives, after ABC, which removes buffers. A fan-out through ABC alone comes out with no cell at all. The script then checks the hierarchy, so a cell that Yosys doesn't know fails, and writes the cells used. The figure is the number of cells in the netlist that are none of the written ones, bounded at zero. A netlist that leaves out a cell that its design names, and a warning or error anywhere in the Yosys log, fail the bench, and the bench prints the written cells used beside the figure.
 
 ABC can't map onto the written libraries alone, for two reasons that probes on the libraries of the CI run of a9bf564 showed:
 
 - Its `read_lib` refuses a file of fewer than three function classes ("Library with only 1 cell classes cannot be used"), and each written library holds one cell. Yosys merges several `-liberty` files by reading them into ABC in turn, so the same refusal stops the merge.
 - Its mappers need an inverter, a buffer and a two-input NAND or AND. On one file of the five hd cells `&nf` died on a signal, and `map` printed "Could not match both phases of AIG node". Neither library's specification holds those cells.
 
-So each mapping writes one Liberty under `build/mapping/CORNER/NAME/` that holds the named cells, each with its templates renamed after it, and the three cells of `synth/mapping_aids.lib`: an inverter, a buffer and a NAND2 of area 1000 with no timing. The cells must share one header. ABC takes a written cell wherever one fits, and Yosys knows only the written cells, so a netlist that uses an aid fails the hierarchy check. ABC reads the file with `read_lib -s`, which leaves fa_2 out of its library, since it warns on two-output cells. `synth/map.abc` is Yosys's default script for `-liberty` without `scorr` and `dretime`, which warn on a combinational design. This file is an input of the mapping only, and OpenSTA does not read it.
+So each mapping writes one Liberty under `build/mapping/CONFIGURATION/CORNER/NAME/` that holds the named cells, each with its templates renamed after it, and the three cells of `synth/mapping_aids.lib`: an inverter, a buffer and a NAND2 of area 1000 with no timing. The cells must share one header. ABC takes a written cell wherever one fits, and Yosys knows only the written cells, so a netlist that uses an aid fails the hierarchy check. ABC reads the file with `read_lib -s`, which leaves fa_2 out of its library, since it warns on two-output cells. `synth/map.abc` is Yosys's default script for `-liberty` without `scorr` and `dretime`, which warn on a combinational design. This file is an input of the mapping only, and OpenSTA does not read it.
 
-Every written library is read in a mapping at each corner, but the designs use only some of the cells. fa_2 stays out of ABC's library, and the hd design needs no buffer, so clkbuf_8 is read and not used. In the clean-clone CI run of commit abbfb93 on 8 cores every mapping used written cells alone, with no warning in any log:
+In the clean-clone CI run of commit abbfb93 on 8 cores, before the adder, the fan-out and the samples, every mapping used written cells alone, with no warning in any log, and fa_2 and clkbuf_8 were read and not used:
 
 | mapping | corners | cells used |
 | --- | --- | --- |
