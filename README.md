@@ -98,18 +98,21 @@ Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are
 
 ## Budget
 
-`.ci/run` times each item of the architecture's budget table with GNU time, its children included, reads the load average every 10 s and prints both at its end. The Liberty build of both libraries and the three device configurations run side by side with the tests and share the pool's 8 slots, and the cell configurations run after the build. In the clean-clone run of 509c796 with an empty HOME on 8 cores, CI took 2159 s and 234 core-minutes, with these items:
+`.ci/run` and `make full` time each item with GNU time, its children included, and print the wall time and core-minutes of each at their end. `.ci/run` also reads the load average every 10 s. CI must end within 55 minutes under `taskset -c 0,1`, and its target is 84 core-minutes. Both runs below are of commit 4ef39be on clean clones with an empty HOME. They ran at the same time on the same machine, CI under `taskset -c 0,1` and `make full` under `taskset -c 2-7`, so the load average that CI read, 7.8 on the mean and 11.5 at its peak, counts both.
 
-| item | wall (s) | core-minutes | target |
-| --- | --- | --- | --- |
-| pip install and unit tests | 225 | 4.0 | 3 |
-| sky130 devices and inversion, faults from the cache, with mixed fingers and short-circuit share | 627 | 12.4 | 8 and 6 |
-| ASAP7 devices and inversion, 3 processes | 827 | 58.7 | 38 |
-| IHP devices and inversion | 652 | 8.4 | 5 |
-| Liberty build, 10 sky130hd and 6 ASAP7 libraries with their off-grid waves | 1944 | 145.0 | 60, 30 and 30 |
-| `signoff` re-simulation of every cell and corner, the own checks with their paths and mappings, and the histograms | 134 | 5.9 | 5 and 10 |
+| item | CI on 2 cores, wall (s) | CI, core-minutes | CI target | `make full` on 6 cores, wall (s) | `make full`, core-minutes |
+| --- | --- | --- | --- | --- | --- |
+| install and unit tests | 73 and 424 | 5.0 | 4 | | |
+| sky130 devices, inversion, mixed fingers, short-circuit share, three faults | 2729 | 13.4 | 12 | 1046 | 13.2 |
+| ASAP7 devices and inversion at tt | 1839 | 21.9 | 21 | 815 | 21.5 |
+| ASAP7 devices and inversion at ff and ss | | | | 1378 | 44.0 |
+| IHP devices and inversion | 1053 | 8.7 | 8 | 515 | 8.5 |
+| Liberty build, the sample's 5 libraries in CI and all 16 in `make full`, with their off-grid waves | 2691 | 42.1 | 34 | 2697 | 165.0 |
+| sign-off of the sample configurations, their own checks, one planted fault and the histograms | 153 | 3.2 | 5 | 98 | 2.4 |
+| sign-off of `sky130hd_cells` and `asap7_cells` with their histograms | | | | 168 | 6.7 |
+| the whole run | 2978 | 94.3 | 84 | 3033 | 261.4 |
 
-The load average was 7.0 on the mean and 10.2 at its peak. The Liberty build set the run's length. Its reports give the hd cells' grid passes 73.4 core-minutes, fa_2 at tt_025C_1v80 a third of them, the ASAP7 cells' 28.3, and the off-grid waves of all sixteen libraries 40.4. The same build took 128.8 core-minutes in the run of a57a0e3, so its transients cost 12 % more CPU time here. The ngspice runs of the benches mixvt and shortcircuit and of the third fault took 1.2 core-minutes of the sky130 item. With every core busy the same transients cost 10 to 20 % more CPU time than on a quiet machine.
+The Liberty build set the length of both runs. In CI the sample's fa_2 at tt_025C_1v50 took 1342.6 core-seconds of the 42.1 core-minutes, mux2i_1 515.3 and XNOR2x1 R 437.4. In `make full` the sixteen libraries took 9713 core-seconds in their reports, fa_2 at tt_025C_1v80 2482.3 of them, against 133.4 core-minutes for the whole build in the CI run of 509dab0 on a machine that ran nothing else. The items over their targets stand on `signoff/pending`. `make run` on a clean clone with an empty HOME on 8 cores took 799 s and 53.0 core-minutes at commit 5989296.
 
 ## Packages
 

@@ -32,7 +32,7 @@ The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A deck holds on
 - Every output must lie within 1 % of its rail at the end of its run. A run that has not settled stops the build.
 - Power runs use reltol 1e-4, with `trtol=3`, Gear integration and a charge tolerance of 1e-16 C.
 - Leakage is taken at gmin 1e-15, by an operating point per input state in the probe's first process, and each state is then held in a 20 ns transient for the own check's second method. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
-- A pass's transients, and the off-grid wave's, are split over ngspice processes of at most 1400, keeping each point's two edges together. sky130's models take about 7 s to load and a transient of one copy 0.04 to 0.13 s, so a full process keeps the load near a tenth of its run. A pass with fewer transients pays its load in full.
+- A pass's transients, and the off-grid wave's, are split over ngspice processes of at most 1400, keeping each point's two edges together. In the `make full` run of 4ef39be sky130's models took 10.3 to 10.8 s to load and a transient of one copy 0.03 to 0.19 s after the load, so a full process keeps the load near a tenth of its run. A pass with fewer transients pays its load in full.
 - The run pool records the CPU time of each ngspice process. After the cells are written, the build times one process per corner that loads the models and a cell and runs nothing, because ngspice's own load time is wall-clock and counts the wait for a core. The report gives each cell's core-seconds, the load's share and the cost of a transient with and without its share of the load.
 - Cells run side by side, and every ngspice run takes one of the pool's slots under `build/slots/`, which the device sign-off running beside the build shares. The cells with most events go first.
 
@@ -48,27 +48,27 @@ Each transient now gives its largest step from its own predicted edge. Against t
 
 ## Cost
 
-The figures below come from `build/lib/CORNER/report.csv` of the clean-clone CI run of commit e095cb7 on 8 cores, where the build ran beside the tests and the three device configurations, sharing the pool's 8 slots with them. Core-seconds are the CPU time of the cell's ngspice processes. Each transient is one copy of the cell and one input edge, so its cost after the model load is the floor for this deck. The model load, timed alone at the end of the build, was 7.7 s at tt_025C_1v80 and 9.5 s at tt_025C_1v50.
+The figures below come from `build/lib/LIBRARY/CORNER/report.csv` of the clean-clone `make full` run of commit 4ef39be on 2026-12-21. It ran on 6 cores beside a 2-core CI run on the other two, and its build shared the pool's 6 slots with the device configurations. Core-seconds are the CPU time of the cell's ngspice processes. The report's transients, processes and core-seconds include the off-grid wave, so the table gives them less the wave, whose own figures are in the section on own checks, and takes the load share and the costs a transient from what remains. Each transient is one copy of the cell and one input edge, so its cost after the model load is the floor for this deck. The model load, timed alone at the end of the build, was 10.8 s at tt_025C_1v80 and 10.3 s at tt_025C_1v50.
 
 | cell | corner | grid | passes | transients | processes | core-s | load share | core-s a transient | after the load |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| a221oi_1 | tt_025C_1v80 | 17 by 11 | 3 | 5754 | 6 | 425.9 | 0.108 | 0.074 | 0.066 |
-| clkbuf_8 | tt_025C_1v80 | 11 by 10 | 3 | 470 | 4 | 59.9 | 0.514 | 0.128 | 0.062 |
-| fa_2 | tt_025C_1v80 | 13 by 13 | 4 | 8928 | 9 | 1420.0 | 0.049 | 0.159 | 0.151 |
-| mux2i_1 | tt_025C_1v80 | 17 by 11 | 3 | 4872 | 6 | 285.7 | 0.162 | 0.059 | 0.049 |
-| nor3_4 | tt_025C_1v80 | 21 by 15 | 4 | 4176 | 6 | 383.6 | 0.120 | 0.092 | 0.081 |
-| a221oi_1 | tt_025C_1v50 | 15 by 10 | 3 | 4732 | 6 | 326.4 | 0.174 | 0.069 | 0.057 |
-| clkbuf_8 | tt_025C_1v50 | 10 by 9 | 3 | 382 | 4 | 54.4 | 0.698 | 0.142 | 0.043 |
-| fa_2 | tt_025C_1v50 | 11 by 9 | 3 | 5184 | 6 | 799.3 | 0.071 | 0.154 | 0.143 |
-| mux2i_1 | tt_025C_1v50 | 16 by 11 | 4 | 4644 | 6 | 288.6 | 0.197 | 0.062 | 0.050 |
-| nor3_4 | tt_025C_1v50 | 16 by 11 | 3 | 2316 | 4 | 233.0 | 0.163 | 0.101 | 0.084 |
+| a221oi_1 | tt_025C_1v80 | 17 by 11 | 3 | 5754 | 6 | 594.3 | 0.109 | 0.103 | 0.092 |
+| clkbuf_8 | tt_025C_1v80 | 11 by 10 | 3 | 470 | 4 | 59.9 | 0.723 | 0.127 | 0.035 |
+| fa_2 | tt_025C_1v80 | 13 by 13 | 4 | 8928 | 9 | 1811.8 | 0.054 | 0.203 | 0.192 |
+| mux2i_1 | tt_025C_1v80 | 17 by 11 | 3 | 4872 | 6 | 371.4 | 0.175 | 0.076 | 0.063 |
+| nor3_4 | tt_025C_1v80 | 21 by 15 | 4 | 4176 | 6 | 474.9 | 0.137 | 0.114 | 0.098 |
+| a221oi_1 | tt_025C_1v50 | 15 by 10 | 3 | 4732 | 6 | 427.3 | 0.144 | 0.090 | 0.077 |
+| clkbuf_8 | tt_025C_1v50 | 10 by 9 | 3 | 382 | 4 | 53.5 | 0.768 | 0.140 | 0.033 |
+| fa_2 | tt_025C_1v50 | 11 by 9 | 3 | 5184 | 6 | 998.4 | 0.062 | 0.193 | 0.181 |
+| mux2i_1 | tt_025C_1v50 | 16 by 11 | 4 | 4644 | 6 | 378.9 | 0.163 | 0.082 | 0.068 |
+| nor3_4 | tt_025C_1v50 | 16 by 11 | 3 | 2316 | 4 | 258.8 | 0.159 | 0.112 | 0.094 |
 
-The ten libraries took 4277 core-seconds, 71 core-minutes, and the whole `make liberty` with the extraction and the two timed loads 72.7 core-minutes in 1002 s. The budget's target is 60. The same build of a8c16af, with one copy per load in shared transients, took about 190 core-minutes for nine libraries, fa_2 at tt_025C_1v50 failing, and fa_2 at tt_025C_1v80 alone 8176 core-seconds there against 1420 here.
+The ten libraries' grid passes took 5429 core-seconds, 90.5 core-minutes against the budget's 60, and 7370 core-seconds, 122.8 core-minutes, with their off-grid waves. The run's whole Liberty item, all sixteen libraries with the extraction and the timed loads, took 165.0 core-minutes in 2697 s. The grids, passes and transients are those of the CI run of e095cb7 on 8 cores, but each cell's core-seconds are 11 to 40 % higher here, clkbuf_8's aside, which stayed within 2 %. We have not traced that rise. The same build of a8c16af, with one copy per load in shared transients, took about 190 core-minutes for nine libraries, fa_2 at tt_025C_1v50 failing, and fa_2 at tt_025C_1v80 alone 8176 core-seconds there against 1812 here.
 
-- In the CI run of 8d565fb the device configurations ran side by side with the build, every core was busy throughout, and the same build took 82.2 core-minutes in 1330 s. Its transients cost 10 to 20 % more CPU time there, fa_2's 0.174 s after the load at tt_025C_1v80.
+- In the CI run of 8d565fb the device configurations ran side by side with the build, every core was busy throughout, and the same build took 82.2 core-minutes in 1330 s. Its transients cost 10 to 20 % more CPU time there than in the CI run of e095cb7, fa_2's 0.174 s after the load at tt_025C_1v80 against 0.151 s.
 - fa_2 at tt_025C_1v80 is a third of the build. Its transients cost twice those of the other cells, since each runs two outputs and its SUM path has two stages, and its grid needed four passes.
 - The load share stays near a tenth wherever a pass fills a process. clkbuf_8, with one event, and the small refinement passes of every cell pay a whole load for a few hundred transients.
-- As a check of the floor, the first 20 transients of fa_2's first process at tt_025C_1v80, cut out and run alone on an idle machine, took 0.086 s a transient after a 6.9 s load. The CI build paid 0.151 s after the load, with 8 ngspice processes and the device sign-off sharing the cores, and over every point of the grid, slow edges included.
+- As a check of the floor, the first 20 transients of fa_2's first process at tt_025C_1v80, cut out and run alone on an idle machine, took 0.086 s a transient after a 6.9 s load. The `make full` build paid 0.192 s after the load, with its 6 ngspice workers and the device sign-off sharing its cores and the CI run on the other two, and over every point of the grid, slow edges included.
 
 ## Energy
 
@@ -114,26 +114,26 @@ OpenSTA weighs every internal_power group of a related pin alike when the output
 
 ### Figures
 
-The table comes from the clean-clone CI run of commit 00ab41d on 8 cores, from the bench's log at each corner and each corner's `report.csv`. Each check's figure is the worst over the cell's tables, states or power tables. Slews and loads are in the library's units, ns and pF for sky130hd and ps and fF for ASAP7.
+The table comes from the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, from the log of the bench `own` of `sky130hd_cells` and `asap7_cells` at each corner and each library's `report.csv`. The sample configurations judged the same files and printed the same figures for their cells. Each check's figure is the worst over the cell's tables, states or power tables. Slews and loads are in the library's units, ns and pF for sky130hd and ps and fF for ASAP7.
 
 | cell | corner | off-grid worst, of the allowance | where | leakage, % | energy, % | off-grid transients | processes | core-s | load share |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| a221oi_1 | tt_025C_1v80 | 0.186 | cell_fall of C1 to Y at 0.595 and 0.0296 | 0.20 | 0.04 | 2240 | 2 | 204.8 | 0.069 |
-| clkbuf_8 | tt_025C_1v80 | 0.266 | rise_transition of A to X at 1.373 and 0.102 | 0.01 | 0.01 | 180 | 1 | 12.6 | 0.558 |
-| fa_2 | tt_025C_1v80 | 0.274 | fall_transition of CIN to SUM when A&B at 0.411 and 0.00064 | 0.01 | 0.02 | 3456 | 3 | 481.1 | 0.044 |
-| mux2i_1 | tt_025C_1v80 | 0.185 | cell_fall of A0 to Y at 0.595 and 0.0158 | 0.08 | 0.04 | 1920 | 2 | 99.8 | 0.141 |
-| nor3_4 | tt_025C_1v80 | 0.236 | cell_fall of C to Y at 0.937 and 0.00418 | 0.12 | 0.04 | 1680 | 2 | 148.9 | 0.095 |
-| a221oi_1 | tt_025C_1v50 | 0.202 | cell_fall of C1 to Y at 1.373 and 0.00325 | 0.70 | 0.08 | 1764 | 2 | 130.9 | 0.097 |
-| clkbuf_8 | tt_025C_1v50 | 0.250 | fall_transition of A to X at 0.411 and 0.00087 | 0.00 | 0.01 | 144 | 1 | 13.2 | 0.484 |
-| fa_2 | tt_025C_1v50 | 0.211 | fall_transition of A to SUM when B&!CIN at 0.411 and 0.0154 | 0.14 | 0.08 | 1920 | 2 | 281.3 | 0.045 |
-| mux2i_1 | tt_025C_1v50 | 0.202 | fall_transition of A0 to Y at 0.799 and 0.036 | 0.07 | 0.06 | 1800 | 2 | 121.7 | 0.105 |
-| nor3_4 | tt_025C_1v50 | 0.216 | fall_transition of C to Y at 0.0635 and 0.0137 | 0.94 | 0.06 | 900 | 1 | 82.0 | 0.078 |
-| XNOR2 R | tt_025C_0v70 | 0.180 | rise_transition of A to Y when B at 216 and 9.50 | 0.92 | 0.11 | 720 | 1 | 86.2 | 0.000 |
-| XNOR2 L | tt_025C_0v70 | 0.200 | rise_transition of A to Y when !B at 92 and 2.45 | 0.03 | 0.08 | 720 | 1 | 94.9 | 0.000 |
-| XNOR2 SL | tt_025C_0v70 | 0.208 | cell_fall of A to Y when !B at 184 and 4.90 | 0.01 | 0.05 | 576 | 1 | 82.2 | 0.000 |
-| XNOR2 R | tt_025C_0v65 | 0.244 | cell_rise of A to Y when !B at 296 and 15.0 | 0.21 | 0.08 | 648 | 1 | 66.3 | 0.000 |
-| XNOR2 L | tt_025C_0v65 | 0.210 | rise_transition of A to Y when !B at 92 and 2.45 | 0.03 | 0.10 | 648 | 1 | 79.9 | 0.000 |
-| XNOR2 SL | tt_025C_0v65 | 0.194 | cell_fall of A to Y when !B at 296 and 3.74 | 0.00 | 0.05 | 576 | 1 | 68.3 | 0.000 |
+| a221oi_1 | tt_025C_1v80 | 0.186 | cell_fall of C1 to Y at 0.595 and 0.0296 | 0.20 | 0.04 | 2240 | 2 | 216.8 | 0.100 |
+| clkbuf_8 | tt_025C_1v80 | 0.266 | rise_transition of A to X at 1.373 and 0.102 | 0.01 | 0.01 | 180 | 1 | 18.9 | 0.574 |
+| fa_2 | tt_025C_1v80 | 0.274 | fall_transition of CIN to SUM when A&B at 0.411 and 0.00064 | 0.01 | 0.02 | 3456 | 3 | 670.5 | 0.048 |
+| mux2i_1 | tt_025C_1v80 | 0.185 | cell_fall of A0 to Y at 0.595 and 0.0158 | 0.08 | 0.04 | 1920 | 2 | 131.5 | 0.165 |
+| nor3_4 | tt_025C_1v80 | 0.236 | cell_fall of C to Y at 0.937 and 0.00418 | 0.12 | 0.04 | 1680 | 2 | 175.3 | 0.123 |
+| a221oi_1 | tt_025C_1v50 | 0.202 | cell_fall of C1 to Y at 1.373 and 0.00325 | 0.70 | 0.08 | 1764 | 2 | 136.1 | 0.151 |
+| clkbuf_8 | tt_025C_1v50 | 0.250 | fall_transition of A to X at 0.411 and 0.00087 | 0.00 | 0.01 | 144 | 1 | 21.7 | 0.474 |
+| fa_2 | tt_025C_1v50 | 0.211 | fall_transition of A to SUM when B&!CIN at 0.411 and 0.0154 | 0.14 | 0.08 | 1920 | 2 | 344.8 | 0.060 |
+| mux2i_1 | tt_025C_1v50 | 0.202 | fall_transition of A0 to Y at 0.799 and 0.036 | 0.07 | 0.06 | 1800 | 2 | 119.0 | 0.172 |
+| nor3_4 | tt_025C_1v50 | 0.216 | fall_transition of C to Y at 0.0635 and 0.0137 | 0.94 | 0.06 | 900 | 1 | 106.2 | 0.097 |
+| XNOR2 R | tt_025C_0v70 | 0.180 | rise_transition of A to Y when B at 216 and 9.50 | 0.92 | 0.11 | 720 | 1 | 127.7 | 0.000 |
+| XNOR2 L | tt_025C_0v70 | 0.200 | rise_transition of A to Y when !B at 92 and 2.45 | 0.03 | 0.08 | 720 | 1 | 119.5 | 0.000 |
+| XNOR2 SL | tt_025C_0v70 | 0.208 | cell_fall of A to Y when !B at 184 and 4.90 | 0.01 | 0.05 | 576 | 1 | 104.4 | 0.000 |
+| XNOR2 R | tt_025C_0v65 | 0.244 | cell_rise of A to Y when !B at 296 and 15.0 | 0.21 | 0.08 | 648 | 1 | 94.7 | 0.000 |
+| XNOR2 L | tt_025C_0v65 | 0.210 | rise_transition of A to Y when !B at 92 and 2.45 | 0.03 | 0.10 | 648 | 1 | 102.0 | 0.000 |
+| XNOR2 SL | tt_025C_0v65 | 0.194 | cell_fall of A to Y when !B at 296 and 3.74 | 0.00 | 0.05 | 576 | 1 | 79.3 | 0.000 |
 
 OpenSTA's power of the two fa_2 events, at the first slew and both outputs' first load, against the second method:
 
@@ -145,9 +145,13 @@ OpenSTA's power of the two fa_2 events, at the first slew and both outputs' firs
 | tt_025C_1v50 | A with B and CIN high, SUM alone | 0.013528 | 0.013399 | 0.96 % |
 
 - Every off-grid point lies within 0.28 of the allowance, so the quarter that refinement drives the centres to holds at the thirds of the intervals too, with room.
-- The leakage methods agree within 0.94 %. The held transient reads up to 0.9 % below the operating point on nor3_4 and a221oi_1 at 1.5 V and on XNOR2 R at 0.7 V. We have not traced that gap.
-- The off-grid waves took 2054 core-seconds, 34.2 core-minutes against the budget's 30, of which fa_2 at tt_025C_1v80 took 481. A process of the wave holds at most 1400 transients, split evenly. clkbuf_8's whole wave is 180 and 144 transients, so its model load is about half of its run, and mux2i_1's two processes at tt_025C_1v80 load for 0.14 of theirs. Both stand on `signoff/pending`.
-- Before the CI run we timed the off-grid wave of XNOR2 R at tt_025C_0v70 on one thread (`CELLVTSCALE_JOBS=1`): 720 transients in one process took 72.2 core-seconds, within the cell's 309 core-seconds and 5 min 22 s of wall time.
+- The leakage methods agree within 0.94 %. The held transient reads 0.7 % below the operating point on a221oi_1 at 1.5 V and 0.9 % below it on XNOR2 R at 0.7 V, and 0.9 % above it on nor3_4 at 1.5 V. We have not traced that gap.
+- The off-grid waves took 2568 core-seconds, 42.8 core-minutes against the budget's 30, of which fa_2 at tt_025C_1v80 took 670.5. A process of the wave holds at most 1400 transients, split evenly. clkbuf_8's whole wave is 180 and 144 transients, so its model load is about half of its run, and mux2i_1's two processes at tt_025C_1v80 load for 0.17 of theirs. Both stand on `signoff/pending`.
+- Before the CI run of 00ab41d we timed the off-grid wave of XNOR2 R at tt_025C_0v70 on one thread (`CELLVTSCALE_JOBS=1`): 720 transients in one process took 72.2 core-seconds, within the cell's 309 core-seconds and 5 min 22 s of wall time.
+
+### A writer fault in the sample
+
+The sample configuration `sky130hd_sample_target` plants one writer fault in a copy of the project. The patch `tests/faults/cout_energy_dropped.patch` drops COUT's share of each fa_2 event that switches SUM and COUT, while SUM keeps its half, so a power tool counts half of such an event. The copy writes fa_2 at tt_025C_1v50 again from the run cache in under a minute and runs the bench `own` on it. In the sign-off run of `sky130hd_sample_target` in the clean-clone CI run of commit 4ef39be on 2 cores, and in the `make full` run of that commit, the fault was caught by spec `fa2_power_sum_cout` at 50.44 %, with OpenSTA's power of the event at 0.013528 pJ a toggle against 0.027294 pJ by the second method. The energy check read 100 % on COUT's tables in the same copy.
 
 ## Timed paths, SDF and histograms
 
@@ -173,7 +177,7 @@ The figures are the worst error of OpenSTA's arrival against ngspice over both e
 
 After each cell configuration's sign-off, `cellvtscale histograms --configuration NAME` draws the relative error of the written delays and slews against the kit's tables at the shipped corner, from the run's `models/reference.CORNER.csv`, one PNG a cell under `build/histograms/NAME/CORNER/`, and prints the median and 90th percentile per cell.
 
-In the clean-clone CI run of commit a9bf564 on 8 cores every path held:
+In the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, every path of every configuration held. The `asap7_sample` path is the R chain of `asap7_cells` and read the same.
 
 | path | corner | input | OpenSTA, ps | ngspice, ps | error | with the SDF |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -181,6 +185,10 @@ In the clean-clone CI run of commit a9bf564 on 8 cores every path held:
 | hd | tt_025C_1v80 | fall | 1551.75 | 1536.09 | 1.02 % | 0.0000 % |
 | hd | tt_025C_1v50 | rise | 1826.14 | 1863.57 | 2.01 % | 0.0001 % |
 | hd | tt_025C_1v50 | fall | 2508.26 | 2470.35 | 1.53 % | 0.0001 % |
+| hd_mux | tt_025C_1v80 | rise | 881.50 | 875.65 | 0.67 % | 0.0001 % |
+| hd_mux | tt_025C_1v80 | fall | 810.16 | 785.53 | 3.14 % | 0.0000 % |
+| hd_carry | tt_025C_1v50 | rise | 1291.82 | 1319.85 | 2.12 % | 0.0000 % |
+| hd_carry | tt_025C_1v50 | fall | 2275.97 | 2208.68 | 3.05 % | 0.0000 % |
 | XNOR2 R | tt_025C_0v70 | rise | 114.94 | 110.53 | 3.99 % | 0 |
 | XNOR2 R | tt_025C_0v70 | fall | 118.79 | 114.27 | 3.96 % | 0 |
 | XNOR2 L | tt_025C_0v70 | rise | 88.56 | 85.13 | 4.03 % | 0 |
@@ -194,9 +202,9 @@ In the clean-clone CI run of commit a9bf564 on 8 cores every path held:
 | XNOR2 SL | tt_025C_0v65 | rise | 78.28 | 75.21 | 4.08 % | 0 |
 | XNOR2 SL | tt_025C_0v65 | fall | 82.76 | 79.38 | 4.25 % | 0 |
 
-OpenSTA reads every XNOR2 chain about 4 % long, on both edges and in every flavour. Each wire of the chains carries 162 ohm against the hd path's 17.9 ohm, and we have not split the 4 % between the wires' delay and the cells'.
+The sample paths hd_mux and hd_carry read their falling inputs about 3 % long, against 1.0 and 1.5 % on the hd path at the same corners, and we have not traced that difference. OpenSTA reads every XNOR2 chain about 4 % long, on both edges and in every flavour. Each wire of the chains carries 162 ohm against the hd path's 17.9 ohm, and we have not split the 4 % between the wires' delay and the cells'.
 
-The histograms of the same run give these absolute errors against the kit's tables at the shipped corners, per cell:
+The same run's `models/reference.CORNER.csv` of `sky130hd_cells` and `asap7_cells` give these absolute errors against the kit's tables at the shipped corners, per cell, as `cellvtscale histograms` computes them. The samples' files give the same figures for their cells.
 
 | cell | corner | delay entries | delay median | delay 90th percentile | slew median | slew 90th percentile |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -230,16 +238,23 @@ ABC can't map onto the written libraries alone, for two reasons that probes on t
 
 So each mapping writes one Liberty under `build/mapping/CONFIGURATION/CORNER/NAME/` that holds the named cells, each with its templates renamed after it, and the three cells of `synth/mapping_aids.lib`: an inverter, a buffer and a NAND2 of area 1000 with no timing. The cells must share one header. ABC takes a written cell wherever one fits, and Yosys knows only the written cells, so a netlist that uses an aid fails the hierarchy check. ABC reads the file with `read_lib -s`, which leaves fa_2 out of its library, since it warns on two-output cells. `synth/map.abc` is Yosys's default script for `-liberty` without `scorr` and `dretime`, which warn on a combinational design. This file is an input of the mapping only, and OpenSTA does not read it.
 
-In the clean-clone CI run of commit abbfb93 on 8 cores, before the adder, the fan-out and the samples, every mapping used written cells alone, with no warning in any log, and fa_2 and clkbuf_8 were read and not used:
+In the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, every mapping of every configuration used its named written cells alone, with no warning in any Yosys log:
 
-| mapping | corners | cells used |
-| --- | --- | --- |
-| aoi_nor_mux | tt_025C_1v80, tt_025C_1v50 | one each of a221oi_1, nor3_4 and mux2i_1 |
-| parity_R | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_R |
-| parity_L | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_L |
-| parity_SL | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_SL |
+| configuration | mapping | corners | cells used |
+| --- | --- | --- | --- |
+| `sky130hd_cells` | aoi_nor_mux | tt_025C_1v80, tt_025C_1v50 | one each of a221oi_1, nor3_4 and mux2i_1 |
+| `sky130hd_cells` | ripple_adder | tt_025C_1v80, tt_025C_1v50 | four fa_2 |
+| `sky130hd_cells` | clock_fanout | tt_025C_1v80, tt_025C_1v50 | four clkbuf_8 |
+| `sky130hd_sample_shipped` | inverting_mux_tree | tt_025C_1v80 | seven mux2i_1 |
+| `sky130hd_sample_shipped` | clock_fanout | tt_025C_1v80 | four clkbuf_8 |
+| `sky130hd_sample_target` | ripple_adder | tt_025C_1v50 | four fa_2 |
+| `sky130hd_sample_target` | clock_fanout | tt_025C_1v50 | four clkbuf_8 |
+| `asap7_cells` | parity_R | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_R |
+| `asap7_cells` | parity_L | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_L |
+| `asap7_cells` | parity_SL | tt_025C_0v70, tt_025C_0v65 | four XNOR2x1_ASAP7_75t_SL |
+| `asap7_sample` | parity_R | tt_025C_0v70 | four XNOR2x1_ASAP7_75t_R |
 
-The same run gave every path arrival and histogram figure above to the printed digits.
+Before the adder and the fan-out, in the CI run of abbfb93, the hd mapping read fa_2 and clkbuf_8 and used neither.
 
 ## ASAP7 XNOR2
 
@@ -263,18 +278,18 @@ BSIM-CMG loads through OSDI in a few hundredths of a second, so the load share i
 
 ### Grids, cost and the kit median
 
-The table comes from `build/lib/CORNER/report.csv` of the clean-clone CI run of commit 9cdf7f0 on 8 cores, where the six libraries were built in one pool with the ten hd libraries beside the device configurations. The grid starts from the shipped template, seven slews from 5 to 320 ps and seven loads from 0.72 to 46.08 fF.
+The table comes from `build/lib/asap7/CORNER/report.csv` of the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, where the six libraries were built in one pool with the ten hd libraries beside the device configurations. As in the section on cost, its transients and core-seconds are those of the grid passes, the report's less the off-grid wave. The grid starts from the shipped template, seven slews from 5 to 320 ps and seven loads from 0.72 to 46.08 fF.
 
 | flavour | corner | grid | passes | transients | core-s | core-s a transient | worst centre, of the quarter |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| R | tt_025C_0v70 | 10 by 11 | 3 | 1976 | 235.9 | 0.119 | 0.781 |
-| L | tt_025C_0v70 | 10 by 11 | 3 | 1880 | 236.3 | 0.126 | 0.842 |
-| SL | tt_025C_0v70 | 9 by 10 | 3 | 1544 | 205.5 | 0.133 | 0.981 |
-| R | tt_025C_0v65 | 10 by 10 | 3 | 1776 | 226.4 | 0.127 | 0.878 |
-| L | tt_025C_0v65 | 10 by 10 | 3 | 1728 | 220.5 | 0.128 | 0.862 |
-| SL | tt_025C_0v65 | 9 by 10 | 3 | 1512 | 204.5 | 0.135 | 0.931 |
+| R | tt_025C_0v70 | 10 by 11 | 3 | 1976 | 330.3 | 0.167 | 0.781 |
+| L | tt_025C_0v70 | 10 by 11 | 3 | 1880 | 286.3 | 0.152 | 0.842 |
+| SL | tt_025C_0v70 | 9 by 10 | 3 | 1544 | 269.2 | 0.174 | 0.981 |
+| R | tt_025C_0v65 | 10 by 10 | 3 | 1776 | 282.9 | 0.159 | 0.878 |
+| L | tt_025C_0v65 | 10 by 10 | 3 | 1728 | 284.1 | 0.164 | 0.862 |
+| SL | tt_025C_0v65 | 9 by 10 | 3 | 1512 | 262.2 | 0.173 | 0.931 |
 
-The six libraries took 1329 core-seconds, 22.2 core-minutes against the budget's 30. In the same run `signoff run signoff/asap7_cells.toml` passed logic, liberty, arcs (231 items, the worst 0.21 of the allowance, the L slew from A to Y with B low at tt_025C_0v65) and reference. The kit median at tt_025C_0v70 was 2.68 % of the 25 % allowed for a plain netlist. The shipped R, L and SL tables differ in speed, so we give each flavour's median apart, taken over the delay and slew entries of its cell in the run's `models/reference.tt_025C_0v70.csv` as the relative error against the kit's table:
+The six libraries' grid passes took 1715 core-seconds, 28.6 core-minutes against the budget's 30, and 2343 core-seconds, 39.0 core-minutes, with their off-grid waves. The grids, passes and transients are those of the CI run of 9cdf7f0, where the grid passes took 1329 core-seconds, and each library's core-seconds are 21 to 40 % higher here. In the `make full` run `signoff run signoff/asap7_cells.toml` passed logic, liberty, arcs (231 items, the worst 0.21 of the allowance, the L slew from A to Y with B low at tt_025C_0v65) and reference. The kit median at tt_025C_0v70 was 2.68 % of the 25 % allowed for a plain netlist. The shipped R, L and SL tables differ in speed, so we give each flavour's median apart, taken over the delay and slew entries of its cell in the run's `models/reference.tt_025C_0v70.csv` as the relative error against the kit's table:
 
 | flavour | entries | median error against the kit |
 | --- | --- | --- |

@@ -94,7 +94,7 @@ The lowering is compared on the ASAP7 R sweep at 25 C (`tests/cases/asap7_tt_R_i
 
 beta is one value per kit and process. For every training point of the kit's base flavours (on sky130 svt, lvt and hvt, named in the kit entry) we take each stage input's full-swing ramp over the 50 % delay of the measured stage that drives it. Stage 1 is left out, since its driver is not measured. That gives nine ratios a point, five on falling inputs and four on rising ones. beta is the mean of the six means per flavour and input sense, so each edge weighs the same.
 
-From the sign-off run of `.ci/run` on a clean clone (bench log `build/signoff/sky130_devices/spec/fo4/tt/command.log`, table `build/signoff/sky130_devices/spec/fo4/tt/sky130/tt/fit/beta.csv`):
+The figures come from the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run (bench log `build/signoff/sky130_devices/spec/fo4/tt/command.log`, table `build/signoff/sky130_devices/spec/fo4/tt/sky130/tt/fit/beta.csv`). The CI run of the same commit wrote the same table.
 
 | flavour | input | mean | spread (min to max) | ratios |
 | --- | --- | --- | --- | --- |
@@ -107,7 +107,7 @@ From the sign-off run of `.ci/run` on a clean clone (bench log `build/signoff/sk
 
 beta = 1.586 on sky130 at tt.
 
-This rule was chosen after sky130's held-out figures had been seen (the architecture, section Device sweep and fit), so sky130 does not test the rule itself. ASAP7 and IHP are its first unseen kits, and both ran it unchanged. lvt depends on the other flavours through the mean.
+This rule was chosen after sky130's held-out figures had been seen (the architecture, section Device sweep and fit), so sky130 does not test the rule itself. ASAP7 and IHP are its first unseen kits, and both ran it unchanged. lvt depends on the other flavours through the mean. The same `make full` run gave the other kits these values, ASAP7's ff and ss from `asap7_corners`.
 
 | kit and process | beta | lowest and highest flavour mean |
 | --- | --- | --- |
@@ -128,7 +128,7 @@ The alpha of the saturation fit is written beside the delay alpha in each table 
 
 ## Results
 
-All figures below come from the three device configurations run by `signoff run` in the clean-clone CI runs of this landing, on 8 and on 2 cores, which gave the same figures: the bench logs `build/signoff/CONFIGURATION/spec/fo4/CORNER/command.log` and the tables and reports under `build/signoff/CONFIGURATION/spec/fo4/CORNER/KIT/PROCESS/`. `cellvtscale fo4 --kit KIT --process PROCESS` gives the same figures, and samples of the published tables are in `samples/`. Its decks load the models from the kit entry where the sign-off's load them through `$SIGNOFF_HEADER`, so the two share no entry of the run cache. `make samples` wrote the samples again in this way, and each came out byte for byte equal to the table of the sign-off run of a8c16af.
+All figures below come from the device configurations `sky130_devices`, `asap7_devices` at tt, `asap7_corners` at ff and ss, and `sg13g2_devices` in the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run. We read them from the bench logs `build/signoff/CONFIGURATION/spec/fo4/CORNER/command.log` and the tables and reports under `build/signoff/CONFIGURATION/spec/fo4/CORNER/KIT/PROCESS/`. The CI run of the same commit on the other 2 cores ran the three device configurations at tt alone and wrote the same tables and reports byte for byte. `cellvtscale fo4 --kit KIT --process PROCESS` gives the same figures, and samples of the published tables are in `samples/`. Its decks load the models from the kit entry where the sign-off's load them through `$SIGNOFF_HEADER`, so the two share no entry of the run cache. `make samples` wrote the samples again in this way, and each came out byte for byte equal to the table of the sign-off run of a8c16af.
 
 | kit | process | flavour | device | VT0 (V) | kVT (mV/K) | lowering (V/V) | alpha | alpha of the sweep | K at 25 C (s) | training rms |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -209,14 +209,14 @@ Every interior temperature stays inside the allowance. The misses are all at the
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/`, planted by `signoff run signoff/sky130_devices.toml` in a copy of the project with the same pending list. The figures are each fault run's own bench log (`build/signoff/sky130_devices/faults/NAME/run/spec/fo4/tt/command.log`) in the sign-off run of `.ci/run` on a clean clone. The copies of the first two refit from the run cache and printed `cache_misses = 0`.
+Each fault is a patch in `tests/faults/`, planted by `signoff run signoff/sky130_devices.toml` in a copy of the project with the same pending list. The figures are each fault run's own bench log (`build/signoff/sky130_devices/faults/NAME/run/spec/fo4/tt/command.log`) in the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run. The CI run of the same commit printed the same figures. The copies of the first two refit from the run cache and printed `cache_misses = 0`.
 
 | patch | svt | lvt | hvt | caught by spec fo4_heldout |
 | --- | --- | --- | --- | --- |
 | kvt_sign (kVT sign flipped) | 2.573 | 1.404 | 3.769 | yes, at 3.769 |
 | alpha_against_vdd (alpha against VDD in the step term) | 1.373 | 1.417 | 2.839 | yes, at 2.839 |
 
-The third patch, mixvt_swap, puts VTL and VTH with their powers in each other's place in the call of Equation 7, so each device's VTL units get the VTH fraction. Spec mixvt_match must fail. In the sign-off run of commit 509c796 (`faults/mixvt_swap/run/spec/mixvt/tt/command.log`, two match runs simulated afresh and the rest from the cache) it failed at 81.5 of the allowance, with these worst differences per target, and the midpoint of the paper's setting, where the two fractions lie close, moved only 2.28 %:
+The third patch, mixvt_swap, puts VTL and VTH with their powers in each other's place in the call of Equation 7, so each device's VTL units get the VTH fraction. Spec mixvt_match must fail. In the `make full` run of 4ef39be (`faults/mixvt_swap/run/spec/mixvt/tt/command.log`, two match runs simulated afresh and the rest from the cache) it failed at 81.5 of the allowance, with these worst differences per target, and the midpoint of the paper's setting, where the two fractions lie close, moved only 2.28 %:
 
 | setting | -0.05 V | midpoint | +0.05 V |
 | --- | --- | --- | --- |
@@ -250,7 +250,7 @@ For each flavour and process we look for the supply where the FO4 chain is as sl
 
 Each device configuration runs this as a second bench, `inversion`, which prints `inversion_FLAVOUR_direct_V` and `inversion_FLAVOUR_fit_V` for stretch rows that gate nothing. The planted faults run only the fo4 bench.
 
-From the sign-off runs of the three device configurations (bench logs `build/signoff/CONFIGURATION/spec/inversion/CORNER/command.log`, reports beside them under `KIT/PROCESS/inversion.csv`, runs under `runs/inversion_scan/` and `runs/inversion/`):
+The figures come from the device configurations of the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, ASAP7's ff and ss from `asap7_corners` (bench logs `build/signoff/CONFIGURATION/spec/inversion/CORNER/command.log`, reports beside them under `KIT/PROCESS/inversion.csv`, runs under `runs/inversion_scan/` and `runs/inversion/`). The CI run of the same commit wrote the same reports at tt.
 
 | kit | process | flavour | direct (V) | fitted (V) | fitted less direct (mV) | extrapolated | tpHL direct, fitted (V) | tpLH direct, fitted (V) | slowest at the floor, at the top |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -284,7 +284,7 @@ A threshold between sky130's VTL and VTH can be realized by putting low- and hig
 - **Rounding.** Each fraction of a device's units is rounded down or up, and of the candidate pairs we keep the one whose worse error of Equation 6, drive or power against the single device's, is least, the nearest rounding first among equals. A finger of zero units is left out. In a probe before this rule, nearest rounding alone left 5.4 % of power at VTH - 0.05 V in the leakage setting, where two VTL units of the n device carry half the power. The report `build/sky130/tt/mixvt/report.csv` gives each fraction, the units, the rounding and the errors it leaves.
 - **Match.** The mixed inverter and the single inverter at the target run in the same transient with the same load, the same input ramp of 0.1 ns and the same supply. The figure is the worst of the tpHL, tpLH and power differences over the targets and settings, as a share of 5 %.
 
-The bench `mixvt` of the sign-off run of `sky130_devices` in the clean-clone CI run of commit 509c796 gave these matches. Delays are tpHL and tpLH under the fanout-of-four load, power is per inverter at the setting, and the width is the mixed inverter's total against the single one's 25 um:
+The bench `mixvt` of `sky130_devices` gave these matches in the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, and the CI run of the same commit wrote the same report. Delays are tpHL and tpLH under the fanout-of-four load, power is per inverter at the setting, and the width is the mixed inverter's total against the single one's 25 um:
 
 | setting | target | n units VTL + VTH | p units VTL + VTH | width (um) | tpHL mixed, single (ps) | tpLH mixed, single (ps) | power mixed, single (nW) | worst difference | ratio |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -333,7 +333,7 @@ IHP's subcircuit sets the PSP instance's delvto to 0, and an `alter` after the l
 
 The drain charge of the device that turns off holds its drain junction and gate-drain charge beside the channel's short-circuit current, so the split reads more short-circuit energy than the channel carries, and the more so the faster the ramp. This stands on `signoff/pending` as `review:shortcircuit_drain_charge`.
 
-The bench `shortcircuit` of the sign-off run of `sky130_devices` in the clean-clone CI run of commit 509c796 gave, per supply and ramp, with each flavour's chain ramps at 25 C:
+The bench `shortcircuit` of `sky130_devices` gave these figures per supply and ramp, with each flavour's chain ramps at 25 C, in the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run. The CI run of the same commit wrote the same report.
 
 | supply | ramps | lvt ramps rise, fall (ps) | lvt short-circuit, switching (fJ) | lvt share | hvt ramps rise, fall (ps) | hvt short-circuit, switching (fJ) | hvt share | reduction measured | reduction by the cube |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
