@@ -245,8 +245,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R47
      - The ASAP7 device bench at tt gets about half a core when it shares two cores with the Liberty sample and the other sign-offs, so a limit set on eight cores cuts it off.
      - serious
-     - Each bench's ``minutes`` comes from its time in the 2-core CI run with a margin of two.
-     - the 2-core CI run, whose bench times set the limits; its budget items in the README
+     - Each bench's ``minutes`` is twice its longest time in the 2-core CI runs. Between two such runs of the same code one bench's time moved from 1155 to 2104 s, so one run alone is too few.
+     - the 2-core CI runs of 4ef39be and b05e544, whose bench times set the limits; their budget items in the README
    * - R48
      - CI fits only tt and characterises only at 25 C, so a deck that always loads the tt model section passes CI while every other process is simulated wrong.
      - serious
@@ -310,8 +310,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R66
      - The first 2-core run could be cut off by limits set on eight cores before anything was measured.
      - serious
-     - Every bench limit was 180 minutes for the first 2-core run, and each was then set from its time there with a margin of two.
-     - the 2-core CI run; the ``minutes`` of each configuration
+     - Every bench limit was 180 minutes for the first 2-core run, and each was then set from the 2-core runs with a margin of two. The configurations that only ``make full`` runs keep 180 minutes until it is timed on two cores.
+     - the 2-core CI runs of 4ef39be and b05e544; the ``minutes`` of each configuration
    * - S1
      - fa_2 switches SUM and COUT in one event, so writing the whole event's energy on both arcs counts it twice, and a second method of the whole event agrees with each.
      - serious

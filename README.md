@@ -98,21 +98,21 @@ Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are
 
 ## Budget
 
-`.ci/run` and `make full` time each item with GNU time, its children included, and print the wall time and core-minutes of each at their end. `.ci/run` also reads the load average every 10 s. CI must end within 55 minutes under `taskset -c 0,1`, and its target is 84 core-minutes. Both runs below are of commit 4ef39be on clean clones with an empty HOME. They ran at the same time on the same machine, CI under `taskset -c 0,1` and `make full` under `taskset -c 2-7`, so the load average that CI read, 7.8 on the mean and 11.5 at its peak, counts both.
+`.ci/run` and `make full` time each item with GNU time, its children included, and print the wall time and core-minutes of each at their end. `.ci/run` also reads the load average every 10 s. CI must end within 55 minutes under `taskset -c 0,1`, and its target is 84 core-minutes. The runs below are on clean clones with an empty HOME: CI of commit b05e544 on the machine's 8 cores and under `taskset -c 0,1`, each with the machine to itself, and `make full` of commit 4ef39be under `taskset -c 2-7`, beside a CI run of that commit on the other two cores. The code of the two commits is the same.
 
-| item | CI on 2 cores, wall (s) | CI, core-minutes | CI target | `make full` on 6 cores, wall (s) | `make full`, core-minutes |
-| --- | --- | --- | --- | --- | --- |
-| install and unit tests | 73 and 424 | 5.0 | 4 | | |
-| sky130 devices, inversion, mixed fingers, short-circuit share, three faults | 2729 | 13.4 | 12 | 1046 | 13.2 |
-| ASAP7 devices and inversion at tt | 1839 | 21.9 | 21 | 815 | 21.5 |
-| ASAP7 devices and inversion at ff and ss | | | | 1378 | 44.0 |
-| IHP devices and inversion | 1053 | 8.7 | 8 | 515 | 8.5 |
-| Liberty build, the sample's 5 libraries in CI and all 16 in `make full`, with their off-grid waves | 2691 | 42.1 | 34 | 2697 | 165.0 |
-| sign-off of the sample configurations, their own checks, one planted fault and the histograms | 153 | 3.2 | 5 | 98 | 2.4 |
-| sign-off of `sky130hd_cells` and `asap7_cells` with their histograms | | | | 168 | 6.7 |
-| the whole run | 2978 | 94.3 | 84 | 3033 | 261.4 |
+| item | CI on 8 cores, wall (s) | core-minutes | CI on 2 cores, wall (s) | core-minutes | CI target | `make full` on 6 cores, wall (s) | core-minutes |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| install and unit tests | 78 and 221 | 5.2 | 51 and 609 | 7.3 | 4 | | |
+| sky130 devices, inversion, mixed fingers, short-circuit share, three faults | 501 | 11.2 | 2307 | 10.9 | 12 | 1046 | 13.2 |
+| ASAP7 devices and inversion at tt | 532 | 20.1 | 2046 | 18.2 | 21 | 815 | 21.5 |
+| ASAP7 devices and inversion at ff and ss | | | | | | 1378 | 44.0 |
+| IHP devices and inversion | 381 | 8.0 | 1831 | 6.9 | 8 | 515 | 8.5 |
+| Liberty build, the sample's 5 libraries in CI and all 16 in `make full`, with their off-grid waves | 839 | 33.5 | 2346 | 34.5 | 34 | 2697 | 165.0 |
+| sign-off of the sample configurations, their own checks, one planted fault and the histograms | 90 | 2.2 | 106 | 2.2 | 5 | 98 | 2.4 |
+| sign-off of `sky130hd_cells` and `asap7_cells` with their histograms | | | | | | 168 | 6.7 |
+| the whole run | 1030 | 80.2 | 2519 | 80.0 | 84 | 3033 | 261.4 |
 
-The Liberty build set the length of both runs. In CI the sample's fa_2 at tt_025C_1v50 took 1342.6 core-seconds of the 42.1 core-minutes, mux2i_1 515.3 and XNOR2x1 R 437.4. In `make full` the sixteen libraries took 9713 core-seconds in their reports, fa_2 at tt_025C_1v80 2482.3 of them, against 133.4 core-minutes for the whole build in the CI run of 509dab0 on a machine that ran nothing else. The items over their targets stand on `signoff/pending`. `make run` on a clean clone with an empty HOME on 8 cores took 799 s and 53.0 core-minutes at commit 5989296.
+The load average was 5.3 on the mean and 9.9 at its peak on 8 cores, and 2.5 and 5.3 on 2. The Liberty build set the length of every run. Its reports give the sample's fa_2 at tt_025C_1v50 1041.4 core-seconds on 8 cores and 1166.2 on 2. In `make full`, with every core of the machine busy, the sixteen libraries took 9713 core-seconds in their reports, fa_2 at tt_025C_1v80 2482.3 of them, against 133.4 core-minutes for the whole build in the CI run of 509dab0. The CI run of 4ef39be under `taskset -c 0,1` beside `make full` took 2978 s and 94.3 core-minutes. The items over their targets stand on `signoff/pending`. `make run` on a clean clone with an empty HOME on 8 cores took 799 s and 53.0 core-minutes at commit 5989296.
 
 ## Packages
 

@@ -38,7 +38,7 @@ The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A deck holds on
 
 ### One copy a transient
 
-Our first builds held one copy of the cell per load in a shared transient. There every copy takes the time steps of every other copy's edges. On fa_2 at tt_025C_1v80, 21 copies in one transient cost 0.31 to 0.32 s a copy and edge after the model load, against 0.08 to 0.13 s with one copy a transient. The figures of the two decks at the same points, windows and step limits are compared in `test_one_copy_a_transient_keeps_the_shared_transients_figures`, against values that the shared-transient deck of commit a8c16af wrote (`tests/cases/shared_transient_tt_025C_1v80.csv`, from `tests/cases/shared_transient_values.py` run at that commit). On one arc of a221oi_1 and one of fa_2 at three loads, delays agree within 0.1 %, energies and charges within 0.22 %, and slews within 0.63 %. The larger differences sit on slews of up to 0.1 ns. Against a run with a hundred times finer step the shared deck is off by up to 0.53 % on those slews, so they carry the truncation error that trtol 3 allows in either deck. The issue's bar of 0.2 % is missed, and the test is a listed miss (`review:slew_truncation_error`).
+Our first builds held one copy of the cell per load in a shared transient. There every copy takes the time steps of every other copy's edges. On fa_2 at tt_025C_1v80, 21 copies in one transient cost 0.31 to 0.32 s a copy and edge after the model load, against 0.08 to 0.13 s with one copy a transient. The figures of the two decks at the same points, windows and step limits are compared in `test_one_copy_a_transient_keeps_the_shared_transients_figures`, against values that the shared-transient deck of commit a8c16af wrote (`tests/cases/shared_transient_tt_025C_1v80.csv`, from `tests/cases/shared_transient_values.py` run at that commit). On one arc of a221oi_1 and one of fa_2 at three loads, delays agree within 0.1 %, energies and charges within 0.22 %, and slews within 0.63 %. The larger differences sit on slews of up to 0.1 ns. Against a run with a hundred times finer step the shared deck is off by up to 0.53 % on those slews, so they carry the truncation error that trtol 3 allows in either deck. The bar of 0.2 % that the design review sets for this comparison (R37) is missed, and the test is a listed miss (`review:slew_truncation_error`).
 
 ### The step limit
 
