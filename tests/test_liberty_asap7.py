@@ -222,18 +222,18 @@ def test_slew_thresholds_out_of_order_or_range_fail(thresholds, tmp_path):
 
 # SEVERAL CONFIGURATIONS IN ONE BUILD
 def test_the_filters_choose_across_libraries():
-    _, pairs = build._chosen(["sky130hd_cells", "asap7_cells"], ["tt_025C_0v65"], None)
+    pairs = build._chosen(["sky130hd_cells", "asap7_cells"], ["tt_025C_0v65"], None)
     assert list(pairs) == [("asap7", f"XNOR2x1_ASAP7_75t_{flavour}", "tt_025C_0v65") for flavour in ("R", "L", "SL")]
 
 
 def test_a_cell_that_two_configurations_hold_is_built_once_for_both():
-    _, pairs = build._chosen(["asap7_sample", "asap7_cells"], ["tt_025C_0v70"], None)
+    pairs = build._chosen(["asap7_sample", "asap7_cells"], ["tt_025C_0v70"], None)
     assert list(pairs) == [("asap7", f"XNOR2x1_ASAP7_75t_{flavour}", "tt_025C_0v70") for flavour in ("R", "L", "SL")]
     assert [holder.name for holder in pairs["asap7", "XNOR2x1_ASAP7_75t_R", "tt_025C_0v70"]] == ["asap7_sample", "asap7_cells"]
 
 
 def test_the_sample_configurations_hold_the_fixed_sample():
-    _, pairs = build._chosen(["sky130hd_sample_shipped", "sky130hd_sample_target", "asap7_sample"], None, None)
+    pairs = build._chosen(["sky130hd_sample_shipped", "sky130hd_sample_target", "asap7_sample"], None, None)
     assert sorted(pairs) == sorted([
         ("sky130hd", "sky130_fd_sc_hd__clkbuf_8", "tt_025C_1v80"), ("sky130hd", "sky130_fd_sc_hd__mux2i_1", "tt_025C_1v80"),
         ("sky130hd", "sky130_fd_sc_hd__clkbuf_8", "tt_025C_1v50"), ("sky130hd", "sky130_fd_sc_hd__fa_2", "tt_025C_1v50"),

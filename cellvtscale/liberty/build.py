@@ -259,14 +259,13 @@ def priorities(jobs):
 
 
 def _chosen(names, corners, cells):
-    """[configuration] of the names, and {(library, cell, corner name)} of every pair that they hold after the
-    filters, each of which must name something."""
-    chosen, known_corners, known_cells, pairs = [], set(), set(), {}
+    """{(library, cell, corner name): [configurations that hold it]} of the names after the filters, each of which
+    must name something."""
+    known_corners, known_cells, pairs = set(), set(), {}
     for name in dict.fromkeys(names):
         found = configuration(name)
         known_corners |= {corner.name for corner in found.corners}
         known_cells |= set(found.cells)
-        chosen.append(found)
         for corner in found.corners:
             for cell in found.cells:
                 if (not corners or corner.name in corners) and (not cells or cell in cells):
@@ -276,7 +275,7 @@ def _chosen(names, corners, cells):
         named = " and ".join(dict.fromkeys(names))
         said = f"configuration {named} has" if len(set(names)) == 1 else f"configurations {named} have"
         raise BuildError(f"{said} no corner or cell {', '.join(sorted(unknown))}")
-    return chosen, pairs
+    return pairs
 
 
 def build(names, corners=None, cells=None):
@@ -284,7 +283,7 @@ def build(names, corners=None, cells=None):
     cell and corner that several configurations hold is built once, unless every one of them leaves it out."""
     if isinstance(names, str):
         names = [names]
-    chosen, pairs = _chosen(names, corners, cells)
+    pairs = _chosen(names, corners, cells)
     jobs, touched = [], []
     for (name, cell, corner_name), holders in pairs.items():
         entry = library(name)
@@ -299,10 +298,10 @@ def build(names, corners=None, cells=None):
             continue
         jobs.append((entry, cell, corner))
     # Every netlist is in place before the threads start, so a missing one fails the build at once.
-    for entry, cell, _ in jobs:
+    for entry, cell, corner in jobs:
         path = netlist(entry, cell)
         if not path.is_file():
-            holder = next(found.name for found in chosen if found.library == entry and cell in found.cells)
+            holder = pairs[entry.name, cell, corner.name][0].name
             raise BuildError(f"no netlist for {cell} at {path}; run `signoff extract signoff/{holder}.toml` first")
     # Every cell runs in its own thread, and their ngspice processes share the pool's slots. A cell that fails
     # leaves the others to finish and be written, and the build fails at the end naming it.
