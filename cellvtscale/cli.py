@@ -12,6 +12,7 @@ from .liberty import characterise, views
 from .liberty import checks as liberty_checks
 from .liberty import histograms as liberty_histograms
 from .liberty import mapping as liberty_mapping
+from .liberty import point as liberty_point
 from .liberty import timing as liberty_timing
 
 DEFAULT_KIT = "sky130"
@@ -173,7 +174,19 @@ def liberty_command(arguments):
     for row in rows:
         print(f"{row['cell']} {row['corner']}: {row['slews']} slews by {row['loads']} loads, {row['events']} events, "
               f"{row['passes']} passes, worst centre {row['worst_centre_of_quarter']} of the quarter, off-grid worst "
-              f"{row['offgrid_worst_ratio']} of the allowance" + (", extrapolated" if row["extrapolated"] else ""))
+              f"{row['offgrid_worst_ratio']} of the allowance, largest slew jump {row['jump_worst_ratio']} of it, "
+              f"{len(row['split_arcs'].split('; ')) if row['split_arcs'] else 0} arcs per side state"
+              + (", extrapolated" if row["extrapolated"] else ""))
+
+
+def arc_point_command(arguments):
+    """One event of a written cell at one slew and load: each table of its arc against a direct run of the event."""
+    direction = {"rise": 0, "fall": 1}[arguments.input]
+    rows = liberty_point.arc_point(arguments.library, arguments.corner, arguments.cell, arguments.pin, arguments.when,
+                                   arguments.slew, arguments.load, direction)
+    for row in rows:
+        state = f" when {row.when}" if row.when else ""
+        print(f"{row.table}{state}: table {row.written:.5g} ns, direct {row.direct:.5g} ns, {row.ratio:.3f} of the allowance")
 
 
 def checks_command(arguments):
@@ -377,6 +390,16 @@ def parser():
         if name == "histograms":
             entry.add_argument("--configuration", required=True, help="a cell configuration, such as sky130hd_cells")
             return entry
+        if name == "arc-point":
+            entry.add_argument("--library", required=True, help="sky130hd or asap7")
+            entry.add_argument("--corner", required=True, help="such as tt_025C_1v80")
+            entry.add_argument("--cell", required=True, help="the cell's full name")
+            entry.add_argument("--pin", required=True, help="the input that switches")
+            entry.add_argument("--when", default="", help="the other inputs' levels, such as A0&S")
+            entry.add_argument("--input", choices=("rise", "fall"), required=True, help="the input's edge")
+            entry.add_argument("--slew", type=float, required=True, help="input slew in ns")
+            entry.add_argument("--load", type=float, required=True, help="load on every output in pF")
+            return entry
         if name == "checks":
             entry.add_argument("--configuration", required=True, help="a cell configuration, such as asap7_sample")
             entry.add_argument("--corner", help="default: SIGNOFF_CORNER")
@@ -417,6 +440,7 @@ def parser():
     command("shortcircuit", shortcircuit_command, "short-circuit energy of the sky130 lvt and hvt inverters against the Veendrick cube")
     command("shift-survey", shift_survey_command, "whether the kit's threshold shift parameter moves its devices' current")
     command("liberty", liberty_command, "NLDM Liberty of the library's cells, one library a cell and corner")
+    command("arc-point", arc_point_command, "one event of a written cell at one point, its tables against a direct run")
     command("checks", checks_command, "the own Liberty checks of the libraries just built at one corner")
     command("histograms", histograms_command, "error histograms against the kits' tables, from the sign-off run")
     command("pending", pending_command, "print the open items; fail where one names an accuracy gate")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release, We entered R46 to R56, R58, R59, R61 and R66 with the sample, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, and F29 from the first short-circuit runs. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample and R57 and R64 with the change of a unate arc's slew, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, and F29 from the first short-circuit runs. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -292,6 +292,11 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - none
      - None needed: ``signoff run`` compares the project's copies with the lock beside the clone, and its lock check fails.
      - the lock check of every configuration that CI runs
+   * - R57
+     - A unate arc's transition table took the longest slew of any side state while its delay table took the largest delay, so the two could come from different states. mux2i_1's A1 falling with S high at tt_025C_1v80, 0.165 ns and 0.77 fF, has 0.147 ns and 0.087 ns with A0 high and 0.117 ns and 0.123 ns with A0 low, and the library wrote 0.147 ns and 0.123 ns. A draw of 896 unseen points against an independent deck put 43 slews past the allowance, up to 8.4 of it on mux2i_1, while signoff's sampled points and the own off-grid check, which shared the writer's definition, passed.
+     - serious
+     - Delay and slew come from the event of the largest delay at each point, in the tables, in refinement and in the own off-grid check. Refinement judges a slew table only in grid cells whose four corners share their slowest event and reports the largest jump across the others. The full grid runs only the events of the largest delay at a probe point, and the build reports each side state whose slew passes the written one by more than the allowance at the probe points.
+     - ``test_delay_and_slew_come_from_the_event_of_the_largest_delay``, ``test_the_off_grid_slew_is_that_of_the_state_with_the_larger_delay``, ``test_slowest_events_leave_out_an_event_whose_slew_alone_is_longest``, ``test_refinement_skips_and_reports_a_slew_table_where_delays_cross``, each in both orders; the own off-grid check of the clean-clone ``make full`` run
    * - R58
      - Five tests held an ngspice or OpenSTA run to 60 or 120 s, and under ``taskset -c 0,1`` with the build and the sign-offs on the same cores one was killed and CI failed.
      - serious
@@ -307,6 +312,11 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - serious
      - Device benches name their flavours, a device command without ``--flavour`` takes the base flavours, and ``.ci/run`` names its six configurations in a fixed list.
      - ``test_each_device_configuration_names_its_flavours``, ``test_the_device_flavours_default_to_the_base_flavours``, ``test_ci_names_its_configurations_in_a_fixed_list``
+   * - R64
+     - Where two side states' delays cross and their slews differ by more than the allowance, R57's rule would leave the cell out, and mux2i_1 is on the CI sample's path.
+     - serious
+     - Such an arc is written per side state with ``when`` and ``sdf_cond``, as a non-unate pin is, each state on the whole grid. The split happens during refinement once the jump is seen, and the report gives each split arc, its jump and the transients its states added.
+     - ``test_an_arc_whose_slew_jumps_past_the_allowance_is_written_per_side_state`` just inside and just past the allowance; the own off-grid check and signoff's arcs check of the clean-clone ``make full`` run
    * - R66
      - The first 2-core run could be cut off by limits set on eight cores before anything was measured.
      - serious
@@ -400,8 +410,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - F15
      - A unate arc's transition table took the slew of the event with the largest delay. CIN switches fa_2's COUT in two side states whose delays cross near 0.188 pF at 1.5 V while their slews differ by 14.5 ps, so the table jumped along that line and no grid could bring the centre beside it within the quarter.
      - serious
-     - Each table takes its own slowest event, the longest transition for a transition table, and an event with the longest transition at a probe point gets the full grid too. fa_2 at tt_025C_1v50 then passed in three passes.
-     - ``test_each_table_takes_its_own_slowest_event``, ``test_slowest_events_keep_the_event_of_the_longest_transition``; the Liberty build in CI
+     - Each table took its own slowest event, the longest transition for a transition table, and fa_2 at tt_025C_1v50 then passed in three passes. Superseded by R57 and R64: both tables take the event of the largest delay, and refinement leaves out of its judgement the grid cells that straddle such a line.
+     - as R57 and R64
    * - F16
      - The input capacitance came from a run whose step limit was a fiftieth of the whole run, so the short current spike of the fastest ramp was integrated coarsely. clkbuf_8's fall capacitance at tt_025C_1v50 read 4.018 fF against 4.064 fF at a 5 ps step.
      - minor

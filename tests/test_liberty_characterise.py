@@ -124,17 +124,23 @@ def test_slowest_events_keep_each_event_slowest_somewhere(delays, chosen):
 
 
 @pytest.mark.parametrize("slow, long", [(SIDE_HIGH, SIDE_LOW), (SIDE_LOW, SIDE_HIGH)])
-def test_slowest_events_keep_the_event_of_the_longest_transition(slow, long):
+def test_slowest_events_leave_out_an_event_whose_slew_alone_is_longest(slow, long):
     delays = {slow: {"all": (0.3, 0.2)}, long: {"all": (0.1, 0.15)}, ALONE: {"all": (0.05, 0.05)}}
     # The faster event's fall is the longer one at one corner only.
     transitions = {long: {"all": (0.1, 0.15), CORNER_PLACE: (0.1, 0.25)}}
     events, probe = probe_store(delays, transitions)
     arcs = [Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW)), Arc("Y", "C", "negative_unate", (ALONE,))]
-    assert states.slowest_events(arcs, probe, events, PROBE_PLACES) == [SIDE_HIGH, SIDE_LOW, ALONE]
+    assert states.slowest_events(arcs, probe, events, PROBE_PLACES) == [slow, ALONE]
+    # The probe still reports the faster event's longer slew, against the slowest event's written one.
+    found = states.shadowed(arcs, probe, events, PROBE_PLACES)
+    assert len(found) == 2 * len(PROBE_PLACES) and all(one.event == long for one in found)
+    worst = max(found, key=lambda one: one.ratio)
+    assert (worst.edge, worst.slew, worst.column, worst.written, worst.own) == ("fall", *CORNER_PLACE, 0.2, 0.25)
+    assert worst.ratio == pytest.approx(0.05 / 0.01)
 
 
 @pytest.mark.parametrize("order", ["high first", "low first"])
-def test_each_table_takes_its_own_slowest_event(order):
+def test_delay_and_slew_come_from_the_event_of_the_largest_delay(order):
     slew, column = 0.1, (0.01,)
     # The event slower to rise is the other's faster to fall, and each slower event has the shorter slew and the
     # smaller energy.
@@ -147,8 +153,8 @@ def test_each_table_takes_its_own_slowest_event(order):
     def value(kind, edge):
         return states.arc_value(arc, store, events, slew, column, kind, edge)
 
-    assert (value("delay", "rise"), value("transition", "rise")) == (0.30, 0.08)
-    assert (value("delay", "fall"), value("transition", "fall")) == (0.25, 0.09)
+    assert (value("delay", "rise"), value("transition", "rise")) == (0.30, 0.05)
+    assert (value("delay", "fall"), value("transition", "fall")) == (0.25, 0.04)
     # Energy follows the event of the largest delay. An inverting output rises in the run of the falling input.
     assert states.arc_energy(arc, store, events, slew, column, "rise") == 0.011
     assert states.arc_energy(arc, store, events, slew, column, "fall") == 0.007
@@ -259,7 +265,9 @@ def refinement_of(delay, grid_slews=REFINED_SLEWS, grid_columns=REFINED_COLUMNS)
             for column in columns:
                 value = delay(slew, column[0])
                 store[(0, slew, column)] = point(value, 0.8 * value, transition=(1.5 * value, 1.2 * value))
-    return grid.refinement([arc], [event], store, grid_slews, grid_columns, ["Y"])
+    slews, columns, worst, jumps = grid.refinement([arc], [event], store, grid_slews, grid_columns, ["Y"])
+    assert jumps == []
+    return slews, columns, worst
 
 
 def test_refinement_inserts_a_slew_where_the_table_bends_along_slew():
@@ -297,6 +305,122 @@ def test_a_bend_beside_an_interval_is_not_charged_to_it():
     assert grid.second_difference(axis, values, 1) == 0.0
     assert grid.second_difference(axis, values, 2) > 0.0
     assert grid.second_difference(axis, values, 3) > 0.0
+
+
+# CROSSINGS
+def test_crossing_by_hand():
+    # The first event leads by 0.02 ns and trails by 0.06 ns, so the delays cross a quarter of the way along.
+    share, slews = grid.crossing((0.02, -0.06), (0.1, 0.2), (0.3, 0.1))
+    assert share == pytest.approx(0.25) and slews == pytest.approx((0.125, 0.25))
+    assert grid.crossing((0.0, 0.0), (0.1, 0.2), (0.3, 0.1))[0] == 0.5
+
+
+@pytest.mark.parametrize("margins", [(-0.01, -0.02), (0.01, 0.02), (-0.01, 0.02)])
+def test_margins_that_do_not_cross_raise(margins):
+    with pytest.raises(CharacteriseError, match="do not cross"):
+        grid.crossing(margins, (0.1, 0.2), (0.3, 0.1))
+
+
+# Two states of one arc whose delays cross on the line slew + 7.5 load = 1 in the last interval of both axes, the
+# state with B high slower below it. Their slews differ everywhere, by 0.1 ns across the line, and no corner of the
+# grid has the same slew as another.
+CROSSING_SLEWS = [0.1, 0.5, 1.0]
+CROSSING_COLUMNS = [(0.01,), (0.05,), (0.1,)]
+
+
+def crossing_point(event, slew, load):
+    if event == SIDE_HIGH:
+        delay, transition = 0.5 + 0.2 * slew + 1.0 * load, 0.2 + 0.1 * slew + 0.5 * load
+    else:
+        delay, transition = 0.48 + 0.22 * slew + 1.15 * load, 0.1 + 0.3 * slew + 2.0 * load
+    return point(delay, delay, transition=(transition, transition))
+
+
+@pytest.mark.parametrize("order", ["high first", "low first"])
+def test_refinement_skips_and_reports_a_slew_table_where_delays_cross(order):
+    events = [SIDE_HIGH, SIDE_LOW] if order == "high first" else [SIDE_LOW, SIDE_HIGH]
+    arc = Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW))
+    centre_slews, centre_columns = grid.Grid(CROSSING_SLEWS, CROSSING_COLUMNS).centres()
+    store = {(index, slew, column): crossing_point(event, slew, column[0]) for index, event in enumerate(events)
+             for slews, columns in ((CROSSING_SLEWS, CROSSING_COLUMNS), (centre_slews, centre_columns))
+             for slew in slews for column in columns}
+    slews, columns, worst, jumps = grid.refinement([arc], events, store, CROSSING_SLEWS, CROSSING_COLUMNS, ["Y"])
+    # Without the skip the 0.1 ns step would pull points into the three cells that straddle the line.
+    assert slews == set() and columns == set() and worst[0] < 1
+    assert {(jump.slew_index, jump.load_index) for jump in jumps} == {(0, 1), (1, 0), (1, 1)}
+    assert {jump.table for jump in jumps} == {"rise_transition", "fall_transition"}
+    last = {(round(jump.slew, 9), round(jump.load, 9)): jump for jump in jumps
+            if (jump.slew_index, jump.load_index) == (1, 1) and jump.table == "rise_transition"}
+    # Along the slew edge at 0.05 pF and along the load edge at 0.5 ns
+    assert set(last) == {(0.625, 0.05), (0.5, round(0.2 / 3, 9))}
+    along_slew = last[(0.625, 0.05)]
+    assert along_slew.events == (SIDE_HIGH, SIDE_LOW)
+    assert along_slew.slews == pytest.approx((0.2875, 0.3875)) and along_slew.step == pytest.approx(0.1)
+    assert along_slew.ratio == pytest.approx(0.1 / (0.05 * 0.2875))
+
+
+def jump(ratio):
+    """A jump of the arc from A with B high whose ratio to the allowance is the given one."""
+    arc = Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW))
+    return grid.Jump(arc, "rise_transition", 0, 0, 0.2, 0.01, (SIDE_HIGH, SIDE_LOW), (0.1, 0.1 + 0.005 * ratio))
+
+
+@pytest.mark.parametrize("ratios", [(2.0, 3.0), (3.0, 2.0)])
+def test_steepest_keeps_the_largest_jump_of_each_arc(ratios):
+    (found,) = grid.steepest([jump(ratio) for ratio in ratios]).values()
+    assert found.ratio == pytest.approx(3.0)
+
+
+# CHARACTERISING A CROSSING
+# mux2i_1 with A0's delays and slews those of the crossing above, the state with A1 high in place of B high. Its
+# state with A1 low has slews longer by the share longer of the case, so the jump at the crossing is that share of
+# the allowance's 5 %.
+def crossing_run(longer):
+    def run(name, setting, events, transients, study, states=(), priority=0):
+        points = {}
+        for transient in transients:
+            event = events[transient.event]
+            side = dict(event.side)
+            slew, load = transient.slew, transient.column[0]
+            if event.pin == "A0":
+                delay = 0.5 + 0.2 * slew + 1.0 * load if side["A1"] else 0.48 + 0.22 * slew + 1.15 * load
+                transition = (0.1 + 0.3 * slew + 1.0 * load) * (1.0 if side["A1"] else 1.0 + longer)
+            else:
+                delay = 0.3 + 0.2 * slew + 1.0 * load + 0.05 * sum(side.values())
+                transition = 0.1 + 0.3 * slew + 1.0 * load
+            points[transient.point] = Point({("Y", "rise"): delay, ("Y", "fall"): delay},
+                                            {("Y", "rise"): transition, ("Y", "fall"): transition}, (0.01, 0.02),
+                                            (1e-15, -1e-15), (1e-13, 1e-13), (0.0, 0.0), (1e-9, 1e-9), 1.8)
+        record = {"pass": name, "points": len(transients) // 2, "transients": len(transients), "processes": 1,
+                  "core_seconds": 1.0, "simulated": True}
+        return points, [(1e-9, 1e-9)] * len(states), record
+    return run
+
+
+@pytest.mark.parametrize("longer, split", [(0.049, False), (0.051, True)])
+def test_an_arc_whose_slew_jumps_past_the_allowance_is_written_per_side_state(shipped, monkeypatch, longer, split):
+    view = views.read_cell(shipped, PREFIX + "mux2i_1")
+    monkeypatch.setattr(characterise, "deck_setting", lambda view, *_: {"outputs": list(view.outputs)})
+    monkeypatch.setattr(characterise.processes, "run", crossing_run(longer))
+    tables = characterise.characterise(view, Corner.from_name("tt_025C_1v80"),
+                                       grid.Grid(list(CROSSING_SLEWS), list(CROSSING_COLUMNS)), None, "unit", HD,
+                                       HD_THRESHOLDS, log=lambda line: None)
+    written = [arc for arc, _ in tables.arcs if arc.pin == "A0"]
+    if split:
+        assert [arc.state.when() for arc in written] == ["!A1&!S", "A1&!S"]
+        assert [jump.arc.pin for jump in tables.splits] == ["A0"]
+        assert tables.splits[0].ratio == pytest.approx(1.02)
+        assert not any(jump.arc.pin == "A0" for jump in tables.jumps)
+        assert all(record.ratio < 1e-6 for record in tables.offgrid if record.pin == "A0")
+    else:
+        assert [arc.state for arc in written] == [None] and tables.splits == []
+        steepest = max((jump for jump in tables.jumps if jump.arc.pin == "A0"), key=lambda found: found.ratio)
+        assert steepest.ratio == pytest.approx(0.98)
+        # The table holds the slew of the state with the larger delay at each grid point.
+        (found,) = [found for arc, found in tables.arcs if arc.pin == "A0"]
+        low, high = (0.1 + 0.3 * 1.0 + 1.0 * 0.1) * (1 + longer), 0.1 + 0.3 * 0.1 + 1.0 * 0.01
+        assert found["rise_transition"][-1][-1] == pytest.approx(low)
+        assert found["rise_transition"][0][0] == pytest.approx(high)
 
 
 # READING A DECK

@@ -8,7 +8,8 @@ import pytest
 from cellvtscale import pending
 from cellvtscale.liberty import build, checks, offgrid
 from cellvtscale.liberty.grid import interpolate
-from cellvtscale.liberty.plan import CharacteriseError
+from cellvtscale.liberty.measure import Point
+from cellvtscale.liberty.plan import Arc, CharacteriseError, Event
 
 CASES = Path(__file__).parent / "cases"
 POWER_LIBRARY = CASES / "fa2_power_by_hand.lib"
@@ -38,6 +39,33 @@ def test_the_checkerboard_of_a_four_by_three_grid():
 def test_each_output_of_a_column_takes_the_same_share():
     found = offgrid.places([0.01, 0.1], [(0.001, 0.002), (0.011, 0.022)])
     assert found[0].column == pytest.approx((0.008, 0.016), rel=1e-12)
+
+
+# THE EVENT THAT SETS THE DELAY
+HIGH = Event("A", (("B", 1),), (("Y", "negative_unate"),))
+LOW = Event("A", (("B", 0),), (("Y", "negative_unate"),))
+
+
+def timed(delay, transition):
+    return Point({("Y", "rise"): delay, ("Y", "fall"): delay}, {("Y", "rise"): transition, ("Y", "fall"): transition},
+                 (0.0, 0.0), (0.0, 0.0))
+
+
+@pytest.mark.parametrize("events", [(HIGH, LOW), (LOW, HIGH)])
+def test_the_off_grid_slew_is_that_of_the_state_with_the_larger_delay(events):
+    # B high is the slower state everywhere and has the shorter slew, the case of mux2i_1's A1 with A0 high.
+    slews, columns = [0.1, 0.3], [(0.001,), (0.003,)]
+    values = {HIGH: (0.147, 0.087), LOW: (0.117, 0.123)}
+    store = {(index, slew, column): timed(*values[event]) for index, event in enumerate(events)
+             for slew in slews for column in columns}
+    (place,) = offgrid.places(slews, columns)
+    unseen = {(index, place.slew, place.column): timed(*values[event]) for index, event in enumerate(events)}
+    arc = Arc("Y", "A", "negative_unate", (HIGH, LOW))
+    records = offgrid.compare([arc], store, unseen, list(events), slews, columns, ["Y"])
+    found = {record.table: (record.interpolated, record.direct) for record in records}
+    assert found["cell_rise"] == pytest.approx((0.147, 0.147)) and found["cell_fall"] == pytest.approx((0.147, 0.147))
+    assert found["rise_transition"] == pytest.approx((0.087, 0.087))
+    assert found["fall_transition"] == pytest.approx((0.087, 0.087))
 
 
 # INTERPOLATION

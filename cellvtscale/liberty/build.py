@@ -243,7 +243,28 @@ def report_row(tables, load_seconds):
             "offgrid_transients": wave["transients"], "offgrid_processes": wave["processes"],
             "offgrid_core_s": rounded(wave["core_seconds"] if wave["simulated"] else None, 1),
             "offgrid_load_share": rounded(load_seconds * wave["processes"] / wave["core_seconds"]
-                                          if wave["simulated"] and wave["core_seconds"] else None, 3)}
+                                          if wave["simulated"] and wave["core_seconds"] else None, 3),
+            **crossing_columns(tables, core, transients)}
+
+
+def crossing_columns(tables, core, transients):
+    """The largest jump of a slew table written over several side states, the arcs written per side state with the
+    jump that split each and the share of the runs that their added states took, and the side states whose slews
+    pass the written slowest state's by more than the allowance at a probe place, the largest of each arc and edge."""
+    jump = max(tables.jumps, key=lambda found: found.ratio, default=None)
+    past = {}
+    for found in tables.shadowed:
+        key = (found.arc.pin, found.arc.output, found.edge)
+        if found.ratio > 1.0 and (key not in past or found.ratio > past[key].ratio):
+            past[key] = found
+    shadowed = max(tables.shadowed, key=lambda found: found.ratio, default=None)
+    return {"jump_worst_ratio": round(jump.ratio, 3) if jump else 0.0, "jump_worst": jump.describe() if jump else "",
+            "split_arcs": "; ".join(f"{found.describe()} ({found.ratio:.2f} of the allowance)" for found in tables.splits),
+            "split_transients": tables.split_transients,
+            "split_core_s": "" if core is None else round(core * tables.split_transients / transients, 1),
+            "shadowed_worst_ratio": round(shadowed.ratio, 3) if shadowed else 0.0,
+            "shadowed_past": "; ".join(f"{found.describe()} ({found.ratio:.2f} of the allowance)"
+                                       for found in past.values())}
 
 
 def priorities(jobs):

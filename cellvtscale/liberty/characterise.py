@@ -3,9 +3,9 @@ import itertools
 
 from . import offgrid, processes
 from .deck import START_NS, pair
-from .grid import REFINEMENT_PASSES, REFINEMENT_POINTS, Grid, refinement
-from .plan import CharacteriseError, Corner, check_ports, edge_of, plan, port_order
-from .states import KINDS, arc_energy, arc_second_energy, arc_value, slowest_events
+from .grid import REFINEMENT_PASSES, REFINEMENT_POINTS, Grid, refinement, steepest
+from .plan import CharacteriseError, Corner, check_ports, edge_of, plan, port_order, split
+from .states import KINDS, arc_energy, arc_second_energy, arc_value, shadowed, slowest_events
 
 # The probe runs are long enough for every hd cell at 1.5 V, and a run that has not settled fails.
 PROBE_SETTLE_NS = 40.0
@@ -42,6 +42,13 @@ class CellTables:
     # [(event, the mean of its rising and falling input's whole energy by the second method in pJ)] at the first slew
     # and load column, for a power tool's reading of the tables
     event_energy: list = dataclasses.field(default_factory=list)
+    # The slew tables' jumps where two events' delays cross, of the arcs written over several states, the jumps that
+    # split an arc into one per side state, and the transients that the split states added
+    jumps: list = dataclasses.field(default_factory=list)
+    splits: list = dataclasses.field(default_factory=list)
+    split_transients: int = 0
+    # Side states of unate arcs at the probe places where another state is slower, with their own slews
+    shadowed: list = dataclasses.field(default_factory=list)
 
 
 # PREDICTED EDGES
@@ -114,36 +121,54 @@ def characterise(view, corner, grid, netlist, study, views, thresholds, log=prin
     log(f"{cell} {corner.name}: {len(chosen)} of {len(events)} events on the full grid")
 
     # GRID AND REFINEMENT
+    # An arc whose slew table jumps by more than the allowance where two states' delays cross is written per side
+    # state, each state on the whole grid, since one table can't hold both the slowest event's slew and a smooth one.
     store = {}
     worst = (0.0, "")
+    splits, added, split_transients = [], set(), 0
     for number in range(1 + REFINEMENT_PASSES):
         centre_slews, centre_columns = Grid(slews, columns).centres()
         wanted = sorted({(slew, column) for slew in slews for column in columns}
                         | {(slew, column) for slew in centre_slews for column in centre_columns})
-        wanted = [place for place in wanted if (0, *place) not in store]
-        transients = [transient for (index, event), (slew, column) in itertools.product(enumerate(chosen), wanted)
+        runs = [(index, event, place) for (index, event), place in itertools.product(enumerate(chosen), wanted)
+                if (index, *place) not in store]
+        transients = [transient for index, event, (slew, column) in runs
                       for transient in grid_pair(index, event, slew, column, predictor, span)]
+        split_transients += 2 * sum(index in added for index, _, _ in runs)
         points, _, record = processes.run(f"pass{number}", setting, chosen, transients, study, priority=priority)
         passes.append(record)
         store.update(points)
-        insert_slews, insert_columns, worst = refinement(arcs, chosen, store, slews, columns, outputs)
-        if not insert_slews and not insert_columns:
+        insert_slews, insert_columns, worst, jumps = refinement(arcs, chosen, store, slews, columns, outputs)
+        steep = {arc: jump for arc, jump in steepest(jumps).items() if jump.ratio > 1.0}
+        for arc, jump in steep.items():
+            splits.append(jump)
+            position = arcs.index(arc)
+            arcs[position:position + 1] = split(arc)
+            for event in arc.events:
+                if event not in chosen:
+                    added.add(len(chosen))
+                    chosen.append(event)
+            log(f"{cell} {corner.name}: {arc.pin} to {arc.output} written per side state, its slew jumps "
+                f"{jump.ratio:.2f} of the allowance, {jump.describe()}")
+        if not insert_slews and not insert_columns and not steep:
             break
         if number == REFINEMENT_PASSES:
             raise CharacteriseError(f"{cell} at {corner.name}: after {REFINEMENT_PASSES} refinement passes a centre still misses "
-                                    f"a quarter of the allowance, worst {worst[1]} ({worst[0]:.2f} of the quarter)")
+                                    f"a quarter of the allowance or an arc was split, worst {worst[1]} "
+                                    f"({worst[0]:.2f} of the quarter)")
         slews = sorted(set(slews) | insert_slews)
         columns = sorted(set(columns) | insert_columns)
         if len(slews) - len(grid.slews) > REFINEMENT_POINTS or len(columns) - len(grid.columns) > REFINEMENT_POINTS:
             raise CharacteriseError(f"{cell} at {corner.name}: refinement would add more than {REFINEMENT_POINTS} points to "
                                     f"an axis, worst centre {worst[1]}")
-        log(f"{cell} {corner.name}: pass {number} grid {len(slews)} slews by {len(columns)} loads")
+        log(f"{cell} {corner.name}: pass {number} grid {len(slews)} slews by {len(columns)} loads, {len(chosen)} events")
 
     # OFF-GRID WAVE
     # The grid is final only once the last pass has been read, so its unseen points run as one more wave.
     targets = offgrid.places(slews, columns)
     transients = [transient for (index, event), place in itertools.product(enumerate(chosen), targets)
                   for transient in grid_pair(index, event, place.slew, place.column, predictor, span)]
+    split_transients += 2 * len(targets) * len(added)
     unseen, _, record = processes.run("offgrid", setting, chosen, transients, study, priority=priority)
     passes.append(record)
     records = offgrid.compare(arcs, store, unseen, chosen, slews, columns, outputs)
@@ -202,4 +227,4 @@ def characterise(view, corner, grid, netlist, study, views, thresholds, log=prin
         events_at_corner.append((event, sum(point.second_energy(direction, static_power(event)) for direction in (0, 1)) / 2))
     return CellTables(cell, corner, Grid(slews, columns), tables, capacitance, leakage_power, passes,
                       [(event.pin, dict(event.side)) for event in chosen], worst, records, miss, held, second,
-                      events_at_corner)
+                      events_at_corner, jumps, splits, split_transients, shadowed(arcs, probe, events, places))

@@ -1,6 +1,7 @@
 import dataclasses
 
-from .grid import ALLOWANCE_NS, ALLOWANCE_SHARE, interpolate
+from .allowance import allowance
+from .grid import interpolate
 from .plan import CharacteriseError
 from .states import KINDS, arc_value
 
@@ -38,11 +39,6 @@ class Record:
         state = f" when {self.when}" if self.when else ""
         return (f"{self.table} of {self.pin} to {self.output}{state} at {self.slew:.4g} ns and {self.load:.4g} pF: "
                 f"table {self.interpolated:.5g} ns, direct {self.direct:.5g} ns")
-
-
-def allowance(direct, time_factor=1.0):
-    """5 % of direct or 2 ps, whichever is larger, in time units of which a ns holds time_factor."""
-    return max(ALLOWANCE_SHARE * abs(direct), ALLOWANCE_NS * time_factor)
 
 
 def places(slews, columns):

@@ -39,6 +39,9 @@ class Event:
     def sense(self, output):
         return dict(self.outputs).get(output)
 
+    def when(self):
+        return "&".join(name if level else f"!{name}" for name, level in self.side)
+
 
 @dataclasses.dataclass(frozen=True)
 class Arc:
@@ -73,6 +76,13 @@ def plan(view):
                for key, found in events.items()}
     arcs = [dataclasses.replace(arc, events=tuple(ordered[key] for key in arc.events)) for arc in arcs]
     return list(ordered.values()), arcs
+
+
+def split(arc):
+    """A unate arc as one arc per side state, each with its state's `when`, as a non-unate pin is written."""
+    if arc.state is not None:
+        raise CharacteriseError(f"the arc {arc.pin} to {arc.output} is already one side state's")
+    return [Arc(arc.output, arc.pin, arc.sense, (event,), functions.SideState(event.side, arc.sense)) for event in arc.events]
 
 
 def edge_of(sense, direction):

@@ -56,11 +56,12 @@ The command line covers each step:
     cellvtscale liberty --configuration sky130hd_sample_target --extract
     cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__fa_2 --extract
     cellvtscale checks --configuration asap7_sample --corner tt_025C_0v70
+    cellvtscale arc-point --library sky130hd --corner tt_025C_1v80 --cell sky130_fd_sc_hd__mux2i_1 --pin A1 --when "A0&S" --input fall --slew 0.165 --load 0.00077
     cellvtscale mixvt --kit sky130 --target 0.05
     cellvtscale shift-survey --kit ihp-sg13g2
     cellvtscale shortcircuit --kit sky130
 
-A device command without `--flavour` takes the kit's base flavours. `liberty` builds the cells and corners of each cell configuration that `--configuration` names, from its locked limits under `signoff/`, and `--library sky130hd` or `--library asap7` names the library's full configuration, `sky130hd_cells` or `asap7_cells`. `--corner` and `--cell` narrow the build, several configurations share one pool, and a cell and corner that two of them hold is built once. `--extract` first runs `signoff extract` for a configuration whose cells are extracted. Each library's `build/lib/LIBRARY/CORNER/report.csv` gives the grid, the worst centre, the worst off-grid ratio and the run times per cell. `checks` runs the own Liberty checks of one configuration at one corner, as its sign-off bench does. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
+A device command without `--flavour` takes the kit's base flavours. `liberty` builds the cells and corners of each cell configuration that `--configuration` names, from its locked limits under `signoff/`, and `--library sky130hd` or `--library asap7` names the library's full configuration, `sky130hd_cells` or `asap7_cells`. `--corner` and `--cell` narrow the build, several configurations share one pool, and a cell and corner that two of them hold is built once. `--extract` first runs `signoff extract` for a configuration whose cells are extracted. Each library's `build/lib/LIBRARY/CORNER/report.csv` gives the grid, the worst centre, the worst off-grid ratio, the largest slew jump where two side states' delays cross, the arcs written per side state and the run times per cell. `arc-point` runs one event of a written cell at one slew and load and prints each table of its arc beside the direct run. `checks` runs the own Liberty checks of one configuration at one corner, as its sign-off bench does. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
 
 ## Sign-off
 

@@ -20,7 +20,7 @@ The first corner of each is shipped, so the kit's own tables give the reference 
 
 - **Header.** The shipped header of the cell's own library is read with liberty-parser: sky130's tt_025C_1v80, and ASAP7's TT NLDM library of the cell's threshold flavour. Units, thresholds, the slew derate and the voltage map are kept, and the operating conditions are renamed for the corner with its supply and temperature. The units must be those that the kit entry gives, and the characteriser, which works in ns, pF, nW and pJ, writes its tables in them. A comment names the command that wrote the file. A temperature outside -40 to 125 C is accepted and marks the library extrapolated, in an `extrapolated` attribute of the header and in the report.
 - **Cells.** Functions and pin directions come from the shipped Liberty's function attributes, the area from the kit's LEF, and timing_sense from the function. Each input pin has `related_power_pin` and `related_ground_pin`, and the cell keeps its pg pins, VPWR, VGND, VPB and VNB on sky130 and VDD and VSS on ASAP7.
-- **Arcs.** An event is an input edge at one side state, with the outputs that it switches. A non-unate pin (fa_2's inputs to SUM, mux2i_1's S) gets one timing group per side state, with `when`, `sdf_cond` and the sense within that state. A unate pin with several side states (a221oi_1, mux2i_1's data inputs, fa_2's inputs to COUT) gets one group. At each grid point its delay tables take the event of the largest delay and its transition tables the event of the longest transition. Its events are first run at the grid's four corners and its centre, and only events that have the largest delay or the longest transition of one edge at one of those points get the full grid.
+- **Arcs.** An event is an input edge at one side state, with the outputs that it switches. A non-unate pin (fa_2's inputs to SUM, mux2i_1's S) gets one timing group per side state, with `when`, `sdf_cond` and the sense within that state. A unate pin with several side states (a221oi_1, mux2i_1's data inputs, fa_2's inputs to COUT) gets one group. At each grid point both its delay and its transition table take the event of the largest delay on that output edge, as a timer that reruns the arc sees it. Its events are first run at the grid's four corners and its centre, and only events that have the largest delay of one edge at one of those points get the full grid. Where two states' delays cross and their slews differ there by more than the arcs allowance, the arc is written per side state like a non-unate pin (section The slowest event of a unate arc).
 - **Tables.** cell_rise, cell_fall, rise_transition and fall_transition per arc, rise_power and fall_power per arc in an internal_power group, leakage_power per input state with `when`, and rise and fall capacitance per input pin.
 
 ## Decks
@@ -88,9 +88,11 @@ Each library's `build/lib/LIBRARY/CORNER/report.csv` gives per cell the grid, th
 
 ### The slowest event of a unate arc
 
-fa_2 at tt_025C_1v50 was left out after five passes, with the centre of fall_transition from CIN to COUT at 0.969 ns and 0.188 pF at 1.08 of the quarter. CIN switches COUT in two side states, A high with B low and A low with B high. In the probe deck of the section on the step limit, run at 36 points around that centre with a 5 ps step limit, the two states' COUT fall delays cross near 0.188 pF (1502.39 and 1502.43 ps at the centre), while their slews differ by 14.5 ps everywhere (590.6 and 576.1 ps). The build took each slew from the event of the largest delay, so the slew table jumped by 14.5 ps along the line where the delays cross, and a centre beside that line missed by about half the jump, whatever the grid. Each table now takes its own slowest event, the longest transition for a transition table, which is smooth there. With that change fa_2 at tt_025C_1v50 passed in three passes on a grid of 11 slews by 9 loads, worst centre 0.931 of the quarter, in the CI run of e095cb7.
+A unate arc over several side states has one delay and one slew table, and both take the event with the largest delay on the output edge at each grid point. A timer, the sign-off and an engineer who reruns the arc all judge the slew of that event, so the two tables must come from the same state.
 
-Where the sign-off judges a slew against the event of the largest delay, a table slew can then exceed it by the difference between the states' slews, 2.5 % on fa_2's COUT fall, which lies inside the 5 % allowance.
+Where two states' delays cross, the slew table steps from one state's slew to the other's. Refinement judges a slew table only in grid cells whose four corners share their slowest event. In the others we find, along each cell edge whose ends have different slowest events, where the two delays cross, both linear between the ends, and take the difference of the two slews there. The build's report gives the largest such jump per cell and corner, as a share of the allowance of the shorter slew. A jump past the allowance means one table can't be both the slowest event's and smooth, so the arc is split into one timing group per side state with `when` and `sdf_cond`, each state on the whole grid, and refinement goes on with the split arcs. The report names each split arc with the jump that split it, and the transients that its states added beyond the events already on the grid, with their core-seconds at the cell's mean cost a transient. A cell is never left out for a jump.
+
+The earlier rule took the longest slew of any state for the transition table. It came from fa_2 at tt_025C_1v50, which was once left out after five passes with the centre of fall_transition from CIN to COUT at 0.969 ns and 0.188 pF at 1.08 of the quarter. There the COUT fall delays of A high with B low and of A low with B high cross near 0.188 pF (1502.39 and 1502.43 ps at the centre) while their slews differ by 14.5 ps (590.6 and 576.1 ps), a jump of 2.5 % that now lies inside the allowance and is reported. The longest slew, though, often came from a faster state. mux2i_1's A1 falling with S high at tt_025C_1v80, 0.165 ns and 0.77 fF, has 0.147 ns and 0.087 ns with A0 high and 0.117 ns and 0.123 ns with A0 low, and that rule wrote 0.147 ns and 0.123 ns, 42 % past the slew of the event that sets the delay.
 
 Centres serve refinement only. The own off-grid check of the next section judges other points, at 30 % and 70 % of every interval in both axes. One weakness of judging centres alone stands on `signoff/pending`: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen by refinement (`review:edge_midpoints`). The off-grid points lie on the edges' thirds, not their middles, so they see such a miss only in part.
 
