@@ -3,13 +3,14 @@ import itertools
 import os
 import re
 import subprocess
+import types
 
 import numpy as np
 import pandas
 import pytest
 
 from cellvtscale import kits, paths, spice
-from cellvtscale.liberty import characterise, grid, measure, netlists, plan, processes, states, views
+from cellvtscale.liberty import build, characterise, grid, measure, netlists, plan, processes, states, views
 from cellvtscale.liberty.deck import CellDeck, Transient, pair
 from cellvtscale.liberty.measure import Point
 from cellvtscale.liberty.plan import Arc, CharacteriseError, Corner, Event
@@ -369,6 +370,36 @@ def jump(ratio):
 def test_steepest_keeps_the_largest_jump_of_each_arc(ratios):
     (found,) = grid.steepest([jump(ratio) for ratio in ratios]).values()
     assert found.ratio == pytest.approx(3.0)
+
+
+def shadow(edge, own):
+    arc = Arc("Y", "A", "negative_unate", (SIDE_HIGH, SIDE_LOW))
+    return states.Shadowed(arc, SIDE_LOW, edge, 0.1, (0.01,), 0.1, own)
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_report_keeps_the_largest_jump_and_the_largest_slew_past_the_allowance(reverse):
+    def ordered(found):
+        return found[::-1] if reverse else found
+
+    # Slews past the written 0.1 ns by 0.0049, 0.0051 and 0.0070 ns on the rise and by 0.0060 ns on the fall
+    shadows = ordered([shadow("rise", 0.1049), shadow("rise", 0.1051), shadow("rise", 0.107), shadow("fall", 0.106)])
+    tables = types.SimpleNamespace(jumps=ordered([jump(0.5), jump(0.9)]), splits=[jump(1.3)], split_transients=40,
+                                   shadowed=shadows)
+    found = build.crossing_columns(tables, 100.0, 400)
+    assert found["jump_worst_ratio"] == 0.9 and found["jump_worst"] == jump(0.9).describe()
+    assert found["split_arcs"] == f"{jump(1.3).describe()} (1.30 of the allowance)"
+    assert (found["split_transients"], found["split_core_s"]) == (40, 10.0)
+    assert found["shadowed_worst_ratio"] == 1.4
+    past = found["shadowed_past"].split("; ")
+    assert sorted(past) == sorted([f"{shadow('rise', 0.107).describe()} (1.40 of the allowance)",
+                                   f"{shadow('fall', 0.106).describe()} (1.20 of the allowance)"])
+
+
+def test_the_report_of_a_cell_without_crossings():
+    tables = types.SimpleNamespace(jumps=[], splits=[], split_transients=0, shadowed=[])
+    found = build.crossing_columns(tables, None, 400)
+    assert (found["jump_worst_ratio"], found["jump_worst"], found["split_arcs"], found["split_core_s"]) == (0.0, "", "", "")
 
 
 # CHARACTERISING A CROSSING
