@@ -84,7 +84,7 @@ The grid starts from the shipped template's indices, seven slews from 0.01 to 1.
 
 The shipped grid is far from the quarter. In a build before the first Liberty commit, with both edges in one transient, nor3_4's centres at tt_025C_1v80 on the shipped grid missed by up to 8.5 quarters, 10.6 %, on the fall delay from C at 1.075 ns, which is twice the whole allowance.
 
-Each library's `build/lib/LIBRARY/CORNER/report.csv` gives per cell the grid, the events on the full grid, the passes and points, the worst centre as a share of the quarter, the transients and processes, and the core-seconds of its ngspice processes with the model load's share and the cost of one transient with and without it. `signoff run signoff/sky130hd_cells.toml` gives the kit median at tt_025C_1v80 and each arcs item. The closing note of each issue gives these figures with the CI run that made them.
+Each library's `build/lib/LIBRARY/CORNER/report.csv` gives per cell the grid, the events on the full grid, the passes and points, the worst centre as a share of the quarter, the transients and processes, the core-seconds of its ngspice processes with the model load's share and the cost of one transient with and without it, the largest slew jump, the arcs written per side state and the side states past the written slew (section The slowest event of a unate arc). `signoff run signoff/sky130hd_cells.toml` gives the kit median at tt_025C_1v80 and each arcs item. The closing note of each issue gives these figures with the CI run that made them.
 
 ### The slowest event of a unate arc
 
@@ -93,6 +93,51 @@ A unate arc over several side states has one delay and one slew table, and both 
 Where two states' delays cross, the slew table steps from one state's slew to the other's. Refinement judges a slew table only in grid cells whose four corners share their slowest event. In the others we find, along each cell edge whose ends have different slowest events, where the two delays cross, both linear between the ends, and take the difference of the two slews there. The build's report gives the largest such jump per cell and corner, as a share of the allowance of the shorter slew. A jump past the allowance means one table can't be both the slowest event's and smooth, so the arc is split into one timing group per side state with `when` and `sdf_cond`, each state on the whole grid, and refinement goes on with the split arcs. The report names each split arc with the jump that split it, and the transients that its states added beyond the events already on the grid, with their core-seconds at the cell's mean cost a transient. A cell is never left out for a jump.
 
 The earlier rule took the longest slew of any state for the transition table. It came from fa_2 at tt_025C_1v50, which was once left out after five passes with the centre of fall_transition from CIN to COUT at 0.969 ns and 0.188 pF at 1.08 of the quarter. There the COUT fall delays of A high with B low and of A low with B high cross near 0.188 pF (1502.39 and 1502.43 ps at the centre) while their slews differ by 14.5 ps (590.6 and 576.1 ps), a jump of 2.5 % that now lies inside the allowance and is reported. The longest slew, though, often came from a faster state. mux2i_1's A1 falling with S high at tt_025C_1v80, 0.165 ns and 0.77 fF, has 0.147 ns and 0.087 ns with A0 high and 0.117 ns and 0.123 ns with A0 low, and that rule wrote 0.147 ns and 0.123 ns, 42 % past the slew of the event that sets the delay.
+
+The libraries rebuilt with this rule in the clean-clone `make full` run of commit 3dab350 on 2026-12-21, on 6 cores beside a 2-core CI run, all passed the own off-grid check, which judges the delay and the slew of the event with the largest delay at each unseen point, and `signoff` passed every cell configuration. No arc was split. The table sets each cell beside the `make full` run of 4ef39be, whose transition tables took the longest slew. Transients and core-seconds include the off-grid wave. The largest jump is that of fa_2's COUT, from A at tt_025C_1v80 at 0.203 ns and 0.5 fF (50.50 ps with B low and CIN high to 49.51 ps with B high and CIN low) and from CIN at tt_025C_1v50 at 0.01 ns and 0.234 pF (697.8 to 710.0 ps).
+
+| cell | corner | grid | grid at 4ef39be | events | passes | transients | at 4ef39be | core-s | at 4ef39be | off-grid worst | largest jump |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| a221oi_1 | tt_025C_1v80 | 17 by 11 | 17 by 11 | 7 | 3 | 7994 | 7994 | 769.3 | 811.1 | 0.186 | none |
+| clkbuf_8 | tt_025C_1v80 | 11 by 10 | 11 by 10 | 1 | 3 | 650 | 650 | 92.4 | 78.8 | 0.265 | none |
+| fa_2 | tt_025C_1v80 | 12 by 11 | 13 by 13 | 12 | 4 | 9624 | 12384 | 1810.0 | 2482.3 | 0.247 | 0.399 |
+| mux2i_1 | tt_025C_1v80 | 17 by 11 | 17 by 11 | 6 | 3 | 6732 | 6792 | 500.9 | 502.9 | 0.185 | none |
+| nor3_4 | tt_025C_1v80 | 21 by 15 | 21 by 15 | 3 | 4 | 5856 | 5856 | 649.6 | 650.2 | 0.236 | none |
+| a221oi_1 | tt_025C_1v50 | 15 by 10 | 15 by 10 | 7 | 3 | 6496 | 6496 | 535.3 | 563.4 | 0.202 | none |
+| clkbuf_8 | tt_025C_1v50 | 10 by 9 | 10 by 9 | 1 | 3 | 526 | 526 | 80.0 | 75.2 | 0.250 | none |
+| fa_2 | tt_025C_1v50 | 11 by 9 | 11 by 9 | 12 | 3 | 7104 | 7104 | 1234.8 | 1343.2 | 0.241 | 0.349 |
+| mux2i_1 | tt_025C_1v50 | 16 by 12 | 16 by 11 | 6 | 3 | 6864 | 6444 | 539.5 | 497.9 | 0.147 | none |
+| nor3_4 | tt_025C_1v50 | 16 by 11 | 16 by 11 | 3 | 3 | 3216 | 3216 | 412.1 | 365.0 | 0.216 | none |
+
+- The ten libraries took 55062 transients and 110.4 core-minutes, against 57462 and 122.8 at 4ef39be. In both runs the full grid held the same events of every cell, so the rule of the longest slew had added no event there. fa_2 at tt_025C_1v80 ended on a smaller grid. The other cells' costs moved by -5 to +13 %, within the run-to-run spread of the Cost section.
+- The six ASAP7 libraries have only non-unate arcs, and their grids, transients and off-grid figures are those of 4ef39be.
+- `cellvtscale arc-point` on the rebuilt mux2i_1 at tt_025C_1v80, A1 falling with A0 and S high at 0.165 ns and 0.77 fF, gave cell_rise 0.14702 ns in the table against 0.147 ns in the direct run (0.002 of the allowance) and rise_transition 0.086999 ns against 0.086606 ns (0.091). The same command with A0 low reads the same table against 0.11689 ns and 0.12292 ns, 5.2 and 5.8 of the allowance, which is the next point.
+- The slews against the kit's tables at tt_025C_1v80 moved closer: mux2i_1's median from 6.52 to 4.75 % and its 90th percentile from 23.82 to 8.73 %, a221oi_1's median from 7.13 to 6.12 %, and `signoff`'s kit median of `sky130hd_sample_shipped` from 5.82 to 4.89 %. The kit's tables appear to take the slew of the same event.
+
+### Side states faster than the table
+
+A side state that never has the largest delay on an edge is simulated only at the probe's five points. Where its slew is longer than the written one, a path that holds that state sees a longer slew than the table gives. The report's column `shadowed_past` lists each arc and edge where such a state passes the written slew by more than the allowance, with the largest difference at those points. In the `make full` run of 3dab350:
+
+| cell | corner | arc | state | probe point, ns and pF | its slew, ns | written, ns | of the allowance |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| a221oi_1 | tt_025C_1v80 | fall_transition of A1 | A2&B1&!B2&!C1 | 0.01 and 0.0005 | 0.05433 | 0.04782 | 2.72 |
+| a221oi_1 | tt_025C_1v80 | fall_transition of A2 | A1&B1&!B2&!C1 | 0.01 and 0.0005 | 0.05403 | 0.04754 | 2.73 |
+| fa_2 | tt_025C_1v80 | rise_transition of CIN to COUT | !A&B | 1.5 and 0.0005 | 0.06638 | 0.06015 | 2.07 |
+| fa_2 | tt_025C_1v80 | fall_transition of CIN to COUT | A&!B | 0.1225 and 0.0121 | 0.09427 | 0.08925 | 1.12 |
+| mux2i_1 | tt_025C_1v80 | rise_transition of A0 | !A1&!S | 1.5 and 0.0005 | 0.29972 | 0.23937 | 5.04 |
+| mux2i_1 | tt_025C_1v80 | fall_transition of A0 | A1&!S | 1.5 and 0.0005 | 0.23872 | 0.16941 | 8.18 |
+| mux2i_1 | tt_025C_1v80 | rise_transition of A1 | !A0&S | 1.5 and 0.0005 | 0.34447 | 0.23975 | 8.74 |
+| mux2i_1 | tt_025C_1v80 | fall_transition of A1 | A0&S | 1.5 and 0.0005 | 0.23755 | 0.17195 | 7.63 |
+| a221oi_1 | tt_025C_1v50 | fall_transition of A1 | A2&B1&!B2&!C1 | 0.01 and 0.0005 | 0.06765 | 0.05885 | 2.99 |
+| a221oi_1 | tt_025C_1v50 | fall_transition of A2 | A1&B1&!B2&!C1 | 0.01 and 0.0005 | 0.06724 | 0.05853 | 2.97 |
+| fa_2 | tt_025C_1v50 | rise_transition of CIN to COUT | !A&B | 1.5 and 0.0005 | 0.07660 | 0.06767 | 2.64 |
+| fa_2 | tt_025C_1v50 | fall_transition of CIN to COUT | A&!B | 0.1225 and 0.0121 | 0.13172 | 0.12297 | 1.42 |
+| mux2i_1 | tt_025C_1v50 | fall_transition of A0 | A1&!S | 1.5 and 0.0005 | 0.28617 | 0.19104 | 9.96 |
+| mux2i_1 | tt_025C_1v50 | rise_transition of A0 | !A1&!S | 1.5 and 0.0005 | 0.37890 | 0.28890 | 6.23 |
+| mux2i_1 | tt_025C_1v50 | fall_transition of A1 | A0&S | 1.5 and 0.0005 | 0.28377 | 0.18832 | 10.14 |
+| mux2i_1 | tt_025C_1v50 | rise_transition of A1 | !A0&S | 1.5 and 0.0005 | 0.42348 | 0.28993 | 9.21 |
+
+These are the slews of a timer that knows the side state, which one table per arc can't give. The kit's tt_025C_1v80 library also writes one timing group for each of these pins, without `when`, and `review:unate_side_state_paths` on `signoff/pending` holds the paths' side of it.
 
 Centres serve refinement only. The own off-grid check of the next section judges other points, at 30 % and 70 % of every interval in both axes. One weakness of judging centres alone stands on `signoff/pending`: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen by refinement (`review:edge_midpoints`). The off-grid points lie on the edges' thirds, not their middles, so they see such a miss only in part.
 
@@ -116,7 +161,7 @@ OpenSTA weighs every internal_power group of a related pin alike when the output
 
 ### Figures
 
-The table comes from the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, from the log of the bench `own` of `sky130hd_cells` and `asap7_cells` at each corner and each library's `report.csv`. The sample configurations judged the same files and printed the same figures for their cells. Each check's figure is the worst over the cell's tables, states or power tables. Slews and loads are in the library's units, ns and pF for sky130hd and ps and fF for ASAP7.
+The table comes from the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, before a unate arc's slew came from the event of the largest delay. The off-grid figures of the libraries rebuilt with that rule are in the section on the slowest event of a unate arc. The figures come from the log of the bench `own` of `sky130hd_cells` and `asap7_cells` at each corner and each library's `report.csv`. The sample configurations judged the same files and printed the same figures for their cells. Each check's figure is the worst over the cell's tables, states or power tables. Slews and loads are in the library's units, ns and pF for sky130hd and ps and fF for ASAP7.
 
 | cell | corner | off-grid worst, of the allowance | where | leakage, % | energy, % | off-grid transients | processes | core-s | load share |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -179,18 +224,18 @@ The figures are the worst error of OpenSTA's arrival against ngspice over both e
 
 After each cell configuration's sign-off, `cellvtscale histograms --configuration NAME` draws the relative error of the written delays and slews against the kit's tables at the shipped corner, from the run's `models/reference.CORNER.csv`, one PNG a cell under `build/histograms/NAME/CORNER/`, and prints the median and 90th percentile per cell.
 
-In the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, every path of every configuration held. The `asap7_sample` path is the R chain of `asap7_cells` and read the same.
+In the clean-clone `make full` run of commit 3dab350 on 2026-12-21, on 6 cores beside a 2-core CI run, every path of every configuration held. The `asap7_sample` path is the R chain of `asap7_cells` and read the same.
 
 | path | corner | input | OpenSTA, ps | ngspice, ps | error | with the SDF |
 | --- | --- | --- | --- | --- | --- | --- |
-| hd | tt_025C_1v80 | rise | 1206.78 | 1219.09 | 1.01 % | 0.0001 % |
-| hd | tt_025C_1v80 | fall | 1551.75 | 1536.09 | 1.02 % | 0.0000 % |
-| hd | tt_025C_1v50 | rise | 1826.14 | 1863.57 | 2.01 % | 0.0001 % |
-| hd | tt_025C_1v50 | fall | 2508.26 | 2470.35 | 1.53 % | 0.0001 % |
-| hd_mux | tt_025C_1v80 | rise | 881.50 | 875.65 | 0.67 % | 0.0001 % |
-| hd_mux | tt_025C_1v80 | fall | 810.16 | 785.53 | 3.14 % | 0.0000 % |
-| hd_carry | tt_025C_1v50 | rise | 1291.82 | 1319.85 | 2.12 % | 0.0000 % |
-| hd_carry | tt_025C_1v50 | fall | 2275.97 | 2208.68 | 3.05 % | 0.0000 % |
+| hd | tt_025C_1v80 | rise | 1203.36 | 1219.09 | 1.29 % | 0.0002 % |
+| hd | tt_025C_1v80 | fall | 1545.40 | 1536.09 | 0.61 % | 0.0000 % |
+| hd | tt_025C_1v50 | rise | 1819.44 | 1863.57 | 2.37 % | 0.0000 % |
+| hd | tt_025C_1v50 | fall | 2497.60 | 2470.35 | 1.10 % | 0.0000 % |
+| hd_mux | tt_025C_1v80 | rise | 869.53 | 875.65 | 0.70 % | 0.0001 % |
+| hd_mux | tt_025C_1v80 | fall | 793.11 | 785.53 | 0.97 % | 0.0000 % |
+| hd_carry | tt_025C_1v50 | rise | 1288.87 | 1319.85 | 2.35 % | 0.0000 % |
+| hd_carry | tt_025C_1v50 | fall | 2270.25 | 2208.68 | 2.79 % | 0.0000 % |
 | XNOR2 R | tt_025C_0v70 | rise | 114.94 | 110.53 | 3.99 % | 0 |
 | XNOR2 R | tt_025C_0v70 | fall | 118.79 | 114.27 | 3.96 % | 0 |
 | XNOR2 L | tt_025C_0v70 | rise | 88.56 | 85.13 | 4.03 % | 0 |
@@ -204,16 +249,16 @@ In the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores b
 | XNOR2 SL | tt_025C_0v65 | rise | 78.28 | 75.21 | 4.08 % | 0 |
 | XNOR2 SL | tt_025C_0v65 | fall | 82.76 | 79.38 | 4.25 % | 0 |
 
-The sample paths hd_mux and hd_carry read their falling inputs about 3 % long, against 1.0 and 1.5 % on the hd path at the same corners, and we have not traced that difference. OpenSTA reads every XNOR2 chain about 4 % long, on both edges and in every flavour. Each wire of the chains carries 162 ohm against the hd path's 17.9 ohm, and we have not split the 4 % between the wires' delay and the cells'.
+In the `make full` run of 4ef39be, before a unate arc's slew came from the event of the largest delay, hd_mux read its falling input 3.14 % long and the hd path 1.02 % at tt_025C_1v80. With the slew of that event they read 0.97 and 0.61 %, so most of hd_mux's gap was the slew of mux2i_1's faster state. hd_carry's falling input still reads 2.79 % long at tt_025C_1v50, against 1.10 % on the hd path, and we have not traced that difference. OpenSTA reads every XNOR2 chain about 4 % long, on both edges and in every flavour. Each wire of the chains carries 162 ohm against the hd path's 17.9 ohm, and we have not split the 4 % between the wires' delay and the cells'.
 
 The same run's `models/reference.CORNER.csv` of `sky130hd_cells` and `asap7_cells` give these absolute errors against the kit's tables at the shipped corners, per cell, as `cellvtscale histograms` computes them. The samples' files give the same figures for their cells.
 
 | cell | corner | delay entries | delay median | delay 90th percentile | slew median | slew 90th percentile |
 | --- | --- | --- | --- | --- | --- | --- |
-| a221oi_1 | tt_025C_1v80 | 1870 | 7.21 % | 11.36 % | 7.13 % | 12.01 % |
+| a221oi_1 | tt_025C_1v80 | 1870 | 7.21 % | 11.36 % | 6.12 % | 11.11 % |
 | clkbuf_8 | tt_025C_1v80 | 220 | 3.75 % | 12.43 % | 8.44 % | 19.54 % |
-| fa_2 | tt_025C_1v80 | 5070 | 2.35 % | 16.49 % | 2.93 % | 10.21 % |
-| mux2i_1 | tt_025C_1v80 | 1496 | 5.11 % | 10.66 % | 6.52 % | 23.82 % |
+| fa_2 | tt_025C_1v80 | 3960 | 2.38 % | 16.37 % | 2.79 % | 9.85 % |
+| mux2i_1 | tt_025C_1v80 | 1496 | 5.11 % | 10.66 % | 4.75 % | 8.73 % |
 | nor3_4 | tt_025C_1v80 | 1890 | 6.68 % | 12.67 % | 8.93 % | 13.52 % |
 | XNOR2 R | tt_025C_0v70 | 880 | 3.90 % | 9.12 % | 2.75 % | 4.60 % |
 | XNOR2 L | tt_025C_0v70 | 880 | 3.66 % | 9.75 % | 2.01 % | 3.31 % |
