@@ -18,6 +18,10 @@ ALPHA_RANGE = (0.5, 3.0)
 # The drain bias of the linear sweep, where VT is extracted.
 LINEAR_VDS = 0.05
 LOWERING_RANGE = (0.0, 0.5)
+# The delay fit minimizes the 16-norm of the relative errors, which lies near their worst, since the held-out gate
+# judges the worst point. Each error is taken over 5 % so that the residuals lmfit squares stay near one.
+WORST_NORM = 16
+NORM_SCALE = 0.05
 
 
 class FitError(RuntimeError):
@@ -144,8 +148,9 @@ def coupled_delays(step_n, step_p, coefficient_n, coefficient_p):
     return tphl, tplh
 
 
-def fit_delays(vdd, temp, tphl, tplh, vt, beta, temperatures):
-    """alpha and the K table of each edge, fitted to both edges' stage delays with VT and beta held.
+def fit_delays(vdd, temp, tphl, tplh, vt, beta, temperatures, norm=WORST_NORM):
+    """alpha and the K table of each edge, fitted to both edges' stage delays with VT and beta held, to the least
+    norm-norm of the relative errors, 2 for least squares.
 
     vt is {"n": ..., "p": ...} on the points. Returns ({polarity: (alpha, k)}, {polarity: rms of relative error}).
     """
@@ -186,7 +191,7 @@ def fit_delays(vdd, temp, tphl, tplh, vt, beta, temperatures):
             coefficients[polarity] = slope_coefficient(vdd, vt[polarity], alpha, beta)
         return steps, coefficients
 
-    def residual(params):
+    def relative(params):
         steps, coefficients = predicted(params)
         # Keep the search out of the region with no solution by a large residual there.
         if np.any(coefficients["n"] * coefficients["p"] >= 1):
@@ -194,10 +199,17 @@ def fit_delays(vdd, temp, tphl, tplh, vt, beta, temperatures):
         tphl, tplh = coupled_delays(steps["n"], steps["p"], coefficients["n"], coefficients["p"])
         return np.concatenate([tphl / measured["n"] - 1, tplh / measured["p"] - 1])
 
-    result = lmfit.minimize(residual, params)
+    def residual(params):
+        errors = relative(params)
+        return np.sign(errors) * (np.abs(errors) / NORM_SCALE) ** (norm / 2)
+
+    # The high norm starts from the least-squares fit, where every error is already near its final size.
+    result = lmfit.minimize(relative, params)
+    if result.success and norm != 2:
+        result = lmfit.minimize(residual, result.params)
     if not result.success:
         raise FitError(f"the delay fit did not converge: {result.message}")
-    errors = residual(result.params).reshape(2, -1)
+    errors = relative(result.params).reshape(2, -1)
     fitted, rms = {}, {}
     for row, polarity in enumerate(EDGES):
         fitted[polarity] = (result.params[f"alpha_{polarity}"].value, k_table(result.params, polarity))

@@ -325,17 +325,43 @@ def test_fit_delays_refuses_a_beta_that_is_not_positive(beta):
         fit.fit_delays(vdd, temp, tphl, tplh, vt, beta, temperatures)
 
 
-def test_fit_delays_reaches_the_training_minimum_on_the_sky130_lvt_chains():
+LVT_BETA = 1.585683049
+
+
+def lvt_fit(norm):
+    """The fit of the sky130 lvt training sums, and the relative errors of its stage delays, tpHL then tpLH."""
+    training = pd.read_csv(LVT_TRAINING, comment="#")
+    vt = {"n": (0.7406731232 - 0.0003694183126 * (training.temp_C - 25)).to_numpy(),
+          "p": (0.6653403883 - 0.001328758365 * (training.temp_C - 25)).to_numpy()}
+    temperatures = sorted(training.temp_C.unique())
+    fitted, rms = fit.fit_delays(training.vdd_V, training.temp_C, training.tphl_sum_s / 5, training.tplh_sum_s / 5,
+                                 vt, LVT_BETA, temperatures, norm=norm)
+    slot = np.array([temperatures.index(temp) for temp in training.temp_C])
+    vdd = training.vdd_V.to_numpy()
+    steps = {polarity: fit.stage_delay(vdd, vt[polarity], alpha, k[slot]) for polarity, (alpha, k) in fitted.items()}
+    coefficients = {polarity: fit.slope_coefficient(vdd, vt[polarity], alpha, LVT_BETA)
+                    for polarity, (alpha, _) in fitted.items()}
+    tphl, tplh = fit.coupled_delays(steps["n"], steps["p"], coefficients["n"], coefficients["p"])
+    errors = np.concatenate([tphl / (training.tphl_sum_s / 5) - 1, tplh / (training.tplh_sum_s / 5) - 1])
+    return fitted, rms, errors
+
+
+def test_fit_delays_reaches_the_least_squares_minimum_on_the_sky130_lvt_chains():
     # From every start of alpha between 0.8 and 2.5 on both edges, a fit of K as a factor on its scale ended at
     # alpha_n 2.03 and alpha_p 0.93. A copy of the fit with K in seconds stops at alpha_n 1.61 on these sums.
-    training = pd.read_csv(LVT_TRAINING, comment="#")
-    vt = {"n": 0.7406731232 - 0.0003694183126 * (training.temp_C - 25),
-          "p": 0.6653403883 - 0.001328758365 * (training.temp_C - 25)}
-    fitted, rms = fit.fit_delays(training.vdd_V, training.temp_C, training.tphl_sum_s / 5, training.tplh_sum_s / 5,
-                                 vt, 1.585683049, sorted(training.temp_C.unique()))
+    fitted, rms, errors = lvt_fit(2)
     assert fitted["n"][0] == pytest.approx(2.03, abs=0.01)
     assert fitted["p"][0] == pytest.approx(0.93, abs=0.01)
     assert rms["n"] < 0.0210
+    assert np.max(np.abs(errors)) == pytest.approx(0.0459, abs=0.0005)
+
+
+def test_the_high_norm_lowers_the_worst_training_error_of_the_sky130_lvt_chains():
+    fitted, rms, errors = lvt_fit(fit.WORST_NORM)
+    assert np.max(np.abs(errors)) == pytest.approx(0.0317, abs=0.0005)
+    assert fitted["n"][0] == pytest.approx(2.22, abs=0.01)
+    # The squares grow where the worst point shrinks.
+    assert rms["n"] > 0.0210
 
 
 # BETA
