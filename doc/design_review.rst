@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample and R57 and R64 with the change of a unate arc's slew, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, and F29 from the first short-circuit runs. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, and R65 with the fit to the least worst error, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, and F29 from the first short-circuit runs. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R31
      - With R30, ASAP7 lands within a few percent of the allowance everywhere. tt R (1.003), tt L (1.0003) and ff L (1.036) miss, on the tpLH sum at 0.45 V and 105 C or at 0.80 V and -20 C. Near threshold the law's shape in VDD bends the wrong way with temperature. beta, the measured ramp ratio, spans 0.50 to 2.08 on R against 0.85 to 1.97 on sky130 svt.
      - serious
-     - None in the law yet. The three stand on the pending list with their figures and are left out of the published tables. Probes on the cached runs found no cure that keeps the planted faults: an alpha linear in temperature passed every ASAP7 flavour (0.36 to 0.66) but let the kVT fault through on sky130 svt (0.51) and lvt (0.77); beta per point from the training chains, or linear in VT/VDD, was worse on R; smoothing the overdrive into weak inversion with the measured slope factor changed nothing.
-     - ``fit:asap7:R:tt``, ``fit:asap7:L:tt``, ``fit:asap7:L:ff`` on ``signoff/pending``; the bench logs of ``signoff run signoff/asap7_devices.toml``
+     - The three stood on the pending list until the fit to the least worst error of R36 published them. Probes on the cached runs had found no cure in the law that keeps the planted faults: an alpha linear in temperature passed every ASAP7 flavour (0.36 to 0.66) but let the kVT fault through on sky130 svt (0.51) and lvt (0.77); beta per point from the training chains, or linear in VT/VDD, was worse on R; smoothing the overdrive into weak inversion with the measured slope factor changed nothing.
+     - as R36
    * - R32
      - The first ASAP7 chain decks stopped with "Transient op failed, timestep too small". The operating point of a point started from the switched chain of the point before, and at ff and -40 C even the first point of a deck failed.
      - serious
@@ -175,8 +175,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R33
      - With the alpha_against_vdd patch in a copy fitted on the cached ASAP7 runs, SL gave 0.656, 0.649 and 0.707 at tt, ff and ss. SL's VT (0.15 V) is small next to the supplies, so VDD and VDD - VT give nearly the same law. At tt SL is the only published flavour, so that fault would pass the ASAP7 bench there. R and L catch it (1.164 to 3.104).
      - moderate
-     - None yet. The case stands on the pending list. The planted faults run on sky130, where every flavour catches both.
-     - ``review:asap7_alpha_fault`` on ``signoff/pending``
+     - Both fit faults are planted in the ASAP7 configurations now that R publishes at every process (R65). SL still lets the alpha fault through, 0.678, 0.647 and 0.695 under the adopted fit.
+     - the faults check of ``signoff/asap7_devices.toml`` and ``signoff/asap7_corners.toml`` in the ``make full`` run of a4f811e
    * - R34
      - The first inversion runs stopped on ASAP7 R at tt and ff with "Transient op failed", each at one supply that the bisection happened to reach (0.518125 V at -40 C at tt). Supplies a few microvolts away converged, and so did the same supply with every other setting.
      - serious
@@ -190,8 +190,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R36
      - ASAP7 tt R (1.003), tt L (1.0003) and ff L (1.036) miss their held-out points with one alpha for all temperatures. A fitted temperature slope of alpha passes every pair but lets the flipped kVT through on every sky130 flavour, and the saturation fit's alpha(T) fails ASAP7 R and sky130 hvt.
      - moderate
-     - The law stands and the three pairs stay listed. A temperature law of alpha measured from the devices is open work.
-     - ``fit:asap7:*`` rows on ``signoff/pending``; the bench logs of ``signoff run signoff/asap7_devices.toml``
+     - The delay fit now minimizes the 16-norm of the relative training errors, the first of the candidates by the error with one training temperature left out (R54), and all 13 pairs publish, ASAP7 ff L at 0.996. A temperature law of alpha measured from the sweeps ranked below the law as built and stays unbuilt.
+     - the candidates' replay and the held-out table of the method notes; the bench logs of ``signoff/asap7_devices.toml`` and ``signoff/asap7_corners.toml`` in the clean-clone ``make full`` run of a4f811e
    * - R37
      - The Liberty build of a8c16af took 2094 s of a 2110 s CI run on 8 cores and about 190 core-minutes, with 9 of 16 libraries. With 21 copies in one transient each copy and edge of fa_2 cost 0.31 to 0.32 s, against 0.08 to 0.13 s with one copy a transient.
      - serious
@@ -280,8 +280,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R54
      - Adopting an ASAP7 temperature law because all nine pairs pass would select on the held-out points.
      - moderate
-     - Candidates are to be ranked by the training error with one temperature left out, and the held-out points give only the verdict. The temperature law is not built yet.
-     - ``fit:asap7:*`` rows and ``review:asap7_alpha_fault`` on ``signoff/pending``
+     - The candidates were ranked by the training error with one temperature left out, and the held-out points gave only the verdict. The method notes say that the three misses were known when the candidates were listed.
+     - the candidates' table of the method notes, replayed on the cache of 1e40c49
    * - R55
      - No tt corner of hd ships below 1.80 V, so a target can't lie between two shipped corners of the same process and temperature.
      - minor
@@ -317,6 +317,11 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - serious
      - Such an arc is written per side state with ``when`` and ``sdf_cond``, as a non-unate pin is, each state on the whole grid. The split happens during refinement once the jump is seen, and the report gives each split arc, its jump and the transients its states added.
      - ``test_an_arc_whose_slew_jumps_past_the_allowance_is_written_per_side_state`` just inside and just past the allowance; the own off-grid check and signoff's arcs check of the clean-clone ``make full`` run
+   * - R65
+     - With one alpha for all temperatures ASAP7 tt published only SL, which doesn't catch the alpha fault, so a fault entry in ``asap7_devices`` would have failed the faults check.
+     - moderate
+     - Both fit faults are entered in ``asap7_devices`` and ``asap7_corners`` now that R and L publish at every process and R catches the alpha fault at each. SL still lets it through under the adopted fit.
+     - the faults check of both ASAP7 configurations in the clean-clone ``make full`` run of a4f811e
    * - R66
      - The first 2-core run could be cut off by limits set on eight cores before anything was measured.
      - serious

@@ -19,7 +19,7 @@ For each flavour we sweep the n and p devices, fit one law per edge and check it
       tpHL = step(n) + beta * (1/2 - (1 - VTn/VDD) / (1 + alpha_n)) * tpLH
       tpLH = step(p) + beta * (1/2 - (1 - VTp/VDD) / (1 + alpha_p)) * tpHL
 
-  beta is measured on the training chains, one value per kit and process. alpha and K(T) of each edge are fitted with lmfit to the FO4 training stage delays, with VT and beta held.
+  beta is measured on the training chains, one value per kit and process. alpha and K(T) of each edge are fitted with lmfit to the FO4 training stage delays, with VT and beta held, to the least 16-norm of the relative errors, which lies near their worst.
 - **FO4 playback.** At the 47 held-out points of each flavour we compare the predicted chain delay and the sums of the five tpHL and five tpLH stages with a direct run. Each must lie within 5 % or 2 ps, whichever is larger.
 - **Temperature inversion.** For each flavour we find the supply where the chain is as fast at -40 C as at 125 C, by a scan of eight supplies and ten bisection steps on direct runs inside one ngspice process, and by solving the fitted law for the same equation. Both are reported side by side in `build/KIT/PROCESS/inversion.csv`, with a plot beside it.
 - **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The chain deck measures its crossings with `meas tran`. The pool has as many workers as the least of the process's CPU affinity and its cgroup quota, or `CELLVTSCALE_JOBS`. The measurements of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
@@ -113,7 +113,7 @@ Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are
 | sign-off of `sky130hd_cells` and `asap7_cells` with their histograms | | | | | | 168 | 6.7 |
 | the whole run | 1030 | 80.2 | 2519 | 80.0 | 84 | 3033 | 261.4 |
 
-The load average was 5.3 on the mean and 9.9 at its peak on 8 cores, and 2.5 and 5.3 on 2. The Liberty build set the length of every run. Its reports give the sample's fa_2 at tt_025C_1v50 1041.4 core-seconds on 8 cores and 1166.2 on 2. In `make full`, with every core of the machine busy, the sixteen libraries took 9713 core-seconds in their reports, fa_2 at tt_025C_1v80 2482.3 of them, against 133.4 core-minutes for the whole build in the CI run of 509dab0. The CI run of 4ef39be under `taskset -c 0,1` beside `make full` took 2978 s and 94.3 core-minutes. The CI run of 3dab350 under `taskset -c 0,1` beside `make full` of that commit on the other six cores took 3169 s and 99.5 core-minutes, with the tests at 912 s and 11.6 core-minutes, and that `make full` run took 2862 s and 240.2 core-minutes, the Liberty build 2511 s and 153.1 of them. The items over their targets stand on `signoff/pending`. `make run` on a clean clone with an empty HOME on 8 cores took 799 s and 53.0 core-minutes at commit 5989296.
+The load average was 5.3 on the mean and 9.9 at its peak on 8 cores, and 2.5 and 5.3 on 2. The Liberty build set the length of every run. Its reports give the sample's fa_2 at tt_025C_1v50 1041.4 core-seconds on 8 cores and 1166.2 on 2. In `make full`, with every core of the machine busy, the sixteen libraries took 9713 core-seconds in their reports, fa_2 at tt_025C_1v80 2482.3 of them, against 133.4 core-minutes for the whole build in the CI run of 509dab0. The CI run of 4ef39be under `taskset -c 0,1` beside `make full` took 2978 s and 94.3 core-minutes. The CI run of 3dab350 under `taskset -c 0,1` beside `make full` of that commit on the other six cores took 3169 s and 99.5 core-minutes, with the tests at 912 s and 11.6 core-minutes, and that `make full` run took 2862 s and 240.2 core-minutes, the Liberty build 2511 s and 153.1 of them. The CI run of a4f811e under `taskset -c 0,1`, beside `make full` of the four device configurations on the other six cores for its first 16 minutes, took 2502 s and 78.7 core-minutes, and that `make full` run took 971 s and 78.2 core-minutes. The items over their targets stand on `signoff/pending`. `make run` on a clean clone with an empty HOME on 8 cores took 799 s and 53.0 core-minutes at commit 5989296.
 
 ## Packages
 

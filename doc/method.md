@@ -120,44 +120,44 @@ On ASAP7 R the single ratios spread from 0.50 at 0.45 V and -40 C to 2.08, again
 
 ## Delay fit
 
-alpha of each edge and K of each edge at each training temperature are fitted with lmfit to both edges' training stage delays together (the sum of five stages over five), with VT on its line and beta held. The residual is the relative error of each edge's delay at each point. We never refit VT or beta to the delays, since a delay fit would absorb a wrong kVT, and a fitted beta absorbed the alpha-against-VDD fault on svt and lvt in the architecture's replay.
+alpha of each edge and K of each edge at each training temperature are fitted with lmfit to both edges' training stage delays together (the sum of five stages over five), with VT on its line and beta held. The fit minimizes the 16-norm of the relative errors of each edge's delay at each point, which lies near their worst, since the held-out gate judges the worst point. It starts from the least-squares fit, and each error is taken over 5 % so that the residuals that lmfit squares stay near one. The section on candidate temperature laws below gives the replay that chose this norm. We never refit VT or beta to the delays, since a delay fit would absorb a wrong kVT, and a fitted beta absorbed the alpha-against-VDD fault on svt and lvt in the architecture's replay.
 
-Each K is fitted as a factor on a scale of its edge's delays. With K in seconds (about 1e-11) beside alpha (about 1), leastsq stopped at different points from different starts. In the first `cellvtscale run` of this method, with K in seconds, lvt ended at alpha_n 1.61 with 2.8 % training rms on tpHL and a held-out ratio of 1.023. That run's build was not kept, and a copy of that fit gives the same 1.61 on the committed lvt training sums. Scaled, every start of alpha from 0.8 to 2.5 on both edges ends at the same minimum. A test holds the fit to that minimum on the committed lvt training sums. The fitted alpha is written as it falls, even at a bound, and the held-out playback judges it.
+Each K is fitted as a factor on a scale of its edge's delays. With K in seconds (about 1e-11) beside alpha (about 1), leastsq stopped at different points from different starts. In the first `cellvtscale run` of this method, with K in seconds, lvt ended at alpha_n 1.61 with 2.8 % training rms on tpHL and a held-out ratio of 1.023. That run's build was not kept, and a copy of that fit gives the same 1.61 on the committed lvt training sums. Scaled, every start of alpha from 0.8 to 2.5 on both edges ends at the same least-squares minimum. A test holds the least-squares fit to that minimum on the committed lvt training sums, where its worst training error is 4.59 %, and another holds the 16-norm fit from it to a worst error of 3.17 % with alpha_n 2.22. The fitted alpha is written as it falls, even at a bound, and the held-out playback judges it.
 
 The alpha of the saturation fit is written beside the delay alpha in each table for comparison. They differ widely, as the architecture's probes found on svt. On sky130 lvt the delay alpha of the n edge is 2.42 against 1.08 from the sweep. The slope term takes much of lvt's n edge, so such numbers are fitting parameters and not device properties.
 
 ## Results
 
-All figures below come from the device configurations `sky130_devices`, `asap7_devices` at tt, `asap7_corners` at ff and ss, and `sg13g2_devices` in the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run. We read them from the bench logs `build/signoff/CONFIGURATION/spec/fo4/CORNER/command.log` and the tables and reports under `build/signoff/CONFIGURATION/spec/fo4/CORNER/KIT/PROCESS/`. The CI run of the same commit on the other 2 cores ran the three device configurations at tt alone and wrote the same tables and reports byte for byte. `cellvtscale fo4 --kit KIT --process PROCESS` gives the same figures, and samples of the published tables are in `samples/`. Its decks load the models from the kit entry where the sign-off's load them through `$SIGNOFF_HEADER`, so the two share no entry of the run cache. `make samples` wrote the samples again in this way, and each came out byte for byte equal to the table of the sign-off run of a8c16af.
+All figures below come from the device configurations `sky130_devices`, `asap7_devices` at tt, `asap7_corners` at ff and ss, and `sg13g2_devices` in the clean-clone `make full CONFIGURATIONS="sky130_devices asap7_devices asap7_corners sg13g2_devices"` run of commit a4f811e on 2026-12-21, on 6 cores beside a 2-core CI run, with the fit to the least 16-norm. We read them from the bench logs `build/signoff/CONFIGURATION/spec/fo4/CORNER/command.log` and the tables and reports under `build/signoff/CONFIGURATION/spec/fo4/CORNER/KIT/PROCESS/`. `cellvtscale fo4 --kit KIT --process PROCESS` gives the same figures, and samples of the published tables are in `samples/`. Its decks load the models from the kit entry where the sign-off's load them through `$SIGNOFF_HEADER`, so the two share no entry of the run cache. `make samples` wrote the samples of a4f811e in this way from the replay's cache, and the benches of the `make full` run found every one equal to the table they had just written.
 
 | kit | process | flavour | device | VT0 (V) | kVT (mV/K) | lowering (V/V) | alpha | alpha of the sweep | K at 25 C (s) | training rms |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130 | tt | svt | n | 0.742 | -0.71 | 0.056 | 1.656 | 1.13 to 1.16 | 2.50e-11 | 0.71 % |
-| sky130 | tt | svt | p | 0.747 | -2.07 | 0.142 | 1.210 | 1.39 to 1.46 | 4.39e-11 | 1.14 % |
-| sky130 | tt | lvt | n | 0.654 | -0.52 | 0.059 | 2.422 | 1.08 to 1.09 | 1.27e-11 | 1.95 % |
-| sky130 | tt | lvt | p | 0.486 | -1.30 | 0.086 | 1.241 | 1.18 to 1.34 | 1.02e-10 | 1.60 % |
-| sky130 | tt | hvt | n | 0.742 | -0.71 | 0.056 | 2.237 | 1.13 to 1.16 | 1.57e-11 | 2.16 % |
-| sky130 | tt | hvt | p | 0.865 | -1.89 | 0.074 | 1.104 | 1.23 to 1.38 | 4.48e-11 | 1.44 % |
-| asap7 | tt | R | n | 0.286 | -0.36 | 0.026 | 1.244 | 0.88 to 1.12 | 3.08e-12 | 2.05 % |
-| asap7 | tt | R | p | 0.272 | -0.59 | 0.038 | 1.188 | 1.03 to 1.36 | 3.47e-12 | 2.65 % |
-| asap7 | tt | L | n | 0.219 | -0.37 | 0.027 | 1.263 | 0.83 to 1.01 | 3.12e-12 | 2.17 % |
-| asap7 | tt | L | p | 0.213 | -0.60 | 0.039 | 1.121 | 0.96 to 1.17 | 4.13e-12 | 2.65 % |
-| asap7 | tt | SL | n | 0.157 | -0.37 | 0.027 | 1.234 | 0.76 to 0.90 | 3.40e-12 | 2.35 % |
-| asap7 | tt | SL | p | 0.152 | -0.60 | 0.039 | 1.137 | 0.88 to 1.01 | 4.60e-12 | 2.52 % |
-| asap7 | ff | R | n | 0.280 | -0.37 | 0.027 | 1.209 | 0.90 to 1.16 | 2.90e-12 | 2.19 % |
-| asap7 | ff | R | p | 0.274 | -0.58 | 0.042 | 1.148 | 1.05 to 1.38 | 3.28e-12 | 2.76 % |
-| asap7 | ff | L | n | 0.213 | -0.37 | 0.028 | 1.209 | 0.85 to 1.03 | 3.05e-12 | 2.14 % |
-| asap7 | ff | L | p | 0.214 | -0.59 | 0.043 | 1.094 | 0.98 to 1.20 | 3.88e-12 | 2.74 % |
-| asap7 | ff | SL | n | 0.151 | -0.37 | 0.028 | 1.169 | 0.76 to 0.91 | 3.39e-12 | 2.26 % |
-| asap7 | ff | SL | p | 0.153 | -0.59 | 0.043 | 1.123 | 0.90 to 1.04 | 4.30e-12 | 2.58 % |
-| asap7 | ss | R | n | 0.295 | -0.35 | 0.025 | 1.258 | 0.87 to 1.10 | 3.41e-12 | 1.93 % |
-| asap7 | ss | R | p | 0.272 | -0.59 | 0.035 | 1.237 | 1.01 to 1.32 | 3.71e-12 | 2.58 % |
-| asap7 | ss | L | n | 0.228 | -0.35 | 0.026 | 1.295 | 0.83 to 1.02 | 3.35e-12 | 2.18 % |
-| asap7 | ss | L | p | 0.212 | -0.60 | 0.036 | 1.149 | 0.93 to 1.15 | 4.46e-12 | 2.58 % |
-| asap7 | ss | SL | n | 0.166 | -0.36 | 0.026 | 1.290 | 0.77 to 0.90 | 3.52e-12 | 2.41 % |
-| asap7 | ss | SL | p | 0.151 | -0.60 | 0.036 | 1.144 | 0.87 to 0.99 | 5.04e-12 | 2.47 % |
-| ihp-sg13g2 | tt | lv | n | 0.552 | -0.73 | 0.062 | 1.468 | 1.45 to 1.57 | 2.62e-11 | 0.42 % |
-| ihp-sg13g2 | tt | lv | p | 0.466 | -0.71 | 0.058 | 1.639 | 1.62 to 1.66 | 2.73e-11 | 0.57 % |
+| sky130 | tt | svt | n | 0.742 | -0.71 | 0.056 | 1.723 | 1.13 to 1.16 | 2.45e-11 | 0.95 % |
+| sky130 | tt | svt | p | 0.747 | -2.07 | 0.142 | 1.196 | 1.39 to 1.46 | 4.43e-11 | 1.21 % |
+| sky130 | tt | lvt | n | 0.654 | -0.52 | 0.059 | 2.478 | 1.08 to 1.09 | 1.27e-11 | 2.12 % |
+| sky130 | tt | lvt | p | 0.486 | -1.30 | 0.086 | 1.218 | 1.18 to 1.34 | 1.01e-10 | 1.81 % |
+| sky130 | tt | hvt | n | 0.742 | -0.71 | 0.056 | 2.337 | 1.13 to 1.16 | 1.50e-11 | 2.16 % |
+| sky130 | tt | hvt | p | 0.865 | -1.89 | 0.074 | 1.112 | 1.23 to 1.38 | 4.47e-11 | 2.05 % |
+| asap7 | tt | R | n | 0.286 | -0.36 | 0.026 | 1.200 | 0.88 to 1.12 | 3.31e-12 | 2.56 % |
+| asap7 | tt | R | p | 0.272 | -0.59 | 0.038 | 1.180 | 1.03 to 1.36 | 3.53e-12 | 2.94 % |
+| asap7 | tt | L | n | 0.219 | -0.37 | 0.027 | 1.242 | 0.83 to 1.01 | 3.22e-12 | 2.37 % |
+| asap7 | tt | L | p | 0.213 | -0.60 | 0.039 | 1.114 | 0.96 to 1.17 | 4.18e-12 | 2.87 % |
+| asap7 | tt | SL | n | 0.157 | -0.37 | 0.027 | 1.221 | 0.76 to 0.90 | 3.45e-12 | 2.57 % |
+| asap7 | tt | SL | p | 0.152 | -0.60 | 0.039 | 1.135 | 0.88 to 1.01 | 4.63e-12 | 2.69 % |
+| asap7 | ff | R | n | 0.280 | -0.37 | 0.027 | 1.171 | 0.90 to 1.16 | 3.09e-12 | 2.73 % |
+| asap7 | ff | R | p | 0.274 | -0.58 | 0.042 | 1.134 | 1.05 to 1.38 | 3.36e-12 | 3.05 % |
+| asap7 | ff | L | n | 0.213 | -0.37 | 0.028 | 1.174 | 0.85 to 1.03 | 3.20e-12 | 2.43 % |
+| asap7 | ff | L | p | 0.214 | -0.59 | 0.043 | 1.093 | 0.98 to 1.20 | 3.90e-12 | 2.93 % |
+| asap7 | ff | SL | n | 0.151 | -0.37 | 0.028 | 1.146 | 0.76 to 0.91 | 3.49e-12 | 2.50 % |
+| asap7 | ff | SL | p | 0.153 | -0.59 | 0.043 | 1.122 | 0.90 to 1.04 | 4.32e-12 | 2.72 % |
+| asap7 | ss | R | n | 0.295 | -0.35 | 0.025 | 1.228 | 0.87 to 1.10 | 3.59e-12 | 2.36 % |
+| asap7 | ss | R | p | 0.272 | -0.59 | 0.035 | 1.223 | 1.01 to 1.32 | 3.79e-12 | 2.87 % |
+| asap7 | ss | L | n | 0.228 | -0.35 | 0.026 | 1.286 | 0.83 to 1.02 | 3.44e-12 | 2.39 % |
+| asap7 | ss | L | p | 0.212 | -0.60 | 0.036 | 1.136 | 0.93 to 1.15 | 4.53e-12 | 2.85 % |
+| asap7 | ss | SL | n | 0.166 | -0.36 | 0.026 | 1.284 | 0.77 to 0.90 | 3.55e-12 | 2.64 % |
+| asap7 | ss | SL | p | 0.151 | -0.60 | 0.036 | 1.141 | 0.87 to 0.99 | 5.07e-12 | 2.67 % |
+| ihp-sg13g2 | tt | lv | n | 0.552 | -0.73 | 0.062 | 1.457 | 1.45 to 1.57 | 2.65e-11 | 0.51 % |
+| ihp-sg13g2 | tt | lv | p | 0.466 | -0.71 | 0.058 | 1.643 | 1.62 to 1.66 | 2.72e-11 | 0.58 % |
 
 hvt's n device is svt's, so its VT line repeats svt's. Its delay law differs because its stages are driven by the hvt p stage. VT0 is the line's value at 25 C and 50 mV.
 
@@ -165,25 +165,25 @@ Held-out playback, worst ratio of error to allowance over the 47 points of each 
 
 | kit | process | flavour | chain | tpHL sum | tpLH sum | worst | published |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130 | tt | svt | 0.185 (1.62 V, -40 C, +0.9 %) | 0.242 (1.47 V, -40 C, -1.2 %) | 0.410 (1.40 V, 105 C, -2.1 %) | 0.410 | yes |
-| sky130 | tt | lvt | 0.310 (1.95 V, -20 C, -1.5 %) | 0.562 (1.40 V, 105 C, -2.8 %) | 0.623 (1.95 V, -20 C, -3.1 %) | 0.623 | yes |
-| sky130 | tt | hvt | 0.306 (1.40 V, -20 C, -1.5 %) | 0.760 (1.40 V, -20 C, -3.8 %) | 0.586 (1.95 V, -20 C, -2.9 %) | 0.760 | yes |
-| asap7 | tt | R | 0.939 (0.80 V, -20 C, -4.7 %) | 0.843 (0.80 V, -20 C, -4.3 %) | 1.003 (0.80 V, -20 C, -5.1 %) | 1.003 | no, `fit:asap7:R:tt` |
-| asap7 | tt | L | 0.900 (0.80 V, -20 C, -4.5 %) | 0.773 (0.45 V, 105 C, -3.9 %) | 1.000 (0.45 V, 105 C, -5.0 %) | 1.0003 | no, `fit:asap7:L:tt` |
-| asap7 | tt | SL | 0.945 (0.45 V, 105 C, -4.7 %) | 0.929 (0.45 V, 105 C, -4.6 %) | 0.961 (0.45 V, 105 C, -4.8 %) | 0.961 | yes |
-| asap7 | ff | R | 0.972 (0.80 V, -20 C, -4.9 %) | 0.769 (0.57 V, -40 C, +3.8 %) | 0.976 (0.45 V, 105 C, -4.9 %) | 0.976 | yes |
-| asap7 | ff | L | 0.903 (0.45 V, 105 C, -4.5 %) | 0.770 (0.45 V, 105 C, -3.9 %) | 1.036 (0.45 V, 105 C, -5.2 %) | 1.036 | no, `fit:asap7:L:ff` |
-| asap7 | ff | SL | 0.940 (0.45 V, 105 C, -4.7 %) | 0.895 (0.45 V, 105 C, -4.5 %) | 0.982 (0.45 V, 105 C, -4.9 %) | 0.982 | yes |
-| asap7 | ss | R | 0.911 (0.80 V, -20 C, -4.6 %) | 0.829 (0.80 V, -20 C, -4.1 %) | 0.995 (0.80 V, -20 C, -5.0 %) | 0.995 | yes |
-| asap7 | ss | L | 0.898 (0.80 V, -20 C, -4.5 %) | 0.788 (0.80 V, -20 C, -4.2 %) | 0.976 (0.45 V, 105 C, -4.9 %) | 0.976 | yes |
-| asap7 | ss | SL | 0.944 (0.45 V, 105 C, -4.7 %) | 0.946 (0.45 V, 105 C, -4.7 %) | 0.943 (0.45 V, 105 C, -4.7 %) | 0.946 | yes |
-| ihp-sg13g2 | tt | lv | 0.115 (0.90 V, 105 C, -0.6 %) | 0.193 (0.90 V, -20 C, +1.0 %) | 0.165 (1.15 V, 55 C, +0.8 %) | 0.193 | yes |
+| sky130 | tt | svt | 0.211 (1.55 V, -20 C, +1.1 %) | 0.386 (1.40 V, 55 C, +1.9 %) | 0.387 (1.47 V, -40 C, +1.9 %) | 0.387 | yes |
+| sky130 | tt | lvt | 0.386 (1.47 V, 125 C, -1.9 %) | 0.588 (1.95 V, 55 C, +2.9 %) | 0.519 (1.95 V, -20 C, -2.6 %) | 0.588 | yes |
+| sky130 | tt | hvt | 0.473 (1.62 V, -40 C, +2.4 %) | 0.760 (1.78 V, -40 C, +3.8 %) | 0.684 (1.90 V, 125 C, +3.4 %) | 0.760 | yes |
+| asap7 | tt | R | 0.810 (0.75 V, 125 C, +4.1 %) | 0.757 (0.75 V, 125 C, +3.8 %) | 0.923 (0.57 V, -40 C, +4.6 %) | 0.923 | yes |
+| asap7 | tt | L | 0.880 (0.75 V, 125 C, +4.4 %) | 0.843 (0.75 V, 125 C, +4.3 %) | 0.921 (0.49 V, -40 C, +4.6 %) | 0.921 | yes |
+| asap7 | tt | SL | 0.875 (0.75 V, 125 C, +4.4 %) | 0.758 (0.45 V, 105 C, -3.8 %) | 0.908 (0.49 V, -40 C, +4.5 %) | 0.908 | yes |
+| asap7 | ff | R | 0.881 (0.75 V, 125 C, +4.4 %) | 0.834 (0.75 V, 125 C, +4.2 %) | 0.957 (0.57 V, -40 C, +4.8 %) | 0.957 | yes |
+| asap7 | ff | L | 0.908 (0.75 V, 125 C, +4.5 %) | 0.794 (0.75 V, 125 C, +4.4 %) | 0.996 (0.49 V, -40 C, +5.0 %) | 0.996 | yes |
+| asap7 | ff | SL | 0.894 (0.75 V, 125 C, +4.5 %) | 0.769 (0.45 V, 105 C, -3.8 %) | 0.898 (0.49 V, -40 C, +4.5 %) | 0.898 | yes |
+| asap7 | ss | R | 0.795 (0.57 V, -40 C, +4.0 %) | 0.719 (0.80 V, 105 C, +3.6 %) | 0.898 (0.57 V, -40 C, +4.5 %) | 0.898 | yes |
+| asap7 | ss | L | 0.849 (0.75 V, 125 C, +4.2 %) | 0.813 (0.75 V, 125 C, +4.1 %) | 0.884 (0.75 V, 125 C, +4.4 %) | 0.884 | yes |
+| asap7 | ss | SL | 0.865 (0.75 V, 125 C, +4.3 %) | 0.823 (0.75 V, 125 C, +4.3 %) | 0.908 (0.49 V, -40 C, +4.5 %) | 0.908 | yes |
+| ihp-sg13g2 | tt | lv | 0.140 (0.90 V, 105 C, -0.7 %) | 0.171 (1.40 V, 55 C, +0.9 %) | 0.179 (1.15 V, -20 C, +0.9 %) | 0.179 | yes |
 
-The sign-off figure `fo4.worst_error_ratio` is the worst over the published flavours of each corner: 0.760 on sky130 (hvt), 0.961 on ASAP7 tt (SL), 0.982 on ff (SL), 0.995 on ss (R), and 0.193 on IHP.
+The sign-off figure `fo4.worst_error_ratio` is the worst over the published flavours of each corner: 0.760 on sky130 (hvt), 0.923 on ASAP7 tt (R), 0.996 on ff (L), 0.908 on ss (SL), and 0.179 on IHP. Every flavour of every kit and process is published. With least squares, in the `make full` run of 4ef39be, ASAP7 tt R (1.003), tt L (1.0003) and ff L (1.036) missed and were held back.
 
 ### ASAP7 near its limits
 
-Every ASAP7 flavour lands within a few percent of its allowance, always short of the direct run, at one of two corners of the held-out set: 0.45 V and 105 C, or 0.80 V and -20 C. The training residuals show the cause. With one alpha for all temperatures, the law's slope in VDD is too steep when cold and too shallow when hot, by up to 5 % at the ends of the supply range, and the held-out temperatures lie between training ones. Three flavour and process pairs miss by up to 3.6 % of the allowance and stand on `signoff/pending`. The others pass with margins of 0.5 to 5.5 %, so a small change to the decks or the models can move them across. We count these ratios as measured, not as settled.
+Every ASAP7 flavour still lands within a few percent of its allowance. With least squares the worst points were short of the direct run at 0.45 V and 105 C or at 0.80 V and -20 C, since with one alpha for all temperatures the law's slope in VDD is too steep when cold and too shallow when hot. The 16-norm fit trades those points against the ends of the held-out set, and the worst points now lie 4.4 to 5.0 % long, at -40 C and 0.49 or 0.57 V or at 125 C and 0.75 V. ASAP7 ff L passes at 0.996, R and L at tt at 0.92, and the other pairs at 0.88 to 0.96. A small change to the decks or the models can move a pair across, so we count these ratios as measured, not as settled.
 
 ### One training temperature left out
 
@@ -191,30 +191,64 @@ The bench also refits each flavour five times, each time without one training te
 
 | kit | process | flavour | -40 C (K extended) | 0 C | 25 C | 85 C | 125 C (K extended) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130 | tt | svt | 0.838 | 0.289 | 0.194 | 0.356 | 0.712 |
-| sky130 | tt | lvt | 0.841 | 0.560 | 0.531 | 0.682 | 1.066 |
-| sky130 | tt | hvt | 1.786 | 0.465 | 0.345 | 0.914 | 1.208 |
-| asap7 | tt | R | 1.558 | 0.806 | 0.461 | 0.937 | 1.246 |
-| asap7 | tt | L | 1.502 | 0.700 | 0.392 | 0.962 | 1.406 |
-| asap7 | tt | SL | 1.466 | 0.692 | 0.335 | 0.869 | 1.459 |
-| asap7 | ff | R | 1.497 | 0.767 | 0.458 | 0.968 | 1.307 |
-| asap7 | ff | L | 1.509 | 0.698 | 0.347 | 0.998 | 1.459 |
-| asap7 | ff | SL | 1.448 | 0.673 | 0.321 | 0.889 | 1.477 |
-| asap7 | ss | R | 1.578 | 0.782 | 0.472 | 0.917 | 1.160 |
-| asap7 | ss | L | 1.485 | 0.743 | 0.440 | 0.946 | 1.343 |
-| asap7 | ss | SL | 1.475 | 0.706 | 0.353 | 0.903 | 1.430 |
-| ihp-sg13g2 | tt | lv | 0.349 | 0.192 | 0.192 | 0.213 | 0.248 |
+| sky130 | tt | svt | 1.154 | 0.298 | 0.364 | 0.560 | 0.614 |
+| sky130 | tt | lvt | 0.787 | 0.592 | 0.641 | 0.692 | 0.875 |
+| sky130 | tt | hvt | 1.330 | 0.474 | 0.445 | 0.845 | 1.187 |
+| asap7 | tt | R | 1.177 | 0.666 | 0.626 | 0.790 | 1.007 |
+| asap7 | tt | L | 1.133 | 0.518 | 0.567 | 0.713 | 1.064 |
+| asap7 | tt | SL | 1.295 | 0.466 | 0.498 | 0.668 | 1.133 |
+| asap7 | ff | R | 1.233 | 0.670 | 0.665 | 0.811 | 1.042 |
+| asap7 | ff | L | 1.240 | 0.515 | 0.530 | 0.727 | 1.106 |
+| asap7 | ff | SL | 1.375 | 0.467 | 0.476 | 0.683 | 1.175 |
+| asap7 | ss | R | 1.123 | 0.677 | 0.614 | 0.791 | 1.040 |
+| asap7 | ss | L | 1.109 | 0.583 | 0.601 | 0.721 | 1.010 |
+| asap7 | ss | SL | 1.167 | 0.492 | 0.522 | 0.655 | 1.089 |
+| ihp-sg13g2 | tt | lv | 0.437 | 0.207 | 0.204 | 0.253 | 0.298 |
 
-Every interior temperature stays inside the allowance. The misses are all at the ends, where K is extended, which the published tables never do.
+Every interior temperature stays inside the allowance, at 0.85 or less against 0.998 with least squares. The misses are all at the ends, where K is extended, which the published tables never do, and the worst of them fell from 1.786 (sky130 hvt at -40 C) to 1.375 (ASAP7 ff SL at -40 C).
+
+### Candidate temperature laws of alpha
+
+With one alpha for all temperatures, ASAP7 tt R (1.003), tt L (1.0003) and ff L (1.036) missed their held-out points, and those three misses were known when the candidates below were listed. So the held-out points can't choose among them. We ranked the candidates on the training data alone, by the worst error of the fits with one training temperature left out, and kept the held-out points for the verdict (design review R54). A candidate is adopted only if every pair that passed still passes, each planted fault is still caught on every sky130 flavour, and both fit faults are caught by the published ASAP7 flavours at tt, ff and ss.
+
+Each candidate was a change in a copy of the project at commit 1e40c49. The copy refit and played back every kit and process with `cellvtscale fo4`, and the fit faults on top of it, from one run cache. That cache was filled by `cellvtscale fo4` of the law as built in a clean clone of 1e40c49, and the replays simulated nothing. The law as built reproduced every held-out ratio and fault catch of the `make full` run of 4ef39be.
+
+- **Least worst error.** alpha and K fitted to the least 16-norm of the relative training errors, which lies near their worst, starting from the least-squares fit.
+- **Sweep shift.** alpha(T) from the saturation fit of the I-V sweep at each training temperature, over a window from that temperature's own VT plus a fixed overdrive up to the top supply, taken as a shift on the delay-fitted alpha from its value at 25 C. A prediction takes the shift linear between training temperatures, and the left-out fit takes it from the kept ones. An overdrive of 0.05 V was refused by the saturation fit on every sky130 and ASAP7 flavour, since VT stopped at the window's lower edge.
+- **Both** together.
+
+Worst left-out ratio over all five temperatures and worst held-out ratio over the flavours of each kit and process:
+
+| candidate | sky130 tt | asap7 tt | asap7 ff | asap7 ss | ihp-sg13g2 tt |
+| --- | --- | --- | --- | --- | --- |
+| as built, least squares | 1.786 / 0.760 | 1.558 / 1.003 | 1.509 / 1.036 | 1.578 / 0.995 | 0.349 / 0.193 |
+| least worst error | 1.330 / 0.760 | 1.295 / 0.923 | 1.375 / 0.996 | 1.167 / 0.908 | 0.437 / 0.179 |
+| sweep shift, VT + 0.10 V | 2.284 / 1.026 | 1.441 / 1.041 | 1.380 / 1.181 | 1.367 / 0.999 | 0.321 / 0.238 |
+| sweep shift, VT + 0.15 V | 2.311 / 1.042 | 1.529 / 1.091 | 1.482 / 1.230 | 1.452 / 1.049 | 0.289 / 0.219 |
+| both, VT + 0.10 V | 1.522 / 0.967 | 1.151 / 0.870 | 1.377 / 0.982 | 1.114 / 0.826 | 0.637 / 0.278 |
+| both, VT + 0.15 V | 1.541 / 0.979 | 1.218 / 0.906 | 1.447 / 1.016 | 1.201 / 0.881 | 0.547 / 0.263 |
+
+The ranking statistic and the faults. A fault's catch ratio at an ASAP7 process is the largest held-out ratio under the fault over the flavours that the candidate publishes there.
+
+| candidate | worst left-out | worst left-out at 0, 25 and 85 C | pairs published of 13 | lowest sky130 catch, kvt_sign / alpha_against_vdd | ASAP7 catch at tt, ff, ss, kvt_sign | ASAP7 catch at tt, ff, ss, alpha_against_vdd |
+| --- | --- | --- | --- | --- | --- | --- |
+| as built, least squares | 1.786 (sky130 hvt, -40 C) | 0.998 | 10 | 1.404 / 1.373 | 2.115, 4.757, 5.303 | 0.656, 2.705, 3.104 |
+| least worst error | 1.375 (ASAP7 ff SL, -40 C) | 0.845 | 13 | 1.200 / 1.076 | 4.407, 4.116, 4.628 | 2.165, 2.131, 3.104 |
+| sweep shift, VT + 0.10 V | 2.284 (sky130 hvt, -40 C) | 1.070 | 10 | 1.946 / 1.493 | 3.967, 3.746, 6.748 | 1.907, 1.726, 3.581 |
+| sweep shift, VT + 0.15 V | 2.311 (sky130 hvt, -40 C) | 1.075 | 9 | 1.962 / 1.494 | 4.016, 3.795, 4.175 | 1.947, 1.762, 2.127 |
+| both, VT + 0.10 V | 1.522 (sky130 hvt, 125 C) | 1.066 | 13 | 1.657 / 1.309 | 5.954, 5.103, 5.870 | 2.401, 2.397, 2.494 |
+| both, VT + 0.15 V | 1.541 (sky130 hvt, 125 C) | 1.078 | 12 | 1.670 / 1.317 | 6.038, 3.432, 5.956 | 3.390, 1.291, 3.620 |
+
+The least-worst-error fit ranks first on both left-out statistics, and it met every condition of adoption, so the delay fit now uses it (`fit.WORST_NORM`). It publishes all 13 pairs, ASAP7 ff L by the thinnest margin (0.996). The sweep shift measures a real change of alpha with temperature (on ASAP7 -0.07 to -0.10 at -40 C and +0.10 to +0.17 at 125 C against 25 C), and it brings ASAP7 L and SL to about half their allowance, but it extrapolates badly on ASAP7 R and sky130 hvt, whose windows start far above threshold. ASAP7 SL lets the alpha fault through under every candidate but the sweep shift alone (0.65 to 0.93), so the ASAP7 configurations catch that fault through R and L.
 
 ## Planted faults
 
-Each fault is a patch in `tests/faults/`, planted by `signoff run signoff/sky130_devices.toml` in a copy of the project with the same pending list. The figures are each fault run's own bench log (`build/signoff/sky130_devices/faults/NAME/run/spec/fo4/tt/command.log`) in the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run. The CI run of the same commit printed the same figures. The copies of the first two refit from the run cache and printed `cache_misses = 0`.
+Each fault is a patch in `tests/faults/`, planted by `signoff run` in a copy of the project with the same pending list. `sky130_devices` plants all three, and `asap7_devices` and `asap7_corners` plant the two fit faults. The figures are each fault run's own bench log (`build/signoff/CONFIGURATION/faults/NAME/run/spec/fo4/CORNER/command.log`) in the clean-clone `make full` run of commit a4f811e on 2026-12-21, on 6 cores beside a 2-core CI run. Every copy of the fit faults refit from the run cache and printed `cache_misses = 0`.
 
 | patch | svt | lvt | hvt | caught by spec fo4_heldout |
 | --- | --- | --- | --- | --- |
-| kvt_sign (kVT sign flipped) | 2.573 | 1.404 | 3.769 | yes, at 3.769 |
-| alpha_against_vdd (alpha against VDD in the step term) | 1.373 | 1.417 | 2.839 | yes, at 2.839 |
+| kvt_sign (kVT sign flipped) | 2.375 | 1.200 | 3.265 | yes, at 3.265 |
+| alpha_against_vdd (alpha against VDD in the step term) | 1.160 | 1.076 | 2.586 | yes, at 2.586 |
 
 The third patch, mixvt_swap, puts VTL and VTH with their powers in each other's place in the call of Equation 7, so each device's VTL units get the VTH fraction. Spec mixvt_match must fail. In the `make full` run of 4ef39be (`faults/mixvt_swap/run/spec/mixvt/tt/command.log`, two match runs simulated afresh and the rest from the cache) it failed at 81.5 of the allowance, with these worst differences per target, and the midpoint of the paper's setting, where the two fractions lie close, moved only 2.28 %:
 
@@ -225,18 +259,15 @@ The third patch, mixvt_swap, puts VTL and VTH with their powers in each other's 
 
 At -0.05 V in the leakage setting the fractions are 0.54 and 0.51 or so, so the swap barely moves that target either.
 
-Every flavour catches both faults on its own. The lowest catch ratio is svt's 1.373 under alpha_against_vdd.
+Every sky130 flavour catches both faults on its own. The lowest catch ratio is lvt's 1.076 under alpha_against_vdd, against svt's 1.373 with least squares, so the 16-norm fit catches the faults with a smaller margin than least squares did.
 
-The ASAP7 and IHP configurations plant no fault, since the same fitting code serves every kit. Instead we applied each patch to a copy of the tree with the run cache of our own runs and ran `cellvtscale fo4 --kit KIT --process PROCESS` there, which simulated nothing. These are probes, not sign-off runs:
+| configuration and process | kvt_sign R, L, SL | alpha_against_vdd R, L, SL | caught by spec fo4_heldout |
+| --- | --- | --- | --- |
+| asap7_devices, tt | 4.407, 2.775, 1.901 | 2.165, 1.020, 0.678 | both, at 4.407 and 2.165 |
+| asap7_corners, ff | 4.116, 2.578, 1.745 | 2.131, 0.999, 0.647 | both, at 4.116 and 2.131 |
+| asap7_corners, ss | 4.628, 2.991, 2.038 | 3.104, 1.086, 0.695 | both, at 4.628 and 3.104 |
 
-| kit and process | kvt_sign R, L, SL | alpha_against_vdd R, L, SL |
-| --- | --- | --- |
-| asap7 tt | 5.007, 3.220, 2.115 | 2.852, 1.347, 0.656 |
-| asap7 ff | 4.757, 2.943, 1.910 | 2.705, 1.164, 0.649 |
-| asap7 ss | 5.303, 3.446, 2.308 | 3.104, 1.545, 0.707 |
-| ihp-sg13g2 tt (lv) | 2.727 | 1.713 |
-
-SL does not catch alpha against VDD. Its VT of 0.15 V is small next to the supplies, so VDD and VDD - VT give nearly the same law. At tt SL is ASAP7's only published flavour, so that fault would pass the ASAP7 bench there. The case stands on `signoff/pending` as `review:asap7_alpha_fault`.
+SL does not catch alpha against VDD. Its VT of 0.15 V is small next to the supplies, so VDD and VDD - VT give nearly the same law. Now that R is published at every process, it catches that fault in both ASAP7 configurations, as L does at tt and ss. The IHP configuration plants no fault. A probe of its lv flavour with each patch on the adopted fit in a copy, from the replay's cache at 1e40c49, gave 2.581 for kvt_sign and 1.320 for alpha_against_vdd.
 
 ## Temperature inversion
 
@@ -250,25 +281,25 @@ For each flavour and process we look for the supply where the FO4 chain is as sl
 
 Each device configuration runs this as a second bench, `inversion`, which prints `inversion_FLAVOUR_direct_V` and `inversion_FLAVOUR_fit_V` for stretch rows that gate nothing. The planted faults run only the fo4 bench.
 
-The figures come from the device configurations of the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores beside a 2-core CI run, ASAP7's ff and ss from `asap7_corners` (bench logs `build/signoff/CONFIGURATION/spec/inversion/CORNER/command.log`, reports beside them under `KIT/PROCESS/inversion.csv`, runs under `runs/inversion_scan/` and `runs/inversion/`). The CI run of the same commit wrote the same reports at tt.
+The figures come from the device configurations of the clean-clone `make full` run of commit a4f811e on 2026-12-21, on 6 cores beside a 2-core CI run, ASAP7's ff and ss from `asap7_corners` (bench logs `build/signoff/CONFIGURATION/spec/inversion/CORNER/command.log`, reports beside them under `KIT/PROCESS/inversion.csv`, runs under `runs/inversion_scan/` and `runs/inversion/`). The direct supplies are those of the run of 4ef39be to the last digit, since the decks did not change. The fitted ones moved with the 16-norm fit.
 
 | kit | process | flavour | direct (V) | fitted (V) | fitted less direct (mV) | extrapolated | tpHL direct, fitted (V) | tpLH direct, fitted (V) | slowest at the floor, at the top |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130 | tt | svt | 1.7194 | 1.7271 | 7.7 | no | 1.520, 1.488 | none, none | -40 C, 125 C |
-| sky130 | tt | lvt | 0.9282 | 0.8614 | -66.8 | yes | 0.841, 0.794 | 1.188, 1.165 | -40 C, 125 C |
-| sky130 | tt | hvt | 1.8516 | 1.8615 | 9.9 | no | 1.674, 1.692 | none, none | -40 C, 125 C |
-| asap7 | tt | R | 0.5190 | 0.5423 | 23.3 | no | 0.514, 0.534 | 0.528, 0.551 | -40 C, 125 C |
-| asap7 | tt | L | 0.4614 | 0.4992 | 37.9 | no | 0.457, 0.491 | 0.466, 0.507 | -40 C, 125 C |
-| asap7 | tt | SL | 0.4003 | 0.4585 | 58.2 | no | 0.399, 0.453 | 0.402, 0.463 | -40 C, 125 C |
-| asap7 | ff | R | 0.5156 | 0.5410 | 25.4 | no | 0.513, 0.533 | 0.519, 0.548 | -40 C, 125 C |
-| asap7 | ff | L | 0.4582 | 0.4986 | 40.5 | no | 0.457, 0.489 | 0.460, 0.507 | -40 C, 125 C |
-| asap7 | ff | SL | 0.3970 | 0.4587 | 61.7 | no | 0.398, 0.449 | 0.396, 0.466 | -40 C, 125 C |
-| asap7 | ss | R | 0.5203 | 0.5415 | 21.1 | no | 0.513, 0.531 | 0.532, 0.552 | -40 C, 125 C |
-| asap7 | ss | L | 0.4622 | 0.4975 | 35.2 | no | 0.453, 0.487 | 0.473, 0.507 | -40 C, 125 C |
-| asap7 | ss | SL | 0.4014 | 0.4565 | 55.1 | no | 0.395, 0.450 | 0.408, 0.462 | -40 C, 125 C |
-| ihp-sg13g2 | tt | lv | 1.0969 | 1.0974 | 0.5 | no | 1.135, 1.125 | 1.070, 1.070 | -40 C, 125 C |
+| sky130 | tt | svt | 1.7194 | 1.7184 | -1.0 | no | 1.520, 1.479 | none, none | -40 C, 125 C |
+| sky130 | tt | lvt | 0.9282 | 0.8381 | -90.0 | yes | 0.841, none | 1.188, 1.196 | -40 C, 125 C |
+| sky130 | tt | hvt | 1.8516 | 1.8444 | -7.2 | no | 1.674, 1.730 | none, 1.918 | -40 C, 125 C |
+| asap7 | tt | R | 0.5190 | 0.5380 | 18.9 | no | 0.514, 0.528 | 0.528, 0.548 | -40 C, 125 C |
+| asap7 | tt | L | 0.4614 | 0.4973 | 36.0 | no | 0.457, 0.488 | 0.466, 0.505 | -40 C, 125 C |
+| asap7 | tt | SL | 0.4003 | 0.4569 | 56.6 | no | 0.399, 0.451 | 0.402, 0.461 | -40 C, 125 C |
+| asap7 | ff | R | 0.5156 | 0.5347 | 19.1 | no | 0.513, 0.524 | 0.519, 0.545 | -40 C, 125 C |
+| asap7 | ff | L | 0.4582 | 0.4943 | 36.1 | no | 0.457, 0.482 | 0.460, 0.505 | -40 C, 125 C |
+| asap7 | ff | SL | 0.3970 | 0.4544 | 57.5 | no | 0.398, 0.443 | 0.396, 0.464 | -40 C, 125 C |
+| asap7 | ss | R | 0.5203 | 0.5384 | 18.1 | no | 0.513, 0.527 | 0.532, 0.550 | -40 C, 125 C |
+| asap7 | ss | L | 0.4622 | 0.4973 | 35.1 | no | 0.453, 0.488 | 0.473, 0.506 | -40 C, 125 C |
+| asap7 | ss | SL | 0.4014 | 0.4566 | 55.2 | no | 0.395, 0.451 | 0.408, 0.461 | -40 C, 125 C |
+| ihp-sg13g2 | tt | lv | 1.0969 | 1.0950 | -1.9 | no | 1.135, 1.119 | 1.070, 1.071 | -40 C, 125 C |
 
-Every flavour shows one sign change, and the chain is slower cold at the floor and hot at the top. "none" in the edge columns is no crossing up to the top supply. On sky130 svt and hvt the tpLH sum is still slower cold there. The direct supply lies inside the training supplies on sky130 svt and hvt, ASAP7 R and L and IHP lv. sky130 lvt (0.928 V) and ASAP7 SL (about 0.40 V) invert below them. The fitted law lands within 10 mV on sky130 svt and hvt and within 1 mV on IHP lv. On ASAP7 it lands 21 to 62 mV high, the more so the lower the threshold. There the law's shape near threshold, which also limits the held-out playback, sets the fitted crossing. On sky130 lvt the fit extrapolates 0.54 V under its lowest training supply and lands 67 mV low. The architecture's probes put the inversion near 1.7 V for sky130 svt and near 0.52, 0.46 and 0.40 V for ASAP7 R, L and SL at tt, which the direct runs match.
+Every flavour shows one sign change, and the chain is slower cold at the floor and hot at the top. "none" in the edge columns is no crossing up to the top supply. On sky130 svt the tpLH sum is still slower cold there, and on hvt it is in the direct runs while the fit crosses at 1.918 V. The direct supply lies inside the training supplies on sky130 svt and hvt, ASAP7 R and L and IHP lv. sky130 lvt (0.928 V) and ASAP7 SL (about 0.40 V) invert below them. The fitted law lands within 10 mV on sky130 svt and hvt and within 2 mV on IHP lv. On ASAP7 it lands 18 to 58 mV high, the more so the lower the threshold, and up to 6 mV nearer than with least squares (ss SL moved 0.1 mV the other way). There the law's shape near threshold, which also limits the held-out playback, sets the fitted crossing. On sky130 lvt the fit extrapolates 0.54 V under its lowest training supply and lands 90 mV low, against 67 mV with least squares, and its tpHL sum no longer crosses. The architecture's probes put the inversion near 1.7 V for sky130 svt and near 0.52, 0.46 and 0.40 V for ASAP7 R, L and SL at tt, which the direct runs match.
 
 ## Mixed fingers
 
