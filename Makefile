@@ -50,9 +50,10 @@ SAMPLES := sky130:tt asap7:tt asap7:ff asap7:ss ihp-sg13g2:tt
 samples: .venv/ready
 	for pair in $(SAMPLES); do \
 	  kit=$${pair%%:*}; process=$${pair##*:}; \
-	  $(PYTHON) -m cellvtscale fit --kit $$kit --process $$process || exit 1; \
+	  flavours=$$($(PYTHON) -c 'import sys; from cellvtscale import kits, pending; kit, process = sys.argv[1:]; held = pending.unpublished(kit, process); print(*[name for name in kits.kit(kit).sampled(process) if name not in held])' $$kit $$process); \
+	  $(PYTHON) -m cellvtscale fit --kit $$kit --process $$process $$(printf -- ' --flavour %s' $$flavours) || exit 1; \
 	  mkdir -p samples/$$kit/$$process; \
-	  for flavour in $$($(PYTHON) -c 'import sys; from cellvtscale import kits, pending; kit, process = sys.argv[1:]; held = pending.unpublished(kit, process); print(*[name for name in kits.kit(kit).base_flavours if name not in held])' $$kit $$process); do \
+	  for flavour in $$flavours; do \
 	    cp build/$$kit/$$process/fit/$$flavour.csv samples/$$kit/$$process/; \
 	  done; \
 	done

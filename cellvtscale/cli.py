@@ -242,7 +242,7 @@ def predict_command(arguments):
 def fo4_point_command(arguments):
     """A direct run of one point. It keeps the saved taps, and checks the deck's measurements against their crossings."""
     kit, process, flavour = arguments.kit, _process(arguments), arguments.flavour[0]
-    spec = points.load(kit)
+    spec = points.load(kit, flavour=flavour)
     sweeps = sweep.sweep(kit, process, [flavour])
     # A companion point at the far training temperature lets the study check that delays move with temperature.
     far = max(spec.training_temperatures, key=lambda temp: abs(temp - arguments.temp))
@@ -271,7 +271,7 @@ def bench_command(arguments):
         print(f"not published, by the pending list: {' '.join(held)}")
     flavour, ratio = result.worst
     print(f"worst_error_ratio = {ratio:.4f}")
-    committed, stale = samples.stale(kit, process)
+    committed, stale = samples.stale(kit, process, flavours)
     for path in stale:
         table = fit.table_path(kit, process, path.stem)
         print(f"samples/{kit}/{process}/{path.name} {'differs from' if table.is_file() else 'has no table at'} {paths.shown(table)}")

@@ -70,12 +70,15 @@ def drive_current(iv, polarity, vdd, temp):
 
 
 def window(kit, iv, point):
-    """The window of one point, from the kit's stage capacitance and the swept drive currents."""
+    """The window of one point, from the flavour's stage capacitance and the swept drive currents."""
     currents = [drive_current(iv, polarity, point.vdd, point.temp) for polarity in ("n", "p")]
     if min(currents) <= 0:
         raise spice.RunError(f"no drive current at {point}")
     mean = 2 / (1 / currents[0] + 1 / currents[1])
-    return Window(significant(kits.kit(kit).window_capacitance * point.vdd / mean))
+    flavours = set(iv.flavour)
+    if len(flavours) != 1:
+        raise spice.RunError(f"the sweep for a window holds the flavours {', '.join(sorted(flavours))}, not one")
+    return Window(significant(kits.kit(kit).stage_capacitance(flavours.pop()) * point.vdd / mean))
 
 
 LEVELS = {"30": 0.3, "50": 0.5, "70": 0.7}
@@ -101,7 +104,7 @@ def chain_deck(kit, process, flavour, study, chosen, windows, waveforms=False):
                "step": f"{windows[index].step:.4g}", "file": _file(index)}
         row |= {name: f"{share * point.vdd:.6g}" for name, share in LEVELS.items()}
         rows.append(row)
-    text = spice.render("fo4_chain.sp.j2", kit=kit, process=process, flavour=flavour, models=entry.model_lines(process),
+    text = spice.render("fo4_chain.sp.j2", kit=kit, process=process, flavour=flavour, models=entry.model_lines(process, flavour),
                         n=device.n, p=device.p, stages=stages(), fanout=FANOUT, taps=TAPS, points=rows, nodes=NODES,
                         quantities=QUANTITIES, measures=MEASURES, waveforms=waveforms)
     outputs = {MEASURES: spice.MEASURES}
@@ -391,7 +394,8 @@ def fits(kit, process, flavours, held_out=False):
     """
     from . import sweep
 
-    entry, spec = kits.kit(kit), points.load(kit)
+    entry = kits.kit(kit)
+    specs = {flavour: points.load(kit, flavour=flavour) for flavour in dict.fromkeys([*flavours, *entry.base_flavours])}
     held = pending.unpublished(kit, process)
     failures = {}
 
@@ -407,14 +411,14 @@ def fits(kit, process, flavours, held_out=False):
     extracted = {}
     for flavour in flavours:
         try:
-            extracted[flavour] = fit.thresholds(kit, process, flavour, sweeps[flavour], sorted(spec.training_temperatures),
-                                                spec.training_supplies)
+            extracted[flavour] = fit.thresholds(kit, process, flavour, sweeps[flavour],
+                                                sorted(specs[flavour].training_temperatures), specs[flavour].training_supplies)
         except fit.FitError as error:
             refused(flavour, error)
-    studies = [("fo4_training", flavour, spec.training) for flavour in needed
+    studies = [("fo4_training", flavour, specs[flavour].training) for flavour in needed
                if flavour in extracted or flavour in entry.base_flavours]
     if held_out:
-        studies += [("fo4_held_out", flavour, spec.held_out) for flavour in extracted]
+        studies += [("fo4_held_out", flavour, specs[flavour].held_out) for flavour in extracted]
     frames = direct(kit, process, studies, sweeps)
     beta, spread = fit.measured_beta({flavour: frames["fo4_training", flavour] for flavour in entry.base_flavours})
     folder = paths.kit_folder(kit, process) / "fit"

@@ -156,7 +156,7 @@ def bisection_deck(kit, process, flavour, low, high, sign_low, window, cold, hot
              for step in range(BISECTION_STEPS)]
     sizes = {"start": f"{window.start:.4g}", "end": f"{window.end:.4g}", "stop": f"{window.stop:.4g}",
              "step": f"{window.step:.4g}"}
-    text = spice.render("inversion.sp.j2", kit=kit, process=process, flavour=flavour, models=entry.model_lines(process),
+    text = spice.render("inversion.sp.j2", kit=kit, process=process, flavour=flavour, models=entry.model_lines(process, flavour),
                         n=device.n, p=device.p, stages=fo4.stages(), fanout=fo4.FANOUT, taps=fo4.TAPS, nodes=fo4.NODES,
                         quantities=fo4.QUANTITIES, levels=fo4.LEVELS, low=f"{low:.6g}", high=f"{high:.6g}",
                         sign_low=f"{sign_low:g}", window=sizes, steps=steps, measures=MEASURES)
@@ -229,14 +229,16 @@ def _differences(frame):
 
 def study(kit, process, flavours):
     """Scan and bisection on direct runs, and the fitted inversion supply, for each flavour. Writes the report."""
+    specs = {flavour: points.load(kit, flavour=flavour) for flavour in flavours}
     spec = points.load(kit)
     cold, hot = min(spec.training_temperatures), max(spec.training_temperatures)
-    low_supply, top = min(spec.training_supplies), spec.top_supply
+    low_supply = {flavour: min(found.training_supplies) for flavour, found in specs.items()}
+    top = {flavour: found.top_supply for flavour, found in specs.items()}
     found = fo4.fits(kit, process, flavours)
     models = {flavour: fit.model_from_table(table, kit, process, flavour) for flavour, table in found.tables.items()}
     sweeps = found.sweeps
     floors = {flavour: scan_floor(model, cold) for flavour, model in models.items()}
-    scans = {flavour: scan_supplies(floors[flavour], top) for flavour in models}
+    scans = {flavour: scan_supplies(floors[flavour], top[flavour]) for flavour in models}
     studies = [("inversion_scan", flavour, [points.Point(temp, vdd) for vdd in scans[flavour] for temp in (cold, hot)])
                for flavour in models]
     sizes = {flavour: window_from_fit(model, cold, hot) for flavour, model in models.items()}
@@ -277,9 +279,9 @@ def study(kit, process, flavours):
                 row[f"{edge}_direct_V"], row[f"{edge}_direct_crossings"] = crossing(supplies, differences)
         for edge in EDGES:
             name = "fit" if edge == "chain" else f"{edge}_fit"
-            row[f"{name}_V"], row[f"{name}_crossings"] = fitted_root(model, floors[flavour], top, cold, hot, edge)
+            row[f"{name}_V"], row[f"{name}_crossings"] = fitted_root(model, floors[flavour], top[flavour], cold, hot, edge)
             if row[f"{name}_V"] is not None:
-                row["extrapolated" if edge == "chain" else f"{name}_extrapolated"] = not low_supply <= row[f"{name}_V"] <= top
+                row["extrapolated" if edge == "chain" else f"{name}_extrapolated"] = not low_supply[flavour] <= row[f"{name}_V"] <= top[flavour]
         if row.get("fit_V") is not None and row.get("direct_V") is not None:
             row["difference_mV"] = 1e3 * (row["fit_V"] - row["direct_V"])
         bottom, upper = scanned[flavour].supply_V.min(), scanned[flavour].supply_V.max()

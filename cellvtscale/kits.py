@@ -28,6 +28,13 @@ class Flavour:
     name: str
     n: Device
     p: Device
+    # A flavour of other devices, such as the hv ones, has its own nominal supply and stage capacitance. None takes
+    # the kit's.
+    nominal_vdd: float = None
+    window_capacitance: float = None
+    # {process: (model file under PDK_ROOT, .lib section)} loaded after the kit's, where the devices lie in a file
+    # of their own
+    models: dict = None
 
     def device(self, polarity):
         return {"n": self.n, "p": self.p}[polarity]
@@ -72,8 +79,9 @@ class Kit:
             raise UnknownName(f"kit {self.name} has no process {process!r}; it has {', '.join(self.models)}")
         return process
 
-    def model_lines(self, process):
-        """The deck lines that load the models. Under signoff the corner's header is used, and must be of this process."""
+    def model_lines(self, process, flavour=None):
+        """The deck lines that load the models, with a flavour's own file where it has one. Under signoff the corner's
+        header is used, and must be of this process."""
         self.check_process(process)
         header = os.environ.get("SIGNOFF_HEADER")
         if header:
@@ -81,11 +89,30 @@ class Kit:
             if told != process:
                 raise UnknownName(f"signoff runs process {told!r}, so its header can't serve process {process!r}")
             return [f".include {header}"]
-        name, section = self.models[process]
-        library = pdk_root() / name
-        if not library.is_file():
-            raise UnknownName(f"kit {self.name}: no model file at {library}")
-        return [f".lib {library} {section}" if section else f".include {library}"]
+        lines = []
+        own = self.flavour(flavour).models if flavour else None
+        for name, section in (self.models[process], *([own[process]] if own else [])):
+            library = pdk_root() / name
+            if not library.is_file():
+                raise UnknownName(f"kit {self.name}: no model file at {library}")
+            lines.append(f".lib {library} {section}" if section else f".include {library}")
+        return lines
+
+    def sampled(self, process):
+        """The flavours whose tables are sampled at a process: the base ones, and the others at the typical process,
+        the only one at which they are fitted."""
+        others = tuple(name for name in self.flavours if name not in self.base_flavours)
+        return self.base_flavours + (others if process == self.default_process else ())
+
+    def nominal(self, flavour):
+        """The nominal supply of a flavour."""
+        found = self.flavour(flavour).nominal_vdd
+        return self.nominal_vdd if found is None else found
+
+    def stage_capacitance(self, flavour):
+        """The FO4 stage capacitance that sizes a flavour's transient windows."""
+        found = self.flavour(flavour).window_capacitance
+        return self.window_capacitance if found is None else found
 
     def spiceinit_lines(self):
         lines = list(self.spiceinit)
@@ -101,11 +128,16 @@ class Kit:
 _SKY130_N = "sky130_fd_pr__nfet_01v8"
 _SKY130_P = "sky130_fd_pr__pfet_01v8"
 _SKY130_MODELS = "sky130A/libs.tech/combined/sky130.lib.spice"
+_SKY130_HV = "sky130_fd_pr__{}fet_g5v0d10v5"
 
 # ASAP7
 # The kit's cells give each fin device W = 81 nm beside nfin, and the constant-current threshold reads W/L from it.
 _ASAP7_WIDTH = 81e-9
 _ASAP7_LENGTH = 20e-9
+
+
+# IHP
+_IHP_PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 def _asap7(name, suffix):
@@ -124,6 +156,10 @@ KITS = {
             "lvt": Flavour("lvt", Device(_SKY130_N + "_lvt", 0.65, 0.15), Device(_SKY130_P + "_lvt", 1.0, 0.35)),
             # The kit has no n-channel hvt device, so the n side repeats svt as the hd cells do.
             "hvt": Flavour("hvt", Device(_SKY130_N, 0.65, 0.15), Device(_SKY130_P + "_hvt", 1.0, 0.15)),
+            # Thick-oxide 5 V devices at 3.3 V nominal, with twice the kit's window capacitance as a margin for their
+            # larger stage
+            "hv": Flavour("hv", Device(_SKY130_HV.format("n"), 0.75, 0.5), Device(_SKY130_HV.format("p"), 1.5, 0.5),
+                          nominal_vdd=3.3, window_capacitance=20e-15),
         },
         base_flavours=("svt", "lvt", "hvt"),
         window_capacitance=10e-15,
@@ -142,10 +178,14 @@ KITS = {
     "ihp-sg13g2": Kit(
         name="ihp-sg13g2",
         nominal_vdd=1.2,
-        models={process: ("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", f"mos_{process}")
-                for process in ("tt", "ss", "ff", "sf", "fs")},
+        models={process: ("ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib", f"mos_{process}") for process in _IHP_PROCESSES},
         default_process="tt",
-        flavours={"lv": Flavour("lv", Device("sg13_lv_nmos", 0.74e-6, 0.13e-6), Device("sg13_lv_pmos", 1.12e-6, 0.13e-6))},
+        flavours={"lv": Flavour("lv", Device("sg13_lv_nmos", 0.74e-6, 0.13e-6), Device("sg13_lv_pmos", 1.12e-6, 0.13e-6)),
+                  # The kit's cornerMOShv sections, at 3.3 V nominal
+                  "hv": Flavour("hv", Device("sg13_hv_nmos", 0.6e-6, 0.45e-6), Device("sg13_hv_pmos", 1.2e-6, 0.45e-6),
+                                nominal_vdd=3.3, window_capacitance=34e-15,
+                                models={process: ("ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib", f"mos_{process}")
+                                        for process in _IHP_PROCESSES})},
         base_flavours=("lv",),
         window_capacitance=17e-15,
         spiceinit_file="ihp-sg13g2/libs.tech/ngspice/.spiceinit",

@@ -56,7 +56,9 @@ def _numbers(table, key, where):
     return tuple(float(value) for value in values)
 
 
-def load(kit, path=SPECIFICATION):
+def load(kit, path=SPECIFICATION, flavour=None):
+    """The operating points of a kit, with a flavour's own supplies where the file gives them, as it does for the hv
+    devices. Temperatures are every flavour's."""
     try:
         with open(path, "rb") as stream:
             table = tomllib.load(stream)
@@ -70,16 +72,22 @@ def load(kit, path=SPECIFICATION):
     entry = table.get("kit", {}).get(kit)
     if not isinstance(entry, dict):
         raise SpecificationError(f"{path}: no [kit.{kit}] table")
+    where = f"[kit.{kit}]"
+    own = entry.get("flavour", {})
+    if not isinstance(own, dict) or not all(isinstance(table, dict) for table in own.values()):
+        raise SpecificationError(f"{path}: [kit.{kit}.flavour] must hold one table a flavour")
+    if flavour in own:
+        entry, where = own[flavour], f"[kit.{kit}.flavour.{flavour}]"
     found = OperatingPoints(
         _numbers(temperatures, "training", f"{path} [temperatures]"),
         _numbers(temperatures, "held_out", f"{path} [temperatures]"),
-        _numbers(entry, "training_supplies", f"{path} [kit.{kit}]"),
-        _numbers(entry, "held_out_supplies", f"{path} [kit.{kit}]"),
+        _numbers(entry, "training_supplies", f"{path} {where}"),
+        _numbers(entry, "held_out_supplies", f"{path} {where}"),
     )
     if set(found.training_temperatures) & set(found.held_out_temperatures):
         raise SpecificationError(f"{path}: a temperature is both training and held out")
     if set(found.training_supplies) & set(found.held_out_supplies):
-        raise SpecificationError(f"{path}: [kit.{kit}] has a supply that is both training and held out")
+        raise SpecificationError(f"{path}: {where} has a supply that is both training and held out")
     if min(found.training_supplies + found.held_out_supplies) <= 0:
-        raise SpecificationError(f"{path}: [kit.{kit}] has a supply of zero or less")
+        raise SpecificationError(f"{path}: {where} has a supply of zero or less")
     return found

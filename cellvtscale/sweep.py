@@ -13,11 +13,11 @@ def _file(temp_index, vds_index):
 
 
 def deck(kit, process, flavour):
-    entry, spec = kits.kit(kit), points.load(kit)
+    entry, spec = kits.kit(kit), points.load(kit, flavour=flavour)
     devices = {"n": entry.flavour(flavour).n, "p": entry.flavour(flavour).p}
     currents = [f"i(vmeter_{bias}_{polarity})" for polarity in POLARITIES for bias in BIASES]
     temperatures, supplies = spec.training_temperatures, spec.training_supplies
-    text = spice.render("iv_sweep.sp.j2", kit=kit, process=process, flavour=flavour, models=entry.model_lines(process),
+    text = spice.render("iv_sweep.sp.j2", kit=kit, process=process, flavour=flavour, models=entry.model_lines(process, flavour),
                         linear_vds=fit.LINEAR_VDS, supplies=supplies, devices=devices, currents=currents,
                         temperatures=[f"{temp:g}" for temp in temperatures], top=f"{spec.top_supply:g}", step=STEP, file=_file)
     outputs = {_file(t, v): ("v-sweep", *currents) for t in range(len(temperatures)) for v in range(len(supplies))}
@@ -27,7 +27,7 @@ def deck(kit, process, flavour):
 
 
 def measure(kit, process, flavour):
-    spec = points.load(kit)
+    spec = points.load(kit, flavour=flavour)
     expected = np.round(np.arange(0, spec.top_supply + STEP / 2, STEP), 6)
 
     def measured(vectors, deck_path):

@@ -32,6 +32,48 @@ def test_held_out_points_of_a_small_specification(tmp_path):
                                    + [points.Point(55, vdd) for vdd in (1.40, 1.80)])
 
 
+HV = GOOD + """
+[kit.sky130.flavour.hv]
+training_supplies = [2.70, 3.60]
+held_out_supplies = [3.15]
+"""
+
+
+@pytest.mark.parametrize("kit, top, low", [("sky130", 3.95, 2.70), ("ihp-sg13g2", 3.60, 2.70)])
+def test_the_hv_flavour_takes_its_own_supplies_of_the_specification(kit, top, low):
+    spec = points.load(kit, flavour="hv")
+    assert (spec.top_supply, min(spec.training_supplies)) == (top, low)
+    assert spec.training_temperatures == points.load(kit).training_temperatures
+    assert len(spec.training) == 25 and len(spec.held_out) == 47
+
+
+def test_a_flavour_without_a_table_takes_the_kits_supplies(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text(HV)
+    assert points.load("sky130", path, flavour="svt").training_supplies == (1.40, 1.80)
+    hv = points.load("sky130", path, flavour="hv")
+    assert (hv.training_supplies, hv.held_out_supplies) == ((2.70, 3.60), (3.15,))
+
+
+@pytest.mark.parametrize("edit, word", [
+    (("held_out_supplies = [3.15]", "held_out_supplies = [3.60]"), "kit.sky130.flavour.hv] has a supply that is both"),
+    (("training_supplies = [2.70, 3.60]", "training_supplies = [2.70, 0.0]"), "flavour.hv] has a supply of zero"),
+    (("training_supplies = [2.70, 3.60]", 'training_supplies = ["2.70"]'), r"flavour.hv\]: training_supplies holds"),
+])
+def test_a_garbled_flavour_table_fails(tmp_path, edit, word):
+    path = tmp_path / "points.toml"
+    path.write_text(HV.replace(*edit))
+    with pytest.raises(points.SpecificationError, match=word):
+        points.load("sky130", path, flavour="hv")
+
+
+def test_a_flavour_key_that_is_no_table_fails(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text(GOOD + "flavour = 3\n")
+    with pytest.raises(points.SpecificationError, match=r"\[kit.sky130.flavour\] must hold one table a flavour"):
+        points.load("sky130", path, flavour="hv")
+
+
 def test_missing_specification_fails(tmp_path):
     with pytest.raises(points.SpecificationError, match="missing"):
         points.load("sky130", tmp_path / "points.toml")
@@ -116,6 +158,44 @@ def test_chain_deck_of_each_kit_loads_the_model_file_of_its_process(kit, process
     root = os.environ["PDK_ROOT"]
     assert line.format(root=root) in deck.text.split("\n")
     assert len([row for row in deck.text.split("\n") if row.startswith((".lib ", ".include "))]) == 1
+
+
+@pytest.mark.parametrize("kit, hv, lines", [
+    ("sky130", "xn out in vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5", 1),
+    ("ihp-sg13g2", "xn out in vss vss sg13_hv_nmos w=6e-07 l=4.5e-07", 2),
+])
+def test_the_hv_chain_deck_sizes_its_devices_and_loads_their_models(kit, hv, lines):
+    deck = fo4.chain_deck(kit, "tt", "hv", "unit", [points.Point(25.0, 3.3)], [fo4.Window(1e-10)])
+    assert hv in deck.text
+    loaded = [row for row in deck.text.split("\n") if row.startswith((".lib ", ".include "))]
+    assert len(loaded) == lines
+    if kit == "ihp-sg13g2":
+        assert loaded[1] == f".lib {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt"
+
+
+def test_the_hv_flavour_is_no_base_flavour_and_carries_its_own_figures():
+    for name in ("sky130", "ihp-sg13g2"):
+        entry = kits.kit(name)
+        assert "hv" in entry.flavours and "hv" not in entry.base_flavours
+        assert entry.nominal("hv") == 3.3 and entry.nominal(entry.base_flavours[0]) == entry.nominal_vdd
+        assert entry.stage_capacitance("hv") > entry.stage_capacitance(entry.base_flavours[0]) == entry.window_capacitance
+        assert entry.sampled("tt") == (*entry.base_flavours, "hv") and entry.sampled("ss") == entry.base_flavours
+
+
+def test_the_hv_limits_give_the_flavours_nominal_supply():
+    import tomllib
+    for name, kit in (("sky130_hv_devices", "sky130"), ("sg13g2_hv_devices", "ihp-sg13g2")):
+        with open(os.path.join(os.path.dirname(points.SPECIFICATION), "..", "signoff", f"{name}.limits.toml"), "rb") as stream:
+            (corner,) = tomllib.load(stream)["corner"]
+        assert corner["vdd"] == kits.kit(kit).nominal("hv")
+
+
+def test_a_window_from_a_sweep_of_two_flavours_fails():
+    import pandas as pd
+    rows = pd.DataFrame({"flavour": ["svt", "hv"] * 2, "polarity": ["n", "n", "p", "p"], "temp_C": 25.0,
+                         "bias": "diode", "vgs_V": 1.0, "id_A": 1e-4})
+    with pytest.raises(Exception, match="holds the flavours hv, svt, not one"):
+        fo4.window("sky130", rows, points.Point(25.0, 1.0))
 
 
 @pytest.mark.parametrize("kit, process", [("asap7", "sf"), ("asap7", "fs"), ("ihp-sg13g2", "noprocess")])

@@ -7,7 +7,8 @@ import pytest
 from cellvtscale import fit, paths, samples
 
 FILES = sorted(samples.FOLDER.glob("*/*/*.csv"))
-CONFIGURATIONS = ("sky130_devices", "asap7_devices", "asap7_corners", "sg13g2_devices")
+CONFIGURATIONS = ("sky130_devices", "asap7_devices", "asap7_corners", "sg13g2_devices", "sky130_hv_devices",
+                  "sg13g2_hv_devices")
 
 
 def _name(path):
@@ -48,8 +49,21 @@ def test_stale_finds_a_changed_number_and_a_missing_table(table, tmp_path):
     (folder / "sky130" / "tt").mkdir(parents=True)
     sample = folder / "sky130" / "tt" / "svt.csv"
     sample.write_bytes(written.read_bytes())
-    assert samples.stale("sky130", "tt", folder) == ([sample], [])
+    assert samples.stale("sky130", "tt", ["svt"], folder) == ([sample], [])
     sample.write_text(written.read_text().replace("0.975", "0.976", 1))
     missing = folder / "sky130" / "tt" / "lvt.csv"
     missing.write_bytes(written.read_bytes())
-    assert samples.stale("sky130", "tt", folder) == ([missing, sample], [missing, sample])
+    assert samples.stale("sky130", "tt", ["svt", "lvt"], folder) == ([missing, sample], [missing, sample])
+
+
+def test_stale_reads_only_the_samples_of_the_benchs_flavours(table, tmp_path):
+    # The hv sample beside the base ones has no table in a bench of the base flavours, and is none of its business.
+    folder = tmp_path / "samples"
+    written = fit.write_table(table)
+    (folder / "sky130" / "tt").mkdir(parents=True)
+    sample = folder / "sky130" / "tt" / "svt.csv"
+    sample.write_bytes(written.read_bytes())
+    other = folder / "sky130" / "tt" / "hv.csv"
+    other.write_bytes(written.read_bytes())
+    assert samples.stale("sky130", "tt", ["svt"], folder) == ([sample], [])
+    assert samples.stale("sky130", "tt", ["svt", "hv"], folder) == ([other, sample], [other])

@@ -4,9 +4,9 @@ cellvtscale traces corner tables back to the devices. It runs ngspice 45 in batc
 
 | kit | flavours | processes | models |
 | --- | --- | --- | --- |
-| sky130 | svt, lvt, hvt | tt | `libs.tech/combined`, section by process |
+| sky130 | svt, lvt, hvt, and hv (g5v0d10v5) at its own supplies | tt | `libs.tech/combined`, section by process |
 | asap7 | R, L, SL (3 fins, L 20 nm) | tt, ff, ss | BSIM-CMG through OSDI, `7nm_TT.pm`, `_FF`, `_SS` |
-| ihp-sg13g2 | lv | tt | PSP through the kit's `.spiceinit`, section `mos_tt` |
+| ihp-sg13g2 | lv, and hv at its own supplies | tt | PSP through the kit's `.spiceinit`, `cornerMOSlv.lib` and for hv `cornerMOShv.lib`, section `mos_tt` |
 
 ## Design
 
@@ -76,6 +76,8 @@ The project needs `signoff`, the machine's sign-off command. The last line of a 
 | `sky130hd_sample_target` | clkbuf_8 and fa_2 at tt_025C_1v50, with OpenSTA's power of two fa_2 events and a planted writer fault | CI and `make full` |
 | `asap7_sample` | XNOR2x1 R at tt_025C_0v70, with the kit median | CI and `make full` |
 | `asap7_corners` | R, L and SL at ff and ss: fits, FO4 playback, inversion | `make full` |
+| `sky130_hv_devices` | hv with svt, lvt and hvt at tt: fits, FO4 playback, inversion | `make full` |
+| `sg13g2_hv_devices` | hv with lv at tt: fits, FO4 playback, inversion | `make full` |
 | `sky130hd_cells` | the five hd cells at both tt corners | `make full` |
 | `asap7_cells` | XNOR2x1 R, L and SL at both corners | `make full` |
 

@@ -23,6 +23,10 @@ Each kit entry in `cellvtscale/kits.py` names its model files, devices and sizes
 | sky130 | svt, lvt, hvt | nfet_01v8 and pfet_01v8 families, n 0.65/0.15, p 1.0/0.15 (lvt p 1.0/0.35) | `libs.tech/combined/sky130.lib.spice`, section by process | 10 fF |
 | asap7 | R, L, SL | nmos and pmos rvt, lvt, slvt, 3 fins, L 20 nm, OSDI instances (`N`) | `models/ngspice/7nm_TT.pm`, `_FF`, `_SS` by process, `bsimcmg.osdi` through the `.spiceinit` | 1.3 fF |
 | ihp-sg13g2 | lv | sg13_lv_nmos 0.74/0.13, sg13_lv_pmos 1.12/0.13, the sizes of sg13g2_inv_1 | `cornerMOSlv.lib`, section `mos_PROCESS`, PSP through the kit's own `.spiceinit` with PDK set | 17 fF |
+| sky130 | hv | nfet_g5v0d10v5 0.75/0.5, pfet_g5v0d10v5 1.5/0.5 | as svt | 20 fF |
+| ihp-sg13g2 | hv | sg13_hv_nmos 0.6/0.45, sg13_hv_pmos 1.2/0.45 | `cornerMOShv.lib` after `cornerMOSlv.lib`, section `mos_PROCESS` | 34 fF |
+
+The hv flavours are thick-oxide devices at 3.3 V nominal. Each takes its own training and held-out supplies from `[kit.KIT.flavour.hv]` of the operating points, sky130 2.70 to 3.95 V and IHP 2.70 to 3.60 V, at every flavour's temperatures. An hv flavour is no base flavour, so it never moves its kit's beta, and a bench of hv also runs the base flavours' training chains, which set beta. Its sweep runs to its own top supply, its VT extraction and saturation window scale with its W/L as the others' do, and its window capacitance is twice its kit's, a margin for its larger stage. Like the kit's, it only sizes transient windows, and no published figure depends on it.
 
 Under `signoff` every deck includes `$SIGNOFF_HEADER` instead, which must be of the process asked for. A process that the kit lacks (asap7 sf, say) and an unknown kit are refused with the names that the kit has. The ASAP7 cards carry parameters that the OSDI build of BSIM-CMG ignores (version, coremod, capmod, nseg), and ngspice warns of them on every load. We use the cards as the kit ships them.
 
