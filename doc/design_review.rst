@@ -265,8 +265,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R51
      - An hv-only configuration can't measure beta, and a miss of its only flavour leaves nothing published.
      - moderate
-     - The hv configurations fit the base flavours at tt as well. Not built yet.
-     - ``release:sky130_hv_devices`` and ``release:sg13g2_hv_devices`` on ``signoff/pending``
+     - The hv configurations fit the base flavours at tt as well, from whose training chains beta comes, and judge every flavour they fit.
+     - ``sky130_hv_devices`` and ``sg13g2_hv_devices`` in the clean-clone ``make full`` run of d70183b; ``test_the_hv_flavour_is_no_base_flavour_and_carries_its_own_figures``
    * - R52
      - hdll has no full adder, so a path that names fa_2 could never run there.
      - moderate
