@@ -311,7 +311,7 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - The fo4 bench fitted every flavour of a kit entry and CI signed off every device configuration by a glob, so an hv flavour or configuration added later would join CI and break its budget.
      - serious
      - Device benches name their flavours, a device command without ``--flavour`` takes the base flavours, and ``.ci/run`` names its six configurations in a fixed list.
-     - ``test_each_device_configuration_names_its_flavours``, ``test_the_device_flavours_default_to_the_base_flavours``, ``test_ci_names_its_configurations_in_a_fixed_list``
+     - ``test_each_device_configuration_names_its_flavours``, ``test_the_device_flavours_default_to_the_base_flavours``, ``test_ci_names_its_configurations_in_a_fixed_list``; the 2-core CI run of d70183b, which validated the hv configurations and ran none of them
    * - R64
      - Where two side states' delays cross and their slews differ by more than the allowance, R57's rule would leave the cell out, and mux2i_1 is on the CI sample's path.
      - serious

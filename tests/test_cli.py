@@ -110,8 +110,10 @@ def test_the_device_flavours_default_to_the_base_flavours(monkeypatch):
     assert cli._flavours(_arguments(["inversion", "--kit", "sky130", "--flavour", "lvt"])) == ["lvt"]
 
 
-@pytest.mark.parametrize("name", ["sky130_devices", "asap7_devices", "asap7_corners", "sg13g2_devices"])
-def test_each_device_configuration_names_its_flavours(name):
+@pytest.mark.parametrize("name, extra", [("sky130_devices", []), ("asap7_devices", []), ("asap7_corners", []),
+                                         ("sg13g2_devices", []), ("sky130_hv_devices", ["hv"]),
+                                         ("sg13g2_hv_devices", ["hv"])])
+def test_each_device_configuration_names_its_flavours(name, extra):
     import shlex
     import tomllib
 
@@ -124,7 +126,7 @@ def test_each_device_configuration_names_its_flavours(name):
         words = shlex.split(bench["command"])
         if bench["name"] in ("fo4", "inversion"):
             named = [words[index + 1] for index, word in enumerate(words) if word == "--flavour"]
-            assert named == list(kits.kit(kit).base_flavours), bench["name"]
+            assert named == [*extra, *kits.kit(kit).base_flavours], bench["name"]
 
 
 def test_ci_names_its_configurations_in_a_fixed_list():

@@ -43,12 +43,19 @@ def test_rebuilt_entries_name_every_sample_and_its_own_table():
 
 
 # COMPARISON WITH THE TABLES JUST WRITTEN
-def test_stale_finds_a_changed_number_and_a_missing_table(table, tmp_path):
+def committed(table, tmp_path, names):
+    """The samples folder with the table just written committed under each name of sky130 tt, and the table."""
     folder = tmp_path / "samples"
     written = fit.write_table(table)
     (folder / "sky130" / "tt").mkdir(parents=True)
+    for name in names:
+        (folder / "sky130" / "tt" / f"{name}.csv").write_bytes(written.read_bytes())
+    return folder, written
+
+
+def test_stale_finds_a_changed_number_and_a_missing_table(table, tmp_path):
+    folder, written = committed(table, tmp_path, ["svt"])
     sample = folder / "sky130" / "tt" / "svt.csv"
-    sample.write_bytes(written.read_bytes())
     assert samples.stale("sky130", "tt", ["svt"], folder) == ([sample], [])
     sample.write_text(written.read_text().replace("0.975", "0.976", 1))
     missing = folder / "sky130" / "tt" / "lvt.csv"
@@ -58,12 +65,7 @@ def test_stale_finds_a_changed_number_and_a_missing_table(table, tmp_path):
 
 def test_stale_reads_only_the_samples_of_the_benchs_flavours(table, tmp_path):
     # The hv sample beside the base ones has no table in a bench of the base flavours, and is none of its business.
-    folder = tmp_path / "samples"
-    written = fit.write_table(table)
-    (folder / "sky130" / "tt").mkdir(parents=True)
-    sample = folder / "sky130" / "tt" / "svt.csv"
-    sample.write_bytes(written.read_bytes())
-    other = folder / "sky130" / "tt" / "hv.csv"
-    other.write_bytes(written.read_bytes())
+    folder, _ = committed(table, tmp_path, ["svt", "hv"])
+    sample, other = folder / "sky130" / "tt" / "svt.csv", folder / "sky130" / "tt" / "hv.csv"
     assert samples.stale("sky130", "tt", ["svt"], folder) == ([sample], [])
     assert samples.stale("sky130", "tt", ["svt", "hv"], folder) == ([other, sample], [other])

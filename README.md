@@ -115,7 +115,7 @@ Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are
 | sign-off of `sky130hd_cells` and `asap7_cells` with their histograms | | | | | | 168 | 6.7 |
 | the whole run | 1030 | 80.2 | 2519 | 80.0 | 84 | 3033 | 261.4 |
 
-The load average was 5.3 on the mean and 9.9 at its peak on 8 cores, and 2.5 and 5.3 on 2. The Liberty build set the length of every run. Its reports give the sample's fa_2 at tt_025C_1v50 1041.4 core-seconds on 8 cores and 1166.2 on 2. In `make full`, with every core of the machine busy, the sixteen libraries took 9713 core-seconds in their reports, fa_2 at tt_025C_1v80 2482.3 of them, against 133.4 core-minutes for the whole build in the CI run of 509dab0. The CI run of 4ef39be under `taskset -c 0,1` beside `make full` took 2978 s and 94.3 core-minutes. The CI run of 3dab350 under `taskset -c 0,1` beside `make full` of that commit on the other six cores took 3169 s and 99.5 core-minutes, with the tests at 912 s and 11.6 core-minutes, and that `make full` run took 2862 s and 240.2 core-minutes, the Liberty build 2511 s and 153.1 of them. The CI run of a4f811e under `taskset -c 0,1`, beside `make full` of the four device configurations on the other six cores for its first 16 minutes, took 2502 s and 78.7 core-minutes, and that `make full` run took 971 s and 78.2 core-minutes. The items over their targets stand on `signoff/pending`. `make run` on a clean clone with an empty HOME on 8 cores took 799 s and 53.0 core-minutes at commit 5989296.
+The load average was 5.3 on the mean and 9.9 at its peak on 8 cores, and 2.5 and 5.3 on 2. The Liberty build set the length of every run. Its reports give the sample's fa_2 at tt_025C_1v50 1041.4 core-seconds on 8 cores and 1166.2 on 2. In `make full`, with every core of the machine busy, the sixteen libraries took 9713 core-seconds in their reports, fa_2 at tt_025C_1v80 2482.3 of them, against 133.4 core-minutes for the whole build in the CI run of 509dab0. The CI run of 4ef39be under `taskset -c 0,1` beside `make full` took 2978 s and 94.3 core-minutes. The CI run of 3dab350 under `taskset -c 0,1` beside `make full` of that commit on the other six cores took 3169 s and 99.5 core-minutes, with the tests at 912 s and 11.6 core-minutes, and that `make full` run took 2862 s and 240.2 core-minutes, the Liberty build 2511 s and 153.1 of them. The CI run of a4f811e under `taskset -c 0,1`, beside `make full` of the four device configurations on the other six cores for its first 16 minutes, took 2502 s and 78.7 core-minutes, and that `make full` run took 971 s and 78.2 core-minutes. `make full` of `sky130_hv_devices` and `sg13g2_hv_devices` on a clean clone of d70183b, under `taskset -c 2-7` beside a CI run, took 534 s and 33.0 core-minutes, every deck simulated afresh. The items over their targets stand on `signoff/pending`. `make run` on a clean clone with an empty HOME on 8 cores took 799 s and 53.0 core-minutes at commit 5989296.
 
 ## Packages
 

@@ -90,6 +90,15 @@ At 25 C on the sky130 svt devices we compare linear extrapolation with the const
 | n, nfet_01v8 0.65/0.15 | 0.694 V | 0.739 V | 0.825 V |
 | p, pfet_01v8 1.0/0.15 | 0.766 V | 0.743 V | 0.775 V |
 
+The hv devices at 25 C, from the linear sweeps of the hv configurations in the `make full` run of d70183b (`build/signoff/CONFIGURATION/spec/fo4/tt/KIT/tt/iv/hv.csv`), with the constant-current VT at 100 nA times their own W/L:
+
+| device | constant current | linear extrapolation | saturation extrapolation |
+| --- | --- | --- | --- |
+| n, nfet_g5v0d10v5 0.75/0.5 | 0.791 V | 0.824 V | 1.077 V |
+| p, pfet_g5v0d10v5 1.5/0.5 | 0.945 V | 0.895 V | 1.131 V |
+| n, sg13_hv_nmos 0.6/0.45 | 0.617 V | 0.649 V | 1.043 V |
+| p, sg13_hv_pmos 1.2/0.45 | 0.656 V | 0.641 V | 0.918 V |
+
 The methods define VT differently, and a test holds the linear and constant-current values within 15 % of each other, which still fails a factor of two or a p device read with the wrong sign.
 
 The lowering is compared on the ASAP7 R sweep at 25 C (`tests/cases/asap7_tt_R_iv_25C.csv`) with the gate shift between the 50 mV sweep and the top supply alone, at a tenth of the constant current. The regression gives 0.0244 V/V on nmos_rvt and 0.0368 on pmos_rvt, and the second method 0.0242 and 0.0361. A test holds them within 10 %. Both read the 50 mV sweep, so this compares the method's arithmetic and current level, not its definition.
@@ -132,7 +141,7 @@ The alpha of the saturation fit is written beside the delay alpha in each table 
 
 ## Results
 
-All figures below come from the device configurations `sky130_devices`, `asap7_devices` at tt, `asap7_corners` at ff and ss, and `sg13g2_devices` in the clean-clone `make full CONFIGURATIONS="sky130_devices asap7_devices asap7_corners sg13g2_devices"` run of commit a4f811e on 2026-12-21, on 6 cores beside a 2-core CI run, with the fit to the least 16-norm. We read them from the bench logs `build/signoff/CONFIGURATION/spec/fo4/CORNER/command.log` and the tables and reports under `build/signoff/CONFIGURATION/spec/fo4/CORNER/KIT/PROCESS/`. `cellvtscale fo4 --kit KIT --process PROCESS` gives the same figures, and samples of the published tables are in `samples/`. Its decks load the models from the kit entry where the sign-off's load them through `$SIGNOFF_HEADER`, so the two share no entry of the run cache. `make samples` wrote the samples of a4f811e in this way from the replay's cache, and the benches of the `make full` run found every one equal to the table they had just written.
+All figures below come from the device configurations `sky130_devices`, `asap7_devices` at tt, `asap7_corners` at ff and ss, and `sg13g2_devices` in the clean-clone `make full CONFIGURATIONS="sky130_devices asap7_devices asap7_corners sg13g2_devices"` run of commit a4f811e on 2026-12-21, on 6 cores beside a 2-core CI run, with the fit to the least 16-norm. The hv rows come from `sky130_hv_devices` and `sg13g2_hv_devices` in the clean-clone `make full CONFIGURATIONS="sky130_hv_devices sg13g2_hv_devices"` run of commit d70183b on 2026-12-21, on 6 cores beside a 2-core CI run, whose base flavours gave the same figures as the device configurations, and a run of abfa558 from that run's cache wrote the same tables. We read them from the bench logs `build/signoff/CONFIGURATION/spec/fo4/CORNER/command.log` and the tables and reports under `build/signoff/CONFIGURATION/spec/fo4/CORNER/KIT/PROCESS/`. `cellvtscale fo4 --kit KIT --process PROCESS` gives the same figures, and samples of the published tables are in `samples/`. Its decks load the models from the kit entry where the sign-off's load them through `$SIGNOFF_HEADER`, so the two share no entry of the run cache. `make samples` wrote the samples of a4f811e in this way from the replay's cache, and the benches of the `make full` run found every one equal to the table they had just written.
 
 | kit | process | flavour | device | VT0 (V) | kVT (mV/K) | lowering (V/V) | alpha | alpha of the sweep | K at 25 C (s) | training rms |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -142,6 +151,8 @@ All figures below come from the device configurations `sky130_devices`, `asap7_d
 | sky130 | tt | lvt | p | 0.486 | -1.30 | 0.086 | 1.218 | 1.18 to 1.34 | 1.01e-10 | 1.81 % |
 | sky130 | tt | hvt | n | 0.742 | -0.71 | 0.056 | 2.337 | 1.13 to 1.16 | 1.50e-11 | 2.16 % |
 | sky130 | tt | hvt | p | 0.865 | -1.89 | 0.074 | 1.112 | 1.23 to 1.38 | 4.47e-11 | 2.05 % |
+| sky130 | tt | hv | n | 0.824 | -1.24 | 0.040 | 1.117 | 1.07 to 1.14 | 1.03e-10 | 1.24 % |
+| sky130 | tt | hv | p | 0.897 | -1.82 | 0.037 | 1.392 | 1.30 to 1.43 | 1.75e-10 | 0.98 % |
 | asap7 | tt | R | n | 0.286 | -0.36 | 0.026 | 1.200 | 0.88 to 1.12 | 3.31e-12 | 2.56 % |
 | asap7 | tt | R | p | 0.272 | -0.59 | 0.038 | 1.180 | 1.03 to 1.36 | 3.53e-12 | 2.94 % |
 | asap7 | tt | L | n | 0.219 | -0.37 | 0.027 | 1.242 | 0.83 to 1.01 | 3.22e-12 | 2.37 % |
@@ -162,8 +173,10 @@ All figures below come from the device configurations `sky130_devices`, `asap7_d
 | asap7 | ss | SL | p | 0.151 | -0.60 | 0.036 | 1.141 | 0.87 to 0.99 | 5.07e-12 | 2.67 % |
 | ihp-sg13g2 | tt | lv | n | 0.552 | -0.73 | 0.062 | 1.457 | 1.45 to 1.57 | 2.65e-11 | 0.51 % |
 | ihp-sg13g2 | tt | lv | p | 0.466 | -0.71 | 0.058 | 1.643 | 1.62 to 1.66 | 2.72e-11 | 0.58 % |
+| ihp-sg13g2 | tt | hv | n | 0.645 | -0.61 | 0.027 | 1.278 | 0.99 to 1.15 | 1.22e-10 | 1.18 % |
+| ihp-sg13g2 | tt | hv | p | 0.636 | -1.11 | 0.013 | 1.361 | 1.36 to 1.51 | 1.91e-10 | 0.96 % |
 
-hvt's n device is svt's, so its VT line repeats svt's. Its delay law differs because its stages are driven by the hvt p stage. VT0 is the line's value at 25 C and 50 mV.
+hvt's n device is svt's, so its VT line repeats svt's. The hv devices fit as well as the thin-oxide ones, at 1.0 to 1.2 % training rms, with a VT near 0.82 and 0.90 V on sky130 and 0.64 V on IHP. Its delay law differs because its stages are driven by the hvt p stage. VT0 is the line's value at 25 C and 50 mV.
 
 Held-out playback, worst ratio of error to allowance over the 47 points of each flavour and process. A negative error is a prediction short of the direct run.
 
@@ -172,6 +185,7 @@ Held-out playback, worst ratio of error to allowance over the 47 points of each 
 | sky130 | tt | svt | 0.211 (1.55 V, -20 C, +1.1 %) | 0.386 (1.40 V, 55 C, +1.9 %) | 0.387 (1.47 V, -40 C, +1.9 %) | 0.387 | yes |
 | sky130 | tt | lvt | 0.386 (1.47 V, 125 C, -1.9 %) | 0.588 (1.95 V, 55 C, +2.9 %) | 0.519 (1.95 V, -20 C, -2.6 %) | 0.588 | yes |
 | sky130 | tt | hvt | 0.473 (1.62 V, -40 C, +2.4 %) | 0.760 (1.78 V, -40 C, +3.8 %) | 0.684 (1.90 V, 125 C, +3.4 %) | 0.760 | yes |
+| sky130 | tt | hv | 0.374 (3.95 V, 105 C, +1.9 %) | 0.433 (2.85 V, -40 C, +2.2 %) | 0.358 (3.95 V, 105 C, +1.8 %) | 0.433 | yes |
 | asap7 | tt | R | 0.810 (0.75 V, 125 C, +4.1 %) | 0.757 (0.75 V, 125 C, +3.8 %) | 0.923 (0.57 V, -40 C, +4.6 %) | 0.923 | yes |
 | asap7 | tt | L | 0.880 (0.75 V, 125 C, +4.4 %) | 0.843 (0.75 V, 125 C, +4.3 %) | 0.921 (0.49 V, -40 C, +4.6 %) | 0.921 | yes |
 | asap7 | tt | SL | 0.875 (0.75 V, 125 C, +4.4 %) | 0.758 (0.45 V, 105 C, -3.8 %) | 0.908 (0.49 V, -40 C, +4.5 %) | 0.908 | yes |
@@ -182,8 +196,9 @@ Held-out playback, worst ratio of error to allowance over the 47 points of each 
 | asap7 | ss | L | 0.849 (0.75 V, 125 C, +4.2 %) | 0.813 (0.75 V, 125 C, +4.1 %) | 0.884 (0.75 V, 125 C, +4.4 %) | 0.884 | yes |
 | asap7 | ss | SL | 0.865 (0.75 V, 125 C, +4.3 %) | 0.823 (0.75 V, 125 C, +4.3 %) | 0.908 (0.49 V, -40 C, +4.5 %) | 0.908 | yes |
 | ihp-sg13g2 | tt | lv | 0.140 (0.90 V, 105 C, -0.7 %) | 0.171 (1.40 V, 55 C, +0.9 %) | 0.179 (1.15 V, -20 C, +0.9 %) | 0.179 | yes |
+| ihp-sg13g2 | tt | hv | 0.381 (3.60 V, 105 C, +1.9 %) | 0.402 (3.60 V, 105 C, +2.0 %) | 0.365 (3.60 V, 105 C, +1.8 %) | 0.402 | yes |
 
-The sign-off figure `fo4.worst_error_ratio` is the worst over the published flavours of each corner: 0.760 on sky130 (hvt), 0.923 on ASAP7 tt (R), 0.996 on ff (L), 0.908 on ss (SL), and 0.179 on IHP. Every flavour of every kit and process is published. With least squares, in the `make full` run of 4ef39be, ASAP7 tt R (1.003), tt L (1.0003) and ff L (1.036) missed and were held back.
+The sign-off figure `fo4.worst_error_ratio` is the worst over the published flavours of each corner: 0.760 on sky130 (hvt), 0.923 on ASAP7 tt (R), 0.996 on ff (L), 0.908 on ss (SL), and 0.179 on IHP. The hv configurations judge hv with their kit's base flavours, 0.760 on sky130 (hvt, with hv at 0.433) and 0.402 on IHP (hv). Every flavour of every kit and process is published. With least squares, in the `make full` run of 4ef39be, ASAP7 tt R (1.003), tt L (1.0003) and ff L (1.036) missed and were held back.
 
 ### ASAP7 near its limits
 
@@ -198,6 +213,7 @@ The bench also refits each flavour five times, each time without one training te
 | sky130 | tt | svt | 1.154 | 0.298 | 0.364 | 0.560 | 0.614 |
 | sky130 | tt | lvt | 0.787 | 0.592 | 0.641 | 0.692 | 0.875 |
 | sky130 | tt | hvt | 1.330 | 0.474 | 0.445 | 0.845 | 1.187 |
+| sky130 | tt | hv | 0.807 | 0.287 | 0.278 | 0.431 | 0.738 |
 | asap7 | tt | R | 1.177 | 0.666 | 0.626 | 0.790 | 1.007 |
 | asap7 | tt | L | 1.133 | 0.518 | 0.567 | 0.713 | 1.064 |
 | asap7 | tt | SL | 1.295 | 0.466 | 0.498 | 0.668 | 1.133 |
@@ -208,6 +224,7 @@ The bench also refits each flavour five times, each time without one training te
 | asap7 | ss | L | 1.109 | 0.583 | 0.601 | 0.721 | 1.010 |
 | asap7 | ss | SL | 1.167 | 0.492 | 0.522 | 0.655 | 1.089 |
 | ihp-sg13g2 | tt | lv | 0.437 | 0.207 | 0.204 | 0.253 | 0.298 |
+| ihp-sg13g2 | tt | hv | 0.845 | 0.260 | 0.224 | 0.433 | 0.769 |
 
 Every interior temperature stays inside the allowance, at 0.85 or less against 0.998 with least squares. The misses are all at the ends, where K is extended, which the published tables never do, and the worst of them fell from 1.786 (sky130 hvt at -40 C) to 1.375 (ASAP7 ff SL at -40 C).
 
@@ -285,13 +302,14 @@ For each flavour and process we look for the supply where the FO4 chain is as sl
 
 Each device configuration runs this as a second bench, `inversion`, which prints `inversion_FLAVOUR_direct_V` and `inversion_FLAVOUR_fit_V` for stretch rows that gate nothing. The planted faults run only the fo4 bench.
 
-The figures come from the device configurations of the clean-clone `make full` run of commit a4f811e on 2026-12-21, on 6 cores beside a 2-core CI run, ASAP7's ff and ss from `asap7_corners` (bench logs `build/signoff/CONFIGURATION/spec/inversion/CORNER/command.log`, reports beside them under `KIT/PROCESS/inversion.csv`, runs under `runs/inversion_scan/` and `runs/inversion/`). The direct supplies are those of the run of 4ef39be to the last digit, since the decks did not change. The fitted ones moved with the 16-norm fit.
+The figures come from the device configurations of the clean-clone `make full` run of commit a4f811e on 2026-12-21, on 6 cores beside a 2-core CI run, ASAP7's ff and ss from `asap7_corners` and the hv rows from the hv configurations of the run of d70183b (bench logs `build/signoff/CONFIGURATION/spec/inversion/CORNER/command.log`, reports beside them under `KIT/PROCESS/inversion.csv`, runs under `runs/inversion_scan/` and `runs/inversion/`). The direct supplies are those of the run of 4ef39be to the last digit, since the decks did not change. The fitted ones moved with the 16-norm fit.
 
 | kit | process | flavour | direct (V) | fitted (V) | fitted less direct (mV) | extrapolated | tpHL direct, fitted (V) | tpLH direct, fitted (V) | slowest at the floor, at the top |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | sky130 | tt | svt | 1.7194 | 1.7184 | -1.0 | no | 1.520, 1.479 | none, none | -40 C, 125 C |
 | sky130 | tt | lvt | 0.9282 | 0.8381 | -90.0 | yes | 0.841, none | 1.188, 1.196 | -40 C, 125 C |
 | sky130 | tt | hvt | 1.8516 | 1.8444 | -7.2 | no | 1.674, 1.730 | none, 1.918 | -40 C, 125 C |
+| sky130 | tt | hv | 1.6172 | 1.8085 | 191.3 | yes | 1.640, 1.739 | 1.597, 1.867 | -40 C, 125 C |
 | asap7 | tt | R | 0.5190 | 0.5380 | 18.9 | no | 0.514, 0.528 | 0.528, 0.548 | -40 C, 125 C |
 | asap7 | tt | L | 0.4614 | 0.4973 | 36.0 | no | 0.457, 0.488 | 0.466, 0.505 | -40 C, 125 C |
 | asap7 | tt | SL | 0.4003 | 0.4569 | 56.6 | no | 0.399, 0.451 | 0.402, 0.461 | -40 C, 125 C |
@@ -302,8 +320,9 @@ The figures come from the device configurations of the clean-clone `make full` r
 | asap7 | ss | L | 0.4622 | 0.4973 | 35.1 | no | 0.453, 0.488 | 0.473, 0.506 | -40 C, 125 C |
 | asap7 | ss | SL | 0.4014 | 0.4566 | 55.2 | no | 0.395, 0.451 | 0.408, 0.461 | -40 C, 125 C |
 | ihp-sg13g2 | tt | lv | 1.0969 | 1.0950 | -1.9 | no | 1.135, 1.119 | 1.070, 1.071 | -40 C, 125 C |
+| ihp-sg13g2 | tt | hv | 1.0327 | 1.2146 | 181.9 | yes | 1.015, 1.157 | 1.054, 1.266 | -40 C, 125 C |
 
-Every flavour shows one sign change, and the chain is slower cold at the floor and hot at the top. "none" in the edge columns is no crossing up to the top supply. On sky130 svt the tpLH sum is still slower cold there, and on hvt it is in the direct runs while the fit crosses at 1.918 V. The direct supply lies inside the training supplies on sky130 svt and hvt, ASAP7 R and L and IHP lv. sky130 lvt (0.928 V) and ASAP7 SL (about 0.40 V) invert below them. The fitted law lands within 10 mV on sky130 svt and hvt and within 2 mV on IHP lv. On ASAP7 it lands 18 to 58 mV high, the more so the lower the threshold, and up to 6 mV nearer than with least squares (ss SL moved 0.1 mV the other way). There the law's shape near threshold, which also limits the held-out playback, sets the fitted crossing. On sky130 lvt the fit extrapolates 0.54 V under its lowest training supply and lands 90 mV low, against 67 mV with least squares, and its tpHL sum no longer crosses. The architecture's probes put the inversion near 1.7 V for sky130 svt and near 0.52, 0.46 and 0.40 V for ASAP7 R, L and SL at tt, which the direct runs match.
+Every flavour shows one sign change, and the chain is slower cold at the floor and hot at the top. "none" in the edge columns is no crossing up to the top supply. On sky130 svt the tpLH sum is still slower cold there, and on hvt it is in the direct runs while the fit crosses at 1.918 V. The direct supply lies inside the training supplies on sky130 svt and hvt, ASAP7 R and L and IHP lv. sky130 lvt (0.928 V) and ASAP7 SL (about 0.40 V) invert below them. The fitted law lands within 10 mV on sky130 svt and hvt and within 2 mV on IHP lv. On ASAP7 it lands 18 to 58 mV high, the more so the lower the threshold, and up to 6 mV nearer than with least squares (ss SL moved 0.1 mV the other way). There the law's shape near threshold, which also limits the held-out playback, sets the fitted crossing. On sky130 lvt the fit extrapolates 0.54 V under its lowest training supply and lands 90 mV low, against 67 mV with least squares, and its tpHL sum no longer crosses. Both hv flavours show one sign change, below their training supplies, at 1.617 V on sky130 and 1.033 V on IHP, where their scans start near 1.12 and 0.81 V. Their fits extrapolate 0.9 and 1.5 V under their lowest training supply of 2.70 V and land 191 and 182 mV high, so an hv inversion supply from the fit is not to be used. The architecture's probes put the inversion near 1.7 V for sky130 svt and near 0.52, 0.46 and 0.40 V for ASAP7 R, L and SL at tt, which the direct runs match.
 
 ## Mixed fingers
 
