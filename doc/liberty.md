@@ -137,7 +137,7 @@ A side state that never has the largest delay on an edge is simulated only at th
 | mux2i_1 | tt_025C_1v50 | fall_transition of A1 | A0&S | 1.5 and 0.0005 | 0.28377 | 0.18832 | 10.14 |
 | mux2i_1 | tt_025C_1v50 | rise_transition of A1 | !A0&S | 1.5 and 0.0005 | 0.42348 | 0.28993 | 9.21 |
 
-These are the slews of a timer that knows the side state, which one table per arc can't give. The kit's tt_025C_1v80 library also writes one timing group for each of these pins, without `when`, and `review:unate_side_state_paths` on `signoff/pending` holds the paths' side of it.
+The probe's runs take ngspice's default largest step, not the grid's step limit. As a second simulation at one probe point, `cellvtscale arc-point` on mux2i_1 at tt_025C_1v80 as `cellvtscale liberty` built it at c3f6743, whose characteriser is that of 3dab350, A1 rising with A0 and S high at 1.5 ns and 0.5 fF, ran that state with a 5 ps step limit and gave a fall slew of 0.23673 ns against the probe's 0.23755 ns, while the table gives 0.172 ns, 5.5 of the allowance short. These are the slews of a timer that knows the side state, which one table per arc can't give. The kit's tt_025C_1v80 library also writes one timing group for each of these pins, without `when`, and `review:unate_side_state_paths` on `signoff/pending` holds the paths' side of it.
 
 Centres serve refinement only. The own off-grid check of the next section judges other points, at 30 % and 70 % of every interval in both axes. One weakness of judging centres alone stands on `signoff/pending`: where the curvatures along slew and load have opposite signs they cancel at the centre, and a miss at the middle of a cell's edge goes unseen by refinement (`review:edge_midpoints`). The off-grid points lie on the edges' thirds, not their middles, so they see such a miss only in part.
 
