@@ -46,7 +46,7 @@ liberty-samples:
 	done
 
 # The look-up tables of the published base flavours only, at each kit's sign-off processes.
-SAMPLES := sky130:tt asap7:tt asap7:ff asap7:ss ihp-sg13g2:tt
+SAMPLES := sky130:tt sky130:ff sky130:ss asap7:tt asap7:ff asap7:ss ihp-sg13g2:tt ihp-sg13g2:ff ihp-sg13g2:ss
 samples: .venv/ready
 	for pair in $(SAMPLES); do \
 	  kit=$${pair%%:*}; process=$${pair##*:}; \

@@ -3,10 +3,11 @@ import concurrent.futures
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import pandas as pd
 
-from . import fit, fo4, inversion, kits, mixvt, paths, pending, points, samples, shortcircuit, spice, sweep, workers
+from . import corners, fit, fo4, inversion, kits, mixvt, paths, pending, points, samples, shortcircuit, spice, sweep, workers
 from .liberty import build as liberty_build
 from .liberty import characterise, views
 from .liberty import checks as liberty_checks
@@ -357,6 +358,21 @@ def shift_survey_command(arguments):
               f"from {row.current_before:.4g} to {row.current_after:.4g} A, {row.change_pct:+.2f} %, {row.sense}")
 
 
+def corners_command(arguments):
+    """The slowest and fastest process and temperature per flavour and supply, from the fitted tables of every
+    process."""
+    found, frame, out = corners.study(arguments.kit, arguments.folder and Path(arguments.folder))
+    for (process, flavour), key in sorted(found.held.items()):
+        print(f"{flavour} at {process}: left out, {key} in signoff/pending")
+    for row in frame.itertuples():
+        print(f"{row.flavour} {row.vdd_V:.3f} V: slowest {row.slowest} ({row.slowest_s * 1e12:.1f} ps), "
+              f"fastest {row.fastest} ({row.fastest_s * 1e12:.1f} ps), over {row.processes}")
+    for column in ("slowest", "fastest"):
+        for flavour, low, high, below, above in corners.changes(frame, column):
+            print(f"{flavour}: the {column} corner moves from {below} to {above} between {low:.3f} and {high:.3f} V")
+    print(f"table: {paths.shown(out)}")
+
+
 def _edge(row, edge):
     def value(source):
         found = row.get(f"{edge}_{source}_V")
@@ -415,6 +431,9 @@ def parser():
                                help="extract the cells with signoff first, where the library simulates extractions")
             return entry
         entry.add_argument("--kit", required=True)
+        if name == "corners":
+            entry.add_argument("--folder", help="default: build/KIT, with the tables under PROCESS/fit/")
+            return entry
         entry.add_argument("--process", help="default: SIGNOFF_PROCESS, else the kit's typical process")
         if name == "mixvt":
             entry.add_argument("--target", type=float,
@@ -435,6 +454,7 @@ def parser():
     command("predict", predict_command, "chain and per-edge sums from the look-up tables", point=True, one_flavour=True)
     command("fo4-point", fo4_point_command, "chain and per-edge sums from a direct ngspice run", point=True, one_flavour=True)
     command("bench", bench_command, "the sign-off bench of a kit's device configuration")
+    command("corners", corners_command, "the slowest and fastest process and temperature per flavour and supply, by the fits")
     command("inversion", inversion_command, "the supply where the chain delay is the same at -40 and 125 C, direct and fitted")
     command("mixvt", mixvt_command, "an intermediate threshold from mixed fingers, against the single target device")
     command("shortcircuit", shortcircuit_command, "short-circuit energy of the sky130 lvt and hvt inverters against the Veendrick cube")

@@ -9,6 +9,7 @@ from cellvtscale import fit, kits
 CASE = Path(__file__).parent / "cases" / "sky130_tt_svt_iv_25C.csv"
 LVT_TRAINING = Path(__file__).parent / "cases" / "sky130_tt_lvt_fo4_training.csv"
 ASAP7_CASE = Path(__file__).parent / "cases" / "asap7_tt_R_iv_25C.csv"
+LEAKY_CASE = Path(__file__).parent / "cases" / "sky130_ff_lvt_p_iv_85C.csv"
 VGS = np.round(np.arange(0, 1.95 + 0.005, 0.01), 6)
 
 
@@ -245,6 +246,32 @@ def test_lowering_agrees_with_the_gate_shift_at_a_tenth_of_the_current_on_the_as
     second = shift / (max(by_drain) - fit.LINEAR_VDS)
     # The methods read 0.0244 and 0.0242 V/V on the n device and 0.0368 and 0.0361 V/V on the p device.
     assert 0.9 < lowering / second < 1.1
+
+
+def leaky_drains():
+    rows = pd.read_csv(LEAKY_CASE, comment="#")
+    linear = rows[rows.bias == "linear"]
+    by_drain = {fit.LINEAR_VDS: (linear.vgs_V.to_numpy(), linear.id_A.to_numpy())}
+    return by_drain | {vds: (group.vgs_V.to_numpy(), group.id_A.to_numpy())
+                       for vds, group in rows[rows.bias == "saturation"].groupby("vds_V")}
+
+
+def test_the_leaky_lvt_p_device_at_ff_passes_the_constant_current_at_vgs_zero():
+    device = kits.kit("sky130").flavour("lvt").p
+    target = fit.CONSTANT_CURRENT_PER_SQUARE * device.width / device.length
+    drains = leaky_drains()
+    assert drains[fit.LINEAR_VDS][1][0] < target
+    assert all(current[0] > target for vds, (_, current) in drains.items() if vds != fit.LINEAR_VDS)
+    with pytest.raises(fit.FitError, match="never crosses"):
+        fit.drain_lowering(drains, device.width, device.length)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss fit:sky130:lvt:ff: the sweep starts at VGS = 0, where the lvt p device "
+                                       "at ff and 85 C already conducts past the constant current at every training supply")
+def test_the_leaky_lvt_p_device_at_ff_has_a_drain_lowering():
+    device = kits.kit("sky130").flavour("lvt").p
+    lowering = fit.drain_lowering(leaky_drains(), device.width, device.length)
+    assert fit.LOWERING_RANGE[0] < lowering < fit.LOWERING_RANGE[1]
 
 
 # DELAY LAW

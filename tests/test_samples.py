@@ -7,8 +7,10 @@ import pytest
 from cellvtscale import fit, paths, samples
 
 FILES = sorted(samples.FOLDER.glob("*/*/*.csv"))
-CONFIGURATIONS = ("sky130_devices", "asap7_devices", "asap7_corners", "sg13g2_devices", "sky130_hv_devices",
-                  "sg13g2_hv_devices")
+# Every device configuration, whose locked limits name no cell library
+CONFIGURATIONS = sorted(path.stem for path in (paths.ROOT / "signoff").glob("*.toml")
+                        if not path.stem.endswith(".limits")
+                        and "[library]" not in (path.parent / f"{path.stem}.limits.toml").read_text())
 
 
 def _name(path):

@@ -51,6 +51,7 @@ The command line covers each step:
     cellvtscale fit --kit sky130
     cellvtscale fo4 --kit asap7 --process ff
     cellvtscale inversion --kit sky130 --flavour svt
+    cellvtscale corners --kit sky130
     cellvtscale predict --kit sky130 --process tt --flavour svt --vdd 1.5 --temp 25
     cellvtscale fo4-point --kit ihp-sg13g2 --process tt --flavour lv --vdd 1.1 --temp 25
     cellvtscale liberty --configuration sky130hd_sample_target --extract
@@ -61,7 +62,7 @@ The command line covers each step:
     cellvtscale shift-survey --kit ihp-sg13g2
     cellvtscale shortcircuit --kit sky130
 
-A device command without `--flavour` takes the kit's base flavours. `liberty` builds the cells and corners of each cell configuration that `--configuration` names, from its locked limits under `signoff/`, and `--library sky130hd` or `--library asap7` names the library's full configuration, `sky130hd_cells` or `asap7_cells`. `--corner` and `--cell` narrow the build, several configurations share one pool, and a cell and corner that two of them hold is built once. `--extract` first runs `signoff extract` for a configuration whose cells are extracted. Each library's `build/lib/LIBRARY/CORNER/report.csv` gives the grid, the worst centre, the worst off-grid ratio, the largest slew jump where two side states' delays cross, the arcs written per side state and the run times per cell. `arc-point` runs one event of a written cell at one slew and load and prints each table of its arc beside the direct run. `checks` runs the own Liberty checks of one configuration at one corner, as its sign-off bench does. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
+A device command without `--flavour` takes the kit's base flavours. `liberty` builds the cells and corners of each cell configuration that `--configuration` names, from its locked limits under `signoff/`, and `--library sky130hd` or `--library asap7` names the library's full configuration, `sky130hd_cells` or `asap7_cells`. `--corner` and `--cell` narrow the build, several configurations share one pool, and a cell and corner that two of them hold is built once. `--extract` first runs `signoff extract` for a configuration whose cells are extracted. Each library's `build/lib/LIBRARY/CORNER/report.csv` gives the grid, the worst centre, the worst off-grid ratio, the largest slew jump where two side states' delays cross, the arcs written per side state and the run times per cell. `arc-point` runs one event of a written cell at one slew and load and prints each table of its arc beside the direct run. `checks` runs the own Liberty checks of one configuration at one corner, as its sign-off bench does. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `corners` reads the fitted tables of every process under `build/KIT/PROCESS/fit/` and ranks, per flavour and supply, the slowest and fastest process and temperature by the fitted chain delay over the eight temperatures, with a table in `build/KIT/corners.csv`. It leaves out a pair that `signoff/pending` holds back, and runs outside sign-off, since a sign-off bench sees one process. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
 
 ## Sign-off
 
@@ -76,6 +77,8 @@ The project needs `signoff`, the machine's sign-off command. The last line of a 
 | `sky130hd_sample_target` | clkbuf_8 and fa_2 at tt_025C_1v50, with OpenSTA's power of two fa_2 events and a planted writer fault | CI and `make full` |
 | `asap7_sample` | XNOR2x1 R at tt_025C_0v70, with the kit median | CI and `make full` |
 | `asap7_corners` | R, L and SL at ff and ss: fits, FO4 playback, inversion | `make full` |
+| `sky130_corners` | svt, lvt and hvt at ff and ss: fits, FO4 playback, inversion, two planted faults | `make full` |
+| `sg13g2_corners` | lv at ff and ss: fits, FO4 playback, inversion, two planted faults | `make full` |
 | `sky130_hv_devices` | hv with svt, lvt and hvt at tt: fits, FO4 playback, inversion | `make full` |
 | `sg13g2_hv_devices` | hv with lv at tt: fits, FO4 playback, inversion | `make full` |
 | `sky130hd_cells` | the five hd cells at both tt corners | `make full` |

@@ -5,6 +5,7 @@ Inputs taken from the project's own runs, and small Liberty files written by han
 | file | written by | holds |
 | --- | --- | --- |
 | sky130_tt_svt_iv_25C.csv | `cellvtscale sweep --kit sky130 --process tt --flavour svt` | the 25 C linear and diode rows of the svt sweep |
+| sky130_ff_lvt_p_iv_85C.csv | `cellvtscale sweep --kit sky130 --process ff --flavour lvt` | the 85 C rows of the lvt p device, linear and at each training supply, whose current at VGS = 0 passes the constant current at every training supply |
 | asap7_tt_R_iv_25C.csv | `cellvtscale sweep --kit asap7 --process tt --flavour R` | the 25 C rows of the R sweep, linear, diode and at each training supply |
 | sky130_tt_svt_chain_1v62.meas | `cellvtscale fo4-point --kit sky130 --process tt --flavour svt --vdd 1.62 --temp 55`, its `chain.meas` | the deck's `meas` values of both points, point 0 at -40 C and point 1 at 55 C |
 | sky130_tt_svt_chain_1v62_55C_taps.txt.gz | the same run, its `chain_p1.txt` compressed with `gzip -9 -n` | the saved taps n0 to n10 of point 1, as `wrdata` wrote them |
