@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, and R65 with the fit to the least worst error, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, and F29 from the first short-circuit runs. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, and R62 with the SS and FF fits, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, and F30 from the first SS and FF fits. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +312,11 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - serious
      - Device benches name their flavours, a device command without ``--flavour`` takes the base flavours, and ``.ci/run`` names its six configurations in a fixed list.
      - ``test_each_device_configuration_names_its_flavours``, ``test_the_device_flavours_default_to_the_base_flavours``, ``test_ci_names_its_configurations_in_a_fixed_list``; the 2-core CI run of d70183b, which validated the hv configurations and ran none of them
+   * - R62
+     - A bench sees one process, so no sign-off bench can rank the SS, TT and FF corners together.
+     - moderate
+     - ``cellvtscale corners --kit KIT`` reads the fitted tables of every process under ``build/KIT/``, leaves out the pairs that the pending list holds back, and names per flavour and supply the slowest and fastest process and temperature by ``rank_corners``, outside sign-off.
+     - ``test_ss_cold_and_ss_hot_trade_places_across_the_ss_inversion_supply`` on the committed sky130 svt samples, ``test_the_ranking_is_the_same_whichever_process_comes_first``, ``test_ranking_keeps_the_slowest_and_fastest_corner_in_either_order``
    * - R64
      - Where two side states' delays cross and their slews differ by more than the allowance, R57's rule would leave the cell out, and mux2i_1 is on the CI sample's path.
      - serious
@@ -487,3 +492,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - None yet. The split is the one the specification names, and its second method agrees with it within 0.3 %, since both count the same charge. The measured reduction reads low against the cube, which the report says.
      - ``review:shortcircuit_drain_charge`` on ``signoff/pending``; ``test_the_second_method_within_five_percent_at_one_point_of_a_real_run``
+   * - F30
+     - The sky130 lvt p device at ff conducts 315 nA at VGS = 0 with 1.40 V on its drain at 85 C and 969 nA at 125 C, past the constant current of 286 nA, so the sweep, which starts at VGS = 0, can't place its constant-current VT at the training supplies and the drain lowering of that pair can't be measured.
+     - moderate
+     - None yet. The fit is refused, lvt is held back at ff by its row on ``signoff/pending``, and a sweep that reaches below VGS = 0 is the fix.
+     - ``test_the_leaky_lvt_p_device_at_ff_passes_the_constant_current_at_vgs_zero``, and ``test_the_leaky_lvt_p_device_at_ff_has_a_drain_lowering`` as a listed miss, on ``tests/cases/sky130_ff_lvt_p_iv_85C.csv``; ``fit:sky130:lvt:ff``

@@ -1,6 +1,6 @@
 # Samples
 
-Small look-up tables of the published flavours, copied from the build by `make samples`, which runs `cellvtscale fit --kit KIT --process PROCESS` with every flavour fitted at that process for each pair below, the hv flavours at tt only. They are generated files and are not edited by hand. A flavour held back by `signoff/pending` has no sample, so sky130 lvt has none at ff.
+Small look-up tables of the published flavours, copied from the build by `make samples`, which runs `cellvtscale fit --kit KIT --process PROCESS` with every flavour fitted at that process for each pair below, the hv flavours at tt only. They are generated files and are not edited by hand. A flavour held back by `signoff/pending` has no sample, so sky130 lvt and hvt have none at ff.
 
 | file | kit | process | flavour |
 | --- | --- | --- | --- |
@@ -9,7 +9,6 @@ Small look-up tables of the published flavours, copied from the build by `make s
 | sky130/tt/hvt.csv | sky130 | tt | hvt |
 | sky130/tt/hv.csv | sky130 | tt | hv |
 | sky130/ff/svt.csv | sky130 | ff | svt |
-| sky130/ff/hvt.csv | sky130 | ff | hvt |
 | sky130/ss/svt.csv | sky130 | ss | svt |
 | sky130/ss/lvt.csv | sky130 | ss | lvt |
 | sky130/ss/hvt.csv | sky130 | ss | hvt |
