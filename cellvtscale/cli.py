@@ -95,7 +95,7 @@ def run_command(arguments):
     target corner. It ends with each output and its headline figure."""
     entry = kits.kit(DEFAULT_KIT)
     process, flavours = entry.default_process, list(entry.base_flavours)
-    configuration = liberty_build.FULL[DEFAULT_LIBRARY]
+    configuration = liberty_build.FULL[DEFAULT_LIBRARY][0]
     extract(configuration)
     # The Liberty build shares the pool's slots with the device studies, so both go on at once.
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
@@ -155,12 +155,12 @@ def extract(name):
 
 
 def _configurations(arguments):
-    """The cell configurations named, each library standing for its full configuration."""
+    """The cell configurations named, each library standing for its full configurations."""
     names = list(arguments.configuration or [])
     for name in arguments.library or []:
         if name not in liberty_build.FULL:
             raise liberty_build.BuildError(f"unknown library {name!r}; the libraries are {', '.join(liberty_build.FULL)}")
-        names.append(liberty_build.FULL[name])
+        names.extend(liberty_build.FULL[name])
     if not names:
         raise liberty_build.BuildError("name a cell configuration with --configuration, or a library with --library")
     return list(dict.fromkeys(names))

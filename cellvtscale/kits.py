@@ -204,10 +204,13 @@ def kit(name):
 @dataclasses.dataclass(frozen=True)
 class CellViews:
     """Where the shipped views of a kit's cell library lie, and what its Liberty differs in. Paths hold $PDK_ROOT or
-    $FLOW_HOME, and {flavour} and {vt} where each threshold flavour has its own file."""
+    $FLOW_HOME, {flavour} and {vt} where each threshold flavour has its own file, and {corner} where each shipped
+    corner has its own Liberty."""
     name: str
     kit: str
     liberty: str
+    # The corners whose Liberty the kit ships, the typical one first
+    shipped: tuple
     lef: str
     # The kit's SPICE netlists. Empty where the cells are extracted from their layout.
     netlist: str
@@ -228,16 +231,20 @@ class CellViews:
                 return suffix
         raise UnknownName(f"cell {cell} of {self.name} ends in none of the flavours {', '.join(self.flavours)}")
 
-    def path(self, pattern, cell):
+    def path(self, pattern, cell, corner=""):
         flavour = self.flavour(cell)
-        filled = pattern.format(flavour=flavour, vt=self.flavours.get(flavour, ""))
+        filled = pattern.format(flavour=flavour, vt=self.flavours.get(flavour, ""), corner=corner)
         for variable in re.findall(r"\$(\w+)", filled):
             if not os.environ.get(variable):
                 raise UnknownName(f"{variable} is not set, so the views of {self.name} can't be found")
         return Path(os.path.expandvars(filled))
 
-    def liberty_path(self, cell):
-        return self.path(self.liberty, cell)
+    def liberty_path(self, cell, corner=None):
+        """The shipped Liberty of a shipped corner, by default the typical one."""
+        corner = corner or self.shipped[0]
+        if corner not in self.shipped:
+            raise UnknownName(f"{self.name} ships no Liberty at {corner}; it ships {', '.join(self.shipped)}")
+        return self.path(self.liberty, cell, corner)
 
     def lef_path(self, cell):
         return self.path(self.lef, cell)
@@ -256,7 +263,10 @@ CELL_LIBRARIES = {
     "sky130hd": CellViews(
         name="sky130hd",
         kit="sky130",
-        liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib",
+        liberty="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib",
+        shipped=("tt_025C_1v80", "tt_100C_1v80", "ss_100C_1v40", "ss_100C_1v60", "ss_n40C_1v28", "ss_n40C_1v35",
+                 "ss_n40C_1v40", "ss_n40C_1v44", "ss_n40C_1v60", "ss_n40C_1v76", "ff_100C_1v65", "ff_100C_1v95",
+                 "ff_n40C_1v56", "ff_n40C_1v65", "ff_n40C_1v76", "ff_n40C_1v95"),
         lef="$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef",
         netlist="",
         flavours={},
@@ -271,6 +281,8 @@ CELL_LIBRARIES = {
         name="asap7",
         kit="asap7",
         liberty="$FLOW_HOME/platforms/asap7/lib/NLDM/asap7sc7p5t_SIMPLE_{vt}_TT_nldm_211120.lib.gz",
+        # The TT files are at 0.7 V and 25 C.
+        shipped=("tt_025C_0v70",),
         lef="$FLOW_HOME/platforms/asap7/lef/asap7sc7p5t_28_{flavour}_1x_220121a.lef",
         netlist="$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_{flavour}.sp",
         flavours={"R": "RVT", "L": "LVT", "SL": "SLVT"},

@@ -87,9 +87,11 @@ def _arguments(argv):
     return cli.parser().parse_args(argv)
 
 
-def test_a_library_stands_for_its_full_configuration():
+def test_a_library_stands_for_its_full_configurations():
     arguments = _arguments(["liberty", "--library", "asap7", "--configuration", "sky130hd_sample_target"])
     assert cli._configurations(arguments) == ["sky130hd_sample_target", "asap7_cells"]
+    arguments = _arguments(["liberty", "--library", "sky130hd", "--configuration", "sky130hd_cells"])
+    assert cli._configurations(arguments) == ["sky130hd_cells", "sky130hd_corners"]
 
 
 @pytest.mark.parametrize("argv, message", [(["liberty"], "name a cell configuration"),

@@ -60,8 +60,9 @@ def test_every_named_path_is_open_and_holds_only_its_configurations_cells(name):
     for path in timing.PATHS[name]:
         cells = {stage.cell for stage in path.stages}
         assert cells <= set(chosen.cells)
-        found = timing.senses(path, lambda cell: views.read_cell(build.shipped(chosen.library, cell), cell))
-        assert len(found) == len(path.stages)
+        for corner in chosen.corners:
+            found = timing.senses(path, lambda cell: views.read_cell(build.shipped(chosen.library, cell, corner), cell))
+            assert len(found) == len(path.stages)
 
 
 def test_the_carry_path_takes_cout_through_each_full_adder():

@@ -6,7 +6,11 @@ from pathlib import Path
 
 import pytest
 
+import dataclasses
+
+from cellvtscale import kits
 from cellvtscale.liberty import functions, views
+from cellvtscale.liberty.plan import Corner
 
 CASES = Path(__file__).parent / "cases"
 PREFIX = "sky130_fd_sc_hd__"
@@ -235,6 +239,50 @@ def test_a_missing_file_raises(tmp_path):
         views.read_header(tmp_path / "nokit.lib")
     with pytest.raises(views.ViewError, match="nokit.lef: no such file"):
         views.lef_area(tmp_path / "nokit.lef", PREFIX + "fa_2")
+
+
+# HEADER OF A CORNER
+@pytest.mark.parametrize("library, corner, chosen", [
+    ("sky130hd", "ss_100C_1v50", "ss_100C_1v60"),
+    ("sky130hd", "ss_100C_1v60", "ss_100C_1v60"),
+    ("sky130hd", "ss_100C_1v41", "ss_100C_1v60"),
+    ("sky130hd", "ss_100C_1v40", "ss_100C_1v40"),
+    ("sky130hd", "ff_n40C_1v85", "ff_n40C_1v95"),
+    ("sky130hd", "ff_n40C_1v77", "ff_n40C_1v95"),
+    ("sky130hd", "ff_n40C_1v76", "ff_n40C_1v76"),
+    ("sky130hd", "tt_025C_1v50", "tt_025C_1v80"),
+    ("asap7", "tt_025C_0v65", "tt_025C_0v70"),
+])
+def test_a_corner_takes_the_header_of_the_nearest_supply_at_or_above(library, corner, chosen):
+    assert views.header_corner(library, Corner.from_name(corner)) == chosen
+
+
+def test_the_choice_is_the_same_whichever_order_the_kit_lists_its_corners(monkeypatch):
+    entry = kits.cell_library("sky130hd")
+    backward = dataclasses.replace(entry, shipped=tuple(reversed(entry.shipped)))
+    monkeypatch.setitem(kits.CELL_LIBRARIES, "sky130hd", backward)
+    assert views.header_corner("sky130hd", Corner.from_name("ss_100C_1v50")) == "ss_100C_1v60"
+    assert views.header_corner("sky130hd", Corner.from_name("ff_n40C_1v85")) == "ff_n40C_1v95"
+
+
+@pytest.mark.parametrize("corner", ["ss_100C_1v61", "ss_025C_1v50", "ff_n40C_1v96", "sf_025C_1v80"])
+def test_a_corner_with_no_shipped_supply_at_or_above_fails(corner):
+    with pytest.raises(views.ViewError, match="ships no Liberty"):
+        views.header_corner("sky130hd", Corner.from_name(corner))
+
+
+def test_the_tie_between_ss_100C_1v40_and_1v60_takes_the_upper_header():
+    # The two headers differ in default_max_transition, 10 against 1.5 ns.
+    header = views.read_header(views.shipped_liberty("sky130hd", PREFIX + "clkbuf_8", Corner.from_name("ss_100C_1v50")))
+    assert header.default_max_transition == 1.5
+    assert (header.nom_voltage, header.nom_temperature) == (1.6, 100.0)
+    lower = views.read_header(views.shipped_liberty("sky130hd", PREFIX + "clkbuf_8", Corner.from_name("ss_100C_1v40")))
+    assert lower.default_max_transition == 10.0
+
+
+def test_every_corner_the_kit_ships_has_its_file():
+    for name in kits.cell_library("sky130hd").shipped:
+        assert views.shipped_liberty("sky130hd", PREFIX + "clkbuf_8", Corner.from_name(name)).is_file(), name
 
 
 def test_kit_paths_need_pdk_root(monkeypatch):

@@ -32,9 +32,10 @@ class Library:
 LIBRARIES = {"sky130hd": Library("sky130hd"), "asap7": Library("asap7")}
 # The cell configurations that the build serves, the samples that CI builds first. Each names its cells and corners
 # in its locked limits, and its library by the limits' kit.
-CONFIGURATIONS = ("sky130hd_sample_shipped", "sky130hd_sample_target", "asap7_sample", "sky130hd_cells", "asap7_cells")
-# The configuration that holds every cell and corner of a library
-FULL = {"sky130hd": "sky130hd_cells", "asap7": "asap7_cells"}
+CONFIGURATIONS = ("sky130hd_sample_shipped", "sky130hd_sample_target", "sky130hd_sample_slow", "asap7_sample", "sky130hd_cells",
+                  "sky130hd_corners", "asap7_cells")
+# The configurations that together hold every cell and corner of a library, the typical corners first
+FULL = {"sky130hd": ("sky130hd_cells", "sky130hd_corners"), "asap7": ("asap7_cells",)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -105,8 +106,9 @@ def netlist(entry, cell):
         raise BuildError(str(error)) from None
 
 
-def shipped(entry, cell):
-    return views.shipped_liberty(entry.name, cell)
+def shipped(entry, cell, corner):
+    """The shipped Liberty whose header and grid serve the cell at a corner."""
+    return views.shipped_liberty(entry.name, cell, corner)
 
 
 @functools.cache
@@ -152,8 +154,8 @@ def model_loads(built):
     for entry, tables in sorted(built, key=lambda found: (found[0].name, found[1].cell)):
         key = (entry.kit, tables.corner.name)
         if key not in loads:
-            header = header_of(shipped(entry, tables.cell))
-            view = views.read_cell(shipped(entry, tables.cell), tables.cell)
+            header = header_of(shipped(entry, tables.cell, tables.corner))
+            view = views.read_cell(shipped(entry, tables.cell, tables.corner), tables.cell)
             setting = characterise.deck_setting(view, tables.corner, netlist(entry, tables.cell), entry.views,
                                                 slew_thresholds(header))
             loads[key] = processes.model_load_seconds(setting, "liberty")
@@ -161,7 +163,7 @@ def model_loads(built):
 
 
 def build_one(entry, cell, corner, priority=0):
-    path = shipped(entry, cell)
+    path = shipped(entry, cell, corner)
     header = header_of(path)
     units = views.units(header, entry.views)
     view = views.read_cell(path, cell)
@@ -272,7 +274,7 @@ def priorities(jobs):
     their runs are longest."""
     def size(job):
         entry, cell, corner = job
-        view = views.read_cell(shipped(entry, cell), cell)
+        view = views.read_cell(shipped(entry, cell, corner), cell)
         events, _ = plan.plan(view)
         return (-len(events) * len(view.outputs), corner.vdd, cell)
 

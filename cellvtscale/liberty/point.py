@@ -52,7 +52,7 @@ def arc_point(name, corner_name, cell, pin, when, slew, load, direction):
     the timed paths' settle time and step limit."""
     entry = library(name)
     corner = plan.Corner.from_name(corner_name)
-    path = shipped(entry, cell)
+    path = shipped(entry, cell, corner)
     header = header_of(path)
     units = views.units(header, entry.views)
     view = views.read_cell(path, cell)

@@ -89,8 +89,13 @@ CARRY_PATH = Path("hd_carry", "sky130hd", (
     Stage(HD + "fa_2", "CIN", "COUT", (("A", 1), ("B", 0))),
     Stage(HD + "clkbuf_8", "A", "X", ()),
 ), SKY130_WIRE, 0.1, 0.01)
+# Five buffers, for the sample that holds clkbuf_8 alone
+BUFFER_PATH = Path("hd_buffers", "sky130hd", tuple(Stage(HD + "clkbuf_8", "A", "X", ()) for _ in range(5)), SKY130_WIRE,
+                   0.1, 0.01)
 PATHS = {
     "sky130hd_cells": (HD_PATH,),
+    "sky130hd_corners": (HD_PATH,),
+    "sky130hd_sample_slow": (BUFFER_PATH,),
     "sky130hd_sample_shipped": (MUX_PATH,),
     "sky130hd_sample_target": (CARRY_PATH,),
     "asap7_cells": tuple(_xnor2_chain(flavour) for flavour in ("R", "L", "SL")),
@@ -333,9 +338,9 @@ def path_results(name, corner_name):
         missing = [str(library_path) for library_path in libraries if not library_path.is_file()]
         if missing:
             raise CheckError(f"path {path.name} has no library at {', '.join(missing)}")
-        view_cache = {cell: views.read_cell(shipped(entry, cell), cell) for cell in cells}
+        view_cache = {cell: views.read_cell(shipped(entry, cell, corner), cell) for cell in cells}
         found_senses = senses(path, view_cache.__getitem__)
-        header = header_of(shipped(entry, cells[0]))
+        header = header_of(shipped(entry, cells[0], corner))
         units = views.units(header, entry.views)
         work = paths.build_root() / "paths" / name / corner_name / path.name
         work.mkdir(parents=True, exist_ok=True)

@@ -7,7 +7,7 @@ import liberty.parser
 from liberty.types import EscapedString, WithUnit
 
 from .. import kits
-from . import functions
+from . import functions, plan
 
 TEMPERATURE_RANGE_C = (-40.0, 125.0)
 
@@ -30,10 +30,22 @@ class ViewError(RuntimeError):
 
 
 # KIT PATHS
-def shipped_liberty(library="sky130hd", cell=""):
-    """The shipped TT Liberty of the cell's threshold flavour."""
+def header_corner(library, corner):
+    """The shipped corner that gives a corner its header and starting grid: the same process and temperature at the
+    nearest supply at or above the corner's, so a target halfway between two shipped supplies takes the upper one."""
+    entry = kits.cell_library(library)
+    above = [shipped for shipped in map(plan.Corner.from_name, entry.shipped)
+             if (shipped.process, shipped.temperature) == (corner.process, corner.temperature) and shipped.vdd >= corner.vdd - 1e-9]
+    if not above:
+        raise ViewError(f"{library} ships no Liberty at {corner.process} and {corner.temperature:g} C at or above "
+                        f"{corner.vdd:g} V, so {corner.name} has no header")
+    return min(above, key=lambda shipped: shipped.vdd).name
+
+
+def shipped_liberty(library="sky130hd", cell="", corner=None):
+    """The shipped Liberty of the cell's threshold flavour that serves a corner, by default the typical one."""
     try:
-        return kits.cell_library(library).liberty_path(cell)
+        return kits.cell_library(library).liberty_path(cell, corner and header_corner(library, corner))
     except kits.UnknownName as error:
         raise ViewError(str(error)) from error
 
