@@ -395,6 +395,13 @@ A bench sees one process, so the ranking across processes is a command outside s
 
 On sky130 svt and hvt and on IHP lv the slowest corner is ss at -40 C below the inversion supply and ss at 125 C above it, where ss at -40 C and ss at 125 C trade places (design review R62). The turn lies between the two listed supplies around the ss inversion supply, 1.725 V direct on svt and 1.828 V on hvt. sky130 lvt inverts below its supplies, so ss at 125 C is slowest throughout. The test of the command holds the svt turn to the fitted ss root on the committed samples.
 
+As a second method we ranked the direct chain delays of the held-out playback at the held-out supplies, where all eight temperatures are simulated, over the published pairs of each process: the tt reports of the clean-clone CI run of fdded8f and the ss and ff reports of its `make full` run. The direct runs name the same slowest corner as the fits at all 16 flavour and supply pairs, and the same fastest at 14. The two others lie at 1.78 V, near the inversion, where the fastest corners are within 0.5 % of each other.
+
+| kit | flavour | supply (V) | fastest, direct | fastest, fitted | the fitted one's direct delay over the fastest |
+| --- | --- | --- | --- | --- | --- |
+| sky130 | svt | 1.78 | ff 55 C, 633.7 ps | ff 25 C | 634.3 ps, +0.09 % |
+| sky130 | hvt | 1.78 | tt 85 C, 842.2 ps | tt 25 C | 846.0 ps, +0.45 % |
+
 ## Mixed fingers
 
 A threshold between sky130's VTL and VTH can be realized by putting low- and high-threshold fingers in parallel, with widths from Equation 7 of "Achieving Continuous VT Performance in a Dual VT Process" (Section 3.2). `cellvtscale mixvt --kit sky130 [--target DVT]` builds such an inverter and simulates it against a single inverter at the target threshold. The device configuration runs it as the bench `mixvt`, and the spec row `mixvt_match` bounds its worst difference at 5 %.
