@@ -37,7 +37,7 @@ liberty: .venv/ready
 
 # The committed samples, copied from the libraries that the build has just written.
 LIBERTY_SAMPLES := sky130hd/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8 sky130hd/tt_025C_1v50/sky130_fd_sc_hd__clkbuf_8 \
-	sky130hd/ss_100C_1v60/sky130_fd_sc_hd__clkbuf_8 sky130hd/ss_100C_1v50/sky130_fd_sc_hd__clkbuf_8 \
+	sky130hd/ss_100C_1v50/sky130_fd_sc_hd__clkbuf_8 \
 	sky130hd/ff_n40C_1v95/sky130_fd_sc_hd__clkbuf_8 sky130hd/ff_n40C_1v85/sky130_fd_sc_hd__clkbuf_8 \
 	asap7/tt_025C_0v70/XNOR2x1_ASAP7_75t_R asap7/tt_025C_0v65/XNOR2x1_ASAP7_75t_R
 liberty-samples:

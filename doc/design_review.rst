@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, and R62 with the SS and FF fits, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, and F30 from the first SS and FF fits. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, and R60 with the hd cells at the SS and FF corners, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, and F30 from the first SS and FF fits. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,11 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - serious
      - The fan-out maps through ``insbuf`` onto the written buffer, and a mapping fails when its netlist leaves out any cell that it names. The bench prints the written cells used beside the others.
      - ``test_a_buffer_netlist_mapped_by_abc_alone_holds_no_cell_and_fails``, ``test_a_named_cell_that_the_netlist_does_not_use_fails``, ``test_every_cell_configuration_maps_every_cell_it_holds``
+   * - R60
+     - ss_100C_1v50 lies 0.10 V from both ss_100C_1v40 and ss_100C_1v60, whose headers differ (``default_max_transition`` 10 against 1.5) and whose grids differ, so a choice by the nearest supply would leave the header to rounding.
+     - moderate
+     - A corner takes its header and starting grid from the shipped Liberty of the same process and temperature at the nearest supply at or above its own, and a corner with none fails.
+     - ``test_a_corner_takes_the_header_of_the_nearest_supply_at_or_above`` just above and at each shipped supply, ``test_the_tie_between_ss_100C_1v40_and_1v60_takes_the_upper_header``, ``test_the_choice_is_the_same_whichever_order_the_kit_lists_its_corners``, ``test_a_corner_with_no_shipped_supply_at_or_above_fails``
    * - R61
      - The fo4 bench fitted every flavour of a kit entry and CI signed off every device configuration by a glob, so an hv flavour or configuration added later would join CI and break its budget.
      - serious

@@ -465,6 +465,22 @@ def small_deck(tmp_path, monkeypatch):
     return cell_deck, cell_deck.text("unit", "small")
 
 
+
+@pytest.mark.parametrize("corner, section, temperature, supply", [("ss_100C_1v60", "ss", "100", "1.6"),
+                                                                  ("ff_n40C_1v95", "ff", "-40", "1.95"),
+                                                                  ("tt_025C_1v50", "tt", "25", "1.5")])
+def test_a_cell_deck_loads_its_corners_process_temperature_and_supply(tmp_path, monkeypatch, corner, section,
+                                                                       temperature, supply):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    order = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    cell_deck = CellDeck(HD, "small_inverter", Corner.from_name(corner), tmp_path / "small_inverter.spice",
+                         order, ["A"], ["Y"], [Event("A", (), INVERTING)], pair(0, 0.1, (0.01,), 2.0, (0.05, 0.06)),
+                         thresholds=HD_THRESHOLDS)
+    text = cell_deck.text("unit", f"small-{corner}").text
+    assert re.findall(r"^\.lib \S+sky130\.lib\.spice (\w+)$", text, re.MULTILINE) == [section]
+    assert re.findall(r"^\.temp (\S+)$", text, re.MULTILINE) == [temperature]
+    assert re.findall(r"^vsupply supply 0 (\S+)$", text, re.MULTILINE) == [supply]
+
 # One value for each measurement of the small deck, by its transient and kind.
 MEASURED = {
     "m0dy": 5.0e-11, "m0ty": 3.0e-11, "m0qy": -1.7e-14, "m0vy": 0.002, "m0s": -5.0e-15, "m0i": 3.0e-15, "m0c": -1.0e-7,

@@ -62,7 +62,7 @@ The command line covers each step:
     cellvtscale shift-survey --kit ihp-sg13g2
     cellvtscale shortcircuit --kit sky130
 
-A device command without `--flavour` takes the kit's base flavours. `liberty` builds the cells and corners of each cell configuration that `--configuration` names, from its locked limits under `signoff/`, and `--library sky130hd` or `--library asap7` names the library's full configuration, `sky130hd_cells` or `asap7_cells`. `--corner` and `--cell` narrow the build, several configurations share one pool, and a cell and corner that two of them hold is built once. `--extract` first runs `signoff extract` for a configuration whose cells are extracted. Each library's `build/lib/LIBRARY/CORNER/report.csv` gives the grid, the worst centre, the worst off-grid ratio, the largest slew jump where two side states' delays cross, the arcs written per side state and the run times per cell. `arc-point` runs one event of a written cell at one slew and load and prints each table of its arc beside the direct run. `checks` runs the own Liberty checks of one configuration at one corner, as its sign-off bench does. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `corners` reads the fitted tables of every process under `build/KIT/PROCESS/fit/` and ranks, per flavour and supply, the slowest and fastest process and temperature by the fitted chain delay over the eight temperatures, with a table in `build/KIT/corners.csv`. It leaves out a pair that `signoff/pending` holds back, and runs outside sign-off, since a sign-off bench sees one process. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
+A device command without `--flavour` takes the kit's base flavours. `liberty` builds the cells and corners of each cell configuration that `--configuration` names, from its locked limits under `signoff/`, and `--library sky130hd` names the library's full configurations, `sky130hd_cells` and `sky130hd_corners`, and `--library asap7` names `asap7_cells`. `--corner` and `--cell` narrow the build, several configurations share one pool, and a cell and corner that two of them hold is built once. `--extract` first runs `signoff extract` for a configuration whose cells are extracted. Each library's `build/lib/LIBRARY/CORNER/report.csv` gives the grid, the worst centre, the worst off-grid ratio, the largest slew jump where two side states' delays cross, the arcs written per side state and the run times per cell. `arc-point` runs one event of a written cell at one slew and load and prints each table of its arc beside the direct run. `checks` runs the own Liberty checks of one configuration at one corner, as its sign-off bench does. `predict` answers from the look-up tables in `build/KIT/PROCESS/fit/`, and `fo4-point` from a direct ngspice run of the chain. Both print the same three lines, `chain`, `tphl_sum` and `tplh_sum`, in seconds. A table of another process is refused. `corners` reads the fitted tables of every process under `build/KIT/PROCESS/fit/` and ranks, per flavour and supply, the slowest and fastest process and temperature by the fitted chain delay over the eight temperatures, with a table in `build/KIT/corners.csv`. It leaves out a pair that `signoff/pending` holds back, and runs outside sign-off, since a sign-off bench sees one process. `fo4-point` also keeps the saved taps of its run and checks the deck's measurements against their crossings.
 
 ## Sign-off
 
@@ -82,6 +82,7 @@ The project needs `signoff`, the machine's sign-off command. The last line of a 
 | `sky130_hv_devices` | hv with svt, lvt and hvt at tt: fits, FO4 playback, inversion | `make full` |
 | `sg13g2_hv_devices` | hv with lv at tt: fits, FO4 playback, inversion | `make full` |
 | `sky130hd_cells` | the five hd cells at both tt corners | `make full` |
+| `sky130hd_corners` | the five hd cells at ss_100C_1v60, ss_100C_1v50, ff_n40C_1v95 and ff_n40C_1v85, with OpenSTA's power of two fa_2 events | `make full` |
 | `asap7_cells` | XNOR2x1 R, L and SL at both corners | `make full` |
 
 `.ci/run` installs, reads every configuration and locked limits file that it does not run with `signoff validate`, and starts `.ci/flow` on its fixed list of six configurations beside the tests. The flow builds the sample's five libraries with `cellvtscale liberty` while the three device configurations sign off, all sharing the pool's slots, then runs `signoff run` on each sample configuration, which judges the libraries just built, and draws the error histograms against the kits' tables with `cellvtscale histograms`. `make full` runs the same flow on every configuration. The device benches name their flavours, so a flavour added to a kit entry joins no sign-off by itself.
@@ -90,7 +91,7 @@ The bench `own` of each cell configuration runs our own Liberty checks on the sa
 
 | configuration | timed path | mapping designs |
 | --- | --- | --- |
-| `sky130hd_cells` | clkbuf_8, a221oi_1, nor3_4, mux2i_1, fa_2 | AOI, NOR and mux logic onto a221oi_1, nor3_4 and mux2i_1, a ripple adder onto fa_2, a fan-out onto clkbuf_8 |
+| `sky130hd_cells` and `sky130hd_corners` | clkbuf_8, a221oi_1, nor3_4, mux2i_1, fa_2 | AOI, NOR and mux logic onto a221oi_1, nor3_4 and mux2i_1, a ripple adder onto fa_2, a fan-out onto clkbuf_8 |
 | `sky130hd_sample_shipped` | clkbuf_8, mux2i_1 through A0, A1 and S, clkbuf_8 | an inverting multiplexer tree onto mux2i_1, a fan-out onto clkbuf_8 |
 | `sky130hd_sample_target` | clkbuf_8, three fa_2 as a ripple carry, clkbuf_8 | a ripple adder onto fa_2, a fan-out onto clkbuf_8 |
 | `asap7_cells` | five XNOR2x1 of each flavour | a parity tree onto each flavour |
@@ -100,7 +101,7 @@ Each ABC mapping adds three aid cells that the netlist may not use, since ABC re
 
 A flavour is published at a process unless `signoff/pending` holds a row `fit:KIT:FLAVOUR:PROCESS` with its measured error and the run that measured it, and a fit row without its process is refused. No accuracy gate ever stands on that list, and CI fails if one does. Likewise a cell whose library misses at a corner is left out of a configuration by a row `CONFIGURATION:liberty:CELL/CORNER/present` with its measured error and run, and the paths, mappings and power check that name it then fail.
 
-Small samples of the built libraries, clkbuf_8 and the R flavour of XNOR2x1, are committed under `lib/CORNER/`, copied by `make liberty-samples` after `make liberty`. The [[rebuilt]] entries of the sample configurations hold clkbuf_8 at both hd corners and XNOR2x1 R at tt_025C_0v70 to the files just built in CI, and those of the full configurations hold all four in `make full`. The look-up table samples under `samples/` are held likewise by [[rebuilt]] entries of each device configuration. signoff 1.6c runs that check before the fo4 bench has written its tables, so the bench compares the samples itself, the spec row `samples_rebuilt` judges that, and the rebuilt items stand on `signoff/pending` with a `tool:` reason.
+Small samples of the built libraries, clkbuf_8 at each hd corner and the R flavour of XNOR2x1, are committed under `lib/CORNER/`, copied by `make liberty-samples` after `make liberty`. The [[rebuilt]] entries of the sample configurations hold clkbuf_8 at both hd tt corners and XNOR2x1 R at tt_025C_0v70 to the files just built in CI, and those of the full configurations hold all eight in `make full`. The look-up table samples under `samples/` are held likewise by [[rebuilt]] entries of each device configuration. signoff 1.6c runs that check before the fo4 bench has written its tables, so the bench compares the samples itself, the spec row `samples_rebuilt` judges that, and the rebuilt items stand on `signoff/pending` with a `tool:` reason.
 
 ## Budget
 

@@ -2,23 +2,24 @@
 
 ## Design
 
-We write NLDM Liberty for two libraries. Each cell at each corner is its own small library, written to `build/lib/LIBRARY/CORNER/CELL.lib`. A cell configuration of `signoff/` names its cells and corners in its locked limits: the full configurations `sky130hd_cells` and `asap7_cells` hold every cell and corner below, and the three sample configurations that CI builds hold five of the sixteen libraries.
+We write NLDM Liberty for two libraries. Each cell at each corner is its own small library, written to `build/lib/LIBRARY/CORNER/CELL.lib`. A cell configuration of `signoff/` names its cells and corners in its locked limits: the full configurations `sky130hd_cells`, `sky130hd_corners` and `asap7_cells` hold every cell and corner below, and the three sample configurations that CI builds hold five of the 36 libraries.
 
 | library | cells | corners | netlist | units |
 | --- | --- | --- | --- | --- |
 | sky130hd | a221oi_1, mux2i_1, fa_2, nor3_4, clkbuf_8 | tt_025C_1v80, tt_025C_1v50 | Magic's C extraction from `signoff extract` | ns, pF, nW |
+| sky130hd, SS and FF | the same five | ss_100C_1v60, ss_100C_1v50, ff_n40C_1v95, ff_n40C_1v85 | as above | as above |
 | asap7 | XNOR2x1 in R, L and SL | tt_025C_0v70, tt_025C_0v65 | the kit's `.sp` | ps, fF, pW |
 
-The first corner of each is shipped, so the kit's own tables give the reference there. The second is a supply that no shipped corner has, between the shipped 1.44 V and 1.56 V corners for sky130 and between 0.63 V and 0.70 V for ASAP7.
+The first corner of each pair is shipped, so the kit's own tables give the reference there. The second is a supply that no shipped corner has: 1.50 V at tt between the shipped 1.44 V and 1.56 V corners of sky130, 1.50 V at ss and 100 C between ss_100C_1v40 and ss_100C_1v60, 1.85 V at ff and -40 C between ff_n40C_1v76 and ff_n40C_1v95, and 0.65 V between ASAP7's 0.63 V and 0.70 V. An SS or FF corner simulates the kit's ss or ff model section at the corner's temperature.
 
-    make liberty                                         # extracts the hd cells, then builds all sixteen libraries
+    make liberty                                         # extracts the hd cells, then builds all 36 libraries
     cellvtscale liberty --configuration sky130hd_sample_target --extract
     cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__nor3_4
     cellvtscale liberty --library asap7 --cell XNOR2x1_ASAP7_75t_SL
 
-`make liberty` names both full configurations in one command, so all their cells share one pool of ngspice slots, and the cells with most events go first. A cell and corner that several named configurations hold is built once. The characteriser simulates the netlist that `signoff` simulates again, so the two differ only by their decks. For sky130hd that is the netlist that `signoff extract signoff/sky130hd_cells.toml` writes, with the models of `libs.tech/combined`. For ASAP7 it is the cell's subcircuit in the kit's `.sp` of its flavour, with every subcircuit that it places, run with BSIM-CMG through `bsimcmg.osdi` and `7nm_TT.pm` as the asap7 kit entry loads them for the device fits. The kit entry of each library names its shipped Liberty, LEF and netlists, its rails and the units of its Liberty. No other module names these files.
+`make liberty` names the full configurations of both libraries in one command, so all their cells share one pool of ngspice slots, and the cells with most events go first. A cell and corner that several named configurations hold is built once. The characteriser simulates the netlist that `signoff` simulates again, so the two differ only by their decks. For sky130hd that is the netlist that `signoff extract signoff/sky130hd_cells.toml` writes, with the models of `libs.tech/combined`. For ASAP7 it is the cell's subcircuit in the kit's `.sp` of its flavour, with every subcircuit that it places, run with BSIM-CMG through `bsimcmg.osdi` and `7nm_TT.pm` as the asap7 kit entry loads them for the device fits. The kit entry of each library names its shipped Liberty, LEF and netlists, its rails and the units of its Liberty. No other module names these files.
 
-- **Header.** The shipped header of the cell's own library is read with liberty-parser: sky130's tt_025C_1v80, and ASAP7's TT NLDM library of the cell's threshold flavour. Units, thresholds, the slew derate and the voltage map are kept, and the operating conditions are renamed for the corner with its supply and temperature. The units must be those that the kit entry gives, and the characteriser, which works in ns, pF, nW and pJ, writes its tables in them. A comment names the command that wrote the file. A temperature outside -40 to 125 C is accepted and marks the library extrapolated, in an `extrapolated` attribute of the header and in the report.
+- **Header.** The shipped header of the cell's own library is read with liberty-parser, from the shipped corner of the same process and temperature at the nearest supply at or above the corner's: tt_025C_1v80 for both tt corners, ss_100C_1v60 for ss_100C_1v50 and ff_n40C_1v95 for ff_n40C_1v85, and ASAP7's TT NLDM library of the cell's threshold flavour. ss_100C_1v50 lies 0.10 V from both ss_100C_1v40 and ss_100C_1v60, whose headers differ in `default_max_transition` (10 against 1.5 ns), so the rule takes the upper one rather than leave it to rounding. The starting grid is that file's too. Units, thresholds, the slew derate and the voltage map are kept, and the operating conditions are renamed for the corner with its supply and temperature. The units must be those that the kit entry gives, and the characteriser, which works in ns, pF, nW and pJ, writes its tables in them. A comment names the command that wrote the file. A temperature outside -40 to 125 C is accepted and marks the library extrapolated, in an `extrapolated` attribute of the header and in the report.
 - **Cells.** Functions and pin directions come from the shipped Liberty's function attributes, the area from the kit's LEF, and timing_sense from the function. Each input pin has `related_power_pin` and `related_ground_pin`, and the cell keeps its pg pins, VPWR, VGND, VPB and VNB on sky130 and VDD and VSS on ASAP7.
 - **Arcs.** An event is an input edge at one side state, with the outputs that it switches. A non-unate pin (fa_2's inputs to SUM, mux2i_1's S) gets one timing group per side state, with `when`, `sdf_cond` and the sense within that state. A unate pin with several side states (a221oi_1, mux2i_1's data inputs, fa_2's inputs to COUT) gets one group. At each grid point both its delay and its transition table take the event of the largest delay on that output edge, as a timer that reruns the arc sees it. Its events are first run at the grid's four corners and its centre, and only events that have the largest delay of one edge at one of those points get the full grid. Where two states' delays cross and their slews differ there by more than the arcs allowance, the arc is written per side state like a non-unate pin (section The slowest event of a unate arc).
 - **Tables.** cell_rise, cell_fall, rise_transition and fall_transition per arc, rise_power and fall_power per arc in an internal_power group, leakage_power per input state with `when`, and rise and fall capacitance per input pin.
