@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, and R60 with the hd cells at the SS and FF corners, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, and F30 from the first SS and FF fits. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, and R60 with the hd cells at the SS and FF corners, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, and F31 and F32 from the first SS and FF Liberty builds. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -502,3 +502,13 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - None yet. The fit is refused, lvt is held back at ff by its row on ``signoff/pending``, and a sweep that reaches below VGS = 0 is the fix.
      - ``test_the_leaky_lvt_p_device_at_ff_passes_the_constant_current_at_vgs_zero``, and ``test_the_leaky_lvt_p_device_at_ff_has_a_drain_lowering`` as a listed miss, on ``tests/cases/sky130_ff_lvt_p_iv_85C.csv``; ``fit:sky130:lvt:ff``
+   * - F31
+     - The shipped ss and ff Liberty of sky130_fd_sc_hd do not follow the kit's own ss and ff model sections. Against them our tables are 5.6 to 17.4 % off in median at ss_100C_1v60, fast, and 3.8 to 24.2 % at ff_n40C_1v95, slow, against 2.4 to 8.9 % at tt, while signoff's arcs check passes every table against its own runs.
+     - serious
+     - None in the method, which follows the kit's models. Each cell whose median passes 10 % is left out at that corner, seven in all, so the configuration can't run its own checks of fa_2's power, the path and the mappings at the two shipped corners, and the slow sample stays out of CI.
+     - ``sky130hd_corners`` in the clean-clone ``make full`` run of 0aa37d0 and its rerun of 705da7f; the rows ``sky130hd_corners:liberty:CELL/CORNER/present`` and ``release:sky130hd_sample_slow``
+   * - F32
+     - The leakage of a state whose internal nodes float depends on where ngspice's operating point starts at the deck's reltol of 1e-4, so the held transient, which starts from another solution, read mux2i_1 at ff_n40C_1v95 30 times low.
+     - moderate
+     - None yet. A repeat at reltol 1e-6 gives one value, equal to the written one within 0.4 %, and a tighter reltol for the leakage runs is the fix.
+     - ``review:leakage_floating_node`` on ``signoff/pending``; the leakage row of ``sky130hd_corners`` at ff_n40C_1v85, 1.94 % on the same state

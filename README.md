@@ -83,6 +83,8 @@ The project needs `signoff`, the machine's sign-off command. The last line of a 
 | `sg13g2_hv_devices` | hv with lv at tt: fits, FO4 playback, inversion | `make full` |
 | `sky130hd_cells` | the five hd cells at both tt corners | `make full` |
 | `sky130hd_corners` | the five hd cells at ss_100C_1v60, ss_100C_1v50, ff_n40C_1v95 and ff_n40C_1v85, with OpenSTA's power of two fa_2 events | `make full` |
+
+The kit's ss and ff tables of the hd cells do not follow its own ss and ff models, so seven cells are left out at the two shipped SS and FF corners with their medians, and the planned sample of clkbuf_8 at ss_100C_1v60 stays out of CI (the Liberty notes, section SS and FF corners).
 | `asap7_cells` | XNOR2x1 R, L and SL at both corners | `make full` |
 
 `.ci/run` installs, reads every configuration and locked limits file that it does not run with `signoff validate`, and starts `.ci/flow` on its fixed list of six configurations beside the tests. The flow builds the sample's five libraries with `cellvtscale liberty` while the three device configurations sign off, all sharing the pool's slots, then runs `signoff run` on each sample configuration, which judges the libraries just built, and draws the error histograms against the kits' tables with `cellvtscale histograms`. `make full` runs the same flow on every configuration. The device benches name their flavours, so a flavour added to a kit entry joins no sign-off by itself.

@@ -304,6 +304,68 @@ In the clean-clone `make full` run of commit 4ef39be on 2026-12-21, on 6 cores b
 
 Before the adder and the fan-out, in the CI run of abbfb93, the hd mapping read fa_2 and clkbuf_8 and used neither.
 
+## SS and FF corners
+
+`sky130hd_corners` holds the five hd cells at two shipped corners, ss_100C_1v60 and ff_n40C_1v95, where the kit's tables judge ours, and at the targets ss_100C_1v50 and ff_n40C_1v85. Each corner simulates the kit's ss or ff section at its own temperature and supply, with the header and starting grid of the shipped corner that the section on the design names. The own bench runs at each corner as at tt, and the configuration adds the bounds of OpenSTA's fa_2 power to its locked limits. Only `make full` runs it. The figures below come from the clean-clone `make full` run of commit 0aa37d0 on 2026-12-21, on 6 cores beside a 2-core CI run, and its rerun of 705da7f from that run's cache with the cells that miss left out.
+
+### The kit's tables at ss and ff
+
+At both shipped corners our tables lie away from the kit's, in opposite senses, while signoff's arcs check passed every table against its own ngspice runs (1087 items in the run of 0aa37d0). The medians below take each cell's delays and slews together, as signoff's reference check does per corner, and the table means are the mean signed error of each table against the kit's.
+
+| cell | ss_100C_1v60 median | mean of cell_rise, cell_fall | ff_n40C_1v95 median | mean of cell_rise, cell_fall | tt_025C_1v80 delay median, slew median |
+| --- | --- | --- | --- | --- | --- |
+| a221oi_1 | 5.59 % | +0.4 %, -22.6 % | 24.20 % | +36.3 %, +127.5 % | 7.21 %, 6.12 % |
+| clkbuf_8 | 13.84 % | -18.2 %, -7.9 % | 6.66 % | +5.1 %, +6.9 % | 3.75 %, 8.44 % |
+| fa_2 | 15.85 % | -11.8 %, -21.7 % | 17.27 % | +23.4 %, +20.9 % | 2.38 %, 2.79 % |
+| mux2i_1 | 11.48 % | -6.5 %, -21.0 % | 16.84 % | +23.6 %, +124.5 % | 5.11 %, 4.75 % |
+| nor3_4 | 17.38 % | -14.0 %, -24.4 % | 3.81 % | -1.9 %, +142.2 % | 6.68 %, 8.93 % |
+
+Against the kit's tables our ss libraries are fast and our ff libraries slow. On a221oi_1's A1 to Y fall at ff_n40C_1v95 ours are 12 to 16 % slower at every slew and load of the kit's grid. The means of the fall delays at ff pass 100 % because the kit's falls at the largest slews and smallest loads are a few picoseconds. A probe of clkbuf_8 alone, built with the same code at tt_100C_1v80 and ss_n40C_1v60, gave a median of 5.42 % at tt and 13.53 % at ss, so the gap comes with the process section, not with the temperature. The kit does not say how its Liberty was made, and its ss and ff tables do not follow its own ss and ff models as shipped here.
+
+Each cell whose median passes 10 % is left out at that corner by a row `sky130hd_corners:liberty:CELL/CORNER/present`, four at ss_100C_1v60 and three at ff_n40C_1v95. The remaining cells pass the reference check at both corners. fa_2 is among those left out at both, so the own bench can't run OpenSTA's power check there and stops, and the configuration fails its spec rows at the two shipped corners. The two targets pass every own check. `sky130hd_sample_slow`, clkbuf_8 alone at ss_100C_1v60, misses its kit median at 13.84 % and stays out of CI (`release:sky130hd_sample_slow`).
+
+### Grids, cost and own checks
+
+The build of the four new corners took 20472 core-seconds, 341 core-minutes, against 6119 for the two tt corners in the same run, each library's row of `report.csv` with its off-grid wave. Slews and loads are in ns and pF.
+
+| cell | corner | grid | passes | transients | core-s | off-grid transients | off-grid core-s | off-grid worst, of the allowance |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| a221oi_1 | ss_100C_1v60 | 19 by 14 | 4 | 9650 | 910.2 | 3744 | 272.2 | 0.214 |
+| clkbuf_8 | ss_100C_1v60 | 13 by 11 | 3 | 632 | 66.2 | 240 | 22.1 | 0.220 |
+| fa_2 | ss_100C_1v60 | 14 by 13 | 4 | 9744 | 1732.6 | 3744 | 708.3 | 0.399 |
+| mux2i_1 | ss_100C_1v60 | 17 by 14 | 4 | 6360 | 388.0 | 2496 | 159.7 | 0.341 |
+| nor3_4 | ss_100C_1v60 | 23 by 18 | 5 | 5628 | 478.8 | 2244 | 234.1 | 0.193 |
+| a221oi_1 | ss_100C_1v50 | 17 by 13 | 4 | 7874 | 811.7 | 3072 | 252.5 | 0.258 |
+| clkbuf_8 | ss_100C_1v50 | 15 by 11 | 3 | 726 | 65.3 | 280 | 20.2 | 0.176 |
+| fa_2 | ss_100C_1v50 | 13 by 14 | 3 | 9456 | 1821.8 | 3744 | 665.8 | 0.541 |
+| mux2i_1 | ss_100C_1v50 | 16 by 14 | 4 | 5976 | 402.7 | 2340 | 208.6 | 0.220 |
+| nor3_4 | ss_100C_1v50 | 20 by 14 | 5 | 3762 | 346.5 | 1482 | 129.9 | 0.254 |
+| a221oi_1 | ff_n40C_1v95 | 20 by 16 | 4 | 13092 | 1110.9 | 5130 | 514.7 | 0.236 |
+| clkbuf_8 | ff_n40C_1v95 | 14 by 13 | 3 | 794 | 76.0 | 312 | 23.6 | 0.320 |
+| fa_2 | ff_n40C_1v95 | 12 by 15 | 3 | 9456 | 1890.8 | 3696 | 759.4 | 0.361 |
+| mux2i_1 | ff_n40C_1v95 | 19 by 16 | 4 | 8172 | 555.4 | 3240 | 249.8 | 0.194 |
+| nor3_4 | ff_n40C_1v95 | 22 by 19 | 5 | 5784 | 544.5 | 2268 | 244.7 | 0.258 |
+| a221oi_1 | ff_n40C_1v85 | 18 by 16 | 4 | 9296 | 810.5 | 3570 | 295.0 | 0.208 |
+| clkbuf_8 | ff_n40C_1v85 | 14 by 11 | 3 | 674 | 70.2 | 260 | 22.9 | 0.309 |
+| fa_2 | ff_n40C_1v85 | 13 by 13 | 3 | 8928 | 1587.9 | 3456 | 607.1 | 0.277 |
+| mux2i_1 | ff_n40C_1v85 | 18 by 14 | 4 | 6696 | 442.9 | 2652 | 253.5 | 0.240 |
+| nor3_4 | ff_n40C_1v85 | 21 by 19 | 5 | 5580 | 489.2 | 2160 | 224.8 | 0.258 |
+
+The transients and core-seconds exclude the off-grid wave. The grids grow past tt's, and refinement took three to five passes where tt took three or four. The shipped ss grid reaches 5 ns of input slew against 1.5 ns at tt and ff. fa_2 at ss_100C_1v50 has the largest off-grid figure of any hd library, 0.541, on the fall transition of CIN to COUT at 0.716 ns and 0.105 pF.
+
+Own checks at the two targets, the worst over the five cells:
+
+| corner | off-grid worst | leakage | energy | fa_2 power, SUM and COUT, SUM alone | hd path, rise and fall input | with the SDF | mapping |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_100C_1v50 | 0.541 (fa_2) | 0.03 % | 0.11 % | 0.60 %, 0.63 % | 2.15 %, 1.20 % | 0.0000 % | 11 cells, none unmapped |
+| ff_n40C_1v85 | 0.309 (clkbuf_8) | 1.94 % | 0.04 % | 0.49 %, 1.43 % | 1.01 %, 0.22 % | 0.0002 % | 11 cells, none unmapped |
+
+OpenSTA read the hd path at 2.265 ns rising and 2.911 ns falling at ss_100C_1v50 against ngspice's 2.314 and 2.876 ns, and at 0.918 and 1.250 ns at ff_n40C_1v85 against 0.928 and 1.247 ns.
+
+### Leakage of a floating node
+
+In the run of 0aa37d0 the leakage check read 2919 % at ff_n40C_1v95, on mux2i_1 with A1 high and A0 and S low: 4.80 pW written against 0.159 pW from the held transient. The off tristate's internal nodes of that state float on picoamperes at -40 C. Rerunning the probe deck's leakage part alone, ngspice's operating point at the deck's reltol of 1e-4 came out at 2.46e-12 A from a fresh start and at 8.16e-14 A when repeated from that solution, with the internal node at 1.78 and 0.93 V. With reltol 1e-6 every repeat gave 2.47e-12 A, and 2.40e-12 A at gmin 1e-18. So the written value stood and the held transient started from the other solution, which its 20 ns can't move. mux2i_1 is left out at that corner for its kit median, and the same state reads 1.94 % at ff_n40C_1v85. `review:leakage_floating_node` holds the case, and a tighter reltol for the leakage runs is the fix.
+
 ## ASAP7 XNOR2
 
 XNOR2x1 is non-unate on both inputs, so it has four events, A and B each with the other input high and low, and each arc is written once per side state with `when`, `sdf_cond` and its sense within that state: positive with the other input high, negative with it low. Every event runs the full grid.
