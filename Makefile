@@ -33,12 +33,13 @@ release: .venv/ready
 # Every cell library of the full configurations of both libraries, in one pool of ngspice slots. The sky130 hd cells are extracted
 # afresh by signoff, and the asap7 cells simulate the kit's netlists.
 liberty: .venv/ready
-	$(PYTHON) -m cellvtscale liberty --library sky130hd --library asap7 --extract
+	$(PYTHON) -m cellvtscale liberty --library sky130hd --library sky130hdll --library asap7 --extract
 
 # The committed samples, copied from the libraries that the build has just written.
 LIBERTY_SAMPLES := sky130hd/tt_025C_1v80/sky130_fd_sc_hd__clkbuf_8 sky130hd/tt_025C_1v50/sky130_fd_sc_hd__clkbuf_8 \
 	sky130hd/ss_100C_1v50/sky130_fd_sc_hd__clkbuf_8 \
 	sky130hd/ff_n40C_1v95/sky130_fd_sc_hd__clkbuf_8 sky130hd/ff_n40C_1v85/sky130_fd_sc_hd__clkbuf_8 \
+	sky130hdll/tt_025C_1v50/sky130_fd_sc_hdll__clkbuf_8 \
 	asap7/tt_025C_0v70/XNOR2x1_ASAP7_75t_R asap7/tt_025C_0v65/XNOR2x1_ASAP7_75t_R
 liberty-samples:
 	for sample in $(LIBERTY_SAMPLES); do \

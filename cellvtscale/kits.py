@@ -276,6 +276,22 @@ CELL_LIBRARIES = {
         capacitive_load_unit=(1.0, "pf"),
         leakage_power_unit="1nW",
     ),
+    # The hdll twins of the hd cells. Each shipped corner has its own gzipped Liberty, whose slews carry a derate of
+    # 0.75 on 20 and 80 % thresholds, and one merged LEF holds every cell.
+    "sky130hdll": CellViews(
+        name="sky130hdll",
+        kit="sky130",
+        liberty="$PDK_ROOT/sky130_fd_sc_hdll/nldm/sky130_fd_sc_hdll__{corner}.lib.gz",
+        shipped=("tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"),
+        lef="$PDK_ROOT/sky130_fd_sc_hdll/lef/sky130_fd_sc_hdll_merged.lef",
+        netlist="",
+        flavours={},
+        power_ports=("VPWR", "VPB"),
+        ground_ports=("VGND", "VNB"),
+        time_unit="1ns",
+        capacitive_load_unit=(1.0, "pf"),
+        leakage_power_unit="1nW",
+    ),
     # Each flavour has its own TT Liberty, LEF and netlist. XNOR2 lies in the SIMPLE Liberty.
     "asap7": CellViews(
         name="asap7",

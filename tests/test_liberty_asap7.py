@@ -36,7 +36,7 @@ def header():
 
 def test_the_asap7_header_is_read(header):
     assert (header.time_unit, header.capacitive_load_unit, header.leakage_power_unit) == ("1ps", (1.0, "ff"), "1pW")
-    assert build.slew_thresholds(header) == (0.1, 0.9)
+    assert build.slew_thresholds(header) == (0.1, 0.9, 1.0)
     assert header.slew_derate_from_library == 1.0
     assert header.voltage_map == (("VDD", 0.7), ("VSS", 0.0), ("GND", 0.0))
     assert header.operating_conditions == views.OperatingConditions("PVT_0P7V_25C", 1.0, 0.7, 25.0, None)
@@ -54,7 +54,7 @@ def test_the_header_matched_at_the_target_corner(header, tmp_path):
     assert matched.operating_conditions == views.OperatingConditions("tt_025C_0v65", 1.0, 0.65, 25.0, None)
     assert matched.voltage_map == (("VDD", 0.65), ("VSS", 0.0), ("GND", 0.0))
     assert (matched.time_unit, matched.capacitive_load_unit, matched.leakage_power_unit) == ("1ps", (1.0, "ff"), "1pW")
-    assert build.slew_thresholds(matched) == (0.1, 0.9)
+    assert build.slew_thresholds(matched) == (0.1, 0.9, 1.0)
     assert matched.nom_voltage == 0.65 and "tree_type" not in text
 
 
@@ -62,7 +62,8 @@ def test_the_header_matched_at_the_target_corner(header, tmp_path):
     ("slew_lower_threshold_pct_fall : 10;", "slew_lower_threshold_pct_fall : 20;", build.BuildError,
      r"slew thresholds are \(10.0, 20.0\) low"),
     ("input_threshold_pct_rise : 50;", "input_threshold_pct_rise : 40;", build.BuildError, "not the 50 %"),
-    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;", build.BuildError, "derates slews by 0.5"),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 1.01;", build.BuildError, "derates slews by 1.01, outside"),
+    ("slew_derate_from_library : 1;", "slew_derate_from_library : 0;", build.BuildError, "derates slews by 0.0, outside"),
     ('time_unit : "1ps";', 'time_unit : "1ns";', views.ViewError, "time_unit is 1ns, but the kit entry of asap7 gives 1ps"),
     ("capacitive_load_unit (1,ff);", "capacitive_load_unit (1,pf);", views.ViewError, "capacitive_load_unit is"),
     ('leakage_power_unit : "1pW";', 'leakage_power_unit : "1 parsec";', views.ViewError, "leakage_power_unit is 1 parsec"),
@@ -206,7 +207,7 @@ def small_deck(thresholds, tmp_path):
 
 def test_the_deck_measures_slews_at_the_headers_thresholds(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
-    deck = small_deck((0.1, 0.9), tmp_path)
+    deck = small_deck((0.1, 0.9, 1.0), tmp_path)
     assert deck.ramp(0.04) == pytest.approx(0.05)
     text = deck.text("unit", "thresholds").text
     assert "meas tran m0tY trig v(out_Y) val=0.63 fall=1 targ v(out_Y) val=0.07 fall=1" in text
@@ -214,10 +215,27 @@ def test_the_deck_measures_slews_at_the_headers_thresholds(tmp_path, monkeypatch
     assert "xcell 0 supply pin_B pin_A out_Y XNOR2x1_ASAP7_75t_R" in text
 
 
-@pytest.mark.parametrize("thresholds", [None, (0.9, 0.1), (0.0, 0.9), (0.1, 1.0)])
+@pytest.mark.parametrize("thresholds", [None, (0.9, 0.1, 1.0), (0.0, 0.9, 1.0), (0.1, 1.0, 1.0), (0.1, 0.9)])
 def test_slew_thresholds_out_of_order_or_range_fail(thresholds, tmp_path):
     with pytest.raises(CharacteriseError, match="not two shares of the swing in order"):
         small_deck(thresholds, tmp_path)
+
+
+@pytest.mark.parametrize("derate", [0.0, 1.01])
+def test_a_derate_outside_zero_to_one_fails(derate, tmp_path):
+    with pytest.raises(CharacteriseError, match="outside 0 to 1"):
+        small_deck((0.2, 0.8, derate), tmp_path)
+
+
+def test_a_derated_table_slew_drives_and_reads_by_hand(tmp_path, monkeypatch):
+    # With 20 and 80 % thresholds and a derate of 0.75, a table slew is the 20 to 80 % time over 0.75, so 0.04 ns
+    # drives 0.03 ns between the thresholds and a full ramp of 0.05 ns.
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    deck = small_deck((0.2, 0.8, 0.75), tmp_path)
+    assert deck.ramp(0.04) == pytest.approx(0.05)
+    assert small_deck((0.2, 0.8, 1.0), tmp_path).ramp(0.04) == pytest.approx(0.04 / 0.6)
+    text = deck.text("unit", "derated").text
+    assert "meas tran m0tY trig v(out_Y) val=0.56 fall=1 targ v(out_Y) val=0.14 fall=1" in text
 
 
 # SEVERAL CONFIGURATIONS IN ONE BUILD

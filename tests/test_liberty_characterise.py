@@ -19,7 +19,7 @@ PREFIX = "sky130_fd_sc_hd__"
 NOR3 = PREFIX + "nor3_4"
 INVERTING = (("Y", "negative_unate"),)
 HD = kits.cell_library("sky130hd")
-HD_THRESHOLDS = (0.2, 0.8)
+HD_THRESHOLDS = (0.2, 0.8, 1.0)
 
 # The conftest keeps unit tests off ngspice and off the run cache. The one real simulation takes both back.
 SIMULATE, NGSPICE_VERSION, CACHE_ROOT = spice._simulate, spice.ngspice_version, paths.cache_root
@@ -557,6 +557,22 @@ def test_read_one_point(small_deck):
     assert found.second_energy(1, 1e-7) == pytest.approx(((2.7e-14 - 1.8e-14) * 1.8 - 1e-7 * run) * 1e12, rel=1e-9)
 
 
+
+def test_a_derated_deck_reads_its_slews_over_the_derate(tmp_path, monkeypatch):
+    # The same measured times with a derate of 0.75: slews read a third longer, delays and the ramp's window move
+    # as the table slew of 0.1 ns drives 0.075 ns between 20 and 80 %.
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    order = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    cell_deck = CellDeck(HD, "small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice",
+                         order, ["A"], ["Y"], [Event("A", (), INVERTING)], pair(0, 0.1, (0.01,), 2.0, (0.05, 0.06)),
+                         leakage=({"A": 0},), thresholds=(0.2, 0.8, 0.75))
+    deck = cell_deck.text("unit", "small-derated")
+    assert cell_deck.ramp(0.1) == pytest.approx(0.125)
+    points, _ = measure.read(cell_deck, vectors(printed(deck)), deck.path)
+    found = points[(0, 0.1, (0.01,))]
+    assert found.delay == pytest.approx({("Y", "fall"): 0.05, ("Y", "rise"): 0.08}, rel=1e-12)
+    assert found.transition == pytest.approx({("Y", "fall"): 0.04, ("Y", "rise"): 0.08}, rel=1e-12)
+
 @pytest.mark.parametrize("name", ["m1s", "m0w", "hold0"])
 def test_a_missing_measurement_names_the_deck(small_deck, name):
     cell_deck, deck = small_deck
@@ -872,7 +888,7 @@ XNOR2 = "XNOR2x1_ASAP7_75t_R"
 XNOR2_SLEW_NS = 0.04
 XNOR2_LOAD_PF = 0.01152
 XNOR2_SETTLE_NS = 1.0
-XNOR2_THRESHOLDS = (0.1, 0.9)
+XNOR2_THRESHOLDS = (0.1, 0.9, 1.0)
 
 
 def independent_xnor2_run(folder, netlist, vdd, side, load):

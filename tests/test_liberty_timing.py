@@ -191,7 +191,7 @@ def test_the_direct_run_measures_the_end_edge_of_each_input_edge(monkeypatch, tm
     path = chain(3)
     order = ["A", "VGND", "VNB", "VPB", "VPWR", "Y"]
     found = timing.spice_arrivals(path, Corner.from_name("tt_025C_1v80"), inverter, ["negative_unate"] * 3,
-                                  lambda cell: order, lambda cell: tmp_path / f"{cell}.spice", (0.2, 0.8), "unit")
+                                  lambda cell: order, lambda cell: tmp_path / f"{cell}.spice", (0.2, 0.8, 1.0), "unit")
     assert found == pytest.approx({"rise": 1.2, "fall": 1.5})
     text = captured["text"]
     # Three inverters turn a rising input into a falling end, and each of the two wires is split as the SPEF is.

@@ -29,13 +29,13 @@ class Library:
         return self.views.kit
 
 
-LIBRARIES = {"sky130hd": Library("sky130hd"), "asap7": Library("asap7")}
+LIBRARIES = {"sky130hd": Library("sky130hd"), "sky130hdll": Library("sky130hdll"), "asap7": Library("asap7")}
 # The cell configurations that the build serves, the samples that CI builds first. Each names its cells and corners
 # in its locked limits, and its library by the limits' kit.
-CONFIGURATIONS = ("sky130hd_sample_shipped", "sky130hd_sample_target", "sky130hd_sample_slow", "asap7_sample", "sky130hd_cells",
-                  "sky130hd_corners", "asap7_cells")
+CONFIGURATIONS = ("sky130hd_sample_shipped", "sky130hd_sample_target", "sky130hd_sample_slow", "sky130hdll_sample",
+                  "asap7_sample", "sky130hd_cells", "sky130hd_corners", "sky130hdll_cells", "asap7_cells")
 # The configurations that together hold every cell and corner of a library, the typical corners first
-FULL = {"sky130hd": ("sky130hd_cells", "sky130hd_corners"), "asap7": ("asap7_cells",)}
+FULL = {"sky130hd": ("sky130hd_cells", "sky130hd_corners"), "sky130hdll": ("sky130hdll_cells",), "asap7": ("asap7_cells",)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -131,8 +131,9 @@ def command_text(entry, corner, cell):
 
 
 def slew_thresholds(header):
-    """The low and high slew thresholds as shares of the swing, after checking that the header measures delays at
-    50 % and slews at the same thresholds on both edges, with no derating, as the decks do."""
+    """The low and high slew thresholds as shares of the swing and the slew derate, after checking that the header
+    measures delays at 50 % and slews at the same thresholds on both edges. A table slew times the derate is the time
+    between the thresholds, as Liberty's slew_derate_from_library says."""
     delays = (header.input_threshold_pct_rise, header.input_threshold_pct_fall, header.output_threshold_pct_rise,
               header.output_threshold_pct_fall)
     if delays != (50, 50, 50, 50):
@@ -142,10 +143,10 @@ def slew_thresholds(header):
     if low[0] != low[1] or high[0] != high[1] or not 0 < low[0] < high[0] < 100:
         raise BuildError(f"{header.path}: the slew thresholds are {low} low and {high} high, which the decks can't "
                          "measure as one pair on both edges")
-    if header.slew_derate_from_library != 1.0:
-        raise BuildError(f"{header.path}: the header derates slews by {header.slew_derate_from_library}, which the decks "
-                         "don't follow")
-    return low[0] / 100, high[0] / 100
+    derate = header.slew_derate_from_library
+    if not 0 < derate <= 1:
+        raise BuildError(f"{header.path}: the header derates slews by {derate}, outside 0 to 1")
+    return low[0] / 100, high[0] / 100, derate
 
 
 def model_loads(built):

@@ -88,7 +88,7 @@ def grid_pair(number, event, slew, column, predictor, span):
 # CHARACTERISATION
 def deck_setting(view, corner, netlist, views, thresholds):
     """What every deck of the cell at the corner shares. views is the kit entry of the cell library, and thresholds
-    the low and high slew thresholds as shares of the swing."""
+    the low and high slew thresholds as shares of the swing and the slew derate."""
     order = port_order(netlist, view.name)
     check_ports(view, order, netlist, views.rails)
     return {"views": views, "cell": view.name, "corner": corner, "netlist": netlist, "order": order,
@@ -98,7 +98,7 @@ def deck_setting(view, corner, netlist, views, thresholds):
 def characterise(view, corner, grid, netlist, study, views, thresholds, log=print, priority=0):
     cell = view.name
     setting = deck_setting(view, corner, netlist, views, thresholds)
-    span = thresholds[1] - thresholds[0]
+    span = (thresholds[1] - thresholds[0]) / thresholds[2]
     events, arcs = plan(view)
     outputs = setting["outputs"]
     states = [dict(zip(view.inputs, values)) for values in itertools.product((0, 1), repeat=len(view.inputs))]

@@ -40,9 +40,13 @@ class CellDeck:
         self.order, self.inputs, self.outputs = list(order), list(inputs), list(outputs)
         self.events, self.transients, self.leakage = list(events), list(transients), list(leakage)
         self.title = title
-        if thresholds is None or not 0 < thresholds[0] < thresholds[1] < 1:
-            raise CharacteriseError(f"the slew thresholds of {cell} are {thresholds}, not two shares of the swing in order")
-        self.thresholds = tuple(thresholds)
+        if thresholds is None or len(thresholds) != 3 or not 0 < thresholds[0] < thresholds[1] < 1:
+            raise CharacteriseError(f"the slew thresholds of {cell} are {thresholds}, not two shares of the swing in order "
+                                    "and a derate")
+        if not 0 < thresholds[2] <= 1:
+            raise CharacteriseError(f"the slew derate of {cell} is {thresholds[2]}, outside 0 to 1")
+        self.thresholds = tuple(thresholds[:2])
+        self.derate = thresholds[2]
         for event in self.events:
             levels = dict(event.side)
             missing = [pin for pin in self.inputs if pin != event.pin and pin not in levels]
@@ -51,12 +55,12 @@ class CellDeck:
 
     @property
     def span(self):
-        """The share of the swing between the slew thresholds."""
-        return self.thresholds[1] - self.thresholds[0]
+        """The share of the swing that a table slew spans: between the slew thresholds, over the derate."""
+        return (self.thresholds[1] - self.thresholds[0]) / self.derate
 
     # TIMES
     def ramp(self, slew):
-        """A straight ramp whose time between the slew thresholds is the slew."""
+        """A straight ramp whose time between the slew thresholds is the slew times the derate."""
         return slew / self.span
 
     def stop(self, transient):

@@ -31,10 +31,15 @@ class Mapping:
 ADDER = Mapping("ripple_adder", "ripple_adder.v", "ripple_adder", (HD + "fa_2",), full_adder=HD + "fa_2")
 FANOUT = Mapping("clock_fanout", "clock_fanout.v", "clock_fanout", (HD + "clkbuf_8",), buffer=HD + "clkbuf_8")
 HD_LOGIC = Mapping("aoi_nor_mux", "aoi_nor_mux.v", "aoi_nor_mux", tuple(HD + cell for cell in ("a221oi_1", "nor3_4", "mux2i_1")))
+HDLL = "sky130_fd_sc_hdll__"
+HDLL_LOGIC = Mapping("aoi_nor_mux", "aoi_nor_mux.v", "aoi_nor_mux", tuple(HDLL + cell for cell in ("a221oi_1", "nor3_4", "mux2i_1")))
+HDLL_FANOUT = Mapping("clock_fanout", "clock_fanout.v", "clock_fanout", (HDLL + "clkbuf_8",), buffer=HDLL + "clkbuf_8")
 MAPPINGS = {
     "sky130hd_cells": (HD_LOGIC, ADDER, FANOUT),
     "sky130hd_corners": (HD_LOGIC, ADDER, FANOUT),
     "sky130hd_sample_slow": (FANOUT,),
+    "sky130hdll_cells": (HDLL_LOGIC, HDLL_FANOUT),
+    "sky130hdll_sample": (HDLL_FANOUT,),
     "sky130hd_sample_shipped": (Mapping("inverting_mux_tree", "inverting_mux_tree.v", "inverting_mux_tree",
                                         (HD + "mux2i_1",)), FANOUT),
     "sky130hd_sample_target": (ADDER, FANOUT),

@@ -79,7 +79,8 @@ def read(deck, vectors, deck_path):
                     out_edge = edge_of(sense, direction)
                     expected = supply if out_edge == "rise" else 0.0
                     delay[(output, out_edge)] = value(deck.name(number, "d", output)) * 1e9
-                    transition[(output, out_edge)] = value(deck.name(number, "t", output)) * 1e9
+                    # A table slew is the time between the thresholds over the derate.
+                    transition[(output, out_edge)] = value(deck.name(number, "t", output)) * 1e9 / deck.derate
                     if abs(level - expected) > SETTLED_SHARE * supply:
                         raise CharacteriseError(f"{output} stood at {level:.4g} V at the end of {deck.describe(number)}, "
                                                 f"not settled at {expected:g} V; see {deck_path}")

@@ -89,13 +89,24 @@ CARRY_PATH = Path("hd_carry", "sky130hd", (
     Stage(HD + "fa_2", "CIN", "COUT", (("A", 1), ("B", 0))),
     Stage(HD + "clkbuf_8", "A", "X", ()),
 ), SKY130_WIRE, 0.1, 0.01)
-# Five buffers, for the sample that holds clkbuf_8 alone
-BUFFER_PATH = Path("hd_buffers", "sky130hd", tuple(Stage(HD + "clkbuf_8", "A", "X", ()) for _ in range(5)), SKY130_WIRE,
-                   0.1, 0.01)
+HDLL = "sky130_fd_sc_hdll__"
+# The hd path without fa_2, which hdll does not have, on the twins
+HDLL_PATH = Path("hdll", "sky130hdll", tuple(Stage(HDLL + stage.cell.removeprefix(HD), stage.pin, stage.output, stage.side)
+                                             for stage in HD_PATH.stages[:4]), SKY130_WIRE, 0.1, 0.01)
+
+
+def buffer_path(name, library, cell):
+    """Five buffers, for a sample that holds one buffer alone."""
+    return Path(name, library, tuple(Stage(cell, "A", "X", ()) for _ in range(5)), SKY130_WIRE, 0.1, 0.01)
+
+
+
 PATHS = {
     "sky130hd_cells": (HD_PATH,),
     "sky130hd_corners": (HD_PATH,),
-    "sky130hd_sample_slow": (BUFFER_PATH,),
+    "sky130hd_sample_slow": (buffer_path("hd_buffers", "sky130hd", HD + "clkbuf_8"),),
+    "sky130hdll_cells": (HDLL_PATH,),
+    "sky130hdll_sample": (buffer_path("hdll_buffers", "sky130hdll", HDLL + "clkbuf_8"),),
     "sky130hd_sample_shipped": (MUX_PATH,),
     "sky130hd_sample_target": (CARRY_PATH,),
     "asap7_cells": tuple(_xnor2_chain(flavour) for flavour in ("R", "L", "SL")),
@@ -237,7 +248,7 @@ def spice_arrivals(path, corner, view_of, found_senses, order_of, netlist_of, th
     views_entry = kits.cell_library(path.library)
     kit = kits.kit(views_entry.kit)
     supply = corner.vdd
-    ramp = path.slew / (thresholds[1] - thresholds[0])
+    ramp = path.slew * thresholds[2] / (thresholds[1] - thresholds[0])
     settle, step = SETTLE_NS[views_entry.kit], STEP_NS[views_entry.kit]
     wires = nets(path)
     instances, end_loads = [], []
