@@ -95,7 +95,7 @@ def test_each_flavour_has_its_own_views(suffix, vt, monkeypatch):
 def test_a_cell_of_no_flavour_or_kit_fails(monkeypatch):
     with pytest.raises(kits.UnknownName, match="cell XNOR2x1_nokit of asap7 ends in none of the flavours R, L, SL"):
         ASAP7.liberty_path("XNOR2x1_nokit")
-    with pytest.raises(kits.UnknownName, match="unknown cell library 'nokit'; the libraries are sky130hd, asap7"):
+    with pytest.raises(kits.UnknownName, match="unknown cell library 'nokit'; the libraries are sky130hd, sky130hdll, asap7"):
         kits.cell_library("nokit")
     with pytest.raises(build.BuildError, match="unknown library 'nokit'"):
         build.library("nokit")

@@ -252,6 +252,9 @@ def test_a_missing_file_raises(tmp_path):
     ("sky130hd", "ff_n40C_1v76", "ff_n40C_1v76"),
     ("sky130hd", "tt_025C_1v50", "tt_025C_1v80"),
     ("asap7", "tt_025C_0v65", "tt_025C_0v70"),
+    ("sky130hdll", "tt_025C_1v50", "tt_025C_1v80"),
+    ("sky130hdll", "ss_n40C_1v44", "ss_n40C_1v44"),
+    ("sky130hdll", "ff_100C_1v95", "ff_100C_1v95"),
 ])
 def test_a_corner_takes_the_header_of_the_nearest_supply_at_or_above(library, corner, chosen):
     assert views.header_corner(library, Corner.from_name(corner)) == chosen
@@ -280,9 +283,20 @@ def test_the_tie_between_ss_100C_1v40_and_1v60_takes_the_upper_header():
     assert lower.default_max_transition == 10.0
 
 
-def test_every_corner_the_kit_ships_has_its_file():
-    for name in kits.cell_library("sky130hd").shipped:
-        assert views.shipped_liberty("sky130hd", PREFIX + "clkbuf_8", Corner.from_name(name)).is_file(), name
+@pytest.mark.parametrize("library, cell", [("sky130hd", PREFIX + "clkbuf_8"), ("sky130hdll", "sky130_fd_sc_hdll__clkbuf_8")])
+def test_every_corner_the_kit_ships_has_its_file(library, cell):
+    for name in kits.cell_library(library).shipped:
+        assert views.shipped_liberty(library, cell, Corner.from_name(name)).is_file(), name
+
+
+@pytest.mark.parametrize("corner", ["tt_025C_1v80", "ss_n40C_1v44", "ff_100C_1v95"])
+def test_the_hdll_headers_derate_their_slews_and_keep_the_kit_entrys_units(corner):
+    from cellvtscale.liberty import build
+
+    header = views.read_header(views.shipped_liberty("sky130hdll", "sky130_fd_sc_hdll__clkbuf_8", Corner.from_name(corner)))
+    assert build.slew_thresholds(header) == (0.2, 0.8, 0.75)
+    units = views.units(header, kits.cell_library("sky130hdll"))
+    assert (units.time, units.capacitance, units.leakage, units.energy) == (1.0, 1.0, 1.0, 1.0)
 
 
 def test_kit_paths_need_pdk_root(monkeypatch):

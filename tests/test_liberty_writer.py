@@ -237,7 +237,7 @@ def test_held_back(cell, corner, reason):
 
 # LIBRARIES
 def test_an_unknown_library_or_configuration_raises():
-    with pytest.raises(build.BuildError, match="unknown library 'nokit'; the libraries are sky130hd, asap7"):
+    with pytest.raises(build.BuildError, match="unknown library 'nokit'; the libraries are sky130hd, sky130hdll, asap7"):
         build.library("nokit")
     with pytest.raises(build.BuildError, match="unknown cell configuration 'nokit_cells'"):
         build.configuration("nokit_cells")
