@@ -136,7 +136,7 @@ def test_ci_names_its_configurations_in_a_fixed_list():
     line = next(line for line in text.splitlines() if line.startswith("CI_CONFIGURATIONS="))
     names = line.split("=", 1)[1].strip('"').split()
     assert names == ["sky130_devices", "asap7_devices", "sg13g2_devices", "sky130hd_sample_shipped",
-                     "sky130hd_sample_target", "asap7_sample"]
+                     "sky130hd_sample_target", "sky130hdll_sample", "asap7_sample"]
     assert "*" not in line
 
 

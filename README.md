@@ -75,6 +75,7 @@ The project needs `signoff`, the machine's sign-off command. The last line of a 
 | `sg13g2_devices` | lv at tt: fits, FO4 playback, inversion | CI and `make full` |
 | `sky130hd_sample_shipped` | clkbuf_8 and mux2i_1 at tt_025C_1v80, with the kit median | CI and `make full` |
 | `sky130hd_sample_target` | clkbuf_8 and fa_2 at tt_025C_1v50, with OpenSTA's power of two fa_2 events and a planted writer fault | CI and `make full` |
+| `sky130hdll_sample` | the hdll clkbuf_8 at tt_025C_1v80, with the kit median | CI and `make full` |
 | `asap7_sample` | XNOR2x1 R at tt_025C_0v70, with the kit median | CI and `make full` |
 | `asap7_corners` | R, L and SL at ff and ss: fits, FO4 playback, inversion | `make full` |
 | `sky130_corners` | svt, lvt and hvt at ff and ss: fits, FO4 playback, inversion, two planted faults | `make full` |
@@ -85,9 +86,10 @@ The project needs `signoff`, the machine's sign-off command. The last line of a 
 | `sky130hd_corners` | the five hd cells at ss_100C_1v60, ss_100C_1v50, ff_n40C_1v95 and ff_n40C_1v85, with OpenSTA's power of two fa_2 events | `make full` |
 
 The kit's ss and ff tables of the hd cells do not follow its own ss and ff models, so seven cells are left out at the two shipped SS and FF corners with their medians, and the planned sample of clkbuf_8 at ss_100C_1v60 stays out of CI (the Liberty notes, section SS and FF corners).
+| `sky130hdll_cells` | the hdll twins of a221oi_1, mux2i_1, nor3_4 and clkbuf_8 at tt_025C_1v80, tt_025C_1v50, ss_n40C_1v44 and ff_100C_1v95 | `make full` |
 | `asap7_cells` | XNOR2x1 R, L and SL at both corners | `make full` |
 
-`.ci/run` installs, reads every configuration and locked limits file that it does not run with `signoff validate`, and starts `.ci/flow` on its fixed list of six configurations beside the tests. The flow builds the sample's five libraries with `cellvtscale liberty` while the three device configurations sign off, all sharing the pool's slots, then runs `signoff run` on each sample configuration, which judges the libraries just built, and draws the error histograms against the kits' tables with `cellvtscale histograms`. `make full` runs the same flow on every configuration. The device benches name their flavours, so a flavour added to a kit entry joins no sign-off by itself.
+`.ci/run` installs, reads every configuration and locked limits file that it does not run with `signoff validate`, and starts `.ci/flow` on its fixed list of seven configurations beside the tests. The flow builds the sample's six libraries with `cellvtscale liberty` while the three device configurations sign off, all sharing the pool's slots, then runs `signoff run` on each sample configuration, which judges the libraries just built, and draws the error histograms against the kits' tables with `cellvtscale histograms`. `make full` runs the same flow on every configuration. The device benches name their flavours, so a flavour added to a kit entry joins no sign-off by itself.
 
 The bench `own` of each cell configuration runs our own Liberty checks on the same files at each corner: delay and slew at unseen off-grid points, leakage and switching energy against second methods, OpenSTA's power of two fa_2 events where the configuration holds fa_2, the arrival of a path of its own cells with SPEF wires in OpenSTA, with and without the SDF that it writes, against ngspice, and Yosys's mapping of small designs onto its written cells. The paths and mappings are these:
 
