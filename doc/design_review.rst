@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, and R60 with the hd cells at the SS and FF corners, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, and F31 and F32 from the first SS and FF Liberty builds. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, R60 with the hd cells at the SS and FF corners, and R63 with the hdll twins, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, F31 and F32 from the first SS and FF Liberty builds, and F33 from the first hdll build. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -270,8 +270,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R52
      - hdll has no full adder, so a path that names fa_2 could never run there.
      - moderate
-     - hdll's path is clkbuf_8, a221oi_1, nor3_4 and mux2i_1, with no two-output power check. Not built yet.
-     - ``release:sky130hdll_cells`` on ``signoff/pending``
+     - hdll's path is clkbuf_8, a221oi_1, nor3_4 and mux2i_1, with no two-output power check.
+     - ``test_every_named_path_is_open_and_holds_only_its_configurations_cells``; ``sky130hdll_cells`` in the clean-clone ``make full`` run of c2073b6
    * - R53
      - The full build takes most of a day on two cores, too long to run after every change.
      - moderate
@@ -322,6 +322,11 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - ``cellvtscale corners --kit KIT`` reads the fitted tables of every process under ``build/KIT/``, leaves out the pairs that the pending list holds back, and names per flavour and supply the slowest and fastest process and temperature by ``rank_corners``, outside sign-off.
      - ``test_ss_cold_and_ss_hot_trade_places_across_the_ss_inversion_supply`` on the committed sky130 svt samples, ``test_the_ranking_is_the_same_whichever_process_comes_first``, ``test_ranking_keeps_the_slowest_and_fastest_corner_in_either_order``
+   * - R63
+     - After the hdll twins land, the hdll kit entry, its gzipped header and its extraction would run only in ``make full``.
+     - moderate
+     - The hdll clkbuf_8 at tt_025C_1v80 is in CI's fixed sample.
+     - ``sky130hdll_sample`` in CI; ``test_ci_names_its_configurations_in_a_fixed_list``
    * - R64
      - Where two side states' delays cross and their slews differ by more than the allowance, R57's rule would leave the cell out, and mux2i_1 is on the CI sample's path.
      - serious
@@ -512,3 +517,9 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - moderate
      - None yet. A repeat at reltol 1e-6 gives one value, equal to the written one within 0.4 %, and a tighter reltol for the leakage runs is the fix.
      - ``review:leakage_floating_node`` on ``signoff/pending``; the leakage row of ``sky130hd_corners`` at ff_n40C_1v85, 1.94 % on the same state
+
+   * - F33
+     - Every hdll header derates its slews by 0.75 on 20 and 80 % thresholds, and the build refused any derate but 1, so no hdll cell could be written.
+     - serious
+     - The decks drive a table slew S with the ramp whose 20 to 80 % time is 0.75 S and write each measured time over the derate, the timed path drives its ramp alike, and a derate outside 0 to 1 stops the build.
+     - ``test_a_derated_table_slew_drives_and_reads_by_hand``, ``test_a_derated_deck_reads_its_slews_over_the_derate``, ``test_a_derate_outside_zero_to_one_fails``; signoff's arcs check of ``sky130hdll_sample`` in CI

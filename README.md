@@ -85,7 +85,7 @@ The project needs `signoff`, the machine's sign-off command. The last line of a 
 | `sky130hd_cells` | the five hd cells at both tt corners | `make full` |
 | `sky130hd_corners` | the five hd cells at ss_100C_1v60, ss_100C_1v50, ff_n40C_1v95 and ff_n40C_1v85, with OpenSTA's power of two fa_2 events | `make full` |
 
-The kit's ss and ff tables of the hd cells do not follow its own ss and ff models, so seven cells are left out at the two shipped SS and FF corners with their medians, and the planned sample of clkbuf_8 at ss_100C_1v60 stays out of CI (the Liberty notes, section SS and FF corners).
+The hdll kit ships no full adder, so fa_2 has no hdll twin, and the hdll path leaves it out. The kit's ss and ff tables of the hd and hdll cells do not follow its own ss and ff models, so seven hd cells and five hdll twins are left out at the shipped SS and FF corners with their medians, and the planned sample of clkbuf_8 at ss_100C_1v60 stays out of CI (the Liberty notes, section SS and FF corners).
 | `sky130hdll_cells` | the hdll twins of a221oi_1, mux2i_1, nor3_4 and clkbuf_8 at tt_025C_1v80, tt_025C_1v50, ss_n40C_1v44 and ff_100C_1v95 | `make full` |
 | `asap7_cells` | XNOR2x1 R, L and SL at both corners | `make full` |
 
@@ -96,6 +96,8 @@ The bench `own` of each cell configuration runs our own Liberty checks on the sa
 | configuration | timed path | mapping designs |
 | --- | --- | --- |
 | `sky130hd_cells` and `sky130hd_corners` | clkbuf_8, a221oi_1, nor3_4, mux2i_1, fa_2 | AOI, NOR and mux logic onto a221oi_1, nor3_4 and mux2i_1, a ripple adder onto fa_2, a fan-out onto clkbuf_8 |
+| `sky130hdll_cells` | the hdll clkbuf_8, a221oi_1, nor3_4, mux2i_1 | AOI, NOR and mux logic onto the three hdll logic twins, a fan-out onto the hdll clkbuf_8 |
+| `sky130hdll_sample` | five hdll clkbuf_8 | a fan-out onto the hdll clkbuf_8 |
 | `sky130hd_sample_shipped` | clkbuf_8, mux2i_1 through A0, A1 and S, clkbuf_8 | an inverting multiplexer tree onto mux2i_1, a fan-out onto clkbuf_8 |
 | `sky130hd_sample_target` | clkbuf_8, three fa_2 as a ripple carry, clkbuf_8 | a ripple adder onto fa_2, a fan-out onto clkbuf_8 |
 | `asap7_cells` | five XNOR2x1 of each flavour | a parity tree onto each flavour |

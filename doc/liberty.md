@@ -2,17 +2,18 @@
 
 ## Design
 
-We write NLDM Liberty for two libraries. Each cell at each corner is its own small library, written to `build/lib/LIBRARY/CORNER/CELL.lib`. A cell configuration of `signoff/` names its cells and corners in its locked limits: the full configurations `sky130hd_cells`, `sky130hd_corners` and `asap7_cells` hold every cell and corner below, and the three sample configurations that CI builds hold five of the 36 libraries.
+We write NLDM Liberty for three libraries. Each cell at each corner is its own small library, written to `build/lib/LIBRARY/CORNER/CELL.lib`. A cell configuration of `signoff/` names its cells and corners in its locked limits: the full configurations `sky130hd_cells`, `sky130hd_corners`, `sky130hdll_cells` and `asap7_cells` hold every cell and corner below, and the four sample configurations that CI builds hold six of the 52 libraries.
 
 | library | cells | corners | netlist | units |
 | --- | --- | --- | --- | --- |
 | sky130hd | a221oi_1, mux2i_1, fa_2, nor3_4, clkbuf_8 | tt_025C_1v80, tt_025C_1v50 | Magic's C extraction from `signoff extract` | ns, pF, nW |
 | sky130hd, SS and FF | the same five | ss_100C_1v60, ss_100C_1v50, ff_n40C_1v95, ff_n40C_1v85 | as above | as above |
+| sky130hdll | the twins of a221oi_1, mux2i_1, nor3_4 and clkbuf_8 | tt_025C_1v80, tt_025C_1v50, ss_n40C_1v44, ff_100C_1v95 | as above, from the hdll layout | as above |
 | asap7 | XNOR2x1 in R, L and SL | tt_025C_0v70, tt_025C_0v65 | the kit's `.sp` | ps, fF, pW |
 
 The first corner of each pair is shipped, so the kit's own tables give the reference there. The second is a supply that no shipped corner has: 1.50 V at tt between the shipped 1.44 V and 1.56 V corners of sky130, 1.50 V at ss and 100 C between ss_100C_1v40 and ss_100C_1v60, 1.85 V at ff and -40 C between ff_n40C_1v76 and ff_n40C_1v95, and 0.65 V between ASAP7's 0.63 V and 0.70 V. An SS or FF corner simulates the kit's ss or ff model section at the corner's temperature.
 
-    make liberty                                         # extracts the hd cells, then builds all 36 libraries
+    make liberty                                         # extracts the hd and hdll cells, then builds all 52 libraries
     cellvtscale liberty --configuration sky130hd_sample_target --extract
     cellvtscale liberty --library sky130hd --corner tt_025C_1v50 --cell sky130_fd_sc_hd__nor3_4
     cellvtscale liberty --library asap7 --cell XNOR2x1_ASAP7_75t_SL
@@ -212,6 +213,9 @@ The bench `own` also times whole paths through the libraries just built, each of
 | `sky130hd_sample_target` | clkbuf_8, three fa_2 as a ripple carry to COUT, the first from A and the next two from CIN, clkbuf_8 |
 | `asap7_cells` | five XNOR2 of each flavour, their B inputs low and high in turn, at each corner |
 | `asap7_sample` | five XNOR2 R |
+| `sky130hd_corners` | the hd path of `sky130hd_cells`, at each corner |
+| `sky130hdll_cells` | the hdll clkbuf_8, a221oi_1, nor3_4 and mux2i_1, at each corner |
+| `sky130hdll_sample` | five hdll clkbuf_8 |
 
 The paths name their cells, so a cell left out of the build makes the check fail rather than shortening the path.
 
@@ -365,6 +369,52 @@ OpenSTA read the hd path at 2.265 ns rising and 2.911 ns falling at ss_100C_1v50
 ### Leakage of a floating node
 
 In the run of 0aa37d0 the leakage check read 2919 % at ff_n40C_1v95, on mux2i_1 with A1 high and A0 and S low: 4.80 pW written against 0.159 pW from the held transient. The off tristate's internal nodes of that state float on picoamperes at -40 C. Rerunning the probe deck's leakage part alone, ngspice's operating point at the deck's reltol of 1e-4 came out at 2.46e-12 A from a fresh start and at 8.16e-14 A when repeated from that solution, with the internal node at 1.78 and 0.93 V. With reltol 1e-6 every repeat gave 2.47e-12 A, and 2.40e-12 A at gmin 1e-18. So the written value stood and the held transient started from the other solution, which its 20 ns can't move. mux2i_1 is left out at that corner for its kit median, and the same state reads 1.94 % at ff_n40C_1v85. `review:leakage_floating_node` holds the case, and a tighter reltol for the leakage runs is the fix.
+
+## hdll twins
+
+`sky130hdll_cells` holds the sky130_fd_sc_hdll twins of four hd cells. The kit ships no hdll full adder, so fa_2 has no twin, and the hdll path is the hd path without it: clkbuf_8, a221oi_1, nor3_4 and mux2i_1. The kit gives hdll Liberty at tt_025C_1v80, ss_n40C_1v44 and ff_100C_1v95 only, one gzipped file each, and the target is hd's tt_025C_1v50 with the header of tt_025C_1v80. `sky130hdll_sample`, the hdll clkbuf_8 at tt_025C_1v80, is in CI's fixed sample, so the hdll kit entry, its gzipped header and its extraction run on every landing.
+
+- **Views.** The kit entry names the gzipped Liberty of each shipped corner and the merged LEF, and `signoff extract` writes the netlists from the hdll layout. The extracted twins have the hd ports, device counts and capacitor counts. Their p devices are 0.18 um long against hd's 0.15 um, and each cell is one site of 0.46 um wider.
+- **Slew derate.** Every hdll header gives `slew_derate_from_library : 0.75` on 20 and 80 % thresholds, so a table slew is the time between the thresholds over 0.75, about a 10 to 90 % time. The decks drive a table slew S with a full ramp of 0.75 S / 0.6 and write each measured 20 to 80 % time over 0.75, and the written header keeps the derate. hd and ASAP7 give a derate of 1, and a derate outside 0 to 1 stops the build.
+
+The figures come from the clean-clone `make full CONFIGURATIONS="sky130hdll_cells sky130hdll_sample"` run of commit c2073b6 on 2026-12-21, on 6 cores beside a 2-core CI run, and its rerun of the pending rows' commit from that run's cache. The build of the sixteen libraries, with their extraction and the timed model loads, took 105.0 core-minutes in 1229 s. The rerun from the cache rewrote every `report.csv` without the CPU times, so the cost of each library was not kept.
+
+| corner | kit median, the four twins | left out for their medians | off-grid worst | leakage | energy | hdll path, rise and fall input |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt_025C_1v80 | 7.00 % | none | 0.240 | 0.75 % | 0.11 % | 0.31 %, 0.76 % |
+| tt_025C_1v50 | not shipped | none | 0.219 | 2.40 % | 0.15 % | 1.42 %, 1.44 % |
+| ss_n40C_1v44 | 15.16 % | a221oi_1 17.67 %, mux2i_1 15.82 %, nor3_4 10.59 % | | | | |
+| ff_100C_1v95 | 13.48 % | a221oi_1 16.50 %, mux2i_1 14.52 % | | | | |
+
+The per-cell medians at tt_025C_1v80 are 5.00 % (clkbuf_8), 5.81 % (mux2i_1), 7.52 % (a221oi_1) and 7.85 % (nor3_4). At ss_n40C_1v44 and ff_100C_1v95 the twins miss as the hd cells do at ss and ff, fast at ss on the falls and slow at ff, and the cells that miss are left out there with rows `sky130hdll_cells:liberty:CELL/CORNER/present`. The path then can't be timed at those two corners, and the own bench stops there, so the configuration fails its spec rows at them. The kept clkbuf_8 and nor3_4 pass the reference check at both. `sky130hdll_sample` signed off with SIGNOFF PASS, its kit median 5.00 % and its five-buffer path within 2.91 %. At ss_n40C_1v44 the leakage check read 6.25 % on mux2i_1 with every input low and 4.62 % on a221oi_1 before both were left out, the case of a floating node in the section on the SS and FF corners.
+
+### Twins against hd at tt_025C_1v50
+
+Delay and slew of each twin beside its hd cell, at three points of equal 20 to 80 % input time and equal load, read from the written tables of the runs of 0aa37d0 (hd) and c2073b6 (hdll). The hdll slews are converted to 20 to 80 % times with the derate, and the input times of 0.05, 0.2 and 0.6 ns are table slews of 0.067, 0.267 and 0.8 ns there. Each pair is hd, hdll in ps.
+
+| cell | arc | input time (ns), load (pF) | cell_rise | cell_fall | rise, 20 to 80 % | fall, 20 to 80 % |
+| --- | --- | --- | --- | --- | --- | --- |
+| clkbuf_8 | A to X | 0.05, 0.002 | 135.1, 151.6 | 182.5, 221.4 | 31.4, 34.8 | 33.0, 37.2 |
+| clkbuf_8 | A to X | 0.2, 0.01 | 218.4, 237.3 | 276.6, 320.2 | 46.6, 52.2 | 42.4, 46.9 |
+| clkbuf_8 | A to X | 0.6, 0.02 | 382.8, 410.3 | 504.4, 562.9 | 73.1, 79.8 | 57.3, 58.8 |
+| a221oi_1 | A1 to Y | 0.05, 0.002 | 404.4, 499.6 | 84.2, 86.5 | 312.5, 379.3 | 73.6, 75.9 |
+| a221oi_1 | A1 to Y | 0.2, 0.01 | 786.4, 946.0 | 214.1, 216.9 | 713.0, 850.0 | 154.7, 157.6 |
+| a221oi_1 | A1 to Y | 0.6, 0.02 | 1352.1, 1601.1 | 460.3, 464.1 | 1212.0, 1435.9 | 292.6, 293.0 |
+| nor3_4 | A to Y | 0.05, 0.002 | 215.8, 264.0 | 41.6, 42.0 | 138.6, 164.4 | 21.4, 21.5 |
+| nor3_4 | A to Y | 0.2, 0.01 | 368.8, 436.5 | 110.1, 111.0 | 238.8, 282.3 | 56.6, 56.3 |
+| nor3_4 | A to Y | 0.6, 0.02 | 645.3, 745.1 | 234.0, 236.2 | 367.0, 429.4 | 131.2, 130.2 |
+| mux2i_1 | A0 to Y | 0.05, 0.002 | 178.2, 213.3 | 66.5, 67.7 | 159.4, 185.8 | 45.4, 45.9 |
+| mux2i_1 | A0 to Y | 0.2, 0.01 | 447.1, 524.2 | 190.8, 192.4 | 421.5, 491.1 | 128.5, 128.3 |
+| mux2i_1 | A0 to Y | 0.6, 0.02 | 886.8, 1022.6 | 428.4, 431.3 | 747.6, 870.8 | 273.9, 272.3 |
+
+| cell | area, hd and hdll (um2) | mean leakage over the states, hd and hdll (pW) |
+| --- | --- | --- |
+| clkbuf_8 | 13.76, 15.01 | 1.311, 0.438 |
+| a221oi_1 | 8.76, 10.01 | 0.204, 0.114 |
+| nor3_4 | 16.27, 17.52 | 0.668, 0.312 |
+| mux2i_1 | 10.01, 11.26 | 0.448, 0.229 |
+
+On the three inverting twins the longer p devices make the rising output 15 to 24 % slower and its slew 16 to 21 % longer, while the falling delay and slew stay within 3.2 % of hd's. clkbuf_8's falling output waits on a rising first stage, so both of its edges are slower, the rise by 7 to 12 % and the fall by 12 to 21 %. The twins leak a third to a little over half as much, and the extra site adds 1.25 um2 to each cell.
 
 ## ASAP7 XNOR2
 
