@@ -100,7 +100,6 @@ def buffer_path(name, library, cell):
     return Path(name, library, tuple(Stage(cell, "A", "X", ()) for _ in range(5)), SKY130_WIRE, 0.1, 0.01)
 
 
-
 PATHS = {
     "sky130hd_cells": (HD_PATH,),
     "sky130hd_corners": (HD_PATH,),

@@ -377,7 +377,7 @@ In the run of 0aa37d0 the leakage check read 2919 % at ff_n40C_1v95, on mux2i_1 
 - **Views.** The kit entry names the gzipped Liberty of each shipped corner and the merged LEF, and `signoff extract` writes the netlists from the hdll layout. The extracted twins have the hd ports, device counts and capacitor counts. Their p devices are 0.18 um long against hd's 0.15 um, and each cell is one site of 0.46 um wider.
 - **Slew derate.** Every hdll header gives `slew_derate_from_library : 0.75` on 20 and 80 % thresholds, so a table slew is the time between the thresholds over 0.75, about a 10 to 90 % time. The decks drive a table slew S with a full ramp of 0.75 S / 0.6 and write each measured 20 to 80 % time over 0.75, and the written header keeps the derate. hd and ASAP7 give a derate of 1, and a derate outside 0 to 1 stops the build.
 
-The figures come from the clean-clone `make full CONFIGURATIONS="sky130hdll_cells sky130hdll_sample"` run of commit c2073b6 on 2026-12-21, on 6 cores beside a 2-core CI run, and its rerun of the pending rows' commit from that run's cache. The build of the sixteen libraries, with their extraction and the timed model loads, took 105.0 core-minutes in 1229 s. The rerun from the cache rewrote every `report.csv` without the CPU times, so the cost of each library was not kept.
+The figures come from the clean-clone `make full CONFIGURATIONS="sky130hdll_cells sky130hdll_sample"` run of commit c2073b6 on 2026-12-21, on 6 cores beside a 2-core CI run, and its rerun of c3a00ea from that run's cache. The build of the sixteen libraries, with their extraction and the timed model loads, took 105.0 core-minutes in 1229 s. The rerun from the cache rewrote every `report.csv` without the CPU times, so the cost of each library was not kept.
 
 | corner | kit median, the four twins | left out for their medians | off-grid worst | leakage | energy | hdll path, rise and fall input |
 | --- | --- | --- | --- | --- | --- | --- |
