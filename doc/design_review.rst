@@ -250,8 +250,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R48
      - CI fits only tt and characterises only at 25 C, so a deck that always loads the tt model section passes CI while every other process is simulated wrong.
      - serious
-     - A unit test per kit runs one point of the sweep deck at tt and at another process, checks the model line that ran and that the current moves the way the corner names. clkbuf_8 at ss_100C_1v60 joins the sample with the SS and FF Liberty corners, which are not built yet.
-     - ``test_one_sweep_point_loads_each_process_and_drives_its_way`` for each kit, ``test_a_process_the_kit_lacks_is_refused``; ``release:sky130hd_sample_slow`` on ``signoff/pending``
+     - A unit test per kit runs one point of the sweep deck at tt and at another process, checks the model line that ran and that the current moves the way the corner names. clkbuf_8 at ss_100C_1v60 was to join CI's sample, but it misses the kit median there (F31), so a unit test renders a cell deck at ss, ff and tt and checks its model section, temperature and supply in its place.
+     - ``test_one_sweep_point_loads_each_process_and_drives_its_way`` for each kit, ``test_a_process_the_kit_lacks_is_refused``, ``test_a_cell_deck_loads_its_corners_process_temperature_and_supply``; ``release:sky130hd_sample_slow`` on ``signoff/pending``
    * - R49
      - Sample and full configurations that glob one corner's folder read each other's extra cells, and hd and hdll would share the tt folders.
      - moderate
