@@ -26,15 +26,18 @@ set num_threads=1
 * LEAKAGE PER STATE
 * Leakage is taken at gmin 1e-15. The transients keep ngspice's default of 1e-12, the gmin of the sign-off's own
 * runs, because the operating point of stacked nodes before each edge moves with it.
-option gmin=1e-15
 {% for state in leakage %}
 {% for pin, level in state %}
 alter @vsource_{{ pin }}[pulse] = [ {{ level }} {{ level }} {{ start }}n 1n 1n 1 2 ]
 {% endfor %}
+option gmin=1e-15
 op
 let leak{{ loop.index0 }} = -i(vsupply)
 print leak{{ loop.index0 }} >> measures
-* The same state held in a transient, read as a second method
+* The same state held in a transient, read as a second method. It runs at gmin 1e-19, where gmin no longer moves
+* the leakage, since ngspice puts gmin across every junction and a shunt shared with the operating point would
+* pass unseen.
+option gmin=1e-19
 tran {{ hold_step }}n {{ hold_stop }}n 0 {{ hold_step }}n
 meas tran hold{{ loop.index0 }} avg i(vsupply) from={{ hold_from }}n to={{ hold_stop }}n
 print hold{{ loop.index0 }} >> measures

@@ -150,7 +150,7 @@ Centres serve refinement only. The own off-grid check of the next section judges
 | check | second method | figure | bound |
 | --- | --- | --- | --- |
 | off-grid delay and slew | direct runs at one checkerboard point a grid cell | worst error of the written table's bilinear value, as a share of 5 % or 2 ps | 1.0 |
-| leakage per state | the state held in a 20 ns transient at gmin 1e-15, its supply current averaged over the second half | worst error of the written value | 5 % |
+| leakage per state | the state held in a 20 ns transient at gmin 1e-19, where gmin no longer moves it, its supply current averaged over the second half | worst error of the written value | 5 % |
 | switching energy | the whole run's supply energy from time zero, less C VDD^2 of each load that the edge raises with C from the load's own charge, less the operating points' leakage over the run | worst error of rise plus fall energy at the smallest load, every slew, every power table | 5 % |
 | OpenSTA's power, where the configuration holds fa_2 | the same second method for the event of fa_2 | error of OpenSTA's internal power times the period, A toggling once a period | 5 % |
 
