@@ -488,7 +488,7 @@ MEASURED = {
     "m1dy": 8.0e-11, "m1ty": 6.0e-11, "m1qy": 1.8e-14, "m1vy": 1.795, "m1s": -2.6e-14, "m1i": -2.9e-15, "m1c": -4.0e-7,
     "m1w": -2.7e-14,
 }
-LEAKAGE = {"leak0": 2.0e-9, "hold0": -2.1e-9}
+LEAKAGE = {"leak0": 2.0e-9, "second0": 2.1e-9}
 
 
 def vectors(names, changed=None, dropped=()):
@@ -509,8 +509,8 @@ def printed(deck):
 def test_deck_prints_each_measurement_the_reader_takes(small_deck):
     _, deck = small_deck
     names = printed(deck)
-    assert names[:2] == ["leak0", "hold0"]
-    assert {name.lower() for name in names[2:]} == set(MEASURED)
+    assert names[-2:] == ["leak0", "second0"]
+    assert {name.lower() for name in names[:-2]} == set(MEASURED)
 
 
 def test_deck_runs_one_copy_an_edge(small_deck):
@@ -519,11 +519,39 @@ def test_deck_runs_one_copy_an_edge(small_deck):
     # Each run sets its load and its source, then gives its largest step from its own edge.
     runs = re.findall(r"^tran (\S+) (\S+) 0 (\S+)$", deck.text, re.MULTILINE)
     stop = f"{0.2 + 0.1 / 0.6 + 2.0:.6g}n"
-    # The held leakage state runs first.
-    assert runs == [("0.4n", "20n", "0.4n"), ("0.05n", stop, "0.05n"), ("0.06n", stop, "0.06n")]
+    assert runs == [("0.05n", stop, "0.05n"), ("0.06n", stop, "0.06n")]
+    # The leakage state is set after the edges.
     assert re.findall(r"^alter @vsource_A\[pulse\] = \[ (\S+) (\S+) ", deck.text, re.MULTILINE) == [
-        ("0", "0"), ("0", "1.8"), ("1.8", "0")]
+        ("0", "1.8"), ("1.8", "0"), ("0", "0")]
     assert len(re.findall(r"^alter cload_Y = 1\.000000e-14$", deck.text, re.MULTILINE)) == 2
+
+
+def control_lines(deck):
+    return deck.text.split(".control\n", 1)[1].split("\n")
+
+
+def test_leakage_runs_after_the_edges_at_two_gmins_where_gmin_no_longer_moves_it(small_deck):
+    _, deck = small_deck
+    lines = control_lines(deck)
+    last_edge = max(number for number, line in enumerate(lines) if line.startswith("tran "))
+    block = lines[last_edge:]
+    # The edges run at ngspice's defaults, and nothing after them but operating points.
+    assert not any(line.startswith(("option", "optran")) for line in lines[:last_edge])
+    assert [line for line in block if line.startswith("tran ")] == [lines[last_edge]]
+    analyses = [line for line in block if line == "op" or line.startswith("option gmin")]
+    assert analyses == ["option gmin=1e-18", "op", "option gmin=1e-19", "op"]
+    assert "optran 1 1 1 0 0 0" in block and "option reltol=1e-6 vntol=3e-3 itl1=10000" in block
+    assert block.index("let leak0 = -i(vsupply)") < block.index("option gmin=1e-19") < block.index(
+        "let second0 = -i(vsupply)")
+
+
+def test_a_deck_without_leakage_sets_no_option(tmp_path, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    cell_deck = CellDeck(HD, "small_inverter", Corner.from_name("tt_025C_1v80"), tmp_path / "small_inverter.spice",
+                         ["A", "VGND", "VNB", "VPB", "VPWR", "Y"], ["A"], ["Y"], [Event("A", (), INVERTING)],
+                         pair(0, 0.1, (0.01,), 2.0, (0.05, 0.06)), thresholds=HD_THRESHOLDS)
+    lines = control_lines(cell_deck.text("unit", "small-edges"))
+    assert not [line for line in lines if line.startswith(("option", "optran", "op"))]
 
 
 def test_an_event_without_a_side_level_raises(tmp_path):
@@ -573,11 +601,23 @@ def test_a_derated_deck_reads_its_slews_over_the_derate(tmp_path, monkeypatch):
     assert found.delay == pytest.approx({("Y", "fall"): 0.05, ("Y", "rise"): 0.08}, rel=1e-12)
     assert found.transition == pytest.approx({("Y", "fall"): 0.04, ("Y", "rise"): 0.08}, rel=1e-12)
 
-@pytest.mark.parametrize("name", ["m1s", "m0w", "hold0"])
+@pytest.mark.parametrize("name", ["m1s", "m0w", "leak0", "second0"])
 def test_a_missing_measurement_names_the_deck(small_deck, name):
     cell_deck, deck = small_deck
     with pytest.raises(CharacteriseError, match=f"printed no {name}; see {re.escape(str(deck.path))}"):
         measure.read(cell_deck, vectors(printed(deck), dropped=(name,)), deck.path)
+
+
+@pytest.mark.parametrize("name, value, accepted", [("leak0", 1e-18, True), ("leak0", 0.0, False),
+                                                  ("second0", 1e-18, True), ("second0", -2e-16, False)])
+def test_a_leakage_at_or_below_zero_names_the_deck(small_deck, name, value, accepted):
+    cell_deck, deck = small_deck
+    table = vectors(printed(deck), changed={name: value})
+    if accepted:
+        measure.read(cell_deck, table, deck.path)
+        return
+    with pytest.raises(CharacteriseError, match=f"not above zero; see {re.escape(str(deck.path))}"):
+        measure.read(cell_deck, table, deck.path)
 
 
 def test_a_garbled_measurement_file_raises(tmp_path):

@@ -195,14 +195,14 @@ CHECK_COLUMNS = ("check", "pin", "output", "when", "table", "slew", "load", "val
 
 def check_rows(tables, units, outputs):
     """The second methods' values that the own checks hold the written library to, in the header's units: each
-    off-grid point's direct delay or slew, each state's held leakage, each power table's rise plus fall energy by
-    the second method at the smallest load, and each event's whole energy at the first slew and the first load of
-    every output, the mean of its rising and falling input."""
+    off-grid point's direct delay or slew, each state's leakage at gmin 1e-19, each power table's rise plus fall
+    energy by the second method at the smallest load, and each event's whole energy at the first slew and the first
+    load of every output, the mean of its rising and falling input."""
     rows = []
     for record in tables.offgrid:
         rows.append(("offgrid", record.pin, record.output, record.when, record.table, record.slew * units.time,
                      record.load * units.capacitance, record.direct * units.time))
-    for state, power in tables.held_leakage:
+    for state, power in tables.second_leakage:
         rows.append(("leakage", "", "", writer.leakage_when(state), "leakage_power", "", "", power * units.leakage))
     for arc, event, energies in tables.second_energy:
         load = tables.grid.columns[0][outputs.index(arc.output)] * units.capacitance

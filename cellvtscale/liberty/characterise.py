@@ -33,11 +33,11 @@ class CellTables:
     passes: list
     selected: list
     worst_centre: tuple
-    # The own checks: off-grid records, the worst of them, and per state the leakage in nW of the held transient,
+    # The own checks: off-grid records, the worst of them, and per state the leakage in nW at gmin 1e-19,
     # and per power table [(arc, event or None, {edge: second-method energies over the slews at the smallest load})]
     offgrid: list = dataclasses.field(default_factory=list)
     offgrid_worst: object = None
-    held_leakage: list = dataclasses.field(default_factory=list)
+    second_leakage: list = dataclasses.field(default_factory=list)
     second_energy: list = dataclasses.field(default_factory=list)
     # [(event, the mean of its rising and falling input's whole energy by the second method in pJ)] at the first slew
     # and load column, for a power tool's reading of the tables
@@ -202,7 +202,7 @@ def characterise(view, corner, grid, netlist, study, views, thresholds, log=prin
         capacitance[pin] = (max(charge[0] for charge in charges) / corner.vdd * 1e12,
                             max(-charge[1] for charge in charges) / corner.vdd * 1e12)
     leakage_power = [(state, current * corner.vdd * 1e9) for state, (current, _) in zip(states, leakage)]
-    held = [(state, current * corner.vdd * 1e9) for state, (_, current) in zip(states, leakage)]
+    second_leakage = [(state, current * corner.vdd * 1e9) for state, (_, current) in zip(states, leakage)]
 
     # SECOND METHOD OF THE ENERGY
     # Each power table at its smallest load, with the static power of the event's two states from their operating
@@ -226,5 +226,5 @@ def characterise(view, corner, grid, netlist, study, views, thresholds, log=prin
         point = store[(index, slews[0], columns[0])]
         events_at_corner.append((event, sum(point.second_energy(direction, static_power(event)) for direction in (0, 1)) / 2))
     return CellTables(cell, corner, Grid(slews, columns), tables, capacitance, leakage_power, passes,
-                      [(event.pin, dict(event.side)) for event in chosen], worst, records, miss, held, second,
+                      [(event.pin, dict(event.side)) for event in chosen], worst, records, miss, second_leakage, second,
                       events_at_corner, jumps, splits, split_transients, shadowed(arcs, probe, events, places))

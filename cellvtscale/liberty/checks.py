@@ -155,10 +155,10 @@ def cell_findings(library_path, rows_path, cell, time_factor):
             groups = [power for power in group.get_groups("leakage_power") if _when(power) == row.when]
             written = float(_only(groups, f"leakage_power when {row.when}", library_path)["value"])
             if value <= 0:
-                raise CheckError(f"{where}: the held leakage is {value:g}, not above zero")
+                raise CheckError(f"{where}: the second leakage value is {value:g}, not above zero")
             error = abs(written - value) / value * 100
             found["leakage"].append(Finding(cell, "leakage", error, f"when {row.when}: written {written:.5g}, "
-                                            f"held transient {value:.5g}"))
+                                            f"at gmin 1e-19 {value:.5g}"))
             continue
         slew, load = _number(row.slew, "slew", where), _number(row.load, "load", where)
         pin = _pin(group, row.output, library_path)

@@ -5,9 +5,6 @@ from .. import kits, spice
 from .plan import CharacteriseError, edge_of
 
 START_NS = 0.2
-# Each leakage state is also held in a transient of this length, and its supply current averaged over the second
-# half.
-HOLD_NS = 20.0
 
 
 @dataclasses.dataclass(frozen=True)
@@ -31,7 +28,7 @@ def pair(event, slew, column, settle, max_steps):
 
 
 class CellDeck:
-    """One ngspice process on one copy of the cell: leakage per state, then one transient an input edge. The side
+    """One ngspice process on one copy of the cell: one transient an input edge, then leakage per state. The side
     inputs are pulse sources held at their levels and the loads are capacitors, both set with `alter` before each run."""
 
     def __init__(self, views, cell, corner, netlist, order, inputs, outputs, events, transients, leakage=(),
@@ -153,9 +150,8 @@ class CellDeck:
         deck_text = spice.render("liberty_cell.sp.j2", cell=self.cell, corner=self.corner.name, title=self.title,
                                  models="\n".join(entry.model_lines(self.corner.process)), netlist=self.netlist,
                                  temperature=f"{self.corner.temperature:g}", supply=f"{supply:g}", start=f"{START_NS:g}",
-                                 inputs=self.inputs, outputs=self.outputs, ports=ports, leakage=leakage, runs=runs,
-                                 hold_step=f"{HOLD_NS / 50:g}", hold_stop=f"{HOLD_NS:g}", hold_from=f"{HOLD_NS / 2:g}")
-        # Each leakage state runs an operating point and a held transient.
+                                 inputs=self.inputs, outputs=self.outputs, ports=ports, leakage=leakage, runs=runs)
+        # Each leakage state runs two operating points.
         analyses = 2 * len(self.leakage) + len(self.transients)
         outputs = {"measures": spice.MEASURES} if analyses else {}
         return spice.Deck(study=study, name=name, text=deck_text, outputs=outputs,

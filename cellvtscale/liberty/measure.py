@@ -37,7 +37,7 @@ class Point:
 
 def read(deck, vectors, deck_path):
     """{(event index, slew, column): Point} of the deck's pairs of transients, and per state the leakage current in
-    A from the operating point and from the held transient."""
+    A from the operating points at gmin 1e-18 and at 1e-19."""
     table = vectors["measures"]
     values = dict(zip(table.columns, table.data[0]))
 
@@ -96,7 +96,14 @@ def read(deck, vectors, deck_path):
             seconds.append(deck.stop(transient) * 1e-9)
         points[place] = Point(delay, transition, tuple(energy), tuple(charge), tuple(whole), tuple(raised), tuple(seconds),
                               supply)
-    leakage = [(value(f"leak{index}"), -value(f"hold{index}")) for index in range(len(deck.leakage))]
+    leakage = []
+    for index, state in enumerate(deck.leakage):
+        found = (value(f"leak{index}"), value(f"second{index}"))
+        # Under a femtoampere ngspice's supply current is noise, and it may even read below zero.
+        if min(found) <= 0:
+            raise CharacteriseError(f"the leakage with {state} reads {found[0]:.3g} A at gmin 1e-18 and {found[1]:.3g} A "
+                                    f"at gmin 1e-19, not above zero; see {deck_path}")
+        leakage.append(found)
     return points, leakage
 
 

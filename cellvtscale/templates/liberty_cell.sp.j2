@@ -21,29 +21,6 @@ cload_{{ output }} load_{{ output }} 0 1f
 
 .control
 set num_threads=1
-{% if leakage %}
-
-* LEAKAGE PER STATE
-* Leakage is taken at gmin 1e-15. The transients keep ngspice's default of 1e-12, the gmin of the sign-off's own
-* runs, because the operating point of stacked nodes before each edge moves with it.
-{% for state in leakage %}
-{% for pin, level in state %}
-alter @vsource_{{ pin }}[pulse] = [ {{ level }} {{ level }} {{ start }}n 1n 1n 1 2 ]
-{% endfor %}
-option gmin=1e-15
-op
-let leak{{ loop.index0 }} = -i(vsupply)
-print leak{{ loop.index0 }} >> measures
-* The same state held in a transient, read as a second method. It runs at gmin 1e-19, where gmin no longer moves
-* the leakage, since ngspice puts gmin across every junction and a shunt shared with the operating point would
-* pass unseen.
-option gmin=1e-19
-tran {{ hold_step }}n {{ hold_stop }}n 0 {{ hold_step }}n
-meas tran hold{{ loop.index0 }} avg i(vsupply) from={{ hold_from }}n to={{ hold_stop }}n
-print hold{{ loop.index0 }} >> measures
-{% endfor %}
-option gmin=1e-12
-{% endif %}
 {% if runs %}
 save{% for pin in inputs %} v(pin_{{ pin }}) i(vdrive_{{ pin }}){% endfor %} i(vsupply){% for output in outputs %} v(out_{{ output }}) i(vload_{{ output }}){% endfor %}
 
@@ -65,6 +42,32 @@ tran {{ run.max_step }}n {{ run.stop }}n 0 {{ run.max_step }}n
 print {{ name }} >> measures
 {% endfor %}
 {% endfor %}
+{% if leakage %}
+
+* LEAKAGE PER STATE
+* ngspice puts gmin across every junction, and at 1e-15 that shunt outweighed the leakage of a quiet state. So each
+* state's operating point is taken at gmin 1e-18 and again at 1e-19, the own check's second value, below which
+* ngspice gives the same point. The edges above keep the default of 1e-12, the gmin of the sign-off's own runs,
+* because the operating point of stacked nodes before each edge moves with it.
+* A node inside an off stack steps by millivolts between Newton iterations at these gmins, so vntol is 3 mV and
+* itl1 10000. The transient fallback is off, since its 10 us leaves such a node unsettled, so an operating point
+* that does not converge fails the run.
+optran 1 1 1 0 0 0
+option reltol=1e-6 vntol=3e-3 itl1=10000
+{% for state in leakage %}
+{% for pin, level in state %}
+alter @vsource_{{ pin }}[pulse] = [ {{ level }} {{ level }} {{ start }}n 1n 1n 1 2 ]
+{% endfor %}
+option gmin=1e-18
+op
+let leak{{ loop.index0 }} = -i(vsupply)
+print leak{{ loop.index0 }} >> measures
+option gmin=1e-19
+op
+let second{{ loop.index0 }} = -i(vsupply)
+print second{{ loop.index0 }} >> measures
+{% endfor %}
+{% endif %}
 quit
 .endc
 .end
