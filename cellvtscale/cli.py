@@ -259,19 +259,24 @@ def bench_command(arguments):
     """The sign-off bench: one figure a line, as name = number."""
     kit, process = arguments.kit, _process(arguments)
     flavours = _flavours(arguments)
-    result = fo4.devices(kit, process, flavours)
+    result = fo4.devices(kit, process, flavours, between=arguments.between)
     _beta(result.fits)
     for flavour in flavours:
         if flavour in result.fits.failures:
             print(f"{flavour}: no fit, {result.fits.failures[flavour]}")
-        else:
-            print(f"{flavour}_ratio = {result.ratios[flavour]:.4f}")
+            continue
+        print(f"{flavour}_ratio = {result.ratios[flavour]:.4f}")
+        if arguments.between:
+            print(f"{flavour}_between_ratio = {result.between_ratios[flavour]:.4f}")
     _left_out(result)
     held = [flavour for flavour in flavours if flavour not in result.published]
     if held:
         print(f"not published, by the pending list: {' '.join(held)}")
     flavour, ratio = result.worst
     print(f"worst_error_ratio = {ratio:.4f}")
+    if arguments.between:
+        flavour, ratio = result.between_worst
+        print(f"between_worst_ratio = {ratio:.4f}")
     committed, stale = samples.stale(kit, process, flavours)
     for path in stale:
         table = fit.table_path(kit, process, path.stem)
@@ -442,6 +447,9 @@ def parser():
             return entry
         entry.add_argument("--flavour", action="append", required=one_flavour,
                            help="one flavour" if one_flavour else "repeat for several; default: the kit's base flavours")
+        if name == "bench":
+            entry.add_argument("--between", action="store_true",
+                               help="also judge the supplies midway between the specification's, at -40 and 125 C")
         if point:
             entry.add_argument("--vdd", type=float, required=True, help="supply in volts")
             entry.add_argument("--temp", type=float, required=True, help="temperature in Celsius")

@@ -371,6 +371,8 @@ class Fits:
     sweeps: dict
     # The training chains' stage rows, with each stage's input ramp
     training_stages: dict
+    # The chains at the supplies between the specification's, where asked
+    between: dict = dataclasses.field(default_factory=dict)
 
 
 @dataclasses.dataclass
@@ -380,14 +382,21 @@ class Devices:
     ratios: dict
     published: list
     left_out: pd.DataFrame
+    between_report: pd.DataFrame = None
+    between_ratios: dict = dataclasses.field(default_factory=dict)
 
     @property
     def worst(self):
         return worst(self.ratios, self.published)
 
+    @property
+    def between_worst(self):
+        return worst(self.between_ratios, self.published)
 
-def fits(kit, process, flavours, held_out=False):
-    """Sweeps, training chains, beta and look-up tables, and the held-out chains where asked.
+
+def fits(kit, process, flavours, held_out=False, between=False):
+    """Sweeps, training chains, beta and look-up tables, and the held-out chains and those between the specification's
+    supplies where asked.
 
     A flavour held back by the pending list may fail its fit. beta needs the training chains of every base flavour,
     so those run whichever flavours are asked for.
@@ -419,6 +428,8 @@ def fits(kit, process, flavours, held_out=False):
                if flavour in extracted or flavour in entry.base_flavours]
     if held_out:
         studies += [("fo4_held_out", flavour, specs[flavour].held_out) for flavour in extracted]
+    if between:
+        studies += [("fo4_between", flavour, specs[flavour].between) for flavour in extracted]
     frames = direct(kit, process, studies, sweeps)
     beta, spread = fit.measured_beta({flavour: frames["fo4_training", flavour] for flavour in entry.base_flavours})
     folder = paths.kit_folder(kit, process) / "fit"
@@ -436,16 +447,24 @@ def fits(kit, process, flavours, held_out=False):
         fit.write_table(tables[flavour])
     chains = {flavour: frames["fo4_held_out", flavour] for flavour in tables if held_out}
     stages = {flavour: frame for (study, flavour), frame in frames.items() if study == "fo4_training"}
-    return Fits(kit, process, extracted, training, tables, failures, beta, spread, chains, sweeps, stages)
+    inside = {flavour: frames["fo4_between", flavour] for flavour in tables if between}
+    return Fits(kit, process, extracted, training, tables, failures, beta, spread, chains, sweeps, stages, inside)
 
 
-def devices(kit, process, flavours):
-    """Sweeps, fits and FO4 playback of a kit's flavours at one process."""
-    found = fits(kit, process, flavours, held_out=True)
-    reports, left_out = [], []
+def _ratios(report):
+    return {flavour: float(rows.ratio.max()) for flavour, rows in report.groupby("flavour", sort=False)}
+
+
+def devices(kit, process, flavours, between=False):
+    """Sweeps, fits and FO4 playback of a kit's flavours at one process, and where asked at the supplies between the
+    specification's."""
+    found = fits(kit, process, flavours, held_out=True, between=between)
+    reports, left_out, inside = [], [], []
     for flavour, table in found.tables.items():
         model = fit.model_from_table(table, kit, process, flavour)
         reports.append(playback(model, direct_summary(found.held_out[flavour])))
+        if between:
+            inside.append(playback(model, direct_summary(found.between[flavour])))
         left_out.append(leave_one_out(kit, process, flavour, found.extracted[flavour], found.training[flavour], found.beta))
     report = pd.concat(reports, ignore_index=True) if reports else pd.DataFrame(columns=["flavour", "ratio"])
     left_out = pd.concat(left_out, ignore_index=True) if left_out else pd.DataFrame(columns=["flavour", "worst_ratio"])
@@ -453,7 +472,11 @@ def devices(kit, process, flavours):
     (folder / "fo4").mkdir(parents=True, exist_ok=True)
     report.to_csv(folder / "fo4" / "report.csv", index=False, float_format="%.6g")
     left_out.to_csv(folder / "fit" / "leave_one_out.csv", index=False, float_format="%.6g")
-    ratios = {flavour: float(rows.ratio.max()) for flavour, rows in report.groupby("flavour", sort=False)}
+    between_report = None
+    if between:
+        between_report = pd.concat(inside, ignore_index=True) if inside else pd.DataFrame(columns=["flavour", "ratio"])
+        between_report.to_csv(folder / "fo4" / "between.csv", index=False, float_format="%.6g")
     unpublished = pending.unpublished(kit, process)
     published = [flavour for flavour in flavours if flavour not in unpublished]
-    return Devices(found, report, ratios, published, left_out)
+    return Devices(found, report, _ratios(report), published, left_out, between_report,
+                   _ratios(between_report) if between else {})

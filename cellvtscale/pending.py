@@ -45,7 +45,7 @@ def held_back(kit, flavour, process, path=None):
     return None if reason is None else (key, reason)
 
 
-ACCURACY_GATES = ("fo4_heldout", "offgrid", "off_grid", "paths", "kit_median", "reference", "arcs")
+ACCURACY_GATES = ("fo4_heldout", "fo4_between", "offgrid", "off_grid", "paths", "kit_median", "reference", "arcs")
 
 
 def accuracy_rows(found):

@@ -40,6 +40,14 @@ class OperatingPoints:
         return sorted(found)
 
     @property
+    def between(self):
+        """The supply midway between each two neighbours of the training and held-out supplies, at the coldest and the
+        hottest training temperature. Like the held-out points they never enter a fit."""
+        supplies = sorted(self.training_supplies + self.held_out_supplies)
+        ends = (min(self.training_temperatures), max(self.training_temperatures))
+        return sorted(Point(temp, round((low + high) / 2, 6)) for temp in ends for low, high in zip(supplies, supplies[1:]))
+
+    @property
     def top_supply(self):
         return max(self.training_supplies)
 

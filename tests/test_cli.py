@@ -131,6 +131,27 @@ def test_each_device_configuration_names_its_flavours(name, extra):
             assert named == [*extra, *kits.kit(kit).base_flavours], bench["name"]
 
 
+def test_the_bench_prints_the_between_figure_over_the_published_flavours(monkeypatch, capsys):
+    import types
+
+    import pandas as pd
+
+    from cellvtscale import fo4, samples
+
+    found = types.SimpleNamespace(kit="asap7", beta=1.5, failures={}, spread=pd.DataFrame(
+        columns=["flavour", "input", "mean", "min", "max", "count"]))
+    result = fo4.Devices(found, pd.DataFrame(), {"R": 0.5, "L": 0.6, "SL": 0.7}, ["R", "SL"],
+                         pd.DataFrame(columns=["flavour"]), pd.DataFrame(), {"R": 0.9, "L": 1.2, "SL": 0.95})
+    monkeypatch.setattr(fo4, "devices", lambda kit, process, flavours, between: result)
+    monkeypatch.setattr(samples, "stale", lambda kit, process, flavours: ([], []))
+    assert cli.main(["bench", "--kit", "asap7", "--process", "ff", "--flavour", "R", "--flavour", "L", "--flavour", "SL",
+                     "--between"]) == 0
+    printed = capsys.readouterr().out
+    assert "L_between_ratio = 1.2000" in printed
+    # L is held back, so the worst between the supplies is SL's.
+    assert "between_worst_ratio = 0.9500" in printed and "worst_error_ratio = 0.7000" in printed
+
+
 def test_ci_names_its_configurations_in_a_fixed_list():
     text = (paths.ROOT / ".ci" / "run").read_text()
     line = next(line for line in text.splitlines() if line.startswith("CI_CONFIGURATIONS="))

@@ -413,6 +413,15 @@ def test_held_back_base_flavour_may_fail_its_fit_and_still_runs_beta_chains(fail
                               ("fo4_training", "svt")]
 
 
+def test_between_chains_run_for_each_flavour_with_thresholds(failing_hvt):
+    listing, chains = failing_hvt
+    listing.write_text("fit:sky130:hvt:tt  no fit, the window holds VT at -40 C\n")
+    found = fo4.fits("sky130", "tt", ["svt", "hvt"], held_out=True, between=True)
+    assert list(found.between) == ["svt"]
+    assert sorted(chains) == [("fo4_between", "svt"), ("fo4_held_out", "svt"), ("fo4_training", "hvt"),
+                              ("fo4_training", "lvt"), ("fo4_training", "svt")]
+
+
 def test_flavour_outside_the_base_runs_no_chain_without_thresholds(failing_hvt, monkeypatch):
     from cellvtscale import kits
 

@@ -81,7 +81,8 @@ def test_a_row_at_one_process_leaves_the_flavour_published_at_another(tmp_path):
 def test_accuracy_rows_flag_a_gate_and_pass_the_others(listing):
     found = pending.rows(listing)
     found["sky130_devices:spec:fo4_heldout"] = "worst ratio 1.32"
-    assert pending.accuracy_rows(found) == ["sky130_devices:spec:fo4_heldout"]
+    found["asap7_corners:spec:fo4_between"] = "worst ratio 1.008"
+    assert pending.accuracy_rows(found) == ["sky130_devices:spec:fo4_heldout", "asap7_corners:spec:fo4_between"]
 
 
 # ROW OF A FLAVOUR

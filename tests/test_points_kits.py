@@ -32,6 +32,20 @@ def test_held_out_points_of_a_small_specification(tmp_path):
                                    + [points.Point(55, vdd) for vdd in (1.40, 1.80)])
 
 
+def test_between_points_lie_midway_between_neighbouring_supplies_at_the_temperature_ends():
+    spec = points.load("asap7")
+    # 0.45 0.49 0.53 0.57 0.61 0.65 0.70 0.75 0.80 V, training and held out together
+    middles = (0.47, 0.51, 0.55, 0.59, 0.63, 0.675, 0.725, 0.775)
+    assert spec.between == [points.Point(temp, vdd) for temp in (-40, 125) for vdd in middles]
+    assert not set(spec.between) & (set(spec.training) | set(spec.held_out))
+
+
+def test_between_points_of_a_small_specification(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text(GOOD)
+    assert points.load("sky130", path).between == [points.Point(temp, vdd) for temp in (-40, 125) for vdd in (1.50, 1.70)]
+
+
 HV = GOOD + """
 [kit.sky130.flavour.hv]
 training_supplies = [2.70, 3.60]
