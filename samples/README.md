@@ -1,6 +1,6 @@
 # Samples
 
-Small look-up tables of the published flavours, copied from the build by `make samples`, which runs `cellvtscale fit --kit KIT --process PROCESS` with every flavour fitted at that process for each pair below, the hv flavours at tt only. They are generated files and are not edited by hand. A flavour held back by `signoff/pending` has no sample, so sky130 lvt and hvt have none at ff.
+Small look-up tables of the published flavours, copied from the build by `make samples`, which runs `cellvtscale fit --kit KIT --process PROCESS` with every flavour fitted at that process for each pair below, the hv flavours at tt only. They are generated files and are not edited by hand. A flavour held back by `signoff/pending` has no sample, so sky130 lvt and hvt and ASAP7 L have none at ff.
 
 | file | kit | process | flavour |
 | --- | --- | --- | --- |
@@ -16,7 +16,6 @@ Small look-up tables of the published flavours, copied from the build by `make s
 | asap7/tt/L.csv | asap7 | tt | L |
 | asap7/tt/SL.csv | asap7 | tt | SL |
 | asap7/ff/R.csv | asap7 | ff | R |
-| asap7/ff/L.csv | asap7 | ff | L |
 | asap7/ff/SL.csv | asap7 | ff | SL |
 | asap7/ss/R.csv | asap7 | ss | R |
 | asap7/ss/L.csv | asap7 | ss | L |
