@@ -49,5 +49,13 @@ ACCURACY_GATES = ("fo4_heldout", "fo4_between", "offgrid", "off_grid", "paths", 
 
 
 def accuracy_rows(found):
-    """Keys that name an accuracy gate. Such a gate fails when missed and never stands on the list."""
-    return [key for key in found if any(part in ACCURACY_GATES for part in key.split(":"))]
+    """Keys that name an accuracy gate. Such a gate fails when missed and never stands on the list. A leakage item
+    of signoff's arcs check is none, since signoff compares leakage only within a factor of 1.35."""
+    gates = []
+    for key in found:
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "arcs" and parts[2].split("/")[2:3] == ["leakage"]:
+            continue
+        if any(part in ACCURACY_GATES for part in parts):
+            gates.append(key)
+    return gates

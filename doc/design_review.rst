@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, R60 with the hd cells at the SS and FF corners, and R63 with the hdll twins, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, F31 and F32 from the first SS and FF Liberty builds, and F33 from the first hdll build. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, R60 with the hd cells at the SS and FF corners, and R63 with the hdll twins, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, F31 and F32 from the first SS and FF Liberty builds, F33 from the first hdll build, and F34 from a report on the leakage tables. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -405,7 +405,7 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - F10
      - Both edges of a row ran in one transient, so the second started from the charge that the first had left on stacked nodes. nor3_4's rise from A came out 3.4 % faster than the sign-off's run at the same point, and fa_2's fall from CIN to SUM with A and B high 4.1 %.
      - serious
-     - One transient an edge, each from its operating point, at ngspice's default gmin. At gmin 1e-15 the operating point of the stack moved nor3_4's rise by 1.2 %, so only the leakage runs use it.
+     - One transient an edge, each from its operating point, at ngspice's default gmin. At gmin 1e-15 the operating point of the stack moved nor3_4's rise by 1.2 %, so only the leakage runs take a lower gmin.
      - ``test_nor3_arc_agrees_with_an_independent_run``, whose reference runs each edge from its own operating point; the between-point arcs items of ``signoff run signoff/sky130hd_cells.toml``
    * - F11
      - The static current subtracted from each event's energy was read late in the run, where the supply still carried a slow tail, up to hundreds of times the state's static current. It took up to 10 % out of nor3_4's small energies and left negative fall_power entries.
@@ -513,13 +513,17 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - None in the method, which follows the kit's models. Each cell whose median passes 10 % is left out at that corner, seven in all, so the configuration can't run its own checks of fa_2's power, the path and the mappings at the two shipped corners, and the slow sample stays out of CI.
      - ``sky130hd_corners`` in the clean-clone ``make full`` run of 0aa37d0 and its rerun of 705da7f; the rows ``sky130hd_corners:liberty:CELL/CORNER/present`` and ``release:sky130hd_sample_slow``
    * - F32
-     - The leakage of a state whose internal nodes float depends on where ngspice's operating point starts at the deck's reltol of 1e-4, so the held transient, which starts from another solution, read mux2i_1 at ff_n40C_1v95 30 times low.
+     - The operating point of a state whose internal nodes float at -40 C did not converge, and ngspice's transient fallback left a node unsettled, so mux2i_1 with A1 high at ff_n40C_1v95 wrote 4.80 pW against 0.159 pW from its second method.
      - moderate
-     - None yet. A repeat at reltol 1e-6 gives one value, equal to the written one within 0.4 %, and a tighter reltol for the leakage runs is the fix.
-     - ``review:leakage_floating_node`` on ``signoff/pending``; the leakage row of ``sky130hd_corners`` at ff_n40C_1v85, 1.94 % on the same state
-
+     - The leakage runs take vntol 3 mV and an iteration limit of 10000 with the transient fallback off, so their operating points converge or the run fails. The state reads 8.65 fA at both gmins within 0.65 % in a leakage deck of 71dd451.
+     - ``test_leakage_runs_after_the_edges_at_two_gmins_where_gmin_no_longer_moves_it``; mux2i_1 at ff_n40C_1v85 in the leakage rows of the clean-clone ``make full`` run of a545cdf, 0.72 %
    * - F33
      - Every hdll header derates its slews by 0.75 on 20 and 80 % thresholds, and the build refused any derate but 1, so no hdll cell could be written.
      - serious
      - The decks drive a table slew S with the ramp whose 20 to 80 % time is 0.75 S and write each measured time over the derate, the timed path drives its ramp alike, and a derate outside 0 to 1 stops the build.
      - ``test_a_derated_table_slew_drives_and_reads_by_hand``, ``test_a_derated_deck_reads_its_slews_over_the_derate``, ``test_a_derate_outside_zero_to_one_fails``; signoff's arcs check of ``sky130hdll_sample`` in CI
+   * - F34
+     - Leakage at gmin 1e-15 carried ngspice's junction shunt, 81 % of nor3_4's quietest state at tt_025C_1v50, and the held transient shared it.
+     - serious
+     - Operating points at gmin 1e-18, checked at 1e-19.
+     - leakage rows, ``make full`` of a545cdf

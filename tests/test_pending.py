@@ -85,6 +85,15 @@ def test_accuracy_rows_flag_a_gate_and_pass_the_others(listing):
     assert pending.accuracy_rows(found) == ["sky130_devices:spec:fo4_heldout", "asap7_corners:spec:fo4_between"]
 
 
+
+@pytest.mark.parametrize("item, gate", [("sky130_fd_sc_hd__nor3_4/tt_025C_1v50/leakage/A&B&!C", False),
+                                        ("sky130_fd_sc_hd__nor3_4/tt_025C_1v50/cell_rise/A", True),
+                                        ("sky130_fd_sc_hd__nor3_4/leakage", True)])
+def test_a_leakage_item_of_signoffs_arcs_check_is_no_accuracy_gate(listing, item, gate):
+    found = pending.rows(listing)
+    found[f"sky130hd_cells:arcs:{item}"] = "tool: a shunt in signoff's reference"
+    assert pending.accuracy_rows(found) == ([f"sky130hd_cells:arcs:{item}"] if gate else [])
+
 # ROW OF A FLAVOUR
 def test_held_back_finds_the_row_of_its_process(listing):
     assert pending.held_back("sky130", "hvt", "ss", listing) == ("fit:sky130:hvt:ss", "worst held-out ratio 1.12 at 1.40 V, -20 C")

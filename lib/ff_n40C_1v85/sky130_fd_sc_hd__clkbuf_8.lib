@@ -49,14 +49,14 @@ library ("sky130_fd_sc_hd__clkbuf_8__ff_n40C_1v85") {
   }
   cell ("sky130_fd_sc_hd__clkbuf_8") {
     area : 13.7632;
-    cell_leakage_power : 0.0245825;
+    cell_leakage_power : 0.0245481;
     leakage_power () {
       when : "!A";
-      value : 0.0392987;
+      value : 0.0392642;
     }
     leakage_power () {
       when : "A";
-      value : 0.00986638;
+      value : 0.0098321;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";

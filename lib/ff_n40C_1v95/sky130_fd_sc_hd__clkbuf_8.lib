@@ -49,14 +49,14 @@ library ("sky130_fd_sc_hd__clkbuf_8__ff_n40C_1v95") {
   }
   cell ("sky130_fd_sc_hd__clkbuf_8") {
     area : 13.7632;
-    cell_leakage_power : 0.0472699;
+    cell_leakage_power : 0.0472316;
     leakage_power () {
       when : "!A";
-      value : 0.0755941;
+      value : 0.0755555;
     }
     leakage_power () {
       when : "A";
-      value : 0.0189457;
+      value : 0.0189077;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";

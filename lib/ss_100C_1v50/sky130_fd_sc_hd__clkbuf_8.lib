@@ -50,14 +50,14 @@ library ("sky130_fd_sc_hd__clkbuf_8__ss_100C_1v50") {
   }
   cell ("sky130_fd_sc_hd__clkbuf_8") {
     area : 13.7632;
-    cell_leakage_power : 0.00959824;
+    cell_leakage_power : 0.00957598;
     leakage_power () {
       when : "!A";
-      value : 0.0113094;
+      value : 0.011287;
     }
     leakage_power () {
       when : "A";
-      value : 0.00788709;
+      value : 0.00786493;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";

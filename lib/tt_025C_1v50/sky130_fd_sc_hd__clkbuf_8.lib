@@ -50,14 +50,14 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v50") {
   }
   cell ("sky130_fd_sc_hd__clkbuf_8") {
     area : 13.7632;
-    cell_leakage_power : 0.00131063;
+    cell_leakage_power : 0.00128856;
     leakage_power () {
       when : "!A";
-      value : 0.00187931;
+      value : 0.00185669;
     }
     leakage_power () {
       when : "A";
-      value : 0.000741947;
+      value : 0.000720421;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";

@@ -46,14 +46,14 @@ library ("sky130_fd_sc_hdll__clkbuf_8__tt_025C_1v50") {
   }
   cell ("sky130_fd_sc_hdll__clkbuf_8") {
     area : 15.0144;
-    cell_leakage_power : 0.000438238;
+    cell_leakage_power : 0.000415589;
     leakage_power () {
       when : "!A";
-      value : 0.000483358;
+      value : 0.000460626;
     }
     leakage_power () {
       when : "A";
-      value : 0.000393118;
+      value : 0.000370553;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";

@@ -50,14 +50,14 @@ library ("sky130_fd_sc_hd__clkbuf_8__tt_025C_1v80") {
   }
   cell ("sky130_fd_sc_hd__clkbuf_8") {
     area : 13.7632;
-    cell_leakage_power : 0.0138394;
+    cell_leakage_power : 0.0138071;
     leakage_power () {
       when : "!A";
-      value : 0.021796;
+      value : 0.0217638;
     }
     leakage_power () {
       when : "A";
-      value : 0.00588274;
+      value : 0.00585043;
     }
     pg_pin ("VGND") {
       pg_type : "primary_ground";
