@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, R60 with the hd cells at the SS and FF corners, and R63 with the hdll twins, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, F31 and F32 from the first SS and FF Liberty builds, F33 from the first hdll build, and F34 from a report on the leakage tables. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, R60 with the hd cells at the SS and FF corners, and R63 with the hdll twins, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, F31 and F32 from the first SS and FF Liberty builds, F33 from the first hdll build, and F34 and F35 from reports on the leakage tables and the ASAP7 ff fit. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -190,7 +190,7 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
    * - R36
      - ASAP7 tt R (1.003), tt L (1.0003) and ff L (1.036) miss their held-out points with one alpha for all temperatures. A fitted temperature slope of alpha passes every pair but lets the flipped kVT through on every sky130 flavour, and the saturation fit's alpha(T) fails ASAP7 R and sky130 hvt.
      - moderate
-     - The delay fit now minimizes the 16-norm of the relative training errors, the first of the candidates by the error with one training temperature left out (R54), and all 13 pairs publish, ASAP7 ff L at 0.996. A temperature law of alpha measured from the sweeps ranked below the law as built and stays unbuilt.
+     - The delay fit now minimizes the 16-norm of the relative training errors, the first of the candidates by the error with one training temperature left out (R54), and all 13 pairs pass their held-out points, ASAP7 ff L at 0.996, which misses between the supplies and is held back (F35). A temperature law of alpha measured from the sweeps ranked below the law as built and stays unbuilt.
      - the candidates' replay and the held-out table of the method notes; the bench logs of ``signoff/asap7_devices.toml`` and ``signoff/asap7_corners.toml`` in the clean-clone ``make full`` run of a4f811e
    * - R37
      - The Liberty build of a8c16af took 2094 s of a 2110 s CI run on 8 cores and about 190 core-minutes, with 9 of 16 libraries. With 21 copies in one transient each copy and edge of fa_2 cost 0.31 to 0.32 s, against 0.08 to 0.13 s with one copy a transient.
@@ -527,3 +527,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - serious
      - Operating points at gmin 1e-18, checked at 1e-19.
      - leakage rows, ``make full`` of a545cdf
+   * - F35
+     - ASAP7 L at ff passed its held-out points at 0.996 and missed at 1.008 between them, at 0.51 V and -40 C, where no point looked.
+     - serious
+     - ASAP7 benches judge the midway supplies; L held back at ff.
+     - ``fo4_between``, ``make full`` of 8fded13

@@ -20,7 +20,7 @@ For each flavour we sweep the n and p devices, fit one law per edge and check it
       tpLH = step(p) + beta * (1/2 - (1 - VTp/VDD) / (1 + alpha_p)) * tpHL
 
   beta is measured on the training chains, one value per kit and process. alpha and K(T) of each edge are fitted with lmfit to the FO4 training stage delays, with VT and beta held, to the least 16-norm of the relative errors, which lies near their worst.
-- **FO4 playback.** At the 47 held-out points of each flavour we compare the predicted chain delay and the sums of the five tpHL and five tpLH stages with a direct run. Each must lie within 5 % or 2 ps, whichever is larger.
+- **FO4 playback.** At the 47 held-out points of each flavour we compare the predicted chain delay and the sums of the five tpHL and five tpLH stages with a direct run. Each must lie within 5 % or 2 ps, whichever is larger. On ASAP7 the same holds at the supplies midway between the specification's, at -40 and 125 C.
 - **Temperature inversion.** For each flavour we find the supply where the chain is as fast at -40 C as at 125 C, by a scan of eight supplies and ten bisection steps on direct runs inside one ngspice process, and by solving the fitted law for the same equation. Both are reported side by side in `build/KIT/PROCESS/inversion.csv`, with a plot beside it.
 - **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The chain deck measures its crossings with `meas tran`. The pool has as many workers as the least of the process's CPU affinity and its cgroup quota, or `CELLVTSCALE_JOBS`. The measurements of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
 
@@ -71,13 +71,13 @@ The project needs `signoff`, the machine's sign-off command. The last line of a 
 | configuration | judges | run by |
 | --- | --- | --- |
 | `sky130_devices` | svt, lvt and hvt at tt: fits, FO4 playback, inversion, mixed fingers, short-circuit share, three planted faults | CI and `make full` |
-| `asap7_devices` | R, L and SL at tt: fits, FO4 playback, inversion | CI and `make full` |
+| `asap7_devices` | R, L and SL at tt: fits, FO4 playback also between the supplies, inversion | CI and `make full` |
 | `sg13g2_devices` | lv at tt: fits, FO4 playback, inversion | CI and `make full` |
 | `sky130hd_sample_shipped` | clkbuf_8 and mux2i_1 at tt_025C_1v80, with the kit median | CI and `make full` |
 | `sky130hd_sample_target` | clkbuf_8 and fa_2 at tt_025C_1v50, with OpenSTA's power of two fa_2 events and a planted writer fault | CI and `make full` |
 | `sky130hdll_sample` | the hdll clkbuf_8 at tt_025C_1v80, with the kit median | CI and `make full` |
 | `asap7_sample` | XNOR2x1 R at tt_025C_0v70, with the kit median | CI and `make full` |
-| `asap7_corners` | R, L and SL at ff and ss: fits, FO4 playback, inversion | `make full` |
+| `asap7_corners` | R, L and SL at ff and ss: fits, FO4 playback also between the supplies, inversion | `make full` |
 | `sky130_corners` | svt, lvt and hvt at ff and ss: fits, FO4 playback, inversion, two planted faults | `make full` |
 | `sg13g2_corners` | lv at ff and ss: fits, FO4 playback, inversion, two planted faults | `make full` |
 | `sky130_hv_devices` | hv with svt, lvt and hvt at tt: fits, FO4 playback, inversion | `make full` |

@@ -12,7 +12,7 @@ We fit one delay law per threshold flavour and judge it only at operating points
 
 The last two lines are solved together at each point. A point where the product of the two slope coefficients reaches 1 has no solution and is refused. beta is the ratio of a stage's full-swing input ramp to the delay of the stage that drives it. It is measured on the chains, never fitted. VT0, kVT and the lowering come from the device sweep alone, and alpha and K from the training delays.
 
-The training and held-out points are the specification's, read from `spec/operating_points.toml`: 25 training points and 47 held-out points per flavour and process, on each kit.
+The training and held-out points are the specification's, read from `spec/operating_points.toml`: 25 training points and 47 held-out points per flavour and process, on each kit. On ASAP7, whose law lies within a few percent of its allowance, the fo4 bench also judges 16 points between them, the supply midway between each two neighbouring supplies of the specification at -40 and 125 C, which no fit sees either, and the spec row `fo4_between` of `asap7_devices` and `asap7_corners` bounds their worst as `fo4_heldout` bounds the held-out one.
 
 ## Kits
 
@@ -208,7 +208,7 @@ Held-out playback, worst ratio of error to allowance over the 47 points of each 
 | asap7 | tt | L | 0.880 (0.75 V, 125 C, +4.4 %) | 0.843 (0.75 V, 125 C, +4.3 %) | 0.921 (0.49 V, -40 C, +4.6 %) | 0.921 | yes |
 | asap7 | tt | SL | 0.875 (0.75 V, 125 C, +4.4 %) | 0.758 (0.45 V, 105 C, -3.8 %) | 0.908 (0.49 V, -40 C, +4.5 %) | 0.908 | yes |
 | asap7 | ff | R | 0.881 (0.75 V, 125 C, +4.4 %) | 0.834 (0.75 V, 125 C, +4.2 %) | 0.957 (0.57 V, -40 C, +4.8 %) | 0.957 | yes |
-| asap7 | ff | L | 0.908 (0.75 V, 125 C, +4.5 %) | 0.794 (0.75 V, 125 C, +4.4 %) | 0.996 (0.49 V, -40 C, +5.0 %) | 0.996 | yes |
+| asap7 | ff | L | 0.908 (0.75 V, 125 C, +4.5 %) | 0.794 (0.75 V, 125 C, +4.4 %) | 0.996 (0.49 V, -40 C, +5.0 %) | 0.996 | no |
 | asap7 | ff | SL | 0.894 (0.75 V, 125 C, +4.5 %) | 0.769 (0.45 V, 105 C, -3.8 %) | 0.898 (0.49 V, -40 C, +4.5 %) | 0.898 | yes |
 | asap7 | ss | R | 0.795 (0.57 V, -40 C, +4.0 %) | 0.719 (0.80 V, 105 C, +3.6 %) | 0.898 (0.57 V, -40 C, +4.5 %) | 0.898 | yes |
 | asap7 | ss | L | 0.849 (0.75 V, 125 C, +4.2 %) | 0.813 (0.75 V, 125 C, +4.1 %) | 0.884 (0.75 V, 125 C, +4.4 %) | 0.884 | yes |
@@ -224,16 +224,25 @@ Held-out playback, worst ratio of error to allowance over the 47 points of each 
 | ihp-sg13g2 | ff | lv | 0.128 (1.27 V, 105 C, +0.6 %) | 0.168 (1.40 V, 105 C, +0.8 %) | 0.144 (1.15 V, -20 C, +0.7 %) | 0.168 | yes |
 | ihp-sg13g2 | ss | lv | 0.172 (1.21 V, 55 C, +0.9 %) | 0.175 (1.27 V, 55 C, +0.9 %) | 0.209 (1.15 V, -20 C, +1.0 %) | 0.209 | yes |
 
-The sign-off figure `fo4.worst_error_ratio` is the worst over the published flavours of each corner: 0.760 on sky130 (hvt), 0.923 on ASAP7 tt (R), 0.996 on ff (L), 0.908 on ss (SL), and 0.179 on IHP at tt. At ff and ss it is 0.472 (svt) and 0.916 (hvt) on sky130 and 0.168 and 0.209 on IHP. The hv configurations judge hv with their kit's base flavours, 0.760 on sky130 (hvt, with hv at 0.433) and 0.402 on IHP (hv). Every flavour of every kit and process is published but two of sky130 at ff:
+The sign-off figure `fo4.worst_error_ratio` is the worst over the published flavours of each corner: 0.760 on sky130 (hvt), 0.923 on ASAP7 tt (R), 0.957 on ff (R), 0.908 on ss (SL), and 0.179 on IHP at tt. At ff and ss it is 0.472 (svt) and 0.916 (hvt) on sky130 and 0.168 and 0.209 on IHP. The hv configurations judge hv with their kit's base flavours, 0.760 on sky130 (hvt, with hv at 0.433) and 0.402 on IHP (hv). Every flavour of every kit and process is published but two of sky130 at ff and ASAP7 L at ff:
 
 - **sky130 hvt at ff** misses at 1.316, its tpLH sum 6.6 % long at 1.47 V and -40 C and its tpHL sum 5.7 % long at 1.90 V and -40 C, and the row `fit:sky130:hvt:ff` holds it back. Its left-out errors miss at every temperature but 85 C. The same flavour passes at tt (0.760) and ss (0.916), and its worst points there lie at -40 C too, so the law's temperature shape at the cold end is what limits hvt.
+- **ASAP7 L at ff** passes its held-out points at 0.996 but misses between them at 1.008, its tpLH sum 5.0 % long at 0.51 V and -40 C, and the row `fit:asap7:L:ff` holds it back. Of the delay fits at other norms of the relative errors, none that ranks as well by the worst left-out training error meets it there (design review R54).
 - **sky130 lvt at ff** has no fit. Its p device conducts 315 nA at VGS = 0 with 1.40 V on the drain at 85 C, and 969 nA at 125 C, past the constant current of 286 nA (100 nA times W/L), so the sweep, which starts at VGS = 0, can't place the constant-current VT at the training supplies and the drain lowering can't be measured. The row `fit:sky130:lvt:ff` holds it back, and a sweep that reaches below VGS = 0 is the fix (design review F30).
 
 With least squares, in the `make full` run of 4ef39be, ASAP7 tt R (1.003), tt L (1.0003) and ff L (1.036) missed and were held back.
 
 ### ASAP7 near its limits
 
-Every ASAP7 flavour still lands within a few percent of its allowance. With least squares the worst points were short of the direct run at 0.45 V and 105 C or at 0.80 V and -20 C, since with one alpha for all temperatures the law's slope in VDD is too steep when cold and too shallow when hot. The 16-norm fit trades those points against the ends of the held-out set, and the worst points now lie 4.4 to 5.0 % long, at -40 C and 0.49 or 0.57 V or at 125 C and 0.75 V. ASAP7 ff L passes at 0.996, R and L at tt at 0.92, and the other pairs at 0.88 to 0.96. A small change to the decks or the models can move a pair across, so we count these ratios as measured, not as settled.
+Every ASAP7 flavour still lands within a few percent of its allowance. With least squares the worst points were short of the direct run at 0.45 V and 105 C or at 0.80 V and -20 C, since with one alpha for all temperatures the law's slope in VDD is too steep when cold and too shallow when hot. The 16-norm fit trades those points against the ends of the held-out set, and the worst points now lie 4.4 to 5.0 % long, at -40 C and 0.49 or 0.57 V or at 125 C and 0.75 V. ASAP7 ff L reaches 0.996 at its held-out points and 1.008 between them, and is held back. R and L at tt pass at 0.92, and the other pairs at 0.88 to 0.96. A small change to the decks or the models can move a pair across, so we count these ratios as measured, not as settled.
+
+Between the supplies, worst ratio over the 16 points of each flavour and process, from `asap7_devices` and `asap7_corners` in the clean-clone `make full CONFIGURATIONS="asap7_devices asap7_corners"` run of commit 8fded13 on 2026-12-22, on 2 cores, whose held-out ratios, left-out errors and fault catches are those of the run of a4f811e above. Every worst point lies at -40 C on the tpLH sum, where the held-out set's nearest supplies are 0.04 V away.
+
+| process | R | L | SL |
+| --- | --- | --- | --- |
+| tt | 0.936 (0.55 V, +4.7 %) | 0.951 (0.51 V, +4.8 %) | 0.933 (0.47 V, +4.7 %) |
+| ff | 0.980 (0.55 V, +4.9 %) | 1.008 (0.51 V, +5.0 %), not published | 0.943 (0.47 V, +4.7 %) |
+| ss | 0.903 (0.55 V, +4.5 %) | 0.896 (0.55 V, +4.5 %) | 0.904 (0.47 V, +4.5 %) |
 
 ### One training temperature left out
 
@@ -298,7 +307,7 @@ The ranking statistic and the faults. A fault's catch ratio at an ASAP7 process 
 | both, VT + 0.10 V | 1.522 (sky130 hvt, 125 C) | 1.066 | 13 | 1.657 / 1.309 | 5.954, 5.103, 5.870 | 2.401, 2.397, 2.494 |
 | both, VT + 0.15 V | 1.541 (sky130 hvt, 125 C) | 1.078 | 12 | 1.670 / 1.317 | 6.038, 3.432, 5.956 | 3.390, 1.291, 3.620 |
 
-The least-worst-error fit ranks first on both left-out statistics, and it met every condition of adoption, so the delay fit now uses it (`fit.WORST_NORM`). It publishes all 13 pairs, ASAP7 ff L by the thinnest margin (0.996). The sweep shift measures a real change of alpha with temperature (on ASAP7 -0.07 to -0.10 at -40 C and +0.10 to +0.17 at 125 C against 25 C), and it brings ASAP7 L and SL to about half their allowance, but it extrapolates badly on ASAP7 R and sky130 hvt, whose windows start far above threshold. ASAP7 SL lets the alpha fault through under every candidate but the sweep shift alone (0.65 to 0.93), so the ASAP7 configurations catch that fault through R and L.
+The least-worst-error fit ranks first on both left-out statistics, and it met every condition of adoption, so the delay fit now uses it (`fit.WORST_NORM`). It passes all 13 pairs at their held-out points, ASAP7 ff L by the thinnest margin (0.996), and ff L is held back for its miss between the supplies (section Results). The sweep shift measures a real change of alpha with temperature (on ASAP7 -0.07 to -0.10 at -40 C and +0.10 to +0.17 at 125 C against 25 C), and it brings ASAP7 L and SL to about half their allowance, but it extrapolates badly on ASAP7 R and sky130 hvt, whose windows start far above threshold. ASAP7 SL lets the alpha fault through under every candidate but the sweep shift alone (0.65 to 0.93), so the ASAP7 configurations catch that fault through R and L.
 
 ## Planted faults
 
