@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, R60 with the hd cells at the SS and FF corners, and R63 with the hdll twins, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, F31 and F32 from the first SS and FF Liberty builds, F33 from the first hdll build, and F34 and F35 from reports on the leakage tables and the ASAP7 ff fit. A part that is not built yet has its rule on ``signoff/pending`` until it is.
+The plan was reviewed before design work (R1 to R16), and a second review of the plan added S1 to S3. A third round (R17 to R29) came from the sky130 fits in CI and from replaying their cached runs, and a fourth (R30 to R35) from the first ASAP7, IHP and inversion runs. We entered every case that held for the plan. Rows for parts not built yet say so, and their rules stand on ``signoff/pending``. A fifth round (R36 to R45) came from the CI run of a8c16af, a cut-down fa_2 deck timed alone and a refit of the cached FO4 runs. A sixth round (R46 to R66) came from the review that moved CI to a fixed sample of cells and planned the next release. We entered R46 to R56, R58, R59, R61 and R66 with the sample, R57 and R64 with the change of a unate arc's slew, R65 with the fit to the least worst error, R62 with the SS and FF fits, R60 with the hd cells at the SS and FF corners, and R63 with the hdll twins, and those whose parts are not built yet name their rows on ``signoff/pending``. Rows F1 to F5 are faults found in our own code, F6 to F10 came from the first Liberty builds, F11 to F14 from a second reading of the Liberty code, F15 to F17 from the move to one cell copy a transient, F18 to F21 from the first ASAP7 Liberty build, F22 to F24 from the own Liberty checks, F25 and F26 from the first timed paths, F27 and F28 from the first mixed-finger runs, F29 from the first short-circuit runs, F30 from the first SS and FF fits, F31 and F32 from the first SS and FF Liberty builds, F33 from the first hdll build, and F34 to F36 from reports on the leakage tables, the ASAP7 ff fit and the chain's junctions. A part that is not built yet has its rule on ``signoff/pending`` until it is.
 
 .. list-table::
    :header-rows: 1
@@ -532,3 +532,8 @@ The plan was reviewed before design work (R1 to R16), and a second review of the
      - serious
      - ASAP7 benches judge the midway supplies; L held back at ff.
      - ``fo4_between``, ``make full`` of 8fded13
+   * - F36
+     - The method notes did not say that the FO4 chain's devices carry no drain or source junctions, so a fit checked against a chain with drawn junctions predicts it short.
+     - minor
+     - The notes and the README say so.
+     - none; documents only

@@ -20,7 +20,7 @@ For each flavour we sweep the n and p devices, fit one law per edge and check it
       tpLH = step(p) + beta * (1/2 - (1 - VTp/VDD) / (1 + alpha_p)) * tpHL
 
   beta is measured on the training chains, one value per kit and process. alpha and K(T) of each edge are fitted with lmfit to the FO4 training stage delays, with VT and beta held, to the least 16-norm of the relative errors, which lies near their worst.
-- **FO4 playback.** At the 47 held-out points of each flavour we compare the predicted chain delay and the sums of the five tpHL and five tpLH stages with a direct run. Each must lie within 5 % or 2 ps, whichever is larger. On ASAP7 the same holds at the supplies midway between the specification's, at -40 and 125 C.
+- **FO4 playback.** At the 47 held-out points of each flavour we compare the predicted chain delay and the sums of the five tpHL and five tpLH stages with a direct run. Each device of the chain is placed with W and L alone, with no drain or source area or perimeter, so the fits and the playback describe that chain and not one with drawn junctions. Each must lie within 5 % or 2 ps, whichever is larger. On ASAP7 the same holds at the supplies midway between the specification's, at -40 and 125 C.
 - **Temperature inversion.** For each flavour we find the supply where the chain is as fast at -40 C as at 125 C, by a scan of eight supplies and ten bisection steps on direct runs inside one ngspice process, and by solving the fitted law for the same equation. Both are reported side by side in `build/KIT/PROCESS/inversion.csv`, with a plot beside it.
 - **Runs.** Each ngspice process runs many points in its `.control` block, on one thread, in its own folder under `build/runs/`. The chain deck measures its crossings with `meas tran`. The pool has as many workers as the least of the process's CPU affinity and its cgroup quota, or `CELLVTSCALE_JOBS`. The measurements of every successful run are cached under `build/cache/` by a hash of the deck with its includes expanded by content, so a planted fault refits without simulating again.
 

@@ -33,7 +33,7 @@ Under `signoff` every deck includes `$SIGNOFF_HEADER` instead, which must be of 
 ## Decks
 
 - **I-V sweep** (`cellvtscale/templates/iv_sweep.sp.j2`). One deck per flavour holds three copies of each device, biased at VDS = 50 mV, diode-connected and at a drain source that steps through the training supplies. VGS runs from 0 to the top training supply in 10 mV steps. The p devices see the negative of each n bias through controlled sources, so one `dc` sweep serves both. Each temperature starts with `reset` and `option temp`.
-- **FO4 chain** (`cellvtscale/templates/fo4_chain.sp.j2`). Two drivers, ten measured stages and two loaded end stages. Each of these 14 inverters drives the next one and three more copies of itself, 56 inverters in all, each a real instance. A ramp drives the first driver. The deck saves only the eleven nodes n0 to n10 and measures them with `meas tran` in its `.control` loop.
+- **FO4 chain** (`cellvtscale/templates/fo4_chain.sp.j2`). Two drivers, ten measured stages and two loaded end stages. Each of these 14 inverters drives the next one and three more copies of itself, 56 inverters in all, each a real instance. Each device is placed with W and L alone, with no drain or source area or perimeter, so the fits and the playback describe that chain and not one with drawn junctions. A ramp drives the first driver. The deck saves only the eleven nodes n0 to n10 and measures them with `meas tran` in its `.control` loop.
 
 Each point's window is sized from the swept drive current, `C * VDD / I`, with C the kit's window capacitance and I the harmonic mean of the n and p diode currents at VGS = VDD. The maximum step is 1/40 of that stage estimate. The window of the chain decks never depends on the fit, so a planted fault that changes the fit leaves every one of them, and so every cache entry, as it was. The inversion decks below take their windows from the fit, and the faults do not run them. We set the ASAP7 and IHP capacitances from one chain point each, where the estimate first came out 6.9 ps against 9.6 ps measured on ASAP7 R and 47 ps against 169 ps on IHP lv.
 
