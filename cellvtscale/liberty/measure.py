@@ -99,7 +99,7 @@ def read(deck, vectors, deck_path):
     leakage = []
     for index, state in enumerate(deck.leakage):
         found = (value(f"leak{index}"), value(f"second{index}"))
-        # Under a femtoampere ngspice's supply current is noise, and it may even read below zero.
+        # Under about 0.2 fA ngspice's supply current is noise, and it may read below zero.
         if min(found) <= 0:
             raise CharacteriseError(f"the leakage with {state} reads {found[0]:.3g} A at gmin 1e-18 and {found[1]:.3g} A "
                                     f"at gmin 1e-19, not above zero; see {deck_path}")

@@ -45,7 +45,7 @@ print {{ name }} >> measures
 {% if leakage %}
 
 * LEAKAGE PER STATE
-* ngspice puts gmin across every junction, and at 1e-15 that shunt outweighed the leakage of a quiet state. So each
+* ngspice puts gmin across every junction, and at 1e-15 that shunt added up to 81 % to a quiet state's leakage. So each
 * state's operating point is taken at gmin 1e-18 and again at 1e-19, the own check's second value, below which
 * ngspice gives the same point. The edges above keep the default of 1e-12, the gmin of the sign-off's own runs,
 * because the operating point of stacked nodes before each edge moves with it.

@@ -33,7 +33,7 @@ The deck template is `cellvtscale/templates/liberty_cell.sp.j2`. A deck holds on
 - The probe runs each event at the grid's four corners and its centre, with 40 ns past the ramp and ngspice's default largest step of a fiftieth of the run. From the probe's delay plus slew of each event and input edge, bilinear between the four corners, every grid point gets its own window and step. The run lasts eight times the predicted delay plus slew past the ramp, and no less than 1 ns, and its largest step is the ramp plus the predicted delay and slew, over ten.
 - Every output must lie within 1 % of its rail at the end of its run. A run that has not settled stops the build.
 - Power runs use reltol 1e-4, with `trtol=3`, Gear integration and a charge tolerance of 1e-16 C.
-- Leakage is taken by an operating point per input state at the end of the probe's first process, after its edges, at gmin 1e-18, and again at gmin 1e-19 for the own check's second value. ngspice puts gmin across every junction, about 1.5 fA a junction at 1.5 V and gmin 1e-15, which is up to 81 % of the quietest states of nor3_4 at tt_025C_1v50. Below gmin 1e-19 ngspice gives the same operating point. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
+- Leakage is taken by an operating point per input state at the end of the probe's first process, after its edges, at gmin 1e-18, and again at gmin 1e-19 for the own check's second value. ngspice puts gmin across every junction, about 1.5 fA a junction at 1.5 V and gmin 1e-15, which together lift the quietest state of nor3_4 at tt_025C_1v50 by 81 %. Below gmin 1e-19 ngspice gives the same operating point. The transients keep ngspice's default gmin of 1e-12, which the sign-off's own runs use, because the operating point of stacked nodes before each edge moves with it.
 - At these gmins a node inside an off stack steps by millivolts between Newton iterations, most at -40 C, so the leakage runs take vntol 3 mV, an iteration limit of 10000 and reltol 1e-6. ngspice's transient fallback is off for them, since its 10 us leaves such a node unsettled, so an operating point that does not converge fails the run. Under about 0.2 fA ngspice's supply current is noise: in leakage decks of this template at commit 71dd451 the hdll a221oi_1 and nor3_4 at ss_n40C_1v44, which are left out there, read -0.2 to 0.1 fA in some states. A leakage at or below zero fails the run.
 - A pass's transients, and the off-grid wave's, are split over ngspice processes of at most 1400, keeping each point's two edges together. In the `make full` run of 4ef39be sky130's models took 10.3 to 10.8 s to load and a transient of one copy 0.03 to 0.19 s after the load, so a full process keeps the load near a tenth of its run. A pass with fewer transients pays its load in full.
 - The run pool records the CPU time of each ngspice process. After the cells are written, the build times one process per corner that loads the models and a cell and runs nothing, because ngspice's own load time is wall-clock and counts the wait for a core. The report gives each cell's core-seconds, the load's share and the cost of a transient with and without its share of the load.
